@@ -1,0 +1,73 @@
+# KOHMA build: layouts, netlists and views from source, then tests and sign-off
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/$(PDK)/libs.tech
+MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
+PYTHON ?= python3
+
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
+LIBRARY := $(wildcard layout/lib/*.tcl)
+SCHEMATICS := ota
+BENCHES := ota_tb
+
+.PHONY: all layouts netlists summary check tests signoff lock deps clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists build/.spiceinit summary
+
+# tools and packages
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# kit set-up at run time
+build/.spiceinit: $(KIT)/ngspice/.spiceinit
+	@mkdir -p build
+	cp $< $@
+
+# layouts, one Magic run a cell
+layouts: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
+	@mkdir -p build/mag build/spice
+	CELL=$* $(MAGIC) layout/build_cell.tcl > build/mag/$*.out 2>&1 || { tail -20 build/mag/$*.out; exit 1; }
+
+# schematics and testbenches
+netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_subckt 1' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+build/xschem/%_tb.spice: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*_tb.spice $<
+	@test -s $@
+
+summary:
+	@echo "built cells: $(CELLS)"
+
+# tests and sign-off
+check: all deps tests signoff
+
+tests: build/.deps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/modulator.toml
+	signoff run signoff/primitives.toml
+
+# locked specification, for developers only
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""KOHMA design scripts: design equations, models, spectra and bench drivers."""

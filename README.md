@@ -1,0 +1,41 @@
+# KOHMA
+
+KOHMA (Kit Of Hv Matched Arrays) is a Tcl library of Magic layout generators for matched structures on IHP SG13G2: common-centroid pairs, ratioed mirrors, unit-cap arrays and guard rings, drawn with the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The library is proved on a switched-capacitor 4th-order bandpass sigma-delta modulator (fs = 10 MHz, centred on 2.5 MHz, 50 kHz band, 5-bit resonator trim), which is signed off over corners and mismatch after extraction.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout (Magic, batch), netlist (xschem, batch) and view from source into build/, and prints the design summary |
+| `make check` | builds, runs the tests (pytest, with the generators' tcltest suite run inside Magic) and `signoff run` on each configuration in signoff/ |
+| `make lock` | copies the locked specification into signoff/ (developers only) |
+
+Both `make` and `make check` install the Python packages they use from requirements.txt. CI runs `bash .ci/run`, which also installs the Debian packages, calls `make check` and prints signoff/pending.
+
+The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another one, and copies the kit's ngspice .spiceinit into build/ at run time.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic | layout generators, cell builds, extraction |
+| xschem | schematics, symbols and testbenches |
+| ngspice | benches and characterisation |
+| KLayout, Netgen | the kit's DRC and LVS, run by `signoff` |
+| `signoff` | the project's sign-off, installed on the machine (`signoff help`) |
+| Python 3 with numpy, scipy and pytest | design scripts, measurements and tests |
+
+`signoff` is a tool that the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason on each row.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| layout/lib, layout/cells, layout/check | generator package, one script a cell, layout checks |
+| xschem | schematics, symbols, testbenches and the project's xschemrc |
+| python/kohma | design scripts, measurements and bench drivers |
+| signoff | configurations, the locked limits files and the pending list |
+| tests | pytest and tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (planted bugs), misses.md |
+| doc | design notes and reports |
+| views | committed small views (LEF, Verilog-A) |
+| build | everything generated (ignored) |
