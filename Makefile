@@ -7,7 +7,8 @@ MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+# xschem reads only its last --tcl option
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
@@ -44,12 +45,12 @@ netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set top_subckt 1' -o build/xschem -N $*.spice $<
-	@test -s $@
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
 build/xschem/%_tb.spice: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	$(XSCHEM) -o build/xschem -N $*_tb.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem -N $*_tb.spice $<
 	@test -s $@
 
 summary:
