@@ -1,0 +1,1 @@
+kohma::build mirror_ref mirror {type nmos w 1.0 l 1.0 ratio 4}

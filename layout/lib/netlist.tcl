@@ -1,0 +1,74 @@
+# Intended netlists, written from the parameters alone.  Nothing here calls
+# the drawing code, so LVS compares the layout with an independent view.
+# Instances are written as the kit's xschem symbols write them (total w, ng
+# fingers, m 1).  Dummies are left out because LVS drops shorted devices.
+
+namespace eval kohma {}
+
+proc kohma::spice_length {um} {
+    return [format %gu [expr {round($um * 1000.0) / 1000.0}]]
+}
+
+proc kohma::spice_device {name drain gate source body type w l fingers} {
+    set model [dict get {nmos sg13_hv_nmos pmos sg13_hv_pmos} $type]
+    return "XM$name $drain $gate $source $body $model\
+        w=[kohma::spice_length [expr {$w * $fingers}]] l=[kohma::spice_length $l]\
+        ng=$fingers m=1"
+}
+
+proc kohma::spice_subckt {cell header ports devices} {
+    set lines [list "* $header" ".subckt $cell [join $ports]"]
+    lappend lines {*}$devices .ends
+    return "[join $lines \n]\n"
+}
+
+proc kohma::mos_array_netlist {cell parameters} {
+    set parameters [kohma::mos_array_check $parameters]
+    dict with parameters {}
+    set counts [dict create]
+    foreach letter [split $pattern ""] {
+        if {$letter ne "D"} {
+            dict incr counts $letter
+        }
+    }
+    set ports {}
+    set devices {}
+    foreach letter [lsort [dict keys $counts]] {
+        lappend ports D$letter G$letter
+        lappend devices [kohma::spice_device $letter D$letter G$letter S B \
+            $type $w $l [dict get $counts $letter]]
+    }
+    lappend ports S B
+    return [kohma::spice_subckt $cell "mos_array $parameters" $ports $devices]
+}
+
+proc kohma::diff_pair_netlist {cell parameters} {
+    set parameters [kohma::diff_pair_check $parameters]
+    dict with parameters {}
+    set devices [list \
+        [kohma::spice_device A DA GA S B $type $w $l $fingers] \
+        [kohma::spice_device B DB GB S B $type $w $l $fingers]]
+    return [kohma::spice_subckt $cell "diff_pair $parameters" {DA GA DB GB S B} $devices]
+}
+
+proc kohma::mirror_netlist {cell parameters} {
+    set parameters [kohma::mirror_check $parameters]
+    dict with parameters {}
+    if {$diode} {
+        set gate DA
+        set ports {DA DB S B}
+    } else {
+        set gate G
+        set ports {G DA DB S B}
+    }
+    set devices [list \
+        [kohma::spice_device A DA $gate S B $type $w $l 2] \
+        [kohma::spice_device B DB $gate S B $type $w $l [expr {2 * $ratio}]]]
+    return [kohma::spice_subckt $cell "mirror $parameters" $ports $devices]
+}
+
+proc kohma::guard_ring_netlist {cell parameters} {
+    set parameters [kohma::guard_ring_check $parameters]
+    return [kohma::spice_subckt $cell "guard_ring $parameters" \
+        [list [dict get $parameters net]] {}]
+}
