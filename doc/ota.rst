@@ -108,12 +108,12 @@ M1, M2   pmos  60     0.45   12  5       input pair, 50 uA each              dif
 M3       pmos  200    1.0    20  10      tail, 100 uA                        mirror with MB3, ratio 10
 MB3      pmos  20     1.0    2   10      VBP diode, 10 uA                    reference of that mirror
 M4, M5   pmos  100    1.0    10  10      top current sources, 50 uA each     diff_pair, fingers 10
-M6       pmos  30     0.45   6   5       cascode of OUTN, gate on VCM        mos_array AAAAAA
-M7       pmos  30     0.45   6   5       cascode of OUTP, gate on VCM        mos_array AAAAAA
-M8       nmos  30     1.0    6   5       cascode of OUTN, gate on VCM        mos_array AAAAAA
-M9       nmos  30     1.0    6   5       cascode of OUTP, gate on VCM        mos_array AAAAAA
+M6       pmos  30     0.45   6   5       cascode of OUTN, gate on VCM        mos_array DAAAAAAD
+M7       pmos  30     0.45   6   5       cascode of OUTP, gate on VCM        mos_array DAAAAAAD
+M8       nmos  30     1.0    6   5       cascode of OUTN, gate on VCM        mos_array DAAAAAAD
+M9       nmos  30     1.0    6   5       cascode of OUTP, gate on VCM        mos_array DAAAAAAD
 M10, M11 nmos  15     1.0    10  1.5     folding sinks, 100 uA each          diff_pair, fingers 10
-MC7      nmos  3      1.0    2   1.5     CMFB diode, 20 uA                   mos_array AA
+MC7      nmos  3      1.0    2   1.5     CMFB diode, 20 uA                   mos_array DAAD
 MC1, MC2 pmos  4      1.0    2   2       CMFB pair A (OUTP against VCM)      diff_pair, fingers 2
 MC3, MC4 pmos  4      1.0    2   2       CMFB pair B (OUTN against VCM)      diff_pair, fingers 2
 MC5, MC6 pmos  40     1.0    4   10      CMFB tails, 20 uA each              diff_pair, fingers 4
@@ -213,3 +213,122 @@ Beyond +/- 1 V the gain holds above 60 dB up to about +/- 1.4 V (62.7 dB at ff_c
 but the output common mode is then 0.16 to 0.24 V high and the high output reaches
 the top of its window (2.55 V at tt). The modulator should therefore treat +/- 1 V as
 the linear swing.
+
+Layout
+------
+
+The layout is drawn by ``layout/cells/ota.tcl`` from ten generator cells (twelve
+instances) and is built from the repository's root with ``make build/mag/ota.mag``,
+which writes ``build/mag/ota.mag`` and its subcells ``build/mag/ota_*.mag`` in about a
+second. The cell is 53.0 um wide and 113.0 um tall, 5,989 um2 (0.006 mm2).
+
+Floorplan
+~~~~~~~~~
+
+The cells sit in five rows with 3 um channels between them, from the CMFB at the
+bottom to the tail mirror at the top. Every pair that sets the offset is one
+common-centroid cell on the vertical centre line (x = 26.5 um), and the cascodes and
+CMFB pairs of the two halves are placed as mirror images on either side of it. Cell
+sizes are in um.
+
+======= ====== ====================== =================================== ============================================
+Row     y (um) Left                   Centre                              Right
+======= ====== ====================== =================================== ============================================
+tail    97.0                          MB3, M3 (ota_tail, 37.0 x 15.0)
+sources 66.5   M6 (ota_cascode_p)     M4, M5 (ota_source, 20.5 x 27.5)    M7 (mirrored)
+input   46.0   M8 (ota_cascode_n)     M1, M2 (ota_input, 15.5 x 17.5)     M9 (mirrored)
+sinks   32.5   MC7 (ota_cm_diode)     M10, M11 (ota_sink, 19.5 x 10.5)
+CMFB    2.0    MC3, MC4 (ota_cm_pair) MC5, MC6 (ota_cm_tail, 12.0 x 27.5) MC1, MC2 (mirrored) over MB1, MB2 (ota_bias)
+======= ====== ====================== =================================== ============================================
+
+Note that the cascodes and MC7 have a dummy finger at each end, and that MB1/MB2 and
+MC7 are the only cells off the symmetry. MC7 sits next to the sinks that it mirrors
+into.
+
+Routing
+~~~~~~~
+
+Metal1 to Metal3 belong to the generator cells. Between cells we route only on
+Metal4 (vertical) and Metal5 (horizontal), across the cells, and a via3 lands on a
+generator bus wherever a net needs it. The helpers for this are in
+``layout/lib/route.tcl`` (``kohma::trunk``, ``kohma::strap``, ``kohma::ring_stack``,
+``kohma::ring_bridge``, ``kohma::pin_box`` and ``kohma::place_mirrored``).
+
+The tail current runs on the centre line from the tail mirror down to the input pair,
+and INP and INN rise 2 um either side of it to the top edge. On their way they pass
+over the source pair and the tail mirror, whose nodes are UN, UP, VBP, TAIL and AVDD.
+FN and FP each have a trunk 3.5 um from the centre line, from the input pair's drains
+down to the sinks, with a Metal5 link across to their nmos cascode. The outputs stay
+in the side columns (x = 10 and 43 um) and leave through the side edges, so no output
+runs over the input pair. VBP is the one net that breaks the symmetry. It comes down
+the right side from the source pair to the CMFB tails and the bias mirror, and on the
+way it crosses OUTP three times (the OUTP trunk, the OUTP pin strap and the drain bus
+of M9), while the CMB strap crosses the OUTN trunk once. None of these crossings is
+larger than 0.25 um2.
+
+AVDD enters through the 1.4 um Metal5 strap along the top edge and runs down two
+1.0 um Metal4 columns at x = 18.5 and 34.5 um to the sources of the tail mirror and
+the source pair. A 1.2 um strap under the input pair joins the columns to a 1.0 um
+line on the centre line, which continues down to the CMFB tails. VSS enters through
+the 1.4 um strap along the bottom edge, rises in two 1.2 um Metal4 columns at the side
+edges and is spread by 1.2 um straps under the sinks and under the nmos cascodes. Each
+tap ring reaches its supply either through a via stack below its bottom side or
+through a Metal1 bridge to a neighbouring ring of its own kind (the pmos cascodes to
+the source pair, the CMFB pairs to their tails, MC7 to the sinks). The supply straps
+and columns are 1.0 to 1.4 um wide for the cell's 0.26 mA. Only the short drops to the
+sources of MC7 and the bias mirror and to the drains of MC1 and MC3, which carry 20 uA
+or less each, are 0.5 um wide.
+
+Ports
+~~~~~
+
+Every port is labelled on metal that reaches an edge of the cell. The pins of INP and
+INN are 0.4 um wide and those of the other signals are 0.5 um wide. INP and INN run
+under the AVDD strap for their last 1.4 um, so the level above connects to them on
+Metal4.
+
+===== ====== ====== =========================================
+Port  Layer  Edge   Position (um)
+===== ====== ====== =========================================
+AVDD  Metal5 top    strap from y = 111.6 to 113.0, full width
+VSS   Metal5 bottom strap from y = 0 to 1.4, full width
+INP   Metal4 top    x = 24.5
+INN   Metal4 top    x = 28.5
+OUTP  Metal5 right  y = 75.0
+OUTN  Metal5 left   y = 75.0
+VCM   Metal5 left   y = 21.0
+IBIAS Metal5 right  y = 4.5
+===== ====== ====== =========================================
+
+Verification
+~~~~~~~~~~~~
+
+The cell was checked from the repository's root with::
+
+    signoff run signoff/modulator.toml --only drc,lvs
+
+===== ================================================================= ====
+Check Result                                                            Time
+===== ================================================================= ====
+drc   PASS, no violation in the kit's KLayout deck                      17 s
+lvs   PASS, 21 devices and 8 ports match, ports in the configured order 3 s
+===== ================================================================= ====
+
+The drc check ran without density and antenna rules. ``signoff extract
+signoff/modulator.toml ota`` writes ``build/extracted/ota.spice`` with 170
+transistors, which are the 132 fingers of the 21 devices and 38 dummies whose drain,
+gate and source share one net. The simulation budget of the modulator has to count
+these finger devices, not the 21 of the schematic.
+
+The bench was also run once on the extracted cell, with ``signoff sim
+signoff/modulator.toml ota --corner CORNER``. Against the schematic, the layout keeps
+the gain, costs about 4 % of the unity-gain frequency and lowers the phase margin by
+about 6.5 degrees.
+
+================ ===== ====== =======
+Figure           tt    ss_hot ff_cold
+================ ===== ====== =======
+dc_gain_db       71.8  70.8   72.0
+gbw_mhz          118.3 104.8  135.4
+phase_margin_deg 72.8  72.9   72.5
+================ ===== ====== =======
