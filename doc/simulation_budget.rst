@@ -18,10 +18,12 @@ integrators in one deck, to see how the cost scales with the device count.
 Measured cost
 -------------
 
-All runs are on this machine (Intel Xeon at 2.0 GHz, ngspice 45, one thread), with
-the OTA schematic netlist ``build/xschem/ota.spice`` (21 devices) unless the table
-says otherwise. The device column counts the OTA's devices plus the eight switches
-of each integrator.
+All runs are on this machine (Intel Xeon at 2.0 GHz, ngspice 45, one thread). The
+extracted rows use ``build/extracted/ota.spice`` from ``signoff extract
+signoff/modulator.toml ota`` (Magic's extraction with capacitance to substrate and
+between nets, 170 devices and 99 capacitors), the others the schematic netlist
+``build/xschem/ota.spice`` (21 devices). The device column counts the OTA's devices
+plus the eight switches of each integrator.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +38,26 @@ of each integrator.
      - us per device evaluation
      - timepoints per cycle
      - ms per device and cycle
+   * - extracted
+     - 1
+     - 178
+     - 1
+     -
+     - 200
+     - 0.887
+     - 11.2
+     - 138
+     - 5.0
+   * - extracted
+     - 1
+     - 178
+     - 5
+     -
+     - 200
+     - 0.501
+     - 11.5
+     - 69
+     - 2.8
    * - schematic
      - 1
      - 29
@@ -141,8 +163,11 @@ which does not fit a 60-minute CI on eight cores. This confirms case 1 of the
 second review (doc/design_review.rst).
 
 The extraction makes it worse. Magic extracts every finger as its own device, so the
-OTA's 21 schematic instances come out as many more in the extracted netlist (see
-below). Sign-off simulates that netlist unless the configuration names a
+OTA's 21 schematic instances come out as 170 devices (132 fingers and 38 dummies),
+and the extracted OTA alone in its integrator costs 0.50 to 0.89 s per cycle, five
+to nine times the schematic. The parasitic nodes also raise the cost per device
+evaluation from 7 to 9 us to about 11 us. Four such OTAs put the top near 700
+devices. Sign-off simulates Magic's netlist unless the configuration names a
 finger-merged one as ``extracted``, which must match the schematic and keep at least
 half of Magic's capacitance.
 
