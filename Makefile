@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
 SCHEMATICS := ota
-BENCHES := ota_tb
+BENCHES := ota_tb ota_loop_tb
 
 .PHONY: all layouts netlists summary check tests signoff lock deps clean
 .DELETE_ON_ERROR:
@@ -48,13 +48,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-build/xschem/%_tb.spice: xschem/%_tb.sch xschem/xschemrc $(wildcard xschem/*.sym)
+build/xschem/%_tb.spice: xschem/%_tb.sch xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem -N $*_tb.spice $<
 	@test -s $@
 
-summary:
+summary: build/.deps
 	@echo "built cells: $(CELLS)"
+	PYTHONPATH=python $(PYTHON) -m kohma.design
 
 # tests and sign-off
 check: all deps tests signoff

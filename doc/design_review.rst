@@ -8,8 +8,102 @@ through it and reports the faults that it can show. This page keeps the result, 
 row a finding, with the fix and the test or run that covers it. A run named as not
 yet run belongs to a part that is not built.
 
-The rows R1 to R9 of the plan's first review are not entered here yet. They come with
-the loop design in code, and signoff/pending lists them until then.
+First review of the plan
+------------------------
+
+The first review worked a numpy model of the loop, ngspice gm/Id and timing runs on
+the kit's hv devices, and the sign-off tool's help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An LDI resonator has 2z^-1/(1+z^-2) at its b output, not the mapped
+       -z^-2/(1+z^-2). With DAC taps at the two resonator inputs only and resonator 2
+       sampling a clock late, no pair of coefficients gives a stable NTF, and without
+       scaling the last state peaks at 4.2 times full scale at -6 dBFS.
+     - serious
+     - The loop is designed on the state space of the real circuit
+       (python/kohma/design.py). Resonator 2 samples resonator 1 in the same clock
+       and the DAC acts a clock late, which gives (1+z^-2)^2 with every pole at the
+       origin and an STF of z^-2. The states are scaled to 0.83 V peak at -6 dBFS
+       with a*b kept at 2.
+     - pytest test_realised_ntf_has_zeros_at_j_and_poles_at_origin,
+       test_inputs_only_with_late_resonator_2_is_never_stable,
+       test_model_matches_state_space_with_finite_gain_and_trim; an ngspice run of
+       the SC loop with ideal OTAs against the model (not yet run)
+   * - R2
+     - At beta 0.30 and 60 MHz GBW, 0.1 % settling at ss_hot needs 61 ns, more than
+       the 45 ns window, and with 1 pF capacitors four OTAs draw 1.44 to 1.68 mA.
+     - serious
+     - GBW, slew and tail current are computed in code from the window, beta, the
+       largest step and the switches. Sampling capacitors are 0.4 to 0.5 pF and the
+       2.15 fF trim unit sits behind a 2:1 series attenuator.
+     - pytest test_settling_time_constant_and_count_by_hand; the ngspice settling
+       runs of ``python3 -m kohma.design --settling`` (B1 0.085 % at ss_hot on the
+       schematic OTA); the ota bench's gbw_mhz at every corner in signoff; an
+       integrator transient with the real switch cells (not yet run)
+   * - R3
+     - The CI budget did not close: about 270 devices at 0.32 s per cycle need
+       66 minutes on eight cores with perfect packing.
+     - serious
+     - The budget is measured, not assumed, and re-costed in
+       doc/simulation_budget.rst (see also S1 and C4).
+     - the cost probe runs in doc/simulation_budget.rst; timing of the schematic top
+       (not yet run)
+   * - R4
+     - Neither planted SNDR fault can fail its row: an 8 % larger a capacitor with the
+       trim at its end leaves about 66 dB, and an open trim MSB about 77 dB.
+     - serious
+     - The fault entries stay, and the locked specification gained trim_headroom and
+       trim_monotonic, which catch them. The predictions are printed by
+       ``python3 -m kohma.design --faults``: 66.6 to 67.4 dB for the 8 % case and about
+       80 dB for the open MSB (16,384 points, no kT/C noise).
+     - pytest test_8_percent_capacitor_lies_beyond_the_trim_range,
+       test_open_msb_makes_upper_codes_repeat_lower_ones; the fault entries
+       (not yet built)
+   * - R5
+     - sndr_mc had no corners key, so its samples ran at tt only.
+     - serious
+     - The locked row lists tt, ss_hot and ff_cold.
+     - the run count in report.json of the first sign-off run with the sndr bench
+       (not yet run)
+   * - R6
+     - A 1,024-cycle record places one notch with 7 to 17 kHz of scatter and cannot
+       separate two. The STF ripple moves only 0.001 dB per trim step.
+     - serious
+     - The codes come from a likelihood fit of both NTF zeros to the chirp residual,
+       with resonator 1 moved by at least 12 steps in a second record. The
+       calibration is judged by SNDR within 1 dB of the best code.
+     - the estimator's Monte Carlo on the behavioural model (not yet built)
+   * - R7
+     - The stability ladder had no usable failure test, because clipping OTAs keep
+       the loop from diverging.
+     - minor
+     - An amplitude fails when a labelled resonator output is beyond the OTA's
+       linear swing in more than 5 % of cycles, on a coherent ladder from -7 dBFS.
+     - pytest of the clip criterion and a bench run with halved swing (not yet
+       built)
+   * - R8
+     - The 2,048-point SNDR reads low and spreads, because only 6 noise bins remain
+       in the band.
+     - minor
+     - The gated figure keeps 5 dB of margin and the datasheet uses 16,384 points.
+       Our model gives 78.4 +/- 2.4 dB at 2,048 points and 79.8 +/- 1.2 dB at
+       16,384 over 20 phases at -6 dBFS.
+     - pytest test_short_form_against_long_form, test_sndr_short_and_long_records
+   * - R9
+     - A fault entry with no build leaves old layouts in build/, and a calibrated
+       case can pass the 30-minute run limit.
+     - minor
+     - Every fault entry has build, and the long benches set minutes.
+     - the faults check with and without build (not yet run)
 
 Second review of the plan
 -------------------------
@@ -44,3 +138,100 @@ the shortest simulation that shows each case.
        max_stable_input and the two SNDR faults.
      - cost probe runs in doc/simulation_budget.rst (run); timing of the schematic
        top (not yet run)
+
+Review of the OTA and the simulation budget
+-------------------------------------------
+
+The OTA as built departs from the plan: its common-mode feedback is continuous-time
+(two differential pairs) instead of switched-capacitor, its cascode gates sit on VCM,
+and it makes its own bias from IBIAS. The simulation budget added five rules. Both
+changes were reviewed on the schematic with ngspice and a numpy model of the loop; no
+layout or extraction was used in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The common-mode loop had 65 degrees of margin only while the next stage's
+       0.5 pF sampling capacitor loaded the output. In the other phase (0.25 pF
+       feedback capacitor into a 40 to 110 fF summing node) the margin was 23 to 25
+       degrees at 150 to 240 MHz, at every corner. A 10 uA, 1 ns common-mode kick at
+       ff_cold undershot by 69 % of its peak and rang at 251 MHz. The differential
+       margin in that phase was 44 to 48 degrees.
+     - serious
+     - Fixed in the OTA. The folding sinks are split 80/20 into fixed sinks biased
+       from IBIAS (M10/M11) and CMFB-driven sinks (M12/M13), which cuts the
+       common-mode loop's gain-bandwidth and the load on CMB, and M8/M9 moved to
+       L = 0.5 um. In the worst case (hold phase, no next stage, ff_cold) the kick
+       now shows no undershoot and the differential margin went from 44 to 65
+       degrees on the schematic. The change raised the output common-mode offset
+       under mismatch from 13 to 29 mV rms at tt.
+     - the ota_loop bench (four load cases) with the project rows ota_cm_overshoot
+       (at most 25 %) and ota_phase_margin (at least 55 degrees) on the extracted
+       OTA at every corner
+   * - C2
+     - With hv switches in a real integrator, a 1 V differential step at ss_hot
+       leaves 0.15 % error at the end of the 45 ns window (8/16 um switches, 0.48 %
+       at 2/4 um), against 0.023 % with 100 ohm ideal switches. Switch resistance and
+       junction capacitance use up the OTA's settling margin.
+     - serious
+     - Not fixed here. The GBW target is to be derived with the switch resistance
+       and summing-node parasitics included, in the loop design, and the OTA resized
+       in the integrator issue (about 30 % more input-pair current, 0.12 mA over four
+       OTAs, inside the supply limit).
+     - integrator settling run at ss_hot with the real switch cells, error at most
+       0.1 % (not yet run)
+   * - C3
+     - Rule 5 compared the SNDR of a tight and a loose run within 0.5 dB. A state
+       change of 10 to 100 uV makes the ideal loop's bitstream diverge after 58 to
+       353 cycles, and the short-form SNDR then spreads by 1.5 dB, so two equally
+       accurate runs agreed within 0.5 dB in only 18 % of pairs.
+     - serious
+     - Rule 5 now compares quantities that do not depend on the bitstream's path:
+       resonator states over the first 50 cycles, the charge of one integrator
+       cycle, and the free-ringing notch.
+     - a coarse setting that the check rejects and two tight runs that it passes
+       (not yet run)
+   * - C4
+     - The budget assumed 150 devices, which this architecture cannot reach. The
+       floor is about 177 devices and the plan's estimate about 270, which at the
+       measured rates gives 41 to 77 minutes on eight cores, and 73 to 77 minutes at
+       the 1 ns step even at 177 devices.
+     - serious
+     - doc/simulation_budget.rst now costs CI at 177 and 270 devices and says that
+       CI fits only near the floor with a setting accepted by rule 5. The schematic
+       top is timed before its layout, and the budget goes back to review if it
+       does not fit.
+     - rule-1 timing of the schematic top and a timed CI run (not yet run)
+   * - C5
+     - Running trim_msb_open_spec at one corner and sample barely tests it where the
+       calibrated code is below 16, because the MSB is then never used. At tt the
+       best code left is 15, one step away, which costs under 1 dB in the model.
+     - minor
+     - Rule 3 now runs that fault at the corner and fixed seed with the highest
+       calibrated code (at least 24) and prints the code.
+     - the fault entry trim_msb_open_spec (not yet built)
+   * - C6
+     - A finger-merged netlist that keeps half of Magic's total capacitance can
+       drop every internal OTA node, and those nodes set the margins of C1 (40 fF a
+       node took the damping from 0.16 to 0.07 at ff_cold).
+     - minor
+     - Rule 2 now holds every named net within 10 % of Magic's capacitance, keeps
+       coupling to the summing nodes, and compares the OTA's loop bench on both
+       netlists within 3 degrees.
+     - the merged-extraction check (not yet built)
+
+Cases that the review worked and that held: start-up with AVDD, VCM and IBIAS in
+every order at ss_hot and ff_cold; differential slewing (about 105 V/us at ss_hot);
+the output common mode at full swing (+42 to +47 mV, the next summing node within
+7 mV of VCM); VCM through 2 kohm from one integrator (no change of the differential
+sample, while 10 kohm shifts it by about 6 mV, so the port table must bound VCM's
+source impedance); the current at ff_cold (263 uA per OTA, about 1.09 mA for four
+OTAs and bias); the DC gain margin; and rule 4, which decides the row of at least
+-6 dBFS, with the datasheet figure taken from the full ladder.

@@ -4,80 +4,118 @@ Loop-filter OTA
 The ``ota`` cell is the fully differential amplifier of the four switched-capacitor
 integrators. It is a folded cascode with a pmos input pair, a continuous-time
 common-mode feedback (CMFB) made of two differential pairs, and its own bias, built
-from a single current pushed into ``IBIAS``. The cell holds 21 sg13_hv devices and no
-other element, so its bench has a true operating point with no clock, and every device
-can be drawn by the diff_pair, mirror and mos_array generators. The schematic is
-``xschem/ota.sch`` and the testbench is ``xschem/ota_tb.sch``.
+from a single current pushed into ``IBIAS``. The cell holds 23 sg13_hv devices and no
+other element, so its benches have a true operating point with no clock, and every
+device can be drawn by the diff_pair, mirror and mos_array generators. The schematic
+is ``xschem/ota.sch``. The open-loop bench is ``xschem/ota_tb.sch`` and the loop bench,
+which checks both feedback loops in all four load cases of the integrator, is
+``xschem/ota_loop_tb.sch``.
 
 Circuit
 -------
 
 The input pair M1/M2 takes 100 uA from the tail M3. Its drains are the folding nodes
-FN and FP, where the nmos sinks M10/M11 pull 100 uA each. The 50 uA that the input
-device does not supply flows up through the nmos cascodes M8/M9 to the outputs, which
-are loaded from above by the pmos sources M4/M5 (50 uA each) through the pmos cascodes
-M6/M7. A rising INP takes current out of FN, so more current flows through M8 and OUTN
-falls, which makes OUTP - OUTN = A (INP - INN).
+FN and FP. Each folding node is pulled down by two nmos sinks in parallel, a fixed one
+(M10, M11) that carries 82 uA and one driven by the CMFB (M12, M13) that carries
+20 uA. The 50 uA that the input device does not supply flows up through the nmos
+cascodes M8/M9 to the outputs, which are loaded from above by the pmos sources M4/M5
+(50 uA each) through the pmos cascodes M6/M7. A rising INP takes current out of FN,
+so more current flows through M8 and OUTN falls, which makes
+OUTP - OUTN = A (INP - INN).
 
 We chose a pmos input because the hv nmos has a far lower intrinsic gain than the hv
 pmos (about 40 against 140 at L = 0.45 um), so the nmos side sets the gain and is
 better used as the cascoded, long-channel half. The folding node then sits on an nmos
-cascode, whose gm per capacitance is higher than a pmos cascode's, and the
-non-dominant pole stays far above the unity-gain frequency (phase margin near 80
-degrees).
+cascode, whose gm per capacitance is higher than a pmos cascode's. The pole at the
+folding node is the one that matters for stability, and it sets the phase margin in
+the phase where the output carries no sampling capacitor (see the loop bench below).
 
 The gates of both cascode pairs are tied to ``VCM``. An output then keeps its
 cascodes in saturation from about one nmos threshold below VCM to one pmos threshold
 (with body effect) above it, which is about 0.9 V to 2.5 V. The window holds the
 +/- 0.5 V swing of each output with margin on both sides, and the choice saves a bias
-branch of two devices. The threshold of the cascode devices moves by less than 30 mV over the three
-corners, so the window barely moves either. The cascode gates draw no DC current, but
-VCM must be a low-impedance reference, because the CMFB and the cascodes both hang
-on it.
+branch of two devices. The threshold of the cascode devices moves by less than 30 mV
+over the three corners, so the window barely moves either. The cascode gates draw no
+DC current, but VCM must be a low-impedance reference, because the CMFB and the
+cascodes both hang on it.
 
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
 
 Pair A (MC1/MC2) compares OUTP with VCM and pair B (MC3/MC4) compares OUTN with VCM,
-each with a 20 uA tail (MC5, MC6). The VCM-side drains are summed into the diode MC7,
-which mirrors 1:5 into M10/M11. The output-side drains go to VSS. When the output
-common mode rises, the VCM-side devices take more current, M10/M11 sink more and the
-outputs come down. For a purely differential output the two pairs move in opposite
-directions and their summed current stays constant, so the CMFB does not fight the
-differential signal.
+each with a 20 uA tail (MC5, MC6). The VCM-side drains are summed into the diode MC7
+(node CMB), which mirrors 1:1 into M12 and into M13. The output-side drains go to
+VSS. When the output common mode rises, the VCM-side devices take more current,
+M12/M13 sink more and the outputs come down. For a purely differential output the two
+pairs move in opposite directions and their summed current stays constant, so the
+CMFB does not fight the differential signal.
+
+Only a fifth of the folding current passes through the CMFB, and that is what keeps
+the common-mode loop stable. The loop's unity-gain frequency is set by the
+CMFB-driven sink current and the sense pairs' gm/Id against the output capacitance,
+and its second pole is MC7's gm against the capacitance of CMB. With the whole sink
+on CMB (the circuit before the review) the loop crossed at about 200 MHz when the
+output carried only the feedback capacitor, right on top of the CMB pole, and rang.
+With the 80/20 split the loop gain and the CMB capacitance both fall by about five
+times, so the crossing moves down to 60 to 85 MHz while the CMB pole moves up. The
+cost is a slower common-mode loop in the heavily loaded phase (9 to 13 MHz, a time
+constant near 17 ns at ss_hot) and a DC common-mode loop gain of 52 to 55 dB instead
+of 65 to 68 dB.
+
+Because the CMFB now controls only 20 uA, the output common mode is five times more
+sensitive to any error between the fixed sinks and the pmos currents. A 1 uA error
+moves it by about 21 mV. The width of M10/M11 (2.07 um per finger against 2 um in
+MB1) is chosen so that the output common mode sits at VCM at tt, and M10/M11 use the
+same length as MB1 so that the ratio holds over the corners (within 3 mV at rest and
+14 mV at +/- 1 V). Device mismatch is not trimmed out. Forty samples of
+``mos_tt_mismatch`` gave an output common-mode offset of 29 mV rms (13 mV before the
+change), with a worst sample of -66 mV. A 70/30 split (M12/M13 with six 0.75 um
+fingers against four in MC7) brought this down to 23 mV, but left only 53 degrees of
+common-mode margin with the stand-in and 40 degrees with the heavier layout estimate
+given under Results, so the split stays at 80/20.
 
 The pairs run at gm/Id of 4 to 5 (overdrive near 0.4 V) to widen their linear range.
-Even so, at +/- 0.5 V per output they are well into steering, and the common-mode loop
-gain falls there. The output common mode then drifts upwards by 40 to 55 mV at +/- 1 V
-differential and by 80 to 150 mV at +/- 1.2 V. A larger overdrive would need more
-headroom than the tails have, because MC5/MC6 already have the smallest saturation
-margin in the cell.
-
-The CMFB pole at CMB is set by MC7's gm against the gates of M10/M11, which is why
-those devices stay at L = 1 um. At L = 2 um the gain rose by about 4 dB, but the
-common-mode phase margin fell to 40 degrees.
+At +/- 0.5 V per output they are fully steered, so the common-mode loop gain falls
+there, and the output common mode then depends on how well the sink currents are
+balanced. It stays within 14 mV of VCM at +/- 1 V differential. A larger
+overdrive would need more headroom than the tails have, because MC5/MC6 already have
+the smallest saturation margin in the cell.
 
 Bias
 ~~~~
 
-``IBIAS`` takes 10 uA into the diode MB1. MB2 copies it 1:1 into the pmos diode MB3,
-which sets VBP for the tail M3 (x10), the sources M4/M5 (x5 each) and the CMFB tails
-MC5/MC6 (x2 each). The nominal AVDD current is therefore 25 units of 10 uA, 250 uA.
-The simulated current is 259 to 264 uA, because MB2's drain sits at VBP (2.5 V) while
-MB1's sits at 0.9 V, so the copy runs about 4 % high. The current pushed into IBIAS
-is not part of the AVDD figure.
+``IBIAS`` takes 10 uA into the diode MB1. MB1 sets the gates of the fixed sinks M10/M11
+directly (about 8.2 times its current each), and MB2 copies it 1:1 into the pmos
+diode MB3, which sets VBP for the tail M3 (x10), the sources M4/M5 (x5 each) and the
+CMFB tails MC5/MC6 (x2 each). The nominal AVDD current is therefore 25 units of
+10 uA, 250 uA. The simulated current is 254 to 257 uA, because MB2's drain sits at
+VBP (2.5 V) while MB1's sits at 1.0 V, so the copy runs about 2 % high. The current
+pushed into IBIAS is not part of the AVDD figure. Note that the IBIAS node now carries
+the gates of M10/M11 (about 0.6 pF), so the 10 uA takes about 60 ns to charge it at
+power-up.
 
 Why these sizes
 ~~~~~~~~~~~~~~~
 
-The unity-gain frequency is gm1 / (2 pi C) with C about 0.71 pF per side. M1/M2 run at
-gm/Id of 10 to 12 with L = 0.45 um, which gives gm1 = 0.50 mS at ss_hot and 110 MHz.
-Their gate capacitance is about 70 fF, which is part of the 0.11 pF that the bench
-adds to the summing node. The gain is gm1 times the output resistance, and that is
-limited on the nmos side by gm8 ro8 times ro10 in parallel with ro1. M8/M9 and M10/M11
-therefore use L = 1 um. The pmos current sources use L = 1 um at gm/Id near 9, which
-keeps their saturation voltage low and leaves headroom for the CMFB tails. MB1/MB2 use
-L = 2 um so that their copy error stays small.
+The unity-gain frequency is gm1 / (2 pi C) with C about 0.71 pF per side in the
+integrating phase. M1/M2 run at gm/Id of 9 to 10 with L = 0.45 um, which gives
+gm1 = 0.46 mS at ss_hot and 102 MHz. Their gate capacitance is about 55 fF, which is
+part of the 0.11 pF that the bench adds to the summing node. The input pair was made
+narrower (48 um instead of 60 um), which costs about 8 % of the GBW and buys about
+3.5 degrees of phase margin in the unloaded phase, where the crossing is about five
+times higher.
+
+The gain is gm1 times the output resistance, and that is limited on the nmos side by
+gm8 ro8 times ro10, ro12 and ro1 in parallel. M8/M9 use L = 0.5 um, because the
+folding-node pole is gm8 against the capacitance of FN, and shortening them from 1 um
+raised the margin in the unloaded phase by about 15 degrees. Their gm8 ro8 is then
+only about 43, and the lost gain is won back by running the fixed sinks at L = 3 um
+(gm ro about 130). The pmos current sources use L = 1 um at gm/Id near 9, which keeps
+their saturation voltage low and leaves headroom for the CMFB tails. MB1/MB2 use
+L = 3 um, like the fixed sinks, which also halves the copy error of MB2. M12/M13 and
+MC7 stay at L = 1 um, because a longer CMB device pulls the CMB pole down. In a trial
+of the 70/30 split with these devices at L = 1.5 um, the common-mode margin with the
+inputs held fell to 44 degrees with the extraction stand-in.
 
 Ports
 -----
@@ -101,43 +139,48 @@ Devices
 The w column is the total width as the kit's symbol means it, and wf is the width of
 one finger. Every per-finger width is a multiple of 0.01 um and at least 0.5 um.
 
-======== ===== ====== ====== === ======= =================================== ==========================
-Device   Type  w (um) l (um) ng  wf (um) Role                                Generator cell
-======== ===== ====== ====== === ======= =================================== ==========================
-M1, M2   pmos  60     0.45   12  5       input pair, 50 uA each              diff_pair, fingers 12
-M3       pmos  200    1.0    20  10      tail, 100 uA                        mirror with MB3, ratio 10
-MB3      pmos  20     1.0    2   10      VBP diode, 10 uA                    reference of that mirror
-M4, M5   pmos  100    1.0    10  10      top current sources, 50 uA each     diff_pair, fingers 10
-M6       pmos  30     0.45   6   5       cascode of OUTN, gate on VCM        mos_array DAAAAAAD
-M7       pmos  30     0.45   6   5       cascode of OUTP, gate on VCM        mos_array DAAAAAAD
-M8       nmos  30     1.0    6   5       cascode of OUTN, gate on VCM        mos_array DAAAAAAD
-M9       nmos  30     1.0    6   5       cascode of OUTP, gate on VCM        mos_array DAAAAAAD
-M10, M11 nmos  15     1.0    10  1.5     folding sinks, 100 uA each          diff_pair, fingers 10
-MC7      nmos  3      1.0    2   1.5     CMFB diode, 20 uA                   mos_array DAAD
-MC1, MC2 pmos  4      1.0    2   2       CMFB pair A (OUTP against VCM)      diff_pair, fingers 2
-MC3, MC4 pmos  4      1.0    2   2       CMFB pair B (OUTN against VCM)      diff_pair, fingers 2
-MC5, MC6 pmos  40     1.0    4   10      CMFB tails, 20 uA each              diff_pair, fingers 4
-MB1      nmos  4      2.0    2   2       IBIAS diode                         mirror with MB2, ratio 1
-MB2      nmos  4      2.0    2   2       copy of IBIAS into MB3              output of that mirror
-======== ===== ====== ====== === ======= =================================== ==========================
+======== ===== ====== ====== === ======= ======================================= ==========================
+Device   Type  w (um) l (um) ng  wf (um) Role                                    Generator cell
+======== ===== ====== ====== === ======= ======================================= ==========================
+M1, M2   pmos  48     0.45   12  4       input pair, 51 uA each                  diff_pair, fingers 12
+M3       pmos  200    1.0    20  10      tail, 100 uA                            mirror with MB3, ratio 10
+MB3      pmos  20     1.0    2   10      VBP diode, 10 uA                        reference of that mirror
+M4, M5   pmos  100    1.0    10  10      top current sources, 51 uA each         diff_pair, fingers 10
+M6       pmos  30     0.45   6   5       cascode of OUTN, gate on VCM            mos_array DAAAAAAD
+M7       pmos  30     0.45   6   5       cascode of OUTP, gate on VCM            mos_array DAAAAAAD
+M8       nmos  30     0.5    6   5       cascode of OUTN, gate on VCM            mos_array DAAAAAAD
+M9       nmos  30     0.5    6   5       cascode of OUTP, gate on VCM            mos_array DAAAAAAD
+M10, M11 nmos  33.12  3.0    16  2.07    fixed folding sinks, 82 uA each         diff_pair, fingers 16
+M12, M13 nmos  3      1.0    2   1.5     CMFB folding sinks, 20 uA each          diff_pair, fingers 2
+MC7      nmos  3      1.0    2   1.5     CMFB diode, 20 uA                       mos_array DAAD
+MC1, MC2 pmos  4      1.0    2   2       CMFB pair A (OUTP against VCM)          diff_pair, fingers 2
+MC3, MC4 pmos  4      1.0    2   2       CMFB pair B (OUTN against VCM)          diff_pair, fingers 2
+MC5, MC6 pmos  40     1.0    4   10      CMFB tails, 20 uA each                  diff_pair, fingers 4
+MB1      nmos  4      3.0    2   2       IBIAS diode, gate of M10/M11            mirror with MB2, ratio 1
+MB2      nmos  4      3.0    2   2       copy of IBIAS into MB3                  output of that mirror
+======== ===== ====== ====== === ======= ======================================= ==========================
 
 Each generator cell joins the sources of its devices, so the cascodes, whose sources
 are separate nodes, are drawn as four single-device rows. The pairs that set the
-offset (M1/M2, M4/M5, M10/M11) are common-centroid. M10/M11 and MC7 are in separate
-cells, so their 1:5 ratio is only as good as the match between cells. This is
-harmless because the CMFB absorbs the error, at the cost of a few millivolts of output
-common mode. MB3 : M3 and MB1 : MB2 match the mirror generator exactly, with a
-two-finger reference and 2 x ratio output fingers.
+offset (M1/M2, M4/M5, M10/M11, M12/M13) are common-centroid. MC7 and M12/M13 have the
+same finger, so their 1:1 ratio holds over the corners, but they sit in separate
+cells. M10/M11 and MB1 are also in separate cells, and their per-finger widths differ
+on purpose (see above). Both ratios set the output common mode, so these cells should
+be placed close together. MB3 : M3 and MB1 : MB2 match the mirror generator exactly,
+with a two-finger reference and 2 x ratio output fingers.
 
-Testbench
----------
+Testbenches
+-----------
 
-The bench drives the OTA open loop and loads each output as the integrator does during
-its integrating phase. Each output carries the next stage's 0.5 pF sampling capacitor
-(``cnext``) and the 0.25 pF integrating capacitor (``cfb``), whose far side sees 0.61 pF
-to VCM (``csum``, the 0.5 pF sampling capacitor plus 0.11 pF for the OTA input and
-wiring). That gives a feedback factor of 0.25 / 0.86 = 0.29 and about 0.71 pF per
-side, including the cell's own drain capacitance.
+Open-loop bench
+~~~~~~~~~~~~~~~
+
+``ota_tb`` drives the OTA open loop and loads each output as the integrator does
+during its integrating phase. Each output carries the next stage's 0.5 pF sampling
+capacitor (``cnext``) and the 0.25 pF integrating capacitor (``cfb``), whose far side
+sees 0.61 pF to VCM (``csum``, the 0.5 pF sampling capacitor plus 0.11 pF for the OTA
+input and wiring). That gives a feedback factor of 0.25 / 0.86 = 0.29 and about
+0.71 pF per side, including the cell's own drain capacitance.
 
 The operating point is closed by 1 GH inductors from each output back to the opposite
 input, so the outputs cannot rail on offset, and the AC drive of +/- 0.5 V enters
@@ -154,38 +197,101 @@ gbw_mhz          frequency where the gain crosses 0 dB
 phase_margin_deg 180 degrees plus the phase at that frequency
 ================ ===========================================================
 
+Loop bench
+~~~~~~~~~~
+
+The integrator loads the OTA differently in its two clock phases, and the lightest
+load is the one that decides stability. ``ota_loop_tb`` therefore checks the cell in
+four load cases, with the cell as a black box and no loop broken inside it:
+
+=========== ============================= =========================================
+Load case   Output load per side          Summing node (``csum`` to VCM)
+=========== ============================= =========================================
+int_next    ``cfb`` and ``cnext`` 0.5 pF  0.61 pF (integrating, next stage sampling)
+int_nonext  ``cfb``                       0.61 pF
+hold_next   ``cfb`` and ``cnext`` 0.5 pF  0.11 pF (OTA input and wiring only)
+hold_nonext ``cfb``                       0.11 pF
+=========== ============================= =========================================
+
+The deck holds eight copies of ``ota``, two for each load case:
+
+* An open-loop copy (``xol_CASE``) is set up as in ``ota_tb``, with the AC drive on
+  the inputs and ``cfb`` into a separate summing node (``SUMP_CASE``, ``SUMN_CASE``).
+  Its phase margin is taken from the loop gain (V(SUMP) - V(SUMN)) / (V(INP) - V(INN)),
+  which is the open-loop gain times the feedback factor. In the hold phases the
+  feedback factor is 0.69, so the unity-gain crossing of the open-loop gain alone is
+  not where the loop crosses.
+* A closed-loop copy (``xcl_CASE``) has ``cfb`` from each output to the opposite
+  input, as in the integrator, with ``csum`` minus the 0.07 pF OTA input (``cin``)
+  on each input. A 10 uA, 1 ns current pulse (``ikick``) into both outputs at 2 ns
+  kicks the output common mode, and the response is judged by how far it swings back
+  below its rest value, in percent of its peak. A second-order loop with 45 degrees of
+  margin undershoots by about 23 %.
+
+The operating point of every copy is closed by 1 GOhm resistors from each output to
+the opposite input. ``ota_tb``'s 1 GH inductors, and the 1 F drive capacitors left in
+place, stall the transient on extracted netlists (timestep too small at the first
+point), so the resistors are used here and the control block shrinks the drive
+capacitors to 1 fF before the transient. The deck prints:
+
+==================== =================================================================
+Figure               Meaning
+==================== =================================================================
+pm_deg_CASE          phase margin of the loop gain in each load case
+phase_margin_min_deg smallest of the four
+cm_pct_CASE          common-mode undershoot after the kick in each load case, in % of
+                     its peak, in steps of 0.01 %
+cm_overshoot_pct     largest of the four
+==================== =================================================================
+
+A measurement that finds no crossing, a transient that stops early or a missing
+response makes the deck print an ``ERROR`` line and leave ngspice with exit code 1
+before the affected figure is printed. The deck takes about 9 s on the schematic and
+about 100 s on an extracted cell.
+
 The netlists are made from the repository's root with::
 
     xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
         -o build/xschem -N ota.spice xschem/ota.sch
     xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
         -o build/xschem -N ota_tb.spice xschem/ota_tb.sch
+    xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+        -o build/xschem -N ota_loop_tb.spice xschem/ota_loop_tb.sch
 
 Note that xschem keeps only the last ``--tcl`` option, so both settings go into one.
-The deck holds ``.lib cornerMOShv.lib mos_tt`` and ``.param vdd=3.3 vdiff=0`` for runs by
-hand. signoff drops the ``.lib`` line and sets its own vdd, models and temperature.
+The bench decks hold ``.lib cornerMOShv.lib mos_tt`` and ``.param vdd=3.3`` for runs
+by hand. signoff drops the ``.lib`` line and the copy of ``ota``, and sets its own vdd,
+models and temperature.
 
 Results
 -------
 
-All figures are from the schematic. The first four rows were made by
-``signoff sim signoff/modulator.toml ota --schematic --corner CORNER``, with
-``--at vdiff=1`` added for the swing row (``vdiff=-1`` gives the same figures).
+All figures in this table are from the schematic, made from the repository's root.
+The ``ota`` and ``ota_loop`` rows were made by ``signoff sim signoff/modulator.toml
+BENCH --schematic --corner CORNER``, with ``--at vdiff=1,-1`` added for the swing row
+(both signs give the same figures).
 
 =============================================== ====== ====== =======
 Figure                                          tt     ss_hot ff_cold
 =============================================== ====== ====== =======
-dc_gain_db                                      71.8   70.8   72.0
-gbw_mhz                                         123.3  109.3  140.9
-phase_margin_deg                                79.3   79.7   78.7
-dc_gain_db at OUTP - OUTN = +/- 1 V             71.0   69.7   72.5
-AVDD current (uA)                               261.0  259.0  263.5
-output common mode - VCM at rest (mV)           +14    +19    +10
-output common mode - VCM at +/- 1 V (mV)        +40    +43    +54
-smallest saturation margin at rest (V)          0.25   0.19   0.31
-common-mode loop unity-gain frequency (MHz)     49.8   42.9   58.9
-common-mode loop phase margin (degrees)         65.2   65.5   65.0
+dc_gain_db                                      69.3   68.8   69.5
+gbw_mhz                                         114.1  101.8  129.8
+phase_margin_deg                                84.5   84.6   84.4
+dc_gain_db at OUTP - OUTN = +/- 1 V             68.5   68.0   69.0
+phase_margin_min_deg (hold_nonext)              66.1   66.5   65.3
+cm_overshoot_pct                                0      0      0
+AVDD current (uA)                               255.6  254.5  257.0
+output common mode - VCM at rest (mV)           -0.1   -1.9   +2.6
+output common mode - VCM at +/- 1 V (mV)        -0.1   -0.1   +13.5
+smallest saturation margin at rest (V)          0.26   0.20   0.32
+common-mode loop unity-gain frequency (MHz)     10.8   9.3    12.7
+common-mode loop phase margin (degrees)         88.9   89.0   88.9
+CM loop phase margin, hold_nonext (degrees)     75.9   76.0   75.9
 =============================================== ====== ====== =======
+
+The phase margins of the other load cases are 88.4 to 88.5 (int_next), 84.5 to 84.8
+(int_nonext) and 85.5 to 85.7 degrees (hold_next), and every load case gives 0 % on
+the kick.
 
 The current, common-mode and margin rows come from ngspice runs of
 ``build/xschem/ota_tb.spice`` with ``op`` and prints added to its control block. They
@@ -199,23 +305,108 @@ example::
 
 The saturation margin is ``|vds| - vdss`` of each device, printed the same way as
 ``@n.x1.xm10.nsg13_hv_nmos[vds]``. The smallest one always belongs to the CMFB tails
-MC5/MC6. At +/- 1 V it falls to 0.07 V at ss_hot, where the tail of the pair whose
+MC5/MC6. At +/- 1 V it falls to 0.08 V at ss_hot, where the tail of the pair whose
 output is high is squeezed by the rising common source. The next smallest margins are
-M10/M11 (0.34 V at ss_hot) and, at full swing, the cascodes on the low and high
-outputs (0.30 V).
+the nmos cascode on the low output (0.24 V) and M10/M11 (0.36 V at ss_hot).
 
-The common-mode loop was measured once on a copy of the bench in which the gates of
-MC1 and MC3 were taken out to their own nodes, fed with the output voltages through
-1 GH inductors and with the AC test signal through 1 F capacitors. Its DC loop gain is
-65 to 68 dB.
+The common-mode loop rows come from a scratch deck that is not kept in the
+repository. It uses a copy of ``ota`` in which the gates of MC1 and MC3 are taken out
+to two extra ports, fed with the output voltages through 1 GH inductors and with the
+AC test signal through 1 F capacitors, and the loop gain is minus the output common
+mode over the test signal. The first two rows are for the ``ota_tb`` load with the
+OTA inputs held at VCM through 1 F, as in the figures before the review. The
+hold_nonext row also holds the inputs, which is the harder case. With the inputs left
+floating as summing nodes (``cfb`` to the opposite input and 0.05 pF to VCM), as in
+the integrator, that margin is 88.5 to 88.7 degrees. The DC loop gain is 52 to
+55 dB.
 
-Beyond +/- 1 V the gain holds above 60 dB up to about +/- 1.4 V (62.7 dB at ff_cold),
-but the output common mode is then 0.16 to 0.24 V high and the high output reaches
-the top of its window (2.55 V at tt). The modulator should therefore treat +/- 1 V as
-the linear swing.
+At +/- 1.2 V the gain is still 67.2 dB at ss_hot, but the cascodes on the low and
+high outputs then come within 0.15 to 0.2 V of the edge of saturation and the output
+common mode sits 72 mV above VCM at ff_cold. The modulator should therefore treat +/- 1 V
+as the linear swing.
+
+Extraction stand-in
+~~~~~~~~~~~~~~~~~~~
+
+Until the layout is redrawn, extraction is stood in for by 40 fF from every internal
+node of ``ota`` to VSS and 20 fF on each output. The loop bench was run on that
+netlist by hand, in ``build/ota`` beside the kit's ``.spiceinit``. For ff_cold::
+
+    awk '/^XM/ { for (i = 2; i <= 5; i++) if ($i !~ /^(AVDD|VSS|INP|INN|OUTP|OUTN|VCM|IBIAS)$/) node[$i] = 1 }
+         /^\.ends/ { for (n in node) print "Cx_" n, n, "VSS 40f"; print "Cx_OUTP OUTP VSS 20f"; print "Cx_OUTN OUTN VSS 20f" }
+         { print }' ../xschem/ota.spice > ota_p40.spice
+    sed -e '/^\* expanding/,$d' -e 's/mos_tt/mos_ff/' \
+        -e 's/^\.control/.temp -40\n.include ota_p40.spice\n.control/' \
+        ../xschem/ota_loop_tb.spice > loop_p40_ff_cold.spice
+    echo .end >> loop_p40_ff_cold.spice
+    ngspice -b loop_p40_ff_cold.spice
+
+The common-mode loop rows use the loop-break copy above with the same capacitors.
+
+=============================================== ====== ====== =======
+Figure, with the stand-in                       tt     ss_hot ff_cold
+=============================================== ====== ====== =======
+phase_margin_min_deg (hold_nonext)              64.0   64.3   63.6
+cm_overshoot_pct                                0      0      0
+CM loop phase margin, hold_nonext, inputs held  65.3   65.4   65.5
+CM loop phase margin, hold_nonext, floating     80.5   80.7   80.6
+=============================================== ====== ====== =======
+
+Note that the stand-in is lighter than the parasitics of the present layout. The
+extracted layout of the circuit before the review lost about 7 degrees more
+differential margin in the hold_nonext case than the stand-in did, and it kicked
+harder (see the review below). Its folding nodes and CMB carry dummy fingers whose
+junctions are extracted with large source areas. With +110 fF on FN and FP, +100 fF
+on CMB and +60 fF on CTA and CTB (40 fF elsewhere) the new circuit still gives 56
+degrees of differential margin at every corner, 54 degrees of common-mode margin with
+the inputs held (71 floating) and a kick of about 5.5 % at ss_hot and ff_cold.
+
+Review
+------
+
+The design review found this fault (C1): the common-mode loop was stable only while
+the next stage's 0.5 pF sampling capacitor hung on the output. With only the feedback
+capacitor into a small summing node, the loop crossed at 170 to 240 MHz with about 20
+degrees of margin (10 degrees with the inputs held), a common-mode kick undershot by
+60 to 71 % of its peak, and the differential margin in that phase was 44 to 48
+degrees. The cause was the whole folding sink hanging on CMB, which gave the loop a
+high unity-gain frequency and put the large gate capacitance of M10/M11 on its second
+pole.
+
+The sinks were split into a fixed part M10/M11 on the IBIAS diode and a CMFB part
+M12/M13 that takes a fifth of the current, with MC7 mirroring 1:1. To keep the
+differential margin in the unloaded phase, M8/M9 were shortened to L = 0.5 um and
+M1/M2 narrowed to 48 um, and the lost gain was won back with M10/M11 and MB1/MB2 at
+L = 3 um. The cell grew from 21 to 23 devices and its current fell by 5 uA. The
+loop bench was run on the old circuit in the same way (the extracted rows with
+``signoff sim signoff/modulator.toml ota_loop --corner CORNER`` on the old layout):
+
+=============================================== ===================== =====================
+Figure, tt / ss_hot / ff_cold                   before                after
+=============================================== ===================== =====================
+cm_overshoot_pct, schematic                     64.8 / 60.1 / 71.3    0 / 0 / 0
+cm_overshoot_pct, stand-in                      70.0 / 66.7 / 74.1    0 / 0 / 0
+cm_overshoot_pct, extracted layout              86.7 / 83.9 / 90.5    (to be redrawn)
+phase_margin_min_deg, schematic                 46.3 / 47.8 / 44.0    66.1 / 66.5 / 65.3
+phase_margin_min_deg, stand-in                  46.4 / 47.6 / 44.6    64.0 / 64.3 / 63.6
+phase_margin_min_deg, extracted layout          39.1 / 39.8 / 38.0    (to be redrawn)
+CM loop margin, hold_nonext, held, schematic    10.4 / 11.3 / 9.4     75.9 / 76.0 / 75.9
+CM loop margin, hold_nonext, held, stand-in     -0.7 / 0.3 / -1.7     65.3 / 65.4 / 65.5
+CM loop margin, hold_nonext, floating, stand-in 12.1 / 13.1 / 11.1    80.5 / 80.7 / 80.6
+dc_gain_db, schematic                           71.8 / 70.8 / 72.0    69.3 / 68.8 / 69.5
+gbw_mhz, schematic                              123.3 / 109.3 / 140.9 114.1 / 101.8 / 129.8
+=============================================== ===================== =====================
+
+In every case the worst load is hold_nonext. Before the change the kick also undershot
+by 36 to 39 % in int_nonext on the schematic.
 
 Layout
 ------
+
+The layout below was drawn for the circuit before the review (21 devices, with
+M10/M11 on CMB, M8/M9 at L = 1 um, M1/M2 at 60 um and MB1/MB2 at L = 2 um). It has to
+be redrawn from the device table above, and LVS against the schematic fails until
+then. The extracted figures at the end of this section also belong to that circuit.
 
 The layout is drawn by ``layout/cells/ota.tcl`` from ten generator cells (twelve
 instances) and is built from the repository's root with ``make build/mag/ota.mag``,

@@ -174,28 +174,68 @@ half of Magic's capacitance.
 Rules for the modulator issues
 ------------------------------
 
-These rules come from the measurements above and apply to the parts that are not
-built yet:
+These rules come from the measurements above and from the review of this page
+(doc/design_review.rst, C3 to C6), and apply to the parts that are not built yet:
 
 1. The first modulator issue counts the devices of the schematic top and times it
-   with this probe's method over 256 cycles before any layout of the top is drawn.
-   The CI runs are then costed at the measured rate, not at 0.15 s per cycle.
+   with this probe's method over 256 cycles, at a step and tolerance that rule 5 has
+   accepted, before any layout of the top is drawn. The CI runs are then costed at
+   that measured rate and device count, not at 0.15 s per cycle or 150 devices.
 2. The extracted top is simulated as a finger-merged netlist given to sign-off as
-   ``extracted``, so that its device count stays that of the schematic.
-3. In CI, each planted SNDR fault (cap_mis_size_8pct, trim_msb_open_spec) runs at
-   one corner and one sample, through a project row of the modulator's
-   configuration that holds the same limit at that corner. The other corners are
-   characterisation.
+   ``extracted``, so that its device count stays that of the schematic. Sign-off only
+   asks that it keep half of Magic's total capacitance, which the large nets alone
+   can satisfy, so our merge must also keep every named net's capacitance within
+   10 % of Magic's (the OTA's FN, FP, UN, UP, CMB, CTA, CTB, TAIL, the summing nodes,
+   the outputs and VCM) and every coupling capacitance to a summing node. The OTA's
+   loop bench must give phase margins within 3 degrees on both netlists.
+3. In CI, each planted SNDR fault runs at one corner and one sample, through a
+   project row of the modulator's configuration that holds the same limit there.
+   cap_mis_size_8pct may use any corner. trim_msb_open_spec runs at the corner and
+   fixed seed whose calibrated code is highest (at least 24), so that the missing MSB
+   is really exercised, and the bench prints that code with the figure.
 4. The CI stability ladder ends at -5 dBFS: three rungs (-7, -6, -5 dBFS) decide the
-   row max_stable_input (at least -6 dBFS). The rungs up to +1 dBFS are
+   row max_stable_input (at least -6 dBFS). A pass then prints -5, so the datasheet
+   takes the maximum stable input from the full ladder up to +1 dBFS, run in
    characterisation.
-5. The tran step and tolerances of the long benches are set against a tight run
-   (reltol 1e-4, step 0.2 ns) of the same bench, and the SNDR of the two must agree
-   within 0.5 dB before the looser setting is used.
+5. A looser step or tolerance is accepted only against a tight run (reltol 1e-4,
+   step 0.2 ns) on quantities that do not depend on the bitstream's path: the
+   resonator states over the first 50 cycles (within 1 mV), the charge an integrator
+   transfers in one cycle, and the free-ringing notch of the trim bench. Two SNDR
+   figures are not compared, because a state change of 10 to 100 uV makes the
+   bitstream diverge within a few hundred cycles and the short-form SNDR then
+   spreads by 1.5 dB from run to run. The check must reject a setting known to be
+   too coarse and pass two tight runs with different start phases.
 
-With rules 1 to 4 the top's CI runs come to about 51,000 cycles (sndr at three
+What CI can hold
+----------------
+
+With rules 3 and 4 the top's CI runs come to about 51,000 cycles (sndr at three
 corners 12,700, sndr_mc at six runs 25,300, the short ladder 4,800, the two SNDR
-faults 8,400), or 200 to 300 core-minutes at 0.24 to 0.35 s per cycle, plus about
-45 core-minutes for the trim bench and its faults. That is 31 to 43 minutes on
-eight perfectly packed cores, with the longest single run (one sndr_mc sample) at
-17 to 25 minutes. On a two-core machine CI would not fit at all.
+faults 8,400). The device count of the top is not known yet. A floor for this
+architecture is about 177 devices (four OTAs of 21, eight switches for each
+integrator, a comparator of about 17, DAC, trim and clock switches, bias), and the
+plan's own estimate is about 270. At the measured 1.6 to 2.3 ms per device and cycle,
+which uses a step and tolerance not yet checked by rule 5, that gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - s per cycle
+     - top runs (core-minutes)
+     - with trim bench and the rest (minutes on 8 cores, perfect packing)
+   * - 177
+     - 0.28 to 0.41
+     - 240 to 350
+     - 41 to 54
+   * - 270
+     - 0.43 to 0.62
+     - 370 to 530
+     - 56 to 77
+
+At the 1 ns step (3.3 to 3.5 ms per device and cycle) even 177 devices take 73 to
+77 minutes. So CI fits the 60 minutes only near the device floor and with a looser
+setting that rule 5 accepts, and on a two-core machine it does not fit at all. The
+plan fixes the floor of the counts at 2,048 SNDR points and two mismatch samples. If
+the rule-1 timing of the schematic top shows that CI cannot fit, the budget goes back
+to review with the measured figures before the top is laid out.

@@ -10,7 +10,7 @@ N -620 -150 -650 -150 {lab=INP}
 N -580 -150 -550 -150 {lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -150 0 0 {name=M1
 l=0.45u
-w=60u
+w=48u
 ng=12
 m=1
 model=sg13_hv_pmos
@@ -22,7 +22,7 @@ N -370 -150 -400 -150 {lab=INN}
 N -330 -150 -300 -150 {lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -350 -150 0 0 {name=M2
 l=0.45u
-w=60u
+w=48u
 ng=12
 m=1
 model=sg13_hv_pmos
@@ -93,7 +93,7 @@ N -80 130 -80 160 {lab=FN}
 N -120 100 -150 100 {lab=VCM}
 N -80 100 -50 100 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 100 0 0 {name=M8
-l=1u
+l=0.5u
 w=30u
 ng=6
 m=1
@@ -105,7 +105,7 @@ N 270 130 270 160 {lab=FP}
 N 230 100 200 100 {lab=VCM}
 N 270 100 300 100 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 100 0 0 {name=M9
-l=1u
+l=0.5u
 w=30u
 ng=6
 m=1
@@ -114,24 +114,48 @@ spiceprefix=X
 }
 N -80 320 -80 290 {lab=FN}
 N -80 380 -80 410 {lab=VSS}
-N -120 350 -150 350 {lab=CMB}
+N -120 350 -150 350 {lab=IBIAS}
 N -80 350 -50 350 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 350 0 0 {name=M10
-l=1u
-w=15u
-ng=10
+l=3u
+w=33.12u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 N 270 320 270 290 {lab=FP}
 N 270 380 270 410 {lab=VSS}
-N 230 350 200 350 {lab=CMB}
+N 230 350 200 350 {lab=IBIAS}
 N 270 350 300 350 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 350 0 0 {name=M11
+l=3u
+w=33.12u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 470 320 470 290 {lab=FN}
+N 470 380 470 410 {lab=VSS}
+N 430 350 400 350 {lab=CMB}
+N 470 350 500 350 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 350 0 0 {name=M12
 l=1u
-w=15u
-ng=10
+w=3u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 720 320 720 290 {lab=FP}
+N 720 380 720 410 {lab=VSS}
+N 680 350 650 350 {lab=CMB}
+N 720 350 750 350 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=M13
+l=1u
+w=3u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -225,7 +249,7 @@ N -880 380 -880 410 {lab=VSS}
 N -920 350 -950 350 {lab=IBIAS}
 N -880 350 -850 350 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 350 0 0 {name=MB1
-l=2u
+l=3u
 w=4u
 ng=2
 m=1
@@ -237,7 +261,7 @@ N -630 380 -630 410 {lab=VSS}
 N -670 350 -700 350 {lab=IBIAS}
 N -630 350 -600 350 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -650 350 0 0 {name=MB2
-l=2u
+l=3u
 w=4u
 ng=2
 m=1
@@ -294,11 +318,11 @@ C {lab_pin.sym} 200 100 0 0 {name=l35 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 300 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 290 0 1 {name=l37 sig_type=std_logic lab=FN}
 C {lab_pin.sym} -80 410 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -150 350 0 0 {name=l39 sig_type=std_logic lab=CMB}
+C {lab_pin.sym} -150 350 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -50 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 290 0 1 {name=l41 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 270 410 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 200 350 0 0 {name=l43 sig_type=std_logic lab=CMB}
+C {lab_pin.sym} 200 350 0 0 {name=l43 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 300 350 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 -210 0 1 {name=l45 sig_type=std_logic lab=CTA}
 C {lab_pin.sym} 670 -90 0 1 {name=l46 sig_type=std_logic lab=VSS}
@@ -340,6 +364,14 @@ C {lab_pin.sym} -880 -460 0 1 {name=l81 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -880 -340 0 1 {name=l82 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -950 -400 0 0 {name=l83 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -850 -400 0 1 {name=l84 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 470 290 0 1 {name=l85 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 470 410 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 350 0 0 {name=l87 sig_type=std_logic lab=CMB}
+C {lab_pin.sym} 500 350 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 290 0 1 {name=l89 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 720 410 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 650 350 0 0 {name=l91 sig_type=std_logic lab=CMB}
+C {lab_pin.sym} 750 350 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {iopin.sym} -1300 -400 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -1300 -350 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -300 0 0 {name=p3 lab=INP}

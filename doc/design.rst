@@ -1,0 +1,496 @@
+Loop design
+===========
+
+The modulator is a fourth-order bandpass loop of two switched-capacitor LDI
+resonators and a 1-bit quantizer, clocked at 10 MHz and centred on fs/4. Its noise
+transfer function is (1 + z^-2)^2 with every pole at the origin, the signal sees
+two clocks of delay, and a full-scale input is a differential sine of amplitude
+VREFP - VREFN = 1 V. The design equations are in ``python/kohma/design.py`` and the
+behavioural model in ``python/kohma/model.py``. Every table on this page is
+printed, from the repository's root, by::
+
+    PYTHONPATH=python python3 -m kohma.design            # about 5 s
+    PYTHONPATH=python python3 -m kohma.design --faults   # adds the fault table, about 25 s
+
+========================= ============================
+Quantity                  Value
+========================= ============================
+sampling rate             10 MHz
+centre                    2.5 MHz (fs/4)
+band                      2.475 to 2.525 MHz, OSR 100
+VCM                       1.65 V
+VREFP, VREFN              2.15 V, 1.15 V
+full scale                1 V differential amplitude
+OTA linear swing          +/- 1 V differential
+settling window           45 ns to 0.1 %
+========================= ============================
+
+Noise transfer function
+-----------------------
+
+We start from the second-order lowpass loop, NTF(z) = (1 - z^-1)^2. Replacing z^-1
+by -z^-2 moves both zeros from DC to z = +/- j, which is fs/4, and gives
+(1 + z^-2)^2. The poles stay at the origin, so the bandpass loop has the
+prototype's stability, and the realised loop must reproduce this NTF exactly.
+
+============= ================ ===========
+Transfer      Numerator (z^-1) Denominator
+============= ================ ===========
+prototype NTF [1, -2, 1]       [1]
+mapped NTF    [1, 0, 2, 0, 1]  [1]
+realised NTF  [1, 0, 2, 0, 1]  [1]
+realised STF  [0, 0, 1]        [1]
+============= ================ ===========
+
+The realised rows come from the state space of the circuit below (``design.ntf()``
+and ``design.stf()``). Its zeros lie at +/- j to better than 1e-6 and its largest
+pole radius prints as 0.
+
+Resonators and timing
+---------------------
+
+Each resonator is a loop of two integrators, A and B. A takes its input and the
+inverted output of B with ratio a. B integrates the output of A with ratio b. Per
+clock this is
+
+.. code-block:: text
+
+    B[n] = B[n-1] + b A[n-1]
+    A[n] = A[n-1] + a (input - B[n])
+
+whose poles are at cos(w0) = 1 - a*b/2 for any a and b, so a*b = 2 puts them on
++/- j. Near fs/4 a relative error e in a*b moves the notch by about e fs / (2 pi),
+16 kHz for 1 %. Note that the output of B is 2 z^-1 / (1 + z^-2) times the input,
+not the mapped resonator's -z^-2 / (1 + z^-2), so the loop cannot be built by
+replacing the prototype's integrators one for one. We designed it on the state
+space of the real circuit instead, with its clock phases.
+
+All four integrators are the same stray-insensitive circuit. Each samples on one
+phase and transfers on the other, and while it transfers its OTA drives the
+sampling capacitor of the next integrator, which is the load of the OTA bench.
+A and B of one resonator run on opposite phases, and resonator 2 runs on the
+phases opposite to resonator 1.
+
+===== ================================================== ============================================================
+Phase Integrating (charge transfer)                      Sampling
+===== ================================================== ============================================================
+phi1  B1 (from A1), A2 (from B1, B2 and the DAC)          A1 samples the input and B1, B2 samples A2
+phi2  A1 (from the input, B1 and the DAC), B2 (from A2)   B1 samples A1, A2 samples B1 and B2, comparator latches B2
+===== ================================================== ============================================================
+
+One clock of the loop is then
+
+.. code-block:: text
+
+    D     = (VREFP - VREFN) v[n-2]
+    B1[n] = B1[n-1] + b1 A1[n-1]
+    A2[n] = A2[n-1] + coupling B1[n-1] - a2 B2[n-1] + dac2 D
+    A1[n] = A1[n-1] + input1 (u[n] - D) - a1 B1[n]
+    B2[n] = B2[n-1] + b2 A2[n]
+    v[n]  = sign(B2[n])
+
+Two timings reach (1 + z^-2)^2 with every pole at the origin, and one that looks
+natural does not:
+
+=========== ======================================================================== ===================================== ================================
+Timing      Description                                                              Normalised taps (a = 1, b = 2)        NTF
+=========== ======================================================================== ===================================== ================================
+late_dac    resonator 2 samples resonator 1 in the same clock, DAC one clock late    dac1 0.25, dac2 1, coupling 1         (1 + z^-2)^2, poles at 0
+third_tap   resonator 2 samples resonator 1 a clock late, DAC at once, tap into B2   dac1 0.25, dac2 1, coupling 1, B2 -2  (1 + z^-2)^2, poles at 0
+inputs_only resonator 2 samples resonator 1 a clock late, DAC at once, inputs only   none                                  largest pole radius never below 1
+=========== ======================================================================== ===================================== ================================
+
+We chose ``late_dac``. The DAC bit is a register loaded once a clock with the
+decision of the clock before, so the comparator has a whole clock (100 ns against
+its 10 ns target) and its delay never comes out of the 45 ns settling window. With
+the DAC at once, the bottom plates switch to VREFP or VREFN at the start of the
+transfer phase, and the comparator would have to decide within the non-overlap
+gap. The chosen timing also needs only two DAC taps. The third-tap timing needs a
+third charge into B2 and, in our phasing, a second sampling capacitor pair in A2
+to hold B1 for one more clock. The cost is about 1 dB of quantization noise against
+the third-tap loop in the plan's first review (78.4 against 79 to 80 dB), which the
+kT/C noise below hides.
+
+The ``inputs_only`` timing is the failing case of finding R1 of that review. A
+random search over every tap, a and b (a*b = 2 kept, fixed seeds) found no stable
+set. The largest pole radius never fell below 1 (1.0002 over 2,000 sets in the
+printout, 1.000009 over 3,000 in the test).
+
+Coefficients and scaling
+------------------------
+
+Unscaled, resonator 2's B output peaks at about 4 times full scale at -6 dBFS. We
+scale every state to the OTA swing by the usual diagonal scaling, which multiplies
+a and divides b by the same factor, so a*b stays 2. Resonator 1 gets about 0.83 V
+of peak at -6 dBFS and resonator 2 about 0.6 V. Resonator 1 gets more because its
+states set the kT/C noise (see Noise), and resonator 2 gets less because its states
+grow faster with the input (B2 grows by 65 % from -6 to -2 dBFS).
+
+The input capacitor Cin1 is also resonator 1's DAC capacitor. Its bottom plate
+samples the input in phi1 and switches to VREFP or VREFN in phi2, so input1 equals
+dac1 and the STF is exactly z^-2. Resonator 2's DAC needs its own capacitor, Cd2,
+because dac2 (3/16) differs from a2.
+
+=============== ====================== =========== ==============
+Coefficient     Path                   Ratio       Value
+=============== ====================== =========== ==============
+a1              B1 into A1             Ca1 / Cfa1  1.2500
+b1              A1 into B1             Cb1 / Cfb1  1.6000
+input1, dac1    input and DAC into A1  Cin1 / Cfa1 0.1875
+coupling        B1 into A2             Cc2 / Cfa2  0.3125
+a2              B2 into A2             Ca2 / Cfa2  1.2500
+b2              A2 into B2             Cb2 / Cfb2  1.6000
+dac2            DAC into A2            Cd2 / Cfa2  0.1875
+a1 b1, a2 b2    resonator centres                  2.0000, 2.0000
+quantizer scale B2 volts per unit of v             0.1500 V
+=============== ====================== =========== ==============
+
+Here Ca1 and Ca2 stand for the whole a capacitor at mid code (fixed part plus trim
+branch). The quantizer scale is the B2 voltage that the NTF above takes as one unit
+of the bitstream. Only the sign of B2 reaches the comparator.
+
+The model gives these peaks and the largest change of each state in one clock,
+which is the step that its OTA must settle (4 phases of 16,384 cycles):
+
+===== ==================== ==================== ===========================
+State Peak at -6 dBFS (V)  Peak at -2 dBFS (V)  Largest step at -6 dBFS (V)
+===== ==================== ==================== ===========================
+A1    0.827                0.972                1.215
+B1    0.810                0.943                1.323
+A2    0.631                0.836                1.017
+B2    0.609                1.010                1.010
+===== ==================== ==================== ===========================
+
+The steps are larger than the peaks because every state rings at fs/4, which
+turns a sine of amplitude A into steps of up to about 1.4 A.
+
+We set full scale to 1 V (VREFP = 2.15 V, VREFN = 1.15 V around VCM). Once the
+states are scaled, the kT/C-limited SNR barely depends on full scale, so we kept
+the references well inside the supply. Note that the switch to VREFP must be a
+pmos or a transmission gate, because an 8 um hv nmos has 4.5 kohm at 2.15 V at
+ss_hot.
+
+Capacitors
+----------
+
+The main unit is a 4.03 um square cap_cmim of 25.01 fF. The MIM figures come from
+the PDK's ngspice capacitor models: 1.5 fF/um2 of area (cap_carea, which the corner
+library scales to 0.9 and 1.1 times at cap_bcs and cap_wcs) and 0.04 fF/um of
+perimeter (CJSW of cmim_core). Both resonators use the same counts, so one
+resonator cell can serve both.
+
+====== =================================== ===================================== ======
+Name   Role                                Drawn as                              fF
+====== =================================== ===================================== ======
+Cin1   input and DAC into A1               3 units                               75.02
+Ca1    B1 into A1, fixed part of a1        19 units + one 2.315 um square        483.53
+Cfa1   A1 feedback                         16 units                              400.10
+Cb1    A1 into B1, sets b1                 16 units                              400.10
+Cfb1   B1 feedback                         10 units                              250.06
+Cser1  trim series capacitor, resonator 1  31 trim units                         66.64
+Ctrim1 trim array, resonator 1             31 units of 1.145 um (1, 2, 4, 8, 16) 2.15 each
+Cc2    B1 into A2                          5 units                               125.03
+Cd2    DAC into A2                         3 units                               75.02
+Ca2    B2 into A2, fixed part of a2        19 units + one 2.320 um square        483.56
+Cfa2   A2 feedback                         16 units                              400.10
+Cb2    A2 into B2, sets b2                 16 units                              400.10
+Cfb2   B2 feedback                         10 units                              250.06
+Cser2  trim series capacitor, resonator 2  31 trim units                         66.64
+Ctrim2 trim array, resonator 2             31 units of 1.145 um (1, 2, 4, 8, 16) 2.15 each
+====== =================================== ===================================== ======
+
+Trim
+----
+
+The trim unit is the smallest square that the MIM rules allow on the 5 nm grid.
+MIM.a asks for 1.14 um of width and MIM.f for 1.30 um2 of area, and a 1.14 um square
+has only 1.2996 um2, so the unit is 1.145 um square, 2.150 fF. The kit's own Magic
+generator for cap_cmim stops at 2 um, but the cap_array generator draws its own
+layers, so the rule minimum applies.
+
+The trim branch sits in parallel with the fixed part of the a capacitor. It is a
+5-bit binary array (1, 2, 4, 8 and 16 units) in series with Cser, which is 31 units
+of the same size. Every array unit switches between the branch input (bit set) and
+VCM (bit clear), so Cser always sees the whole array and the branch adds exactly
+code x 2.150 / 2 fF. That is a 2:1 attenuator with even steps. The fixed capacitor
+in parallel with the array that the plan proposed is not needed, because with the
+units switched to VCM nothing compresses the upper codes. With the units left
+floating instead, the last step would be a quarter of the first. The middle node
+must be reset to VCM in the transfer phase to fix its charge. One femtofarad of
+parasitic on it lowers a*b at code 16 by 0.026 % and the step by 0.74 %.
+
+The code is offset binary. The fixed part of a is raised by the pull that finite
+OTA gain and settling cause at tt with the OTA as built (0.12 % in resonator 1,
+0.13 % in resonator 2), so code 16 centres the notch at tt. With an ideal OTA,
+code 16 sits 0.12 % high.
+
+========= =================== =============== ========== ==================== =====================
+Resonator a*b range at tt (%) Step (% of a*b) Step (kHz) Smallest step / mean a*b - 2 at code 16,
+                                                                              ideal OTA (%)
+========= =================== =============== ========== ==================== =====================
+1         -3.32 to +3.34      0.2149          3.42       1.000                +0.120
+2         -3.31 to +3.35      0.2149          3.42       1.000                +0.127
+========= =================== =============== ========== ==================== =====================
+
+The range has to hold four sigma of mismatch, the MIM corner, and the pull of
+finite gain and settling at each corner. The mismatch comes from the kit's model
+(1 % divided by the square root of the area in um2, for every instance),
+propagated over every unit of the four capacitors that set a*b and of the trim
+branch. The MIM corner moves the area density by 10 % but not the perimeter, and
+the trim units and the odd capacitor carry more perimeter than the main units, so
+a*b moves a little. The pull uses the OTA's DC gain at each corner and its settling
+error at the largest step (see OTA targets), all of it counted as a coefficient
+error, which is the pessimistic side.
+
+========= ======= ============= ===================== =========== ===================== ================
+Resonator Corner  MIM shift (%) Gain and settling (%) 4 sigma (%) Code at -4/0/+4 sigma Headroom (steps)
+========= ======= ============= ===================== =========== ===================== ================
+1         tt      +0.000        -0.124                0.519       13.6 / 16.0 / 18.4    12.6
+1         ss_hot  -0.021        -0.238                0.519       14.2 / 16.7 / 19.1    11.9
+1         ff_cold +0.026        -0.112                0.519       13.5 / 15.8 / 18.3    12.7
+2         tt      +0.000        -0.128                0.519       13.6 / 16.0 / 18.4    12.6
+2         ss_hot  -0.021        -0.237                0.519       14.2 / 16.6 / 19.1    11.9
+2         ff_cold +0.026        -0.116                0.519       13.4 / 15.8 / 18.2    12.8
+========= ======= ============= ===================== =========== ===================== ================
+
+The specification's trim_headroom row asks for 4 steps. The design keeps at least
+11.9 at every corner. The plan expected finite gain and settling to pull a*b by up
+to 2 %, and the computed pull is under 0.25 %.
+
+OTA targets
+-----------
+
+For each integrator in its transfer phase we take the feedback factor
+beta = Cf / (Cf + sum of input capacitors + Cp), where Cp is the 110 fF that the OTA
+bench puts on the summing node (OTA input and wiring) plus the junctions of the
+switches. The load is the next sampling capacitor and its switch, 33 fF of OTA
+output and Cf (1 - beta). The step first slews, at the slew rate that the review
+measured on the OTA (105 V/us in its bench load, 0.75 of tail current over load),
+and then settles through two poles. One is the amplifier's,
+tau = 1 / (2 pi beta GBW), and the other belongs to the switches. For a single
+pole, 0.1 % takes ln 1000 = 6.9 time constants, which at beta = 0.33 and 45 ns
+asks for 74.5 MHz of GBW in the integrator's own load.
+
+The switches are hv nmos, l = 0.45 um, 16 um wide per pF of the capacitor they
+serve. Their R_on at VCM is 466, 666 and 310 ohm for 8 um at tt, ss_hot and ff_cold
+(``python3 -m kohma.design --switches``), which gives an R_on C of only 0.67 ns
+through two switches at ss_hot. Transistor-level runs of one integrator with the
+schematic OTA and these switches settle much worse than that. They were made with
+``python3 -m kohma.design --settling --ota NETLIST`` (about 4 minutes) on the
+schematic netlist of the OTA that doc/ota.rst describes. A switch pole of 3.95 ns,
+the mean of the values fitted to the four runs marked for fitting, reproduces those
+four within 18 %:
+
+====================================== ======= =========== =========
+Settling run                           Corner  ngspice (%) Model (%)
+====================================== ======= =========== =========
+A1, inputs lumped (fitted)             ss_hot  0.034       0.035
+B1 (fitted)                            ss_hot  0.085       0.082
+A2, inputs lumped (fitted)             ss_hot  0.061       0.050
+OTA bench integrator (fitted)          ss_hot  0.333       0.372
+B1, 100 ohm switches                   ss_hot  0.015       0.022
+OTA bench integrator, 100 ohm switches ss_hot  0.081       0.141
+B1, switches 32 um/pF                  ss_hot  0.070       0.082
+B1, IBIAS 13 uA                        ss_hot  0.030       0.016
+B1                                     tt      0.014       0.010
+B1                                     ff_cold 0.001       0.001
+====================================== ======= =========== =========
+
+Each run steps the output from minus to plus half the step in one clock and
+compares the output 45 ns into the transfer phase with its value after 600 ns. The
+OTA bench integrator is that bench's load (0.5 pF sampling, 0.25 pF feedback) with
+a 2 V output step. Finding C2 in the design review (review of the OTA and the
+simulation budget) reported 0.15 % for its version of that case, whose step is not
+recorded. Doubling the switch width took B1 only from 0.085 % to 0.070 %, so the
+loss is not R_on C. When the summing node kicks by a few hundred mV, the nmos
+switch loses most of its overdrive (at ss_hot, 8 um, its R_on is 4.5 kohm with the
+source 0.5 V above VCM, from the same operating-point deck with the source at
+2.15 V). A transmission gate at the summing node may recover part of it, which
+belongs to the integrator cell.
+
+The model does not follow every run. It reads the 100 ohm cases 1.5 and 1.7 times
+high, because the slew derating is pessimistic once the switches are fast, and it
+reads the IBIAS 13 uA case 1.9 times low, because the fitted switch pole does not
+shrink with the OTA's current. The test that asks for a third at ss_hot is
+therefore a listed miss. The second error matters for sizing. The model promises
+more from extra current than the transistors give, so the tail currents below are
+trustworthy near the OTA as built and too low for an OTA that has to gain much.
+
+======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
+Stage    Cp (fF) beta  Load (fF) Largest step (V) GBW, one pole (MHz) Tail (uA) GBW in bench load (MHz) Slew (V/us) Error as built (%)
+======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
+A1       129     0.366 759       1.215            66.7                85        93.0                    84          0.035
+B1       123     0.328 778       1.323            74.5                97        105.5                   93          0.080
+A2       133     0.327 776       1.017            74.6                91        99.4                    87          0.055
+B2       123     0.328 778       1.010            74.5                91        99.3                    87          0.054
+======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
+
+The tail column is the least tail current at which the OTA as built, with every
+current scaled together, slews and settles the largest step to 0.1 % in 45 ns. The
+GBW column gives the same OTA's GBW in its own bench load (0.71 pF a side), which is
+how doc/ota.rst reports it.
+
+=================================== ====== =======================
+Figure                              Target As built
+=================================== ====== =======================
+DC gain, worst corner (dB)          66     70.8
+GBW in the bench load, ss_hot (MHz) 105.5  109.3 (extracted 104.8)
+tail current (uA)                   97     100
+slew rate in the bench load (V/us)  101    105
+linear swing, differential (V)      +/- 1  +/- 1
+current of one OTA (uA)             250    259
+four OTAs (mA)                      1.00   1.04
+=================================== ====== =======================
+
+The OTA as built meets every target on its schematic, with little margin in B1.
+B1 settles to 0.085 % in the transistor-level run against 0.1 %, and the model
+asks for 105.5 MHz against the 109.3 MHz of the schematic. The extracted OTA misses
+the GBW target, with 104.8 MHz against 105.5 MHz, and no settling run was made on
+the extracted OTA. A1, A2 and B2 keep more margin (0.03 % to 0.06 %). The DC gain
+(70.8 dB against 66 dB), the swing and the current are met, and the model loses
+under 1 dB of SNDR at 60 dB of gain (see the behavioural model). If the integrator
+cells add more switch or wiring load than this bench, the fix that finding C2
+proposed still applies, about 30 % more current. With IBIAS at 13 uA, which scales
+every current of the OTA, B1 settled to 0.030 %, and four such OTAs would draw
+about 1.35 mA against the specification's 1.5 mA.
+
+Noise
+-----
+
+Each branch capacitor samples and transfers once a clock, so it adds a charge of
+variance 4kT C (differential, 2kT C a side) to its integrator. We refer the noise of
+each integrator to the input through the ratio of its transfer to the STF,
+averaged over the band, and compare it with the -6 dBFS signal (0.5 V amplitude).
+The corner sets the temperature and scales the MIM area density.
+
+======= ======== ======== ===== ===== === === ===== ========
+Corner  Temp (C) MIM area A1    B1    A2  B2  Total SNR (dB)
+======= ======== ======== ===== ===== === === ===== ========
+tt      27       1        130.2 153.5 5.3 5.6 201.5 64.9
+ss_hot  85       1.1      135.8 160.1 5.5 5.9 210.1 64.5
+ff_cold -40      0.9      120.8 142.4 4.9 5.3 186.9 65.6
+======= ======== ======== ===== ===== === === ===== ========
+
+The integrator columns and the total are in uV rms, input-referred, in the band.
+Resonator 1 sets the figure. Noise at A1 reads at the input 1 / input1 = 5.3 times
+larger, and noise at B1 sqrt(2) / (b1 input1) = 4.7 times larger. The input
+coefficient has to stay at 3/16 to keep A1 within its swing, because A1 carries
+the out-of-band quantization noise as well as the signal. Resonator 2's noise is
+shaped away by resonator 1. The plan's first review estimated about 71 dB for this
+figure, and our computed 64.5 to 65.6 dB is 6 dB lower. Doubling resonator 1's
+capacitors would gain 3 dB and cost the current of its two OTAs. The OTA's own
+noise is not included.
+
+With kT/C noise at tt, the model gives 65.2 dB at -6 dBFS from 16,384 points, 5 dB
+above the specification's 60 dB for sndr_peak and 8 dB above its 57 dB for
+sndr_mc. The same runs read 67.3 dB from 2,048 points. The spectrum code counts as
+noise only 6 of the 11 bins of that band, so white noise reads about 2.6 dB low in
+the short form, and a transistor-level SNDR from 2,048 points will read high by
+about that much when kT/C noise dominates.
+
+Behavioural model
+-----------------
+
+``model.simulate(cycles, amplitude_dbfs, ...)`` runs the loop above one clock at a
+time and returns the bitstream as +1/-1, and the states A1, B1, A2 and B2 in volts
+when asked. The coefficients come from ``design.realised_loop()``, so capacitor
+errors and trim codes act on the same capacitors as the tables above. 65,536 cycles
+take about 0.3 s.
+
+============== ======================================================================
+Argument       Meaning
+============== ======================================================================
+cycles         number of clocks
+amplitude_dbfs input amplitude, at most 0 dBFS
+tone_bin       coherent tone bin (default: the odd bin nearest 2.505 MHz)
+frequency_hz   tone frequency, instead of tone_bin
+phase          tone phase (rad)
+codes          trim codes (0..31) of resonators 1 and 2, or None for a*b = 2 with no trim
+cap_errors     relative errors by capacitor name, for example {"Cb1": 0.08}
+ota_gain       OTA DC gain in V/V, as leakage and gain error of every integrator
+open_bits      open trim bits of each resonator, for example ((4,), ())
+clip           swing limit in volts applied to every state
+noise_corner   adds kT/C noise of that corner, drawn with seed
+return_states  also return the states
+============== ======================================================================
+
+The model is checked against the design's state space in two ways. Its bitstream,
+rebuilt from its own quantization error through ``design.ntf()`` and from the input
+through ``design.stf()``, matches to 1e-9, and with finite gain, trim codes and
+capacitor errors it matches the state space of ``design.realised_loop()`` to 1e-6.
+The shape of its output noise between the band and fs/8 follows the squared NTF (0.6 dB
+apart, the test allows 3 dB). Its kT/C noise agrees with the noise budget within
+0.3 dB over eight seeds (the test allows 1.5 dB).
+
+============================= ========= ===========
+OTA gain at -6 dBFS           SNDR (dB) Spread (dB)
+============================= ========= ===========
+ideal                         80.0      0.6
+66 dB                         79.8      1.2
+70.8 dB (as built, ss_hot)    79.2      0.8
+60 dB                         78.9      0.7
+ideal, kT/C at tt             65.7      0.9
+============================= ========= ===========
+
+These are 16,384-point records at 4 phases. Over 20 phases the nominal loop gives
+77.7 +/- 3.0 dB from 2,048 points and 79.5 +/- 1.2 dB from 16,384 points (mean and
+standard deviation), where finding R8 quoted 76.8 +/- 1.7 and 79.8 +/- 0.7 dB.
+On the model, the stability ladder (512 cycles a rung, tone in bin 129, states
+clipped at 1.5 V, a rung failing when B1 or B2 lies beyond 1 V in more than 5 % of
+cycles) passes up to -1 dBFS.
+
+Planted faults
+--------------
+
+The planted SNDR faults were run on the model at -6 dBFS over 20 input phases, with
+the trim code that a calibration would choose (the one nearest a*b = 2). Entries
+are mean +/- standard deviation.
+
+=============================================== ============== ===============
+Case                                            2,048 points   16,384 points
+=============================================== ============== ===============
+nominal, codes 16/16                            77.7 +/- 3.0   79.5 +/- 1.2
+Cb1 +8 %, code 0                                65.4 +/- 2.7   66.6 +/- 1.0
+Ca1 fixed part +8 %, code 0                     66.9 +/- 1.6   67.4 +/- 1.4
+MSB open, needs 16, code 11                     78.0 +/- 2.0   80.0 +/- 0.9
+MSB open, needs 24, code 15                     81.2 +/- 3.4   79.8 +/- 1.2
+nominal, kT/C at tt                             67.3 +/- 2.4   65.2 +/- 0.8
+Cb1 +8 %, code 0, kT/C at tt                    63.8 +/- 1.8   62.8 +/- 0.8
+Ca1 fixed part +8 %, code 0, kT/C at tt         64.2 +/- 2.5   63.0 +/- 0.7
+MSB open, needs 16, code 11, kT/C at tt         67.1 +/- 2.9   65.2 +/- 0.8
+MSB open, needs 24, code 15, kT/C at tt         67.0 +/- 2.3   65.1 +/- 0.8
+=============================================== ============== ===============
+
+With one resonator capacitor 8 % large, code 0 still leaves a*b 4.4 % high (notch
+about 70 kHz off), and the loop keeps 63 dB with kT/C noise. That is above the
+specification's 60 dB, so sndr_peak will not catch this fault, as the plan
+predicted. The needed code lies near -19 (Cb1) or -21 (Ca1), so trim_headroom
+catches it.
+
+With the trim's MSB unit open, codes 16 to 31 repeat 0 to 15. The array then
+holds 15 units instead of 31, so each remaining step is 1.35 times larger and the
+step from code 15 to 16 falls back by 20 steps. With nominal capacitors the best
+remaining code is 11, and with capacitors that need code 24 it is 15, and the
+SNDR does not change in either case. sndr_mc (57 dB) will not catch this fault,
+while trim_monotonic and LVS will.
+
+Verification
+------------
+
+The tests are ``tests/test_design.py`` and ``tests/test_model.py``. They run with
+``python3 -m pytest -q tests`` and take about 12 s of it. They check the mapping, the
+realised NTF and STF, the failing timing against a random search, the pole and zero limits
+of the NTF check on both sides, the MIM unit against its rules, the trim branch,
+the notch against e fs / (2 pi), the settling time constant and count against a
+hand calculation, finite-gain leakage and kT/C noise against hand calculations, the
+parsers of the ngspice runs, and the model against the state space, with bad inputs
+(a trim code outside 0..31, a capacitor that is not positive, an amplitude above
+0 dBFS) failing with a clear error. One test is a listed miss, marked as an
+expected failure: the settling model against every ss_hot run within a third,
+which fails on the 100 ohm and IBIAS 13 uA cases (see OTA targets).
+
+Not run yet: an ngspice run of the switched-capacitor loop with ideal OTAs against
+the model's SQNR and state peaks (finding R1), the settling runs on the extracted
+OTA and with A1 and A2's real branches instead of one lumped branch, the
+comparator's input load, and the trim branch's middle-node parasitic from
+extraction.
