@@ -24,6 +24,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | KLayout, Netgen | the kit's DRC and LVS, run by `signoff` |
 | `signoff` | the project's sign-off, installed on the machine (`signoff help`) |
 | Python 3 with numpy, scipy and pytest | design scripts, measurements and tests |
+| pydsm | an independent delta-sigma toolbox, imported by the tests only to cross-check the loop; it builds from source and needs Debian's libopenblas-dev |
 
 `signoff` is a tool that the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason on each row.
 
