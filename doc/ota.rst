@@ -328,8 +328,8 @@ as the linear swing.
 Extraction stand-in
 ~~~~~~~~~~~~~~~~~~~
 
-Until the layout is redrawn, extraction is stood in for by 40 fF from every internal
-node of ``ota`` to VSS and 20 fF on each output. The loop bench was run on that
+Before the layout was redrawn, extraction was stood in for by 40 fF from every
+internal node of ``ota`` to VSS and 20 fF on each output. The loop bench was run on that
 netlist by hand, in ``build/ota`` beside the kit's ``.spiceinit``. For ff_cold::
 
     awk '/^XM/ { for (i = 2; i <= 5; i++) if ($i !~ /^(AVDD|VSS|INP|INN|OUTP|OUTN|VCM|IBIAS)$/) node[$i] = 1 }
@@ -378,18 +378,19 @@ M12/M13 that takes a fifth of the current, with MC7 mirroring 1:1. To keep the
 differential margin in the unloaded phase, M8/M9 were shortened to L = 0.5 um and
 M1/M2 narrowed to 48 um, and the lost gain was won back with M10/M11 and MB1/MB2 at
 L = 3 um. The cell grew from 21 to 23 devices and its current fell by 5 uA. The
-loop bench was run on the old circuit in the same way (the extracted rows with
-``signoff sim signoff/modulator.toml ota_loop --corner CORNER`` on the old layout):
+loop bench was run on the old circuit in the same way. The extracted rows come from
+``signoff sim signoff/modulator.toml ota_loop --corner CORNER``, on the old layout
+before and on the redrawn layout after:
 
 =============================================== ===================== =====================
 Figure, tt / ss_hot / ff_cold                   before                after
 =============================================== ===================== =====================
 cm_overshoot_pct, schematic                     64.8 / 60.1 / 71.3    0 / 0 / 0
 cm_overshoot_pct, stand-in                      70.0 / 66.7 / 74.1    0 / 0 / 0
-cm_overshoot_pct, extracted layout              86.7 / 83.9 / 90.5    (to be redrawn)
+cm_overshoot_pct, extracted layout              86.7 / 83.9 / 90.5    2.36 / 2.32 / 2.21
 phase_margin_min_deg, schematic                 46.3 / 47.8 / 44.0    66.1 / 66.5 / 65.3
 phase_margin_min_deg, stand-in                  46.4 / 47.6 / 44.6    64.0 / 64.3 / 63.6
-phase_margin_min_deg, extracted layout          39.1 / 39.8 / 38.0    (to be redrawn)
+phase_margin_min_deg, extracted layout          39.1 / 39.8 / 38.0    56.4 / 56.4 / 56.3
 CM loop margin, hold_nonext, held, schematic    10.4 / 11.3 / 9.4     75.9 / 76.0 / 75.9
 CM loop margin, hold_nonext, held, stand-in     -0.7 / 0.3 / -1.7     65.3 / 65.4 / 65.5
 CM loop margin, hold_nonext, floating, stand-in 12.1 / 13.1 / 11.1    80.5 / 80.7 / 80.6
@@ -403,38 +404,56 @@ by 36 to 39 % in int_nonext on the schematic.
 Layout
 ------
 
-The layout below was drawn for the circuit before the review (21 devices, with
-M10/M11 on CMB, M8/M9 at L = 1 um, M1/M2 at 60 um and MB1/MB2 at L = 2 um). It has to
-be redrawn from the device table above, and LVS against the schematic fails until
-then. The extracted figures at the end of this section also belong to that circuit.
-
-The layout is drawn by ``layout/cells/ota.tcl`` from ten generator cells (twelve
-instances) and is built from the repository's root with ``make build/mag/ota.mag``,
-which writes ``build/mag/ota.mag`` and its subcells ``build/mag/ota_*.mag`` in about a
-second. The cell is 53.0 um wide and 113.0 um tall, 5,989 um2 (0.006 mm2).
+The layout is drawn by ``layout/cells/ota.tcl`` from eleven generator cells (thirteen
+instances). From the repository's root, ``make netlists build/mag/ota.mag`` writes
+``build/mag/ota.mag`` and its subcells ``build/mag/ota_*.mag`` in about a second,
+together with the schematic netlist that LVS compares against. The cell is 65.0 um
+wide and 125.5 um tall, 8,157.5 um2 (0.008 mm2).
 
 Floorplan
 ~~~~~~~~~
 
-The cells sit in five rows with 3 um channels between them, from the CMFB at the
-bottom to the tail mirror at the top. Every pair that sets the offset is one
-common-centroid cell on the vertical centre line (x = 26.5 um), and the cascodes and
-CMFB pairs of the two halves are placed as mirror images on either side of it. Cell
-sizes are in um.
+The cells sit in six rows with 3 um channels between them, from the CMFB at the bottom
+to the tail mirror at the top. Every pair that sets the offset is one common-centroid
+cell on the vertical centre line (x = 32.5 um), and the cascodes and CMFB pairs of the
+two halves are placed as mirror images on either side of it. Cell sizes are in um.
 
-======= ====== ====================== =================================== ============================================
-Row     y (um) Left                   Centre                              Right
-======= ====== ====================== =================================== ============================================
-tail    97.0                          MB3, M3 (ota_tail, 37.0 x 15.0)
-sources 66.5   M6 (ota_cascode_p)     M4, M5 (ota_source, 20.5 x 27.5)    M7 (mirrored)
-input   46.0   M8 (ota_cascode_n)     M1, M2 (ota_input, 15.5 x 17.5)     M9 (mirrored)
-sinks   32.5   MC7 (ota_cm_diode)     M10, M11 (ota_sink, 19.5 x 10.5)
-CMFB    2.0    MC3, MC4 (ota_cm_pair) MC5, MC6 (ota_cm_tail, 12.0 x 27.5) MC1, MC2 (mirrored) over MB1, MB2 (ota_bias)
-======= ====== ====================== =================================== ============================================
+=========== ====== ================================== =================================== ===============================
+Row         y (um) Left                               Centre                              Right
+=========== ====== ================================== =================================== ===============================
+tail        109.5                                     MB3, M3 (ota_tail, 37.0 x 15.0)
+sources     79.0   M6 (ota_cascode_p, 10.5 x 9.5)     M4, M5 (ota_source, 20.5 x 27.5)    M7 (mirrored)
+input       60.5   M8 (ota_cascode_n, 9.0 x 8.5)      M1, M2 (ota_input, 15.5 x 15.5)     M9 (mirrored)
+fixed sinks 46.0                                      M10, M11 (ota_sink, 57.0 x 11.5)
+CMFB sinks  32.5   MC7 (ota_cm_diode, 7.5 x 5.0)      M12, M13 (ota_cm_sink, 8.5 x 10.5)  MB1, MB2 (ota_bias, 22.5 x 6.5)
+CMFB        2.0    MC3, MC4 (ota_cm_pair, 9.5 x 11.5) MC5, MC6 (ota_cm_tail, 12.0 x 27.5) MC1, MC2 (mirrored)
+=========== ====== ================================== =================================== ===============================
 
-Note that the cascodes and MC7 have a dummy finger at each end, and that MB1/MB2 and
-MC7 are the only cells off the symmetry. MC7 sits next to the sinks that it mirrors
-into.
+The two ratios that set the output common mode are drawn close together. MB1/MB2 sit
+3 um under the fixed sinks, at the top of their row, and MC7 sits 3 um to the left of
+M12/M13, which lie under the fixed sinks on the centre line. MB1/MB2 and MC7 are the
+only cells off the symmetry. The CMFB pairs are aligned with the top of their tails,
+so the corners below them stay empty.
+
+Three choices keep the folding nodes light, and they were made after the first
+extraction (see the end of this section):
+
+* The fixed sinks are drawn with ``dummies 0``. Each of their rows starts and ends
+  with the same device (M11 in the upper row, M10 in the lower), so both devices have
+  two edge fingers out of 16. MB1 keeps its dummies, so the ratio of M10/M11 to MB1
+  carries the edge effect of those two fingers. We expect it to be small at L = 3 um, but the
+  extracted netlist holds no edge or stress parameters, so no bench shows it.
+* In a diff_pair the DA bus lies between S and DB and carries more capacitance. FN
+  therefore takes the input pair's DA and the fixed sinks' DB, and FP the other two.
+  M12/M13 keep DA on FN.
+* The nmos cascodes M8/M9 are joined drain for source. The generator's source bus,
+  which carries the end dummies and four of the seven strips, goes to the output, and
+  its drain bus to the folding node. LVS accepts the swap because the two terminals of
+  a MOS device are interchangeable.
+
+The dummies left on the sensitive nodes are two of the input pair and two of M12/M13
+on each folding node, four of the CMFB pairs on CMB and two of the CMFB tails on each
+of CTA and CTB.
 
 Routing
 ~~~~~~~
@@ -446,29 +465,39 @@ generator bus wherever a net needs it. The helpers for this are in
 ``kohma::ring_bridge``, ``kohma::pin_box`` and ``kohma::place_mirrored``).
 
 The tail current runs on the centre line from the tail mirror down to the input pair,
-and INP and INN rise 2 um either side of it to the top edge. On their way they pass
-over the source pair and the tail mirror, whose nodes are UN, UP, VBP, TAIL and AVDD.
-FN and FP each have a trunk 3.5 um from the centre line, from the input pair's drains
-down to the sinks, with a Metal5 link across to their nmos cascode. The outputs stay
-in the side columns (x = 10 and 43 um) and leave through the side edges, so no output
-runs over the input pair. VBP is the one net that breaks the symmetry. It comes down
-the right side from the source pair to the CMFB tails and the bias mirror, and on the
-way it crosses OUTP three times (the OUTP trunk, the OUTP pin strap and the drain bus
-of M9), while the CMB strap crosses the OUTN trunk once. None of these crossings is
-larger than 0.25 um2.
+and INP and INN rise 2 um either side of it to the top edge, over the source pair and
+the tail mirror. FN and FP each have one 0.5 um trunk 3.5 um from the centre line
+(x = 29.0 and 36.0 um), from the input pair's drains through the fixed sinks down to
+M12/M13, with a Metal5 link at y = 74.0 um across to their nmos cascode. The outputs
+stay in the side columns (x = 14.5 and 50.5 um), from the pmos cascodes down to the
+gates of the CMFB pairs, and leave through the side edges, so no output runs over the
+input pair.
 
-AVDD enters through the 1.4 um Metal5 strap along the top edge and runs down two
-1.0 um Metal4 columns at x = 18.5 and 34.5 um to the sources of the tail mirror and
-the source pair. A 1.2 um strap under the input pair joins the columns to a 1.0 um
-line on the centre line, which continues down to the CMFB tails. VSS enters through
-the 1.4 um strap along the bottom edge, rises in two 1.2 um Metal4 columns at the side
-edges and is spread by 1.2 um straps under the sinks and under the nmos cascodes. Each
-tap ring reaches its supply either through a via stack below its bottom side or
-through a Metal1 bridge to a neighbouring ring of its own kind (the pmos cascodes to
-the source pair, the CMFB pairs to their tails, MC7 to the sinks). The supply straps
-and columns are 1.0 to 1.4 um wide for the cell's 0.26 mA. Only the short drops to the
-sources of MC7 and the bias mirror and to the drains of MC1 and MC3, which carry 20 uA
-or less each, are 0.5 um wide.
+CMB is a 0.5 um Metal5 strap at y = 30.5 um in the channel above the CMFB row. It runs
+from the column of the left pair (x = 20.0 um), which also takes the drain and gate of
+MC7, to that of the right pair (x = 45.0 um), and drops to the gates of M12/M13 at
+x = 30.1 and 34.9 um. CTA and CTB are 5.5 um Metal5 links at y = 27.0 um from each
+pair's source to its tail's drain. IBIAS enters on the right at y = 39.0 um and climbs
+at x = 43.5 um from the drain of MB1 to the gate buses of M10/M11.
+
+VBP runs on the right half only. It leaves the source pair at y = 91.5 um and comes
+down at x = 42.0 um, between the input pair and M9, through the drain of MB2
+to the gates of the CMFB tails at y = 14.5 um. It crosses no output. On the way it
+crosses the FP link, the CMB strap and the VCM strap once each, and the IBIAS strap
+crosses the OUTP column once. None of these crossings is larger than 0.25 um2.
+
+AVDD enters through the 1.4 um Metal5 strap along the top edge. It reaches the tail
+mirror through four 1.0 um columns (x = 16.0, 20.0, 45.0 and 49.0 um) and the tail
+mirror and source pair through two more at x = 24.5 and 40.5 um. A 1.2 um strap under
+the input pair joins those two to a 1.0 um line on the centre line, which continues
+between the FN and FP trunks down to the CMFB tails. VSS enters through the 1.4 um
+strap along the bottom edge, rises in two 1.2 um Metal4 columns at the side edges and
+is spread by 1.2 um straps under the fixed sinks (y = 45.3 um) and under the nmos
+cascodes (y = 66.8 um). Each tap ring reaches its supply either through a via stack
+below its bottom side or through a Metal1 bridge to a neighbouring ring of its own
+kind (the pmos cascodes to the source pair, the CMFB pairs to their tails, MC7 and
+MB1/MB2 to M12/M13). M12/M13 tie their ring and their sources to the strap above
+through one 0.5 um column on each side (x = 31.15 and 33.85 um).
 
 Ports
 ~~~~~
@@ -481,14 +510,14 @@ Metal4.
 ===== ====== ====== =========================================
 Port  Layer  Edge   Position (um)
 ===== ====== ====== =========================================
-AVDD  Metal5 top    strap from y = 111.6 to 113.0, full width
+AVDD  Metal5 top    strap from y = 124.1 to 125.5, full width
 VSS   Metal5 bottom strap from y = 0 to 1.4, full width
-INP   Metal4 top    x = 24.5
-INN   Metal4 top    x = 28.5
-OUTP  Metal5 right  y = 75.0
-OUTN  Metal5 left   y = 75.0
+INP   Metal4 top    x = 30.5
+INN   Metal4 top    x = 34.5
+OUTP  Metal5 right  y = 87.5
+OUTN  Metal5 left   y = 87.5
 VCM   Metal5 left   y = 21.0
-IBIAS Metal5 right  y = 4.5
+IBIAS Metal5 right  y = 39.0
 ===== ====== ====== =========================================
 
 Verification
@@ -501,25 +530,68 @@ The cell was checked from the repository's root with::
 ===== ================================================================= ====
 Check Result                                                            Time
 ===== ================================================================= ====
-drc   PASS, no violation in the kit's KLayout deck                      17 s
-lvs   PASS, 21 devices and 8 ports match, ports in the configured order 3 s
+drc   PASS, no violation in the kit's KLayout deck                      12 s
+lvs   PASS, 23 devices and 8 ports match, ports in the configured order 3 s
 ===== ================================================================= ====
 
 The drc check ran without density and antenna rules. ``signoff extract
-signoff/modulator.toml ota`` writes ``build/extracted/ota.spice`` with 170
-transistors, which are the 132 fingers of the 21 devices and 38 dummies whose drain,
+signoff/modulator.toml ota`` writes ``build/extracted/ota.spice`` with 186
+transistors, which are the 148 fingers of the 23 devices and 38 dummies whose drain,
 gate and source share one net. The simulation budget of the modulator has to count
-these finger devices, not the 21 of the schematic.
+these finger devices, not the 23 of the schematic.
 
-The bench was also run once on the extracted cell, with ``signoff sim
-signoff/modulator.toml ota --corner CORNER``. Against the schematic, the layout keeps
-the gain, costs about 4 % of the unity-gain frequency and lowers the phase margin by
-about 6.5 degrees.
+Both benches were run on the extracted cell with ``signoff sim signoff/modulator.toml
+BENCH --corner CORNER``. The loop bench takes about 100 to 115 s a corner and the
+open-loop bench about 5 s.
 
-================ ===== ====== =======
-Figure           tt    ss_hot ff_cold
-================ ===== ====== =======
-dc_gain_db       71.8  70.8   72.0
-gbw_mhz          118.3 104.8  135.4
-phase_margin_deg 72.8  72.9   72.5
-================ ===== ====== =======
+======================================= ===== ====== =======
+Figure, extracted                       tt    ss_hot ff_cold
+======================================= ===== ====== =======
+phase_margin_min_deg (hold_nonext)      56.4  56.4   56.3
+pm_deg_hold_next                        81.1  81.0   81.2
+pm_deg_int_nonext                       79.9  79.8   80.0
+pm_deg_int_next                         86.8  86.7   86.8
+cm_overshoot_pct (hold_nonext)          2.36  2.32   2.21
+dc_gain_db                              69.3  68.8   69.5
+gbw_mhz                                 107.5 95.6   122.6
+phase_margin_deg (ota_tb)               79.0  78.9   79.2
+======================================= ===== ====== =======
+
+The other load cases give 0 % on the kick. Against the schematic, the layout keeps the
+gain, costs about 6 % of the unity-gain frequency and takes about 10 degrees of
+differential margin in hold_nonext, which leaves 1.3 to 1.4 degrees above the limit
+of 55 degrees.
+
+Folding-node capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction of this floorplan, with dummies on the fixed sinks, FN on their
+DA bus and the cascodes' source bus on the folding nodes, gave 49.9 degrees at
+ff_cold in hold_nonext and a kick of 5.4 %. To find the cause, a scratch copy of the
+loop bench with only the hold_nonext open-loop copy (about 2 s a run) was run on
+edited copies of ``build/extracted/ota.spice``. Taking out every wiring capacitor on
+FN and FP gave back 14 degrees, the 39 fF between FN and FP alone 6.5 degrees, and
+the dummy devices on the two nodes 2.2 degrees. Nothing on CMB, CTA or CTB moved the
+margin by more than 0.3 degrees.
+
+================================== =========== ===========
+Wiring capacitance (fF), extracted first draw  final
+================================== =========== ===========
+FN, total                          118.9       90.6
+FP, total                          91.8        100.6
+between FN and FP                  39.1        36.8
+CMB                                37.2        37.2
+CTA / CTB                          41.5 / 37.6 41.5 / 37.6
+OUTP / OUTN                        30.1 / 29.7 32.3 / 31.9
+================================== =========== ===========
+
+Most of this capacitance is inside the generator cells, not in the routing between
+them. A diff_pair runs its S, DA and DB buses side by side across the full width of
+the cell, once above and once below the rows, so DA and DB of the fixed sinks couple
+by 23 fF, those of the input pair by 8.4 fF and those of M12/M13 by 4.5 fF. The routing
+between cells adds about 7 fF to each folding node. The three choices above bring
+the margin to 56.3 to 56.4 degrees. Drawing the input pair without dummies as well
+gave another 0.7 degrees on the scratch bench, which we did not take, because the
+input pair sets the offset and its short fingers are the most sensitive to a missing
+neighbour. A larger step needs a generator change that keeps
+DA and DB apart, for example with the S bus between them.

@@ -22,7 +22,9 @@ All runs are on this machine (Intel Xeon at 2.0 GHz, ngspice 45, one thread). Th
 extracted rows use ``build/extracted/ota.spice`` from ``signoff extract
 signoff/modulator.toml ota`` (Magic's extraction with capacitance to substrate and
 between nets, 170 devices and 99 capacitors), the others the schematic netlist
-``build/xschem/ota.spice`` (21 devices). The device column counts the OTA's devices
+``build/xschem/ota.spice`` (21 devices). All rows were measured on the OTA before
+review finding C1 changed it; the present OTA has 23 devices and extracts to 186
+(148 fingers and 38 dummies), so its cost is about 10 % higher. The device column counts the OTA's devices
 plus the eight switches of each integrator.
 
 .. list-table::

@@ -1,29 +1,32 @@
 # Loop-filter OTA, folded cascode with CMFB and bias, mirrored about its vertical centre line
 
-# devices
+# Devices.  The fixed sinks are drawn without dummies, which would sit on
+# FN and FP.
 foreach {name generator parameters} {
     ota_tail      mirror    {type pmos w 10.0 l 1.0 ratio 10}
     ota_source    diff_pair {type pmos w 10.0 l 1.0 fingers 10}
-    ota_input     diff_pair {type pmos w 5.0 l 0.45 fingers 12}
+    ota_input     diff_pair {type pmos w 4.0 l 0.45 fingers 12}
     ota_cascode_p mos_array {type pmos w 5.0 l 0.45 pattern DAAAAAAD}
-    ota_cascode_n mos_array {type nmos w 5.0 l 1.0 pattern DAAAAAAD}
-    ota_sink      diff_pair {type nmos w 1.5 l 1.0 fingers 10}
+    ota_cascode_n mos_array {type nmos w 5.0 l 0.5 pattern DAAAAAAD}
+    ota_sink      diff_pair {type nmos w 2.07 l 3.0 fingers 16 dummies 0}
+    ota_cm_sink   diff_pair {type nmos w 1.5 l 1.0 fingers 2}
     ota_cm_diode  mos_array {type nmos w 1.5 l 1.0 pattern DAAD}
     ota_cm_pair   diff_pair {type pmos w 2.0 l 1.0 fingers 2}
     ota_cm_tail   diff_pair {type pmos w 10.0 l 1.0 fingers 4}
-    ota_bias      mirror    {type nmos w 2.0 l 2.0 ratio 1}
+    ota_bias      mirror    {type nmos w 2.0 l 3.0 ratio 1}
 } {
     kohma::build $name $generator $parameters
     lassign [kohma::cell_size $name] width($name) height($name)
 }
 
-# floorplan, five rows from the CMFB at the bottom to the tail mirror on top
+# floorplan, six rows from the CMFB at the bottom to the tail mirror on top
 set gap 3.0
-set width(ota) 53.0
+set width(ota) 65.0
 set middle [expr {$width(ota) / 2}]
 
 set row(cmfb) 2.0
-set row(sink) [expr {$row(cmfb) + $height(ota_cm_tail) + $gap}]
+set row(cm_sink) [expr {$row(cmfb) + $height(ota_cm_tail) + $gap}]
+set row(sink) [expr {$row(cm_sink) + $height(ota_cm_sink) + $gap}]
 set row(input) [expr {$row(sink) + $height(ota_sink) + $gap}]
 set row(source) [expr {$row(input) + $height(ota_input) + $gap}]
 set row(tail) [expr {$row(source) + $height(ota_source) + $gap}]
@@ -60,13 +63,17 @@ set input [kohma::place ota_input [centre ota_input] $row(input)]
 set cascode_n_y [expr {$row(input) + $height(ota_input) - $height(ota_cascode_n)}]
 lassign [flank ota_cascode_n ota_input $cascode_n_y] cascode_nn cascode_np
 set sink [kohma::place ota_sink [centre ota_sink] $row(sink)]
+
+# CMFB sinks, with MC7 beside them and MB1/MB2 right under the fixed sinks
+set cm_sink [kohma::place ota_cm_sink [centre ota_cm_sink] $row(cm_sink)]
 set cm_diode [kohma::place ota_cm_diode \
-    [expr {[centre ota_sink] - $gap - $width(ota_cm_diode)}] $row(sink)]
+    [expr {[centre ota_cm_sink] - $gap - $width(ota_cm_diode)}] $row(cm_sink)]
+set bias_y [expr {$row(cm_sink) + $height(ota_cm_sink) - $height(ota_bias)}]
+set bias [kohma::place ota_bias [expr {[mirror [centre ota_cm_sink]] + $gap}] $bias_y]
+
 set cm_tail [kohma::place ota_cm_tail [centre ota_cm_tail] $row(cmfb)]
 set pair_y [expr {$row(cmfb) + $height(ota_cm_tail) - $height(ota_cm_pair)}]
 lassign [flank ota_cm_pair ota_cm_tail $pair_y] cm_pair_n cm_pair_p
-set bias [kohma::place ota_bias \
-    [expr {[centre ota_cm_tail] + $width(ota_cm_tail) + $gap}] $row(cmfb)]
 
 # Metal5 heights
 set top_edge $height(ota)
@@ -74,12 +81,13 @@ set rail(avdd) [expr {$top_edge - 0.7}]
 set rail(vss) 0.7
 set rail(vss_cascode) [expr {$cascode_n_y - 0.7}]
 set rail(vss_sink) [expr {$row(sink) - 0.7}]
+set rail(vss_cm_sink) [expr {$row(cm_sink) - 0.7}]
 set rail(avdd_input) [expr {$row(input) - 0.7}]
 set rail(unfolded) [expr {[kohma::bus_center $source DA] - 1.5}]
 set rail(fold) [expr {[kohma::bus_center $input DA] - 1.0}]
 set rail(vbp) [expr {[kohma::bus_center $source GB] - 1.0}]
 set rail(out) [expr {$row(source) + 8.5}]
-set rail(cmb) [expr {$row(sink) - 2.3}]
+set rail(cmb) [expr {$row(cm_sink) - 2.0}]
 set rail(cm_tail) [expr {$row(cmfb) + $height(ota_cm_tail) - 2.5}]
 set rail(vcm) [expr {[kohma::bus_center $cm_pair_n GB] - 2.5}]
 set rail(vbp_cmfb) [expr {[kohma::bus_center $cm_tail GB] - 1.0}]
@@ -88,31 +96,28 @@ set rail(ibias) [expr {[kohma::bus_center $bias DA] - 3.0}]
 # Metal4 tracks in um from the left edge.  The differential ones are given
 # for side n and mirrored for side p.
 set track(vss_edge) 1.0
-set track(fold_drop) 6.0
-set track(unfolded_drop) 6.5
-set track(cmb_diode) 7.5
-set track(vss_diode) 8.75
-set track(out) 10.0
-set track(avdd_tail) {10.0 14.0}
-set track(vcm) 12.0
-set track(vss_pair) 13.5
-set track(vss_cascode) 14.0
-set track(cmb_pair) 15.0
-set track(cm_tail_pair) 16.5
-set track(avdd) 18.5
-set track(unfolded) 20.0
-set track(vss_ring_sink) 20.0
-set track(vbp) 21.5
-set track(vss_sink) 21.5
-set track(cm_tail) 22.0
-set track(fold) 23.0
-set track(vbp_cmfb) 23.0
-set track(in) 24.5
-set track(cmb_sink) 24.5
-set track(bias_ring) 40.0
-set track(ibias) 44.0
-set track(vss_bias) 46.5
-set track(vbp_down) 49.0
+set track(out) 14.5
+set track(vcm) 16.0
+set track(avdd_tail) {16.0 20.0}
+set track(vss_cascode) 18.0
+set track(unfolded_drop) 18.0
+set track(vss_pair) 18.5
+set track(cmb_pair) 20.0
+set track(fold_drop) 20.5
+set track(cm_tail_pair) 22.0
+set track(avdd) 24.5
+set track(vss_ring_sink) 25.0
+set track(unfolded) 26.0
+set track(vss_sink) 26.5
+set track(vbp) 27.5
+set track(cm_tail) 27.5
+set track(fold) 29.0
+set track(vbp_cmfb) 29.0
+set track(cmb_sink) 30.1
+set track(in) 30.5
+set track(vss_cm_sink) 31.15
+set track(vbp_down) 42.0
+set track(ibias) 43.5
 
 # AVDD: top strap, two columns over the tail and source pair, and a centre
 # line down to the CMFB tails
@@ -144,8 +149,7 @@ kohma::ring_bridge $cm_tail $cm_pair_p [expr {$pair_y + 4.0}] 0.6
 
 # VSS: bottom strap, edge columns, straps under the nmos cascodes and sinks
 set vss_edges [list [list $track(vss_edge) 1.2] [list [mirror $track(vss_edge)] 1.2]]
-kohma::strap $rail(vss) 1.4 0 $width(ota) \
-    [concat $vss_edges [list [list $track(bias_ring) 0.8] [list $track(vss_bias) 0.5]]]
+kohma::strap $rail(vss) 1.4 0 $width(ota) $vss_edges
 foreach x [list $track(vss_edge) [mirror $track(vss_edge)]] {
     kohma::trunk $x 1.2 {} [list $rail(vss) $rail(vss_cascode)]
 }
@@ -156,8 +160,9 @@ kohma::strap $rail(vss_cascode) 1.2 [expr {[mirror $track(vss_cascode)] - 0.4}] 
 kohma::ring_stack $cascode_nn $track(vss_cascode) $rail(vss_cascode)
 kohma::ring_stack $cascode_np [mirror $track(vss_cascode)] $rail(vss_cascode)
 
-set drops [concat $vss_edges [list [list $track(vss_diode) 0.5]]]
-foreach x [list $track(vss_pair) $track(vss_ring_sink) $track(vss_sink)] line {0.5 0.8 1.0} {
+set drops $vss_edges
+foreach x [list $track(vss_pair) $track(vss_ring_sink) $track(vss_sink) $track(vss_cm_sink)] \
+    line {0.5 0.8 1.0 0.5} {
     lappend drops [list $x $line] [list [mirror $x] $line]
 }
 kohma::strap $rail(vss_sink) 1.2 0.4 [mirror 0.4] $drops
@@ -166,25 +171,34 @@ kohma::ring_stack $sink [mirror $track(vss_ring_sink)] $rail(vss_sink)
 foreach x [list $track(vss_sink) [mirror $track(vss_sink)]] {
     kohma::trunk $x 1.0 [list [list $sink S]] [list $rail(vss_sink)]
 }
-kohma::trunk $track(vss_pair) 0.5 [list [list $cm_pair_n DA]] [list $rail(vss_sink)]
-kohma::trunk [mirror $track(vss_pair)] 0.5 [list [list $cm_pair_p DA]] [list $rail(vss_sink)]
-kohma::trunk $track(vss_diode) 0.5 [list [list $cm_diode S]] [list $rail(vss_sink)]
-kohma::ring_bridge $cm_diode $sink [expr {$row(sink) + 2.5}] 0.6
-kohma::ring_stack $bias $track(bias_ring) $rail(vss)
-kohma::trunk $track(vss_bias) 0.5 [list [list $bias S]] [list $rail(vss)]
+
+# The CMFB sinks tie their ring and source to the strap above through a
+# column on each side.  MC7 and MB1/MB2 reach it through the CMFB sinks' ring.
+foreach x [list $track(vss_cm_sink) [mirror $track(vss_cm_sink)]] {
+    kohma::ring_stack $cm_sink $x $rail(vss_cm_sink)
+    kohma::trunk $x 0.5 [list [list $cm_sink S]] [list $rail(vss_cm_sink) $rail(vss_sink)]
+}
+kohma::ring_bridge $cm_diode $cm_sink [expr {$row(cm_sink) + 2.5}] 0.6
+kohma::ring_bridge $cm_sink $bias [expr {$bias_y + 3.5}] 0.6
+kohma::trunk $track(vss_pair) 0.5 [list [list $cm_pair_n DA] [list $cm_diode S]] [list $rail(vss_sink)]
+kohma::trunk [mirror $track(vss_pair)] 0.5 [list [list $cm_pair_p DA] [list $bias S]] \
+    [list $rail(vss_sink)]
 
 # input pair and its tail, which runs on the centre line
 kohma::trunk $middle 1.0 [list [list $input S] [list $tail DB]]
 kohma::trunk $track(in) 0.4 [list [list $input GA]] [list $top_edge]
 kohma::trunk [mirror $track(in)] 0.4 [list [list $input GB]] [list $top_edge]
 
-# the two halves of the folded cascode
-foreach side {n p} device {A B} {
+# The two halves of the folded cascode.  A DA bus lies between S and DB
+# and carries more capacitance, so FN, which has the input pair's DA,
+# takes the sinks' DB.  The nmos cascodes are joined drain for source to
+# put their end dummies on the output instead of the folding node.
+foreach side {n p} device {A B} other {B A} {
     set fold [on_side $side $track(fold)]
     set fold_drop [on_side $side $track(fold_drop)]
-    kohma::trunk $fold 0.5 [list [list $input D$device] [list $sink D$device]]
+    kohma::trunk $fold 0.5 [list [list $input D$device] [list $sink D$other] [list $cm_sink D$device]]
     kohma::strap $rail(fold) 0.5 $fold_drop $fold [list [list $fold_drop 0.5] [list $fold 0.5]]
-    kohma::trunk $fold_drop 0.5 [list [list [set cascode_n$side] S]] [list $rail(fold)]
+    kohma::trunk $fold_drop 0.5 [list [list [set cascode_n$side] DA]] [list $rail(fold)]
 
     set unfolded [on_side $side $track(unfolded)]
     set unfolded_drop [on_side $side $track(unfolded_drop)]
@@ -195,7 +209,7 @@ foreach side {n p} device {A B} {
 
     # output, cascode gates
     set out [on_side $side $track(out)]
-    kohma::trunk $out 0.5 [list [list [set cascode_p$side] DA] [list [set cascode_n$side] DA] \
+    kohma::trunk $out 0.5 [list [list [set cascode_p$side] DA] [list [set cascode_n$side] S] \
         [list [set cm_pair_$side] GA]] [list $rail(out)]
     kohma::strap $rail(out) 0.5 [on_side $side 0] $out [list [list $out 0.5]]
     kohma::trunk [on_side $side $track(vcm)] 0.5 [list [list [set cascode_p$side] GA] \
@@ -208,25 +222,23 @@ foreach side {n p} device {A B} {
     kohma::trunk $pair 0.5 [list [list [set cm_pair_$side] S]] [list $rail(cm_tail)]
     kohma::trunk $tail_drop 0.5 [list [list $cm_tail D$tail_device]] [list $rail(cm_tail)]
     kohma::strap $rail(cm_tail) 0.5 $pair $tail_drop [list [list $pair 0.5] [list $tail_drop 0.5]]
-    kohma::trunk [on_side $side $track(cmb_pair)] 0.5 [list [list [set cm_pair_$side] DB]] \
-        [list $rail(cmb)]
-    kohma::trunk [on_side $side $track(cmb_sink)] 0.5 [list [list $sink GB] [list $sink GA]] \
+    kohma::trunk [on_side $side $track(cmb_sink)] 0.5 [list [list $cm_sink GB] [list $cm_sink GA]] \
         [list $rail(cmb)]
 }
 kohma::strap $rail(vcm) 0.5 0 [mirror $track(vcm)] \
     [list [list $track(vcm) 0.5] [list [mirror $track(vcm)] 0.5]]
 
-# CMB
-kohma::trunk $track(cmb_diode) 0.5 [list [list $cm_diode GA] [list $cm_diode DA]] [list $rail(cmb)]
+# CMB, with MC7 on the left pair's column
+kohma::trunk $track(cmb_pair) 0.5 [list [list $cm_pair_n DB] [list $cm_diode GA] [list $cm_diode DA]]
+kohma::trunk [mirror $track(cmb_pair)] 0.5 [list [list $cm_pair_p DB]] [list $rail(cmb)]
 set drops {}
-foreach x [list $track(cmb_diode) $track(cmb_pair) $track(cmb_sink) \
-               [mirror $track(cmb_sink)] [mirror $track(cmb_pair)]] {
+foreach x [list $track(cmb_pair) $track(cmb_sink) [mirror $track(cmb_sink)] [mirror $track(cmb_pair)]] {
     lappend drops [list $x 0.5]
 }
-kohma::strap $rail(cmb) 0.5 $track(cmb_diode) [mirror $track(cmb_pair)] $drops
+kohma::strap $rail(cmb) 0.5 $track(cmb_pair) [mirror $track(cmb_pair)] $drops
 
 # VBP: the diode of the tail mirror, the source pair, the CMFB tails and
-# the bias mirror's output, which comes up the right side
+# the bias mirror's output, which comes down beside the input pair
 foreach x [list $track(vbp) [mirror $track(vbp)]] {
     kohma::trunk $x 0.5 [list [list $source GB] [list $source GA] [list $tail DA]] [list $rail(vbp)]
 }
@@ -239,8 +251,8 @@ foreach x [list $track(vbp_cmfb) [mirror $track(vbp_cmfb)]] {
 kohma::strap $rail(vbp_cmfb) 0.5 $track(vbp_cmfb) $track(vbp_down) [list \
     [list $track(vbp_cmfb) 0.5] [list [mirror $track(vbp_cmfb)] 0.5] [list $track(vbp_down) 0.5]]
 
-# IBIAS
-kohma::trunk $track(ibias) 0.5 [list [list $bias DA]] [list $rail(ibias)]
+# IBIAS: the diode MB1 and the gates of the fixed sinks
+kohma::trunk $track(ibias) 0.5 [list [list $bias DA] [list $sink GB] [list $sink GA]] [list $rail(ibias)]
 kohma::strap $rail(ibias) 0.5 $track(ibias) $width(ota) [list [list $track(ibias) 0.5]]
 
 # ports on the cell's edges, in the schematic's order
