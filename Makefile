@@ -43,15 +43,16 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+$(SCHEMATICS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-build/xschem/%_tb.spice: xschem/%_tb.sch xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# a bench embeds the cells it instantiates, so it depends on every schematic
+$(BENCHES:%=build/xschem/%.spice): build/xschem/%.spice: $(wildcard xschem/*.sch) xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem -N $*_tb.spice $<
-	@test -s $@
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem -N $*.spice xschem/$*.sch
+	@test -s $@ && ! grep -qi '^\.subckt $*' $@ || { echo "$@ is not a plain deck"; exit 1; }
 
 summary: build/.deps
 	@echo "built cells: $(CELLS)"
