@@ -6,8 +6,9 @@ resonators and a 1-bit quantizer, clocked at 10 MHz and centred on fs/4. Its noi
 transfer function is (1 + z^-2)^2 with every pole at the origin, the signal sees
 two clocks of delay, and a full-scale input is a differential sine of amplitude
 VREFP - VREFN = 1 V. The design equations are in ``python/kohma/design.py`` and the
-behavioural model in ``python/kohma/model.py``. Every table on this page is
-printed, from the repository's root, by::
+behavioural model in ``python/kohma/model.py``. Every table on this page apart
+from the OTA's own figures (see OTA targets) is printed, from the repository's
+root, by::
 
     PYTHONPATH=python python3 -m kohma.design            # about 5 s
     PYTHONPATH=python python3 -m kohma.design --faults   # adds the fault table, about 25 s
@@ -124,7 +125,7 @@ scale every state to the OTA swing by the usual diagonal scaling, which multipli
 a and divides b by the same factor, so a*b stays 2. Resonator 1 gets about 0.83 V
 of peak at -6 dBFS and resonator 2 about 0.6 V. Resonator 1 gets more because its
 states set the kT/C noise (see Noise), and resonator 2 gets less because its states
-grow faster with the input (B2 grows by 65 % from -6 to -2 dBFS).
+grow faster with the input (B2 nearly doubles from -6 to -2 dBFS).
 
 The input capacitor Cin1 is also resonator 1's DAC capacitor. Its bottom plate
 samples the input in phi1 and switches to VREFP or VREFN in phi2, so input1 equals
@@ -155,14 +156,17 @@ which is the step that its OTA must settle (4 phases of 16,384 cycles):
 ===== ==================== ==================== ===========================
 State Peak at -6 dBFS (V)  Peak at -2 dBFS (V)  Largest step at -6 dBFS (V)
 ===== ==================== ==================== ===========================
-A1    0.827                0.972                1.215
-B1    0.810                0.943                1.323
-A2    0.631                0.836                1.017
-B2    0.609                1.010                1.010
+A1    0.832                0.966                1.216
+B1    0.819                1.002                1.331
+A2    0.590                0.823                0.952
+B2    0.624                1.197                0.944
 ===== ==================== ==================== ===========================
 
 The steps are larger than the peaks because every state rings at fs/4, which
-turns a sine of amplitude A into steps of up to about 1.4 A.
+turns a sine of amplitude A into steps of up to about 1.4 A. The model runs at
+code 16 with an ideal OTA, where a*b lies 0.16 % above 2 (see Trim), and the peak
+of B2 at -2 dBFS is sensitive to that. With a*b exactly 2 the same runs give
+0.97 V, and at code 16 they give 1.20 V, which is beyond the OTA's linear swing.
 
 We set full scale to 1 V (VREFP = 2.15 V, VREFN = 1.15 V around VCM). Once the
 states are scaled, the kT/C-limited SNR barely depends on full scale, so we kept
@@ -183,7 +187,7 @@ resonator cell can serve both.
 Name   Role                                Drawn as                              fF
 ====== =================================== ===================================== ======
 Cin1   input and DAC into A1               3 units                               75.02
-Ca1    B1 into A1, fixed part of a1        19 units + one 2.315 um square        483.53
+Ca1    B1 into A1, fixed part of a1        19 units + one 2.345 um square        483.74
 Cfa1   A1 feedback                         16 units                              400.10
 Cb1    A1 into B1, sets b1                 16 units                              400.10
 Cfb1   B1 feedback                         10 units                              250.06
@@ -191,7 +195,7 @@ Cser1  trim series capacitor, resonator 1  31 trim units                        
 Ctrim1 trim array, resonator 1             31 units of 1.145 um (1, 2, 4, 8, 16) 2.15 each
 Cc2    B1 into A2                          5 units                               125.03
 Cd2    DAC into A2                         3 units                               75.02
-Ca2    B2 into A2, fixed part of a2        19 units + one 2.320 um square        483.56
+Ca2    B2 into A2, fixed part of a2        19 units + one 2.355 um square        483.81
 Cfa2   A2 feedback                         16 units                              400.10
 Cb2    A2 into B2, sets b2                 16 units                              400.10
 Cfb2   B2 feedback                         10 units                              250.06
@@ -220,16 +224,16 @@ must be reset to VCM in the transfer phase to fix its charge. One femtofarad of
 parasitic on it lowers a*b at code 16 by 0.026 % and the step by 0.74 %.
 
 The code is offset binary. The fixed part of a is raised by the pull that finite
-OTA gain and settling cause at tt with the OTA as built (0.12 % in resonator 1,
-0.13 % in resonator 2), so code 16 centres the notch at tt. With an ideal OTA,
-code 16 sits 0.12 % high.
+OTA gain and settling cause at tt with the OTA as built (0.17 % in resonator 1,
+0.18 % in resonator 2), so code 16 centres the notch at tt. With an ideal OTA,
+code 16 sits 0.16 % high in resonator 1 and 0.18 % high in resonator 2.
 
 ========= =================== =============== ========== ==================== =====================
 Resonator a*b range at tt (%) Step (% of a*b) Step (kHz) Smallest step / mean a*b - 2 at code 16,
                                                                               ideal OTA (%)
 ========= =================== =============== ========== ==================== =====================
-1         -3.32 to +3.34      0.2149          3.42       1.000                +0.120
-2         -3.31 to +3.35      0.2149          3.42       1.000                +0.127
+1         -3.28 to +3.39      0.2149          3.42       1.000                +0.163
+2         -3.26 to +3.40      0.2149          3.42       1.000                +0.177
 ========= =================== =============== ========== ==================== =====================
 
 The range has to hold four sigma of mismatch, the MIM corner, and the pull of
@@ -245,55 +249,94 @@ error, which is the pessimistic side.
 ========= ======= ============= ===================== =========== ===================== ================
 Resonator Corner  MIM shift (%) Gain and settling (%) 4 sigma (%) Code at -4/0/+4 sigma Headroom (steps)
 ========= ======= ============= ===================== =========== ===================== ================
-1         tt      +0.000        -0.124                0.519       13.6 / 16.0 / 18.4    12.6
-1         ss_hot  -0.021        -0.238                0.519       14.2 / 16.7 / 19.1    11.9
-1         ff_cold +0.026        -0.112                0.519       13.5 / 15.8 / 18.3    12.7
-2         tt      +0.000        -0.128                0.519       13.6 / 16.0 / 18.4    12.6
-2         ss_hot  -0.021        -0.237                0.519       14.2 / 16.6 / 19.1    11.9
-2         ff_cold +0.026        -0.116                0.519       13.4 / 15.8 / 18.2    12.8
+1         tt      +0.000        -0.174                0.519       13.6 / 16.1 / 18.5    12.5
+1         ss_hot  -0.021        -0.317                0.519       14.4 / 16.8 / 19.3    11.7
+1         ff_cold +0.026        -0.153                0.519       13.4 / 15.8 / 18.3    12.7
+2         tt      +0.000        -0.178                0.519       13.6 / 16.0 / 18.4    12.6
+2         ss_hot  -0.021        -0.311                0.519       14.3 / 16.7 / 19.2    11.8
+2         ff_cold +0.026        -0.159                0.519       13.4 / 15.8 / 18.2    12.8
 ========= ======= ============= ===================== =========== ===================== ================
 
 The specification's trim_headroom row asks for 4 steps. The design keeps at least
-11.9 at every corner. The plan expected finite gain and settling to pull a*b by up
-to 2 %, and the computed pull is under 0.25 %.
+11.7 at every corner. The plan expected finite gain and settling to pull a*b by up
+to 2 %, and the computed pull is under 0.35 %.
 
 OTA targets
 -----------
 
+The targets are computed for the OTA that doc/ota.rst describes, as changed for
+review finding C1 (folding sinks split 80/20, M8/M9 at L = 0.5 um, M1/M2 48 um
+wide, 23 devices). Its tail current is 100 uA. Its benches give:
+
+============================================= ===== ====== =======
+Figure                                        tt    ss_hot ff_cold
+============================================= ===== ====== =======
+dc_gain_db, schematic                         69.3  68.8   69.5
+gbw_mhz, schematic                            114.1 101.8  129.8
+dc_gain_db, extracted                         69.31 68.78  69.45
+gbw_mhz, extracted                            107.5 95.6   122.6
+phase_margin_deg, extracted (open-loop bench) 79.0  78.9   79.2
+============================================= ===== ====== =======
+
+The schematic rows come from ``signoff sim signoff/modulator.toml ota --schematic
+--corner CORNER`` and the extracted rows from the same command without
+``--schematic``. The GBW is taken in the bench's own load of 0.71 pF a side. The
+rest was measured on the schematic netlist with::
+
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --ota-figures --ota build/xschem/ota.spice   # about 18 s
+
+======= ================= ========== =========== ===========
+Corner  AVDD current (uA) Input (fF) Output (fF) Slew (V/us)
+======= ================= ========== =========== ===========
+tt      255.6             78.7       33.1        112.1
+ss_hot  254.5             75.2       33.2        105.7
+ff_cold 257.0             83.0       33.4        118.7
+======= ================= ========== =========== ===========
+
+The capacitances are per side at 10 MHz, each taken with the other port pair held
+at VCM. The AVDD current agrees with the operating point of
+``build/xschem/ota_tb.spice``. The slew rate is the mean slope from 10 % to 90 %
+of a 2 V step in the OTA bench's integrator (0.5 pF sampling, 0.25 pF feedback,
+0.5 pF next stage), closed loop. On a netlist of the OTA before finding C1
+(``xschem/ota.sch`` as of commit 68d484b) the same command gives 95.2 fF and
+108.9 V/us at ss_hot, where the review recorded about 105 V/us.
+
 For each integrator in its transfer phase we take the feedback factor
-beta = Cf / (Cf + sum of input capacitors + Cp), where Cp is the 110 fF that the OTA
-bench puts on the summing node (OTA input and wiring) plus the junctions of the
-switches. The load is the next sampling capacitor and its switch, 33 fF of OTA
-output and Cf (1 - beta). The step first slews, at the slew rate that the review
-measured on the OTA (105 V/us in its bench load, 0.75 of tail current over load),
-and then settles through two poles. One is the amplifier's,
-tau = 1 / (2 pi beta GBW), and the other belongs to the switches. For a single
-pole, 0.1 % takes ln 1000 = 6.9 time constants, which at beta = 0.33 and 45 ns
-asks for 74.5 MHz of GBW in the integrator's own load.
+beta = Cf / (Cf + sum of input capacitors + Cp). Cp is the OTA's input capacitance,
+40 fF of wiring (the settling runs below put the same 40 fF on each summing node)
+and the junctions of the switches. The load is the next sampling capacitor and its
+switch, the OTA's output capacitance and Cf (1 - beta). The step first slews at
+0.75 of tail current over load. That is the measured 105.7 V/us in the bench load
+against 141 V/us if each output took half the tail current. It then settles
+through two poles. One is the amplifier's, tau = 1 / (2 pi beta GBW), and the
+other belongs to the switches. For a single pole, 0.1 % takes ln 1000 = 6.9 time
+constants, which at beta = 0.326 and 45 ns asks for 74.9 MHz of GBW in the
+integrator's own load.
 
 The switches are hv nmos, l = 0.45 um, 16 um wide per pF of the capacitor they
 serve. Their R_on at VCM is 466, 666 and 310 ohm for 8 um at tt, ss_hot and ff_cold
 (``python3 -m kohma.design --switches``), which gives an R_on C of only 0.67 ns
 through two switches at ss_hot. Transistor-level runs of one integrator with the
-schematic OTA and these switches settle much worse than that. They were made with
-``python3 -m kohma.design --settling --ota NETLIST`` (about 4 minutes) on the
-schematic netlist of the OTA that doc/ota.rst describes. A switch pole of 3.95 ns,
-the mean of the values fitted to the four runs marked for fitting, reproduces those
-four within 18 %:
+schematic OTA and these switches settle much worse than that. They were made with::
+
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --settling --ota build/xschem/ota.spice   # 197 s
+
+A switch pole of 3.88 ns, the mean of the values fitted one by one to the four runs
+marked for fitting (3.36 to 4.33 ns), reproduces those four within 23 %:
 
 ====================================== ======= =========== =========
 Settling run                           Corner  ngspice (%) Model (%)
 ====================================== ======= =========== =========
-A1, inputs lumped (fitted)             ss_hot  0.034       0.035
-B1 (fitted)                            ss_hot  0.085       0.082
-A2, inputs lumped (fitted)             ss_hot  0.061       0.050
-OTA bench integrator (fitted)          ss_hot  0.333       0.372
-B1, 100 ohm switches                   ss_hot  0.015       0.022
-OTA bench integrator, 100 ohm switches ss_hot  0.081       0.141
-B1, switches 32 um/pF                  ss_hot  0.070       0.082
-B1, IBIAS 13 uA                        ss_hot  0.030       0.016
-B1                                     tt      0.014       0.010
-B1                                     ff_cold 0.001       0.001
+A1, inputs lumped (fitted)             ss_hot  0.051       0.048
+B1 (fitted)                            ss_hot  0.116       0.115
+A2, inputs lumped (fitted)             ss_hot  0.094       0.073
+OTA bench integrator (fitted)          ss_hot  0.403       0.475
+B1, 100 ohm switches                   ss_hot  0.026       0.039
+OTA bench integrator, 100 ohm switches ss_hot  0.122       0.206
+B1, switches 32 um/pF                  ss_hot  0.102       0.115
+B1, IBIAS 13 uA                        ss_hot  0.039       0.021
+B1                                     tt      0.022       0.018
+B1                                     ff_cold 0.002       0.002
 ====================================== ======= =========== =========
 
 Each run steps the output from minus to plus half the step in one clock and
@@ -301,7 +344,7 @@ compares the output 45 ns into the transfer phase with its value after 600 ns. T
 OTA bench integrator is that bench's load (0.5 pF sampling, 0.25 pF feedback) with
 a 2 V output step. Finding C2 in the design review (review of the OTA and the
 simulation budget) reported 0.15 % for its version of that case, whose step is not
-recorded. Doubling the switch width took B1 only from 0.085 % to 0.070 %, so the
+recorded. Doubling the switch width took B1 only from 0.116 % to 0.102 %, so the
 loss is not R_on C. When the summing node kicks by a few hundred mV, the nmos
 switch loses most of its overdrive (at ss_hot, 8 um, its R_on is 4.5 kohm with the
 source 0.5 V above VCM, from the same operating-point deck with the source at
@@ -319,40 +362,48 @@ trustworthy near the OTA as built and too low for an OTA that has to gain much.
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
 Stage    Cp (fF) beta  Load (fF) Largest step (V) GBW, one pole (MHz) Tail (uA) GBW in bench load (MHz) Slew (V/us) Error as built (%)
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
-A1       129     0.366 759       1.215            66.7                85        93.0                    84          0.035
-B1       123     0.328 778       1.323            74.5                97        105.5                   93          0.080
-A2       133     0.327 776       1.017            74.6                91        99.4                    87          0.055
-B2       123     0.328 778       1.010            74.5                91        99.3                    87          0.054
+A1       134     0.364 760       1.216            67.1                89        91.0                    88          0.048
+B1       128     0.326 779       1.331            74.9                102       103.7                   98          0.113
+A2       138     0.326 777       0.952            74.9                95        97.1                    92          0.074
+B2       128     0.326 779       0.944            74.9                96        97.3                    92          0.075
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
 
 The tail column is the least tail current at which the OTA as built, with every
 current scaled together, slews and settles the largest step to 0.1 % in 45 ns. The
 GBW column gives the same OTA's GBW in its own bench load (0.71 pF a side), which is
-how doc/ota.rst reports it.
+how doc/ota.rst reports it. The last column is the model's error for the OTA as
+built, on the schematic.
 
-=================================== ====== =======================
+=================================== ====== ======================
 Figure                              Target As built
-=================================== ====== =======================
-DC gain, worst corner (dB)          66     70.8
-GBW in the bench load, ss_hot (MHz) 105.5  109.3 (extracted 104.8)
-tail current (uA)                   97     100
-slew rate in the bench load (V/us)  101    105
+=================================== ====== ======================
+DC gain, worst corner (dB)          66     68.8 (extracted 68.8)
+GBW in the bench load, ss_hot (MHz) 103.7  101.8 (extracted 95.6)
+tail current (uA)                   102    100
+slew rate in the bench load (V/us)  108    106
 linear swing, differential (V)      +/- 1  +/- 1
-current of one OTA (uA)             250    259
-four OTAs (mA)                      1.00   1.04
-=================================== ====== =======================
+current of one OTA (uA)             259    254
+four OTAs (mA)                      1.04   1.02
+=================================== ====== ======================
 
-The OTA as built meets every target on its schematic, with little margin in B1.
-B1 settles to 0.085 % in the transistor-level run against 0.1 %, and the model
-asks for 105.5 MHz against the 109.3 MHz of the schematic. The extracted OTA misses
-the GBW target, with 104.8 MHz against 105.5 MHz, and no settling run was made on
-the extracted OTA. A1, A2 and B2 keep more margin (0.03 % to 0.06 %). The DC gain
-(70.8 dB against 66 dB), the swing and the current are met, and the model loses
-under 1 dB of SNDR at 60 dB of gain (see the behavioural model). If the integrator
-cells add more switch or wiring load than this bench, the fix that finding C2
-proposed still applies, about 30 % more current. With IBIAS at 13 uA, which scales
-every current of the OTA, B1 settled to 0.030 %, and four such OTAs would draw
-about 1.35 mA against the specification's 1.5 mA.
+The OTA as built misses its settling target at ss_hot, in B1. B1 settles to
+0.116 % in the transistor-level run on the schematic against 0.1 %, and the model
+agrees (0.113 %). The model asks for 103.7 MHz of GBW in the bench load, and the
+schematic gives 101.8 MHz. The extracted OTA gives 95.6 MHz, 8 % short of the
+target, so it will settle worse than the schematic, although no settling run was
+made on it. A1 (0.051 %) and A2 (0.094 %) meet 0.1 % on the schematic, A2 with
+little margin, and B2 is computed at 0.075 %. At tt B1 settles to 0.022 %. The
+DC gain (68.8 dB against 66 dB) and the swing are met, and the model loses under
+1 dB of SNDR at 60 dB of gain (see the behavioural model).
+
+We do not resize the OTA here. The resizing belongs to the integrator issue of
+finding C2, together with the switches and the wiring of the real integrator cell,
+and it should be sized on transistor-level runs rather than on the tail column,
+which asks for only 2 % more current. The run with IBIAS at 13 uA shows what about
+30 % more current buys. It scales every current of the OTA, and it took B1 at
+ss_hot from 0.116 % to 0.039 %. At that bias the operating point of the
+``--ota-figures`` capacitance deck gives 329 to 332 uA per OTA, so four such OTAs
+would draw about 1.33 mA against the specification's 1.5 mA.
 
 Noise
 -----
@@ -366,9 +417,9 @@ The corner sets the temperature and scales the MIM area density.
 ======= ======== ======== ===== ===== === === ===== ========
 Corner  Temp (C) MIM area A1    B1    A2  B2  Total SNR (dB)
 ======= ======== ======== ===== ===== === === ===== ========
-tt      27       1        130.2 153.5 5.3 5.6 201.5 64.9
+tt      27       1        130.2 153.5 5.3 5.7 201.5 64.9
 ss_hot  85       1.1      135.8 160.1 5.5 5.9 210.1 64.5
-ff_cold -40      0.9      120.8 142.4 4.9 5.3 186.9 65.6
+ff_cold -40      0.9      120.8 142.4 5.0 5.3 186.9 65.6
 ======= ======== ======== ===== ===== === === ===== ========
 
 The integrator columns and the total are in uV rms, input-referred, in the band.
@@ -425,15 +476,16 @@ apart, the test allows 3 dB). Its kT/C noise agrees with the noise budget within
 ============================= ========= ===========
 OTA gain at -6 dBFS           SNDR (dB) Spread (dB)
 ============================= ========= ===========
-ideal                         80.0      0.6
-66 dB                         79.8      1.2
-70.8 dB (as built, ss_hot)    79.2      0.8
-60 dB                         78.9      0.7
-ideal, kT/C at tt             65.7      0.9
+ideal                         79.6      0.4
+66 dB                         79.5      0.7
+68.8 dB (as built, ss_hot)    80.0      1.0
+60 dB                         78.7      1.1
+ideal, kT/C at tt             65.8      1.1
 ============================= ========= ===========
 
-These are 16,384-point records at 4 phases. Over 20 phases the nominal loop gives
-77.7 +/- 3.0 dB from 2,048 points and 79.5 +/- 1.2 dB from 16,384 points (mean and
+These are 16,384-point records at 4 phases, and the differences between the first
+four rows lie within their spread. Over 20 phases the nominal loop gives
+78.1 +/- 1.4 dB from 2,048 points and 79.2 +/- 1.1 dB from 16,384 points (mean and
 standard deviation), where finding R8 quoted 76.8 +/- 1.7 and 79.8 +/- 0.7 dB.
 On the model, the stability ladder (512 cycles a rung, tone in bin 129, states
 clipped at 1.5 V, a rung failing when B1 or B2 lies beyond 1 V in more than 5 % of
@@ -449,16 +501,16 @@ are mean +/- standard deviation.
 =============================================== ============== ===============
 Case                                            2,048 points   16,384 points
 =============================================== ============== ===============
-nominal, codes 16/16                            77.7 +/- 3.0   79.5 +/- 1.2
-Cb1 +8 %, code 0                                65.4 +/- 2.7   66.6 +/- 1.0
-Ca1 fixed part +8 %, code 0                     66.9 +/- 1.6   67.4 +/- 1.4
-MSB open, needs 16, code 11                     78.0 +/- 2.0   80.0 +/- 0.9
-MSB open, needs 24, code 15                     81.2 +/- 3.4   79.8 +/- 1.2
-nominal, kT/C at tt                             67.3 +/- 2.4   65.2 +/- 0.8
-Cb1 +8 %, code 0, kT/C at tt                    63.8 +/- 1.8   62.8 +/- 0.8
-Ca1 fixed part +8 %, code 0, kT/C at tt         64.2 +/- 2.5   63.0 +/- 0.7
-MSB open, needs 16, code 11, kT/C at tt         67.1 +/- 2.9   65.2 +/- 0.8
-MSB open, needs 24, code 15, kT/C at tt         67.0 +/- 2.3   65.1 +/- 0.8
+nominal, codes 16/16                            78.1 +/- 1.4   79.2 +/- 1.1
+Cb1 +8 %, code 0                                67.5 +/- 2.4   66.0 +/- 0.9
+Ca1 fixed part +8 %, code 0                     67.3 +/- 3.1   67.0 +/- 1.0
+MSB open, needs 16, code 11                     79.1 +/- 3.2   79.6 +/- 1.3
+MSB open, needs 24, code 15                     80.0 +/- 3.5   80.4 +/- 1.1
+nominal, kT/C at tt                             67.3 +/- 2.5   65.2 +/- 0.8
+Cb1 +8 %, code 0, kT/C at tt                    64.0 +/- 2.9   62.7 +/- 0.8
+Ca1 fixed part +8 %, code 0, kT/C at tt         62.9 +/- 1.5   62.9 +/- 0.7
+MSB open, needs 16, code 11, kT/C at tt         67.1 +/- 2.3   65.2 +/- 0.7
+MSB open, needs 24, code 15, kT/C at tt         67.1 +/- 2.3   65.1 +/- 0.8
 =============================================== ============== ===============
 
 With one resonator capacitor 8 % large, code 0 still leaves a*b 4.4 % high (notch
@@ -478,19 +530,22 @@ Verification
 ------------
 
 The tests are ``tests/test_design.py`` and ``tests/test_model.py``. They run with
-``python3 -m pytest -q tests`` and take about 12 s of it. They check the mapping, the
-realised NTF and STF, the failing timing against a random search, the pole and zero limits
-of the NTF check on both sides, the MIM unit against its rules, the trim branch,
-the notch against e fs / (2 pi), the settling time constant and count against a
-hand calculation, finite-gain leakage and kT/C noise against hand calculations, the
-parsers of the ngspice runs, and the model against the state space, with bad inputs
-(a trim code outside 0..31, a capacitor that is not positive, an amplitude above
-0 dBFS) failing with a clear error. One test is a listed miss, marked as an
-expected failure: the settling model against every ss_hot run within a third,
-which fails on the 100 ohm and IBIAS 13 uA cases (see OTA targets).
+``python3 -m pytest -q tests`` and take about 12 s of it. They check the mapping,
+the realised NTF and STF, the failing timing against a random search, the pole and
+zero limits of the NTF check on both sides, the MIM unit against its rules, the trim
+branch, the notch against e fs / (2 pi), the settling time constant and count
+against a hand calculation, settling time and settling error against each other with
+and without slewing, the summing-node parasitic, finite-gain leakage and kT/C noise
+against hand calculations, the ngspice decks and their parsers, and the model
+against the state space, with bad inputs (a trim code outside 0..31, a capacitor
+that is not positive, an amplitude above 0 dBFS) failing with a clear error. One
+test is a listed miss, marked as an expected failure: the settling model against
+every ss_hot run within a third, which fails on the 100 ohm cases (0.039 % against
+0.026 % and 0.206 % against 0.122 %) and on the IBIAS 13 uA case (0.021 % against
+0.039 %), see OTA targets.
 
 Not run yet: an ngspice run of the switched-capacitor loop with ideal OTAs against
-the model's SQNR and state peaks (finding R1), the settling runs on the extracted
-OTA and with A1 and A2's real branches instead of one lumped branch, the
-comparator's input load, and the trim branch's middle-node parasitic from
-extraction.
+the model's SQNR and state peaks (finding R1), the settling runs and
+``--ota-figures`` on the extracted OTA, the settling runs with A1 and A2's real
+branches instead of one lumped branch, the comparator's input load, and the trim
+branch's middle-node parasitic from extraction.

@@ -46,8 +46,8 @@ the kit's hv devices, and the sign-off tool's help.
        largest step and the switches. Sampling capacitors are 0.4 to 0.5 pF and the
        2.15 fF trim unit sits behind a 2:1 series attenuator.
      - pytest test_settling_time_constant_and_count_by_hand; the ngspice settling
-       runs of ``python3 -m kohma.design --settling`` (B1 0.085 % at ss_hot on the
-       schematic OTA); the ota bench's gbw_mhz at every corner in signoff; an
+       runs of ``python3 -m kohma.design --settling`` (B1 0.116 % at ss_hot on the
+       schematic OTA after C1, a miss left to the integrator issue); the ota bench's gbw_mhz at every corner in signoff; an
        integrator transient with the real switch cells (not yet run)
    * - R3
      - The CI budget did not close: about 270 devices at 0.32 s per cycle need

@@ -99,7 +99,8 @@ Why these sizes
 
 The unity-gain frequency is gm1 / (2 pi C) with C about 0.71 pF per side in the
 integrating phase. M1/M2 run at gm/Id of 9 to 10 with L = 0.45 um, which gives
-gm1 = 0.46 mS at ss_hot and 102 MHz. Their gate capacitance is about 55 fF, which is
+gm1 = 0.46 mS at ss_hot and 102 MHz. Their gate capacitance is about 55 fF (the whole input measures 75 to 83 fF with
+``python3 -m kohma.design --ota-figures``), which is
 part of the 0.11 pF that the bench adds to the summing node. The input pair was made
 narrower (48 um instead of 60 um), which costs about 8 % of the GBW and buys about
 3.5 degrees of phase margin in the unloaded phase, where the crossing is about five

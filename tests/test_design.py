@@ -213,6 +213,26 @@ def test_settling_error_with_small_step_and_fast_switch_is_one_exponential():
     assert error == pytest.approx(math.exp(-45e-9 / tau), rel=1e-3)
 
 
+def test_settling_time_and_error_agree_with_and_without_slewing():
+    part = design.Integrator("test", 250.0, (400.0,), 500.0)
+    gm, slew = design.as_built_gm("ss_hot"), design.as_built_slew(part, "ss_hot")
+    for step in (0.05, 1.3):
+        time = design.settling_time(step, gm, slew, part, "ss_hot")
+        assert design.settling_error(time, step, gm, slew, part, "ss_hot") == pytest.approx(1e-3, rel=1e-4)
+    _, _, slewing, _ = design.step_response(0.05, gm, slew, part, "ss_hot")
+    assert slewing == 0.0
+    _, _, slewing, _ = design.step_response(1.3, gm, slew, part, "ss_hot")
+    assert slewing > 0.0
+
+
+def test_summing_parasitic_by_hand():
+    part = design.Integrator("test", 250.0, (400.0,), 500.0)
+
+    # 6.4 um of switch at (10.04 + 4.87) fF per 8 um, on top of the OTA input and 40 fF of wiring
+    expected = design.OTA_INPUT_FF["ss_hot"] + 40.0 + 6.4 * (10.04 + 4.87) / 8
+    assert design.summing_parasitic(part, "ss_hot") == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("beta, gbw", [(0.0, 1e8), (1.2, 1e8), (0.3, 0.0), (0.3, -1e8)])
 def test_settling_tau_rejects_bad_inputs(beta, gbw):
     with pytest.raises(DesignError):
@@ -303,8 +323,26 @@ def test_settling_deck_holds_the_case():
     assert "meas tran window find vo at=196n" in deck
 
 
-@pytest.mark.xfail(strict=True, reason="the model reads the 100 ohm cases up to 1.7 times high "
-                                       "and the IBIAS 13 uA case 1.9 times low")
+def test_settling_deck_and_model_share_the_summing_wiring():
+    deck = design.settling_deck(design.SETTLING_RUNS[1], "/some/ota.spice")
+    assert f"cwp sn 0 {design.SUMMING_WIRING_FF:g}f" in deck
+    _, slew = design.ota_decks("ss_hot", "/some/ota.spice")
+    assert f"cwp sn vcm {design.SUMMING_WIRING_FF:g}f" in slew[0]
+
+
+def test_ota_decks_hold_the_corner_and_print_every_key():
+    for text, keys in design.ota_decks("ss_hot", "/some/ota.spice"):
+        assert ".lib cornerMOShv.lib mos_ss" in text and ".temp 85" in text
+        assert ".include /some/ota.spice" in text
+        for key in keys:
+            assert f"echo {key} " in text
+    with pytest.raises(DesignError):
+        design.ota_decks("slow", "/some/ota.spice")
+
+
+@pytest.mark.xfail(strict=True, reason="the model reads the 100 ohm cases 1.5 and 1.7 times high "
+                                       "(0.039 % against 0.026 %, 0.206 % against 0.122 %) and the "
+                                       "IBIAS 13 uA case 1.9 times low (0.021 % against 0.039 %)")
 def test_settling_model_follows_ngspice_within_a_third_at_ss_hot():
     for case in design.SETTLING_RUNS:
         if case.corner == "ss_hot" and case.measured > 1e-4:

@@ -454,20 +454,34 @@ SWITCH_RON_OHM = {"tt": 466.3, "ss_hot": 666.3, "ff_cold": 310.3}
 SWITCH_OFF_FF = {"tt": 4.74, "ss_hot": 4.87, "ff_cold": 4.60}
 SWITCH_ON_FF = {"tt": 10.20, "ss_hot": 10.04, "ff_cold": 10.39}
 
-# the OTA as built, schematic bench (its own load of 0.71 pF a side)
-OTA_INPUT_FF = 110.0
-OTA_OUTPUT_FF = 33.0
+# the OTA as built after review finding C1 (23 devices); its bench load is 0.71 pF a side
 OTA_BENCH_LOAD_FF = 710.0
-OTA_AS_BUILT = {
-    "tt": {"gain_db": 71.8, "gbw_hz": 123.3e6, "extracted_gbw_hz": 118.3e6, "current_ua": 261.0},
-    "ss_hot": {"gain_db": 70.8, "gbw_hz": 109.3e6, "extracted_gbw_hz": 104.8e6, "current_ua": 259.0},
-    "ff_cold": {"gain_db": 72.0, "gbw_hz": 140.9e6, "extracted_gbw_hz": 135.4e6, "current_ua": 263.5},
-}
 OTA_TAIL_UA = 100.0
-OTA_SLEW_V_PER_US = 105.0
+
+# gain and GBW from signoff sim signoff/modulator.toml ota --schematic --corner C
+# (schematic) and from the same run without --schematic (extracted); AVDD current
+# from the operating point of build/xschem/ota_tb.spice
+OTA_AS_BUILT = {
+    "tt": {"gain_db": 69.3, "gbw_hz": 114.1e6, "extracted_gain_db": 69.31, "extracted_gbw_hz": 107.5e6,
+           "current_ua": 255.6},
+    "ss_hot": {"gain_db": 68.8, "gbw_hz": 101.8e6, "extracted_gain_db": 68.78, "extracted_gbw_hz": 95.6e6,
+               "current_ua": 254.5},
+    "ff_cold": {"gain_db": 69.5, "gbw_hz": 129.8e6, "extracted_gain_db": 69.45, "extracted_gbw_hz": 122.6e6,
+                "current_ua": 257.0},
+}
+
+# input and output capacitance a side and the slew rate of the schematic OTA,
+# from python3 -m kohma.design --ota-figures --ota build/xschem/ota.spice
+OTA_INPUT_FF = {"tt": 78.7, "ss_hot": 75.2, "ff_cold": 83.0}
+OTA_OUTPUT_FF = {"tt": 33.1, "ss_hot": 33.2, "ff_cold": 33.4}
+OTA_SLEW_V_PER_US = 105.7
+
+# summing-node wiring, the same in the model and in the settling deck
+SUMMING_WIRING_FF = 40.0
 
 # Each output can take half the tail current, which predicts 141 V/us in the
-# bench load; the review measured 105 V/us at ss_hot, so we derate by that ratio.
+# bench load. In closed loop the OTA averages 105.7 V/us over 10 to 90 % of a
+# 2 V step at ss_hot, so we derate by that ratio.
 SLEW_DERATING = OTA_SLEW_V_PER_US / (OTA_TAIL_UA * 1e-6 / (OTA_BENCH_LOAD_FF * 1e-15) / 1e6)
 
 
@@ -498,13 +512,14 @@ def switch_width(capacitance_ff):
 def summing_parasitic(integrator, corner="tt"):
     """OTA input and wiring, plus the on and off switch of every branch on the node."""
     per_um = (SWITCH_ON_FF[corner] + SWITCH_OFF_FF[corner]) / SWITCH_REFERENCE_UM
-    return OTA_INPUT_FF + per_um * sum(switch_width(c) for c in integrator.inputs)
+    switches = per_um * sum(switch_width(c) for c in integrator.inputs)
+    return OTA_INPUT_FF[corner] + SUMMING_WIRING_FF + switches
 
 
 def output_load(integrator, beta, corner="tt"):
     """Load on each OTA output in its integrating phase."""
     switch = SWITCH_ON_FF[corner] / SWITCH_REFERENCE_UM * switch_width(integrator.load)
-    return integrator.load + switch + OTA_OUTPUT_FF + integrator.feedback * (1 - beta)
+    return integrator.load + switch + OTA_OUTPUT_FF[corner] + integrator.feedback * (1 - beta)
 
 
 def feedback_factor(integrator, corner="tt"):
@@ -569,8 +584,8 @@ def gbw_for_window(beta, window_s=SETTLING_WINDOW_S, error=SETTLING_ERROR):
     return time_constants(error) / (2 * math.pi * beta * window_s)
 
 
-def settling_time(step_v, gm, slew, integrator, corner, error=SETTLING_ERROR, tau_switch=None):
-    """Slewing then two-pole linear settling of one output step to within error of it."""
+def step_response(step_v, gm, slew, integrator, corner, tau_switch=None):
+    """Amplifier and switch poles, the slewing time and the part of the step left to settle linearly."""
     beta = feedback_factor(integrator, corner)
     load = output_load(integrator, beta, corner) * 1e-15
     tau_amp = load / (beta * gm)
@@ -578,6 +593,12 @@ def settling_time(step_v, gm, slew, integrator, corner, error=SETTLING_ERROR, ta
     linear_span = slew * (tau_amp + tau_sw)
     slewing = max(0.0, step_v / slew - (tau_amp + tau_sw))
     start = min(step_v, linear_span)
+    return tau_amp, tau_sw, slewing, start
+
+
+def settling_time(step_v, gm, slew, integrator, corner, error=SETTLING_ERROR, tau_switch=None):
+    """Slewing then two-pole linear settling of one output step to within error of it."""
+    tau_amp, tau_sw, slewing, start = step_response(step_v, gm, slew, integrator, corner, tau_switch)
     target = error * step_v / start
     if two_pole_error(0.0, tau_amp, tau_sw) <= target:
         return slewing
@@ -588,13 +609,7 @@ def settling_time(step_v, gm, slew, integrator, corner, error=SETTLING_ERROR, ta
 
 def settling_error(window_s, step_v, gm, slew, integrator, corner, tau_switch=None):
     """Error left at the end of the window, as a fraction of the step."""
-    beta = feedback_factor(integrator, corner)
-    load = output_load(integrator, beta, corner) * 1e-15
-    tau_amp = load / (beta * gm)
-    tau_sw = switch_tau(corner) if tau_switch is None else tau_switch
-    linear_span = slew * (tau_amp + tau_sw)
-    slewing = max(0.0, step_v / slew - (tau_amp + tau_sw))
-    start = min(step_v, linear_span)
+    tau_amp, tau_sw, slewing, start = step_response(step_v, gm, slew, integrator, corner, tau_switch)
     remaining = window_s - slewing
     if remaining <= 0:
         return 1.0
@@ -643,20 +658,20 @@ class SettlingCase:
     fit: bool = False
 
 
-# errors from python3 -m kohma.design --settling on the schematic netlist of the
-# OTA that doc/ota.rst describes
+# errors at 45 ns from python3 -m kohma.design --settling --ota build/xschem/ota.spice,
+# the schematic OTA after review finding C1 (197 s)
 SETTLING_RUNS = (
-    SettlingCase("A1, inputs lumped", 575, 400, 400, 1.218, measured=3.38e-4, fit=True),
-    SettlingCase("B1", 400, 250, 500, 1.342, measured=8.52e-4, fit=True),
-    SettlingCase("A2, inputs lumped", 700, 400, 400, 0.923, measured=6.08e-4, fit=True),
-    SettlingCase("OTA bench integrator", 500, 250, 500, 2.0, measured=3.332e-3, fit=True),
-    SettlingCase("B1, 100 ohm switches", 400, 250, 500, 1.342, ideal_switches=True, measured=1.48e-4),
+    SettlingCase("A1, inputs lumped", 575, 400, 400, 1.218, measured=5.05e-4, fit=True),
+    SettlingCase("B1", 400, 250, 500, 1.342, measured=1.160e-3, fit=True),
+    SettlingCase("A2, inputs lumped", 700, 400, 400, 0.923, measured=9.39e-4, fit=True),
+    SettlingCase("OTA bench integrator", 500, 250, 500, 2.0, measured=4.033e-3, fit=True),
+    SettlingCase("B1, 100 ohm switches", 400, 250, 500, 1.342, ideal_switches=True, measured=2.55e-4),
     SettlingCase("OTA bench integrator, 100 ohm switches", 500, 250, 500, 2.0, ideal_switches=True,
-                 measured=8.10e-4),
-    SettlingCase("B1, switches 32 um/pF", 400, 250, 500, 1.342, switch_um_per_pf=32.0, measured=6.98e-4),
-    SettlingCase("B1, IBIAS 13 uA", 400, 250, 500, 1.342, ibias_ua=13.0, measured=3.04e-4),
-    SettlingCase("B1", 400, 250, 500, 1.342, corner="tt", measured=1.39e-4),
-    SettlingCase("B1", 400, 250, 500, 1.342, corner="ff_cold", measured=1.2e-5),
+                 measured=1.222e-3),
+    SettlingCase("B1, switches 32 um/pF", 400, 250, 500, 1.342, switch_um_per_pf=32.0, measured=1.024e-3),
+    SettlingCase("B1, IBIAS 13 uA", 400, 250, 500, 1.342, ibias_ua=13.0, measured=3.91e-4),
+    SettlingCase("B1", 400, 250, 500, 1.342, corner="tt", measured=2.17e-4),
+    SettlingCase("B1", 400, 250, 500, 1.342, corner="ff_cold", measured=2.0e-5),
 )
 
 
@@ -724,7 +739,7 @@ def settling_deck(case, ota_netlist):
             switch(f"4{side}", f"t{side}", summing, "ph2", sampling_width),
             f"cs{side} b{side} t{side} {case.sampling * scale:g}f",
             f"cf{side} {summing} {output} {case.feedback * scale:g}f",
-            f"cw{side} {summing} 0 {OTA_INPUT_FF - 70:g}f",
+            f"cw{side} {summing} 0 {SUMMING_WIRING_FF:g}f",
             switch(f"5{side}", output, f"lb{side}", "ph2", load_width),
             switch(f"6{side}", f"lt{side}", "vcm", "ph2", load_width),
             f"cl{side} lb{side} lt{side} {case.load * scale:g}f",
@@ -1139,10 +1154,10 @@ echo RESULT_C $&c
 
 
 
-def parse_switch(output):
-    """R_on and node capacitance from the switch deck's RESULT_R and RESULT_C lines."""
+def parse_results(output, keys):
+    """One number from each of the deck's KEY value lines."""
     figures = []
-    for key in ("RESULT_R", "RESULT_C"):
+    for key in keys:
         found = re.search(rf"^{key}\s+(\S+)\s*$", output, re.MULTILINE)
         if not found:
             raise DesignError(f"no {key} line in the ngspice output")
@@ -1151,6 +1166,11 @@ def parse_switch(output):
         except ValueError:
             raise DesignError(f"unreadable {key} line: {found.group(0)!r}") from None
     return tuple(figures)
+
+
+def parse_switch(output):
+    """R_on and node capacitance from the switch deck's RESULT_R and RESULT_C lines."""
+    return parse_results(output, ("RESULT_R", "RESULT_C"))
 
 
 def measure_switches():
@@ -1176,6 +1196,116 @@ def measure_switches():
                 else:
                     figures["off_ff"] = capacitance * 1e15
             results[corner] = figures
+    return results
+
+
+# OTA figures with ngspice
+
+# open loop at 10 MHz, 1 G resistors close the operating point, and each AC run
+# drives one port pair through 1 F while the other is held at VCM through 1 F
+OTA_CAPACITANCE_DECK = """* OTA input and output capacitance, {corner}
+.lib cornerMOShv.lib {library}
+.temp {temp:g}
+.include {ota}
+xota avdd 0 inp inn outp outn vcm ib ota
+vdd avdd 0 3.3
+vcm vcm 0 {vcm}
+ib 0 ib 10u
+rfp outn inp 1g
+rfn outp inn 1g
+vdp dp vcm dc 0 ac 0.5
+cdp dp inp 1
+vdn dn vcm dc 0 ac -0.5
+cdn dn inn 1
+vtp tp vcm dc 0 ac 0
+ctp tp outp 1
+vtn tn vcm dc 0 ac 0
+ctn tn outn 1
+.control
+set num_threads=1
+op
+let current = -i(vdd)
+echo RESULT_I $&current
+ac lin 1 10meg 10meg
+let cin = imag(-i(vdp)) / (2 * pi * 10e6 * 0.5)
+echo RESULT_CIN $&cin
+alter vdp acmag = 0
+alter vdn acmag = 0
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 180
+ac lin 1 10meg 10meg
+let cout = imag(-i(vtp)) / (2 * pi * 10e6 * 0.5)
+echo RESULT_COUT $&cout
+.endc
+.end
+"""
+
+# the OTA bench's integrator: 0.5 pF sampling, 0.25 pF feedback, 0.5 pF next
+# stage and the wiring of the settling deck, stepped by 2 V at the output
+OTA_SLEW_DECK = """* OTA slew rate in closed loop, {corner}
+.lib cornerMOShv.lib {library}
+.temp {temp:g}
+.include {ota}
+xota avdd 0 sp sn op on vcm ib ota
+vdd avdd 0 3.3
+vcm vcm 0 {vcm}
+ib 0 ib 10u
+vip ip vcm pwl(0 0 10n 0 10.1n -0.5)
+vin in vcm pwl(0 0 10n 0 10.1n 0.5)
+csp ip sn 0.5p
+csn in sp 0.5p
+cwp sn vcm {wiring:g}f
+cwn sp vcm {wiring:g}f
+cfp sn op 0.25p
+cfn sp on 0.25p
+clp op vcm 0.5p
+cln on vcm 0.5p
+rsp sn vcm 1g
+rsn sp vcm 1g
+.control
+set num_threads=1
+tran 0.01n 80n 0 0.01n
+let vo = v(op) - v(on)
+meas tran low when vo=0.2 rise=1
+meas tran high when vo=1.8 rise=1
+let slew = 1.6 / (high - low)
+echo RESULT_SLEW $&slew
+.endc
+.end
+"""
+
+
+def ota_decks(corner, ota_netlist):
+    """The capacitance and slew decks of one corner, each with the result keys it prints."""
+    temp = check_corner(corner)["temp_c"]
+    fields = {"corner": corner, "library": MOS_LIBRARIES[corner], "temp": temp, "ota": ota_netlist,
+              "vcm": VCM, "wiring": SUMMING_WIRING_FF}
+    return ((OTA_CAPACITANCE_DECK.format(**fields), ("RESULT_I", "RESULT_CIN", "RESULT_COUT")),
+            (OTA_SLEW_DECK.format(**fields), ("RESULT_SLEW",)))
+
+
+def measure_ota(ota_netlist="build/xschem/ota.spice"):
+    """AVDD current, input and output capacitance a side and closed-loop slew rate (10 to 90 %) by corner."""
+    netlist = Path(ota_netlist).resolve()
+    if not netlist.exists():
+        raise DesignError(f"{netlist} is missing; make build/xschem/ota.spice first")
+    kit, env = kit_environment()
+    results = {}
+    with tempfile.TemporaryDirectory() as work:
+        shutil.copy(kit, Path(work) / ".spiceinit")
+        for corner in CORNERS:
+            figures = []
+            for text, keys in ota_decks(corner, netlist):
+                (Path(work) / "ota.spice").write_text(text)
+                run = subprocess.run(["ngspice", "-b", "ota.spice"], cwd=work, env=env,
+                                     capture_output=True, text=True, timeout=300)
+                if run.returncode != 0:
+                    raise DesignError(f"ngspice failed on the {corner} OTA deck:\n{run.stdout[-2000:]}")
+                figures += parse_results(run.stdout, keys)
+            current, input_c, output_c, slew = figures
+            results[corner] = {"current_ua": current * 1e6, "input_ff": input_c * 1e15,
+                               "output_ff": output_c * 1e15, "slew_v_per_us": slew / 1e6}
     return results
 
 
@@ -1348,7 +1478,8 @@ def report_ota(steps):
     built = OTA_AS_BUILT[corner]
     scale = tail / OTA_TAIL_UA
     rows = [
-        ("DC gain, worst corner (dB)", "66", f"{built['gain_db']:.1f}"),
+        ("DC gain, worst corner (dB)", "66",
+         f"{built['gain_db']:.1f} (extracted {built['extracted_gain_db']:.1f})"),
         ("GBW in the bench load, ss_hot (MHz)", f"{built['gbw_hz'] * scale / 1e6:.1f}",
          f"{built['gbw_hz'] / 1e6:.1f} (extracted {built['extracted_gbw_hz'] / 1e6:.1f})"),
         ("tail current (uA)", f"{tail:.0f}", f"{OTA_TAIL_UA:.0f}"),
@@ -1376,8 +1507,9 @@ def report_noise():
 
 def report_model():
     rows = []
+    built = OTA_AS_BUILT["ss_hot"]["gain_db"]
     for label, options in (("ideal OTA", {}), ("66 dB", {"ota_gain": 10 ** (66 / 20)}),
-                           ("70.8 dB (as built, ss_hot)", {"ota_gain": 10 ** (70.8 / 20)}),
+                           (f"{built:g} dB (as built, ss_hot)", {"ota_gain": 10 ** (built / 20)}),
                            ("60 dB", {"ota_gain": 10 ** (60 / 20)}),
                            ("ideal OTA, kT/C at tt", {"noise_corner": "tt"})):
         mean, spread = sndr_runs(16384, MODEL_PHASES, **options)
@@ -1405,7 +1537,10 @@ def main(argv=None):
     parser.add_argument("--switches", action="store_true", help="measure the switch figures with ngspice")
     parser.add_argument("--settling", action="store_true",
                         help="rerun the integrator settling cases with ngspice (about 4 minutes)")
-    parser.add_argument("--ota", default="build/xschem/ota.spice", help="OTA netlist for --settling")
+    parser.add_argument("--ota-figures", action="store_true",
+                        help="measure the OTA's current, capacitances and slew rate with ngspice")
+    parser.add_argument("--ota", default="build/xschem/ota.spice",
+                        help="OTA netlist for --settling and --ota-figures")
     args = parser.parse_args(argv)
 
     started = time.time()
@@ -1416,6 +1551,12 @@ def main(argv=None):
         print(section("Integrator settling, error at 45 ns"))
         print(table(("case", "corner", "ngspice now (%)", "recorded (%)", "model (%)"), rows))
         print(f"\nrun time {time.time() - started:.0f} s")
+        return 0
+    if args.ota_figures:
+        rows = [(corner, f"{f['current_ua']:.1f}", f"{f['input_ff']:.1f}", f"{f['output_ff']:.1f}",
+                 f"{f['slew_v_per_us']:.1f}") for corner, f in measure_ota(args.ota).items()]
+        print(section(f"OTA {args.ota}, 10 MHz capacitance a side, slew 10 to 90 % of a 2 V step"))
+        print(table(("corner", "AVDD current (uA)", "input (fF)", "output (fF)", "slew (V/us)"), rows))
         return 0
     if args.switches:
         rows = [(corner, f"{f['ron_ohm']:.1f}", f"{f['on_ff']:.2f}", f"{f['off_ff']:.2f}")
