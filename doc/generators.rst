@@ -2,9 +2,9 @@ Layout generators
 =================
 
 The ``kohma`` Tcl package draws matched MOS structures for the IHP SG13G2
-3.3 V devices (``sg13_hv_nmos``, ``sg13_hv_pmos``) straight from Magic's own
-layers. It runs inside Magic with the kit's ``ihp-sg13g2.magicrc`` and lives in
-``layout/lib``. Every generator also writes the netlist it means to draw, from
+3.3 V devices (``sg13_hv_nmos``, ``sg13_hv_pmos``), switches and ``cap_cmim``
+arrays straight from Magic's own layers. It runs inside Magic with the kit's
+``ihp-sg13g2.magicrc`` and lives in ``layout/lib``. Every generator also writes the netlist it means to draw, from
 the same parameters but through separate code, and that netlist is the LVS
 reference of the cell.
 
@@ -30,8 +30,8 @@ a ptap ring in the substrate for nmos, an ntap ring for pmos with an n-well
 over the ring and everything inside it. The whole cell, taps included, uses
 thick-oxide layers, so the thick-gate-oxide marker is one piece.
 
-Inside a cell Metal1, Metal2 and Metal3 are used. Metal4 and Metal5 are free
-over every cell.
+Inside a MOS cell Metal1, Metal2 and Metal3 are used, and Metal4 and Metal5
+are free over it. A cap_array uses every layer from Metal3 to TopMetal1.
 
 Pins
 ----
@@ -214,6 +214,122 @@ placed.
 
 A ptap ring must stay 0.62 um from any n-well (NW.f1).
 
+cap_array
+~~~~~~~~~
+
+Unit ``cap_cmim`` capacitors in a grid, ringed by dummy units. A unit is a
+square of Magic's ``mimcc`` layer (the MIM with its Vmim cuts) on its own
+Metal5 bottom plate, 0.6 um larger on every side, with TopMetal1 over it as
+the top plate. Both plates drop to Metal4 buses in the channel between unit
+rows: the top plate through a TopVia1 above the unit, the bottom plate through
+a Metal5 tab below it. A Metal3 column per net on the left edge joins that
+net's buses in every channel and is the port.
+
+The placement rule works on the core grid, which is near square and odd in
+both directions when any group has an odd size. Every slot is paired with its
+reflection through the grid centre, and the pairs are dealt out from the
+centre outward, each to the group with the largest share of its pairs still
+to place. A group of even size therefore has its centroid exactly on the
+array's centroid. The first odd group takes the centre slot, and any further
+odd group takes one half of the next free pair, so its centroid is off by
+less than one pitch. Slots left over and the dummy ring are dummies, with
+both plates tied to ``DUM`` (LVS drops them as shorted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``unit``
+     - side of the square unit, um, at least 1.145 (MIM.a width 1.14 um and
+       MIM.f area 1.30 um2)
+   * - ``groups``
+     - list of group sizes in units, for example ``{1 2 4 8 16}``
+   * - ``dummies``
+     - rings of dummy units, default 1
+   * - ``common``
+     - empty (default) for a bottom plate port per group, or ``bottom`` for
+       one bottom plate ``B`` shared by every group
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - ``T0``, ``T1``, ...
+     - Metal3
+     - top plate of each group
+   * - ``B0``, ``B1``, ...
+     - Metal3
+     - bottom plate of each group (``B`` alone with ``common bottom``)
+   * - ``DUM``
+     - Metal3
+     - both plates of every dummy unit, to be tied to a rail
+
+The ports are vertical lines 0.3 um wide on a 0.6 um pitch along the left
+edge, running the full height of the cell, in the order of the table. The
+netlist has one ``cap_cmim`` line per group with ``m`` set to its unit count,
+top plate first. With 4.03 um units a unit is 25 fF, and with 1.145 um units
+(the trim array) it is 2.15 fF.
+
+.. code-block:: tcl
+
+   kohma::make cap_array trim {unit 1.145 groups {1 2 4 8 16} common bottom}
+
+switch
+~~~~~~
+
+An nmos pass device, or a transmission gate with an nmos and a pmos in
+parallel. Each device is one row of fingers with a dummy at each end, and
+its strips alternate between side ``A`` (drain) and side ``B`` (source). In
+a transmission gate the pmos row is flipped above the nmos row, so both rows
+rise to the same ``A`` and ``B`` buses between them. The nmos row has a ptap
+ring and the pmos row an ntap ring with its own n-well, kept 0.62 um from the
+ptap ring (NW.f1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``type``
+     - ``nmos`` or ``tgate``
+   * - ``w``
+     - width of one finger, um, at least 0.15
+   * - ``l``
+     - channel length of both devices, um, at least 0.45
+   * - ``fingers``
+     - fingers per device, default 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - ``A``, ``B``
+     - Metal3
+     - the two sides of the switch
+   * - ``G``
+     - Metal3
+     - nmos gate, below the nmos row
+   * - ``GB``
+     - Metal3
+     - pmos gate, above the pmos row (tgate only)
+   * - ``BN``
+     - Metal1
+     - nmos body, the bottom side of the ptap ring
+   * - ``BP``
+     - Metal1
+     - pmos body, the top side of the ntap ring (tgate only)
+
+The buses follow the pin grid rules of the other MOS generators.
+
+.. code-block:: tcl
+
+   kohma::make switch sample {type tgate w 2.0 l 0.45 fingers 4}
+
 Using the generators
 --------------------
 
@@ -269,15 +385,16 @@ the netlist, Magic's own rules and the pin grid.
 Sweep
 -----
 
-``signoff/primitives.toml`` lists the sweep below and the two reference
+``signoff/primitives.toml`` lists the sweep below and the three reference
 instances. After building every cell, it was checked with
 
 .. code-block:: sh
 
    signoff run signoff/primitives.toml --only drc,lvs
 
-and every cell passed both drc (the kit's KLayout deck) and lvs. Building the
-15 cells took 8 s and the check 14 s.
+and every cell passed both drc (the kit's KLayout deck) and lvs. With the
+capacitor arrays and switches added, ``make -j3 layouts`` took 5 s for the 21
+cells and the check 15 s.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +463,30 @@ and every cell passed both drc (the kit's KLayout deck) and lvs. Building the
      - mirror
      - nmos, w 1.0, l 1.0, 1:4
      - 19.0 x 5.5
+   * - prim_cap_trim
+     - cap_array
+     - unit 1.145, groups 1 2 4 8 16, shared bottom plate
+     - 34.0 x 47.0
+   * - prim_cap_three
+     - cap_array
+     - unit 4.03, groups 16 16 10
+     - 56.0 x 81.5
+   * - cap_array_ref
+     - cap_array
+     - unit 4.03, groups 1 2 4 8
+     - 45.5 x 48.0
+   * - prim_switch_n
+     - switch
+     - nmos, w 1.0, l 0.45, 2 fingers
+     - 5.5 x 4.5
+   * - prim_switch_tgate
+     - switch
+     - tgate, w 2.0, l 0.45, 4 fingers
+     - 9.0 x 11.5
+   * - prim_switch_tgate_min
+     - switch
+     - tgate, w 0.15, l 0.45, 1 finger
+     - 6.5 x 8.0
 
 The specification rows of the primitives (pair_offset, mirror_ratio,
 cap_ratio) have no benches yet, so a whole ``signoff run`` of this

@@ -40,6 +40,18 @@ proc kohma::rule {name} {
     return [dict get $rules $name]
 }
 
+# Grid-aligned box around shapes and the Metal3 buses that run across it
+proc kohma::bus_box {shapes buses} {
+    lassign [kohma::bbox $shapes] x1 y1 x2 y2
+    set half_wire [kohma::rule wire_half]
+    dict for {name y} $buses {
+        set y1 [expr {min($y1, $y - $half_wire)}]
+        set y2 [expr {max($y2, $y + $half_wire)}]
+    }
+    return [list [kohma::floor_grid $x1] [kohma::floor_grid $y1] \
+        [kohma::ceil_grid $x2] [kohma::ceil_grid $y2]]
+}
+
 # Assign a net to every diffusion strip of a finger pattern.  D marks a
 # dummy and any other letter a device.  The strip between two different
 # devices must be the common source S.
@@ -318,16 +330,8 @@ proc kohma::finish_cell {type core rows buses ports} {
     set shapes [concat $core $ring]
 
     # grid-aligned box holding everything, buses across it
-    lassign [kohma::bbox $shapes] x1 y1 x2 y2
     set half_wire [kohma::rule wire_half]
-    dict for {name y} $buses {
-        set y1 [expr {min($y1, $y - $half_wire)}]
-        set y2 [expr {max($y2, $y + $half_wire)}]
-    }
-    set x0 [kohma::floor_grid $x1]
-    set y0 [kohma::floor_grid $y1]
-    set x3 [kohma::ceil_grid $x2]
-    set y3 [kohma::ceil_grid $y2]
+    lassign [kohma::bus_box $shapes $buses] x0 y0 x3 y3
 
     set pins {}
     dict for {name y} $buses {

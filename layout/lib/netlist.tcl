@@ -72,3 +72,39 @@ proc kohma::guard_ring_netlist {cell parameters} {
     return [kohma::spice_subckt $cell "guard_ring $parameters" \
         [list [dict get $parameters net]] {}]
 }
+
+# One cap_cmim line per group, top plate first, with m for its unit count.
+# Dummies tie both plates to DUM, so LVS drops them and they are left out.
+proc kohma::cap_array_netlist {cell parameters} {
+    set parameters [kohma::cap_array_check $parameters]
+    dict with parameters {}
+    set side [kohma::spice_length $unit]
+    set devices {}
+    foreach size $groups index [kohma::range [llength $groups]] {
+        set bottom [expr {$common eq "bottom" ? "B" : "B$index"}]
+        lappend devices "XC$index T$index $bottom cap_cmim w=$side l=$side m=$size"
+    }
+    set ports {}
+    foreach index [kohma::range [llength $groups]] {
+        lappend ports T$index
+        if {$common ne "bottom"} {
+            lappend ports B$index
+        }
+    }
+    if {$common eq "bottom"} {
+        lappend ports B
+    }
+    lappend ports DUM
+    return [kohma::spice_subckt $cell "cap_array $parameters" $ports $devices]
+}
+
+# Side A is the drain and side B the source of each device
+proc kohma::switch_netlist {cell parameters} {
+    set parameters [kohma::switch_check $parameters]
+    dict with parameters {}
+    set devices [list [kohma::spice_device N A G B BN nmos $w $l $fingers]]
+    if {$type eq "tgate"} {
+        lappend devices [kohma::spice_device P A GB B BP pmos $w $l $fingers]
+    }
+    return [kohma::spice_subckt $cell "switch $parameters" [kohma::switch_ports $type] $devices]
+}

@@ -61,3 +61,20 @@ proc test::on_grid {values} {
     }
     return 1
 }
+
+# rectangles of Magic's MIM contact layer in a saved cell, one per unit
+proc test::mim_count {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set count 0
+    set inside 0
+    foreach line $lines {
+        if {[string match "<< *" $line]} {
+            set inside [expr {$line eq "<< mimcapcontact >>"}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
+}

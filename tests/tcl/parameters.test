@@ -121,8 +121,8 @@ test check-not-a-dictionary {parameters that are no dictionary} -body {
 } -returnCodes error -result {mirror: parameters must be a dictionary, got "type nmos w"}
 
 test make-unknown-generator {an unknown generator is refused} -body {
-    kohma::make cap_array [test::fresh bad] {}
-} -returnCodes error -result {kohma: unknown generator "cap_array"}
+    kohma::make bandgap [test::fresh bad] {}
+} -returnCodes error -result {kohma: unknown generator "bandgap"}
 
 test make-fails-half-way {a failure while painting removes the cell} -setup {
     rename kohma::paint_shapes kohma::paint_shapes_saved

@@ -1,0 +1,362 @@
+# cap_array: unit cap_cmim capacitors in a common-centroid grid with a ring
+# of dummy units.  Each unit's bottom plate is its own Metal5 square and its
+# top plate is Magic's mimcc (the MIM and its Vmim cuts in one layer) under
+# TopMetal1.  Both plates drop to Metal4 buses in the channels between unit
+# rows, and Metal3 columns on the left join each net's buses.
+
+namespace eval kohma {
+    # MIM.a with MIM.f: the side of a square unit
+    variable mim_min 1.145
+
+    # internal units (5 nm)
+    variable cap_rules [dict create \
+        m5_enclosure 120 \
+        m5_space 60 \
+        tm1_width 328 \
+        tm1_space 328 \
+        tm1_via_enclosure 84 \
+        mimcc_to_via5 240 \
+        via5 124 \
+        bottom_stub 80 \
+        top_stub 124 \
+        bus_width 60 \
+        bus_pitch 120 \
+        bus_margin 100 \
+        via 40 \
+        column_gap 200]
+}
+
+proc kohma::cap_rule {name} {
+    variable cap_rules
+    return [dict get $cap_rules $name]
+}
+
+proc kohma::cap_array_defaults {} {
+    return {unit "" groups "" dummies 1 common ""}
+}
+
+proc kohma::cap_array_check {parameters} {
+    variable mim_min
+    set parameters [kohma::merge_parameters cap_array [kohma::cap_array_defaults] \
+        $parameters {unit groups dummies}]
+    dict with parameters {
+        kohma::check_number cap_array unit $unit
+        if {$unit < $mim_min - 1e-9} {
+            kohma::fail cap_array "unit $unit um is below the MIM minimum of\
+                $mim_min um (MIM.a width 1.14 um, MIM.f area 1.30 um2)"
+        }
+        kohma::check_on_grid cap_array unit $unit
+        if {[catch {llength $groups} count] || $count == 0} {
+            kohma::fail cap_array "groups must be a list of unit counts, got \"$groups\""
+        }
+        foreach size $groups {
+            if {![string is integer -strict $size]} {
+                kohma::fail cap_array "group size \"$size\" is not an integer"
+            }
+            if {$size < 1} {
+                kohma::fail cap_array "group size $size must be at least 1 unit"
+            }
+        }
+        kohma::check_count cap_array dummies $dummies 0
+        if {$common ni {"" bottom}} {
+            kohma::fail cap_array "common must be empty or bottom, got \"$common\""
+        }
+    }
+    return $parameters
+}
+
+# net names of the top and bottom plate of group index
+proc kohma::cap_nets {index common} {
+    set bottom [expr {$common eq "bottom" ? "B" : "B$index"}]
+    return [list T$index $bottom]
+}
+
+proc kohma::cap_array_ports {groups common} {
+    set ports {}
+    foreach size $groups index [kohma::range [llength $groups]] {
+        if {$common eq "bottom"} {
+            lappend ports T$index
+        } else {
+            lappend ports T$index B$index
+        }
+    }
+    if {$common eq "bottom"} {
+        lappend ports B
+    }
+    return [concat $ports DUM]
+}
+
+# Core grid: near square, odd in both directions when a group is odd so
+# that one odd group can take the centre slot.
+proc kohma::cap_core_size {groups} {
+    set total [tcl::mathop::+ {*}$groups]
+    set odd [llength [lmap size $groups {if {$size % 2} {set size} else continue}]]
+    set columns [expr {int(ceil(sqrt($total)))}]
+    if {$odd && $columns % 2 == 0} {
+        incr columns
+    }
+    set rows [expr {int(ceil(double($total) / $columns))}]
+    if {$odd && $rows % 2 == 0} {
+        incr rows
+    }
+    return [list $columns $rows]
+}
+
+# Placement rule.  Core slots are paired with their point reflection
+# through the grid centre and the pairs are dealt out from the centre
+# outward, each to the group with the largest share of pairs still to
+# place.  A group of even size is then centred exactly.  The first odd
+# group takes the centre slot when the core has one; any further odd group
+# takes half of the next free pair, so its centroid is off by at most a
+# pitch.  Slots left over are dummies.  Returns a dict of {column row} to
+# group index, -1 for a dummy.
+proc kohma::cap_placement {groups} {
+    lassign [kohma::cap_core_size $groups] columns rows
+    set pairs {}
+    set centre {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set mate [list [expr {$columns - 1 - $column}] [expr {$rows - 1 - $row}]]
+            set slot [list $column $row]
+            if {$slot eq $mate} {
+                set centre $slot
+                continue
+            }
+            if {[lindex $mate 1] < $row || ([lindex $mate 1] == $row && [lindex $mate 0] < $column)} {
+                continue
+            }
+            set dx [expr {2 * $column - $columns + 1}]
+            set dy [expr {2 * $row - $rows + 1}]
+            lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $row $column $slot $mate]
+        }
+    }
+    set pairs [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $pairs]]]
+
+    set place [dict create]
+    set singles {}
+    set left {}
+    foreach size $groups index [kohma::range [llength $groups]] {
+        dict set left $index [expr {$size / 2}]
+        if {$size % 2} {
+            lappend singles $index
+        }
+    }
+    if {$centre ne "" && [llength $singles]} {
+        dict set place $centre [lindex $singles 0]
+        set singles [lrange $singles 1 end]
+    }
+
+    set free {}
+    foreach pair $pairs {
+        lassign $pair distance row column slot mate
+        set best -1
+        set share 0.0
+        dict for {index count} $left {
+            set total [expr {[lindex $groups $index] / 2}]
+            if {$count > 0 && double($count) / $total > $share + 1e-12} {
+                set best $index
+                set share [expr {double($count) / $total}]
+            }
+        }
+        if {$best < 0} {
+            lappend free $slot $mate
+            continue
+        }
+        dict set place $slot $best
+        dict set place $mate $best
+        dict incr left $best -1
+    }
+    foreach index $singles {
+        dict set place [lindex $free 0] $index
+        set free [lrange $free 1 end]
+    }
+    foreach slot [concat $free [expr {$centre ne "" && ![dict exists $place $centre] ? [list $centre] : {}}]] {
+        dict set place $slot -1
+    }
+    return [dict create columns $columns rows $rows place $place]
+}
+
+# whole grid with the dummy ring, {column row} to group index or -1
+proc kohma::cap_grid {groups dummies} {
+    set core [kohma::cap_placement $groups]
+    set columns [expr {[dict get $core columns] + 2 * $dummies}]
+    set rows [expr {[dict get $core rows] + 2 * $dummies}]
+    set place [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set key [list [expr {$column - $dummies}] [expr {$row - $dummies}]]
+            if {[dict exists $core place $key]} {
+                dict set place [list $column $row] [dict get $core place $key]
+            } else {
+                dict set place [list $column $row] -1
+            }
+        }
+    }
+    return [dict create columns $columns rows $rows place $place]
+}
+
+proc kohma::cap_unit_nets {group common} {
+    if {$group < 0} {
+        return {DUM DUM}
+    }
+    return [kohma::cap_nets $group $common]
+}
+
+proc kohma::cap_array_draw {parameters} {
+    set parameters [kohma::cap_array_check $parameters]
+    dict with parameters {}
+    set side [kohma::to_internal $unit]
+    set grid [kohma::cap_grid $groups $dummies]
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set place [dict get $grid place]
+
+    set enclosure [kohma::cap_rule m5_enclosure]
+    set plate [expr {$side + 2 * $enclosure}]
+    set tm1 [expr {max($side, [kohma::cap_rule tm1_width])}]
+    set overhang [expr {($tm1 - $side) / 2}]
+    set pitch_x [expr {max($plate + [kohma::cap_rule m5_space], $tm1 + [kohma::cap_rule tm1_space])}]
+    set pitch_x [expr {$pitch_x + $pitch_x % 2}]
+    set via5 [kohma::cap_rule via5]
+    set bus_pitch [kohma::cap_rule bus_pitch]
+    set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
+    set half_via [expr {[kohma::cap_rule via] / 2}]
+
+    # Heights above a plate's top edge.  The drawn via5 is 0.62 um because
+    # Magic writes a TopVia1 cut only 0.1 um inside it.  The Vmim-to-TopVia1
+    # gap sets its height, and TopMetal1 spacing sets how far the next row's
+    # MIM stays above the top-plate drop.
+    set via5_bottom [expr {[kohma::cap_rule mimcc_to_via5] - $enclosure}]
+    set via5_top [expr {$via5_bottom + $via5}]
+    set tm1_top [expr {$via5_top + [kohma::cap_rule tm1_via_enclosure]}]
+
+    # nets each channel carries, channel c lying below row c
+    set channel_nets {}
+    set order [concat [kohma::cap_array_ports $groups $common]]
+    for {set channel 0} {$channel <= $rows} {incr channel} {
+        set nets {}
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$channel > 0} {
+                lappend nets [lindex [kohma::cap_unit_nets [dict get $place [list $column [expr {$channel - 1}]]] $common] 0]
+            }
+            if {$channel < $rows} {
+                lappend nets [lindex [kohma::cap_unit_nets [dict get $place [list $column $channel]] $common] 1]
+            }
+        }
+        lappend channel_nets [lmap net $order {if {$net in $nets} {set net} else continue}]
+    }
+
+    # rows upward: channel buses, then the row's plates
+    set shapes {}
+    set buses {}
+    set y 0
+    set plate_y {}
+    for {set channel 0} {$channel <= $rows} {incr channel} {
+        set nets [lindex $channel_nets $channel]
+        set start [expr {$channel > 0 ? $y + $via5_top + [kohma::cap_rule bus_margin] : $y}]
+        set lines [dict create]
+        foreach net $nets index [kohma::range [llength $nets]] {
+            dict set lines $net [expr {$start + $index * $bus_pitch}]
+        }
+        lappend buses $lines
+        set last [expr {$start + max(0, [llength $nets] - 1) * $bus_pitch}]
+        if {$channel == $rows} {
+            set y [expr {max($last, $y + $tm1_top)}]
+            break
+        }
+        set bottom [expr {$last + max([kohma::cap_rule bus_margin], \
+            [kohma::cap_rule top_stub] / 2 + [kohma::cap_rule m5_space])}]
+        if {$channel > 0} {
+            set clear [expr {$y + $tm1_top + [kohma::cap_rule tm1_space] + $overhang - $enclosure}]
+            set bottom [expr {max($bottom, $clear)}]
+        }
+        lappend plate_y $bottom
+        set y [expr {$bottom + $plate}]
+    }
+    set top_y $y
+
+    # units with their drops
+    set stub_b [expr {[kohma::cap_rule bottom_stub] / 2}]
+    set stub_t [expr {[kohma::cap_rule top_stub] / 2}]
+    set drops {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y0 [lindex $plate_y $row]
+        for {set column 0} {$column < $columns} {incr column} {
+            lassign [kohma::cap_unit_nets [dict get $place [list $column $row]] $common] top bottom
+            set x0 [expr {$column * $pitch_x}]
+            set mx [expr {$x0 + $enclosure}]
+            set my [expr {$y0 + $enclosure}]
+            set centre [expr {$mx + $side / 2}]
+            lappend shapes [list m5 $x0 $y0 [expr {$x0 + $plate}] [expr {$y0 + $plate}]]
+            lappend shapes [list mimcc $mx $my [expr {$mx + $side}] [expr {$my + $side}]]
+            set plate_top [expr {$y0 + $plate}]
+            lappend shapes [list m6 [expr {$centre - $tm1 / 2}] [expr {$my - $overhang}] \
+                [expr {$centre + $tm1 / 2}] [expr {$my + $side + $overhang}]]
+            lappend shapes [list m6 [expr {$centre - [kohma::cap_rule tm1_width] / 2}] $my \
+                [expr {$centre + [kohma::cap_rule tm1_width] / 2}] [expr {$plate_top + $tm1_top}]]
+            lappend shapes [list via5 [expr {$centre - $via5 / 2}] [expr {$plate_top + $via5_bottom}] \
+                [expr {$centre + $via5 / 2}] [expr {$plate_top + $via5_top}]]
+
+            # top plate down to its bus in the channel above
+            set bus [dict get [lindex $buses [expr {$row + 1}]] $top]
+            lappend shapes [list m5 [expr {$centre - $stub_t}] [expr {$plate_top + $via5_bottom}] \
+                [expr {$centre + $stub_t}] [expr {max($plate_top + $via5_top, $bus + $stub_t)}]]
+            lappend drops [list [expr {$centre}] $bus]
+
+            # bottom plate down to its bus in the channel below
+            set bus [dict get [lindex $buses $row] $bottom]
+            set bx [expr {$x0 + $stub_b}]
+            lappend shapes [list m5 $x0 [expr {$bus - $stub_b}] [expr {$x0 + 2 * $stub_b}] $y0]
+            lappend drops [list $bx $bus]
+        }
+    }
+    foreach drop $drops {
+        lassign $drop x bus
+        lappend shapes [list via4 [expr {$x - $half_via}] [expr {$bus - $half_via}] \
+            [expr {$x + $half_via}] [expr {$bus + $half_via}]]
+    }
+
+    # Metal3 columns on the left, one per net, joined to every bus of it
+    set ports [kohma::cap_array_ports $groups $common]
+    set right [expr {($columns - 1) * $pitch_x + $plate}]
+    set first_column [expr {-[kohma::cap_rule column_gap] - ([llength $ports] - 1) * $bus_pitch}]
+    set bottom_y [expr {-$bus_pitch}]
+    set top_edge [expr {$top_y + $bus_pitch}]
+    set pins {}
+    foreach net $ports index [kohma::range [llength $ports]] {
+        set x [expr {$first_column + $index * $bus_pitch}]
+        set rect [list [expr {$x - $half_bus}] $bottom_y [expr {$x + $half_bus}] $top_edge]
+        lappend shapes [list m3 {*}$rect]
+        lappend pins [list $net m3 {*}$rect]
+        foreach lines $buses {
+            if {![dict exists $lines $net]} {
+                continue
+            }
+            set bus [dict get $lines $net]
+            lappend shapes [list m4 [expr {$x - $half_bus}] [expr {$bus - $half_bus}] \
+                $right [expr {$bus + $half_bus}]]
+            lappend shapes [list via3 [expr {$x - $half_via}] [expr {$bus - $half_via}] \
+                [expr {$x + $half_via}] [expr {$bus + $half_via}]]
+        }
+    }
+
+    # grid-aligned box from the origin
+    lassign [kohma::bbox $shapes] x1 y1 x2 y2
+    set x0 [kohma::floor_grid $x1]
+    set y0 [kohma::floor_grid $y1]
+    set x3 [kohma::ceil_grid $x2]
+    set y3 [kohma::ceil_grid $y2]
+    # Cuts go last, because metal painted over a cut replaces it.
+    set metals [lsearch -all -inline -not -regexp -index 0 $shapes {^via}]
+    set cuts [lsearch -all -inline -regexp -index 0 $shapes {^via}]
+    kohma::paint_shapes [kohma::move_shapes [concat $metals $cuts] [expr {-$x0}] [expr {-$y0}]]
+    set moved {}
+    foreach pin $pins {
+        lassign $pin name layer a b c d
+        lappend moved [list $name $layer [expr {$a - $x0}] [expr {$b - $y0}] \
+            [expr {$c - $x0}] [expr {$d - $y0}]]
+    }
+    kohma::make_ports $moved
+    kohma::fixed_bbox [expr {$x3 - $x0}] [expr {$y3 - $y0}]
+    return [list [expr {$x3 - $x0}] [expr {$y3 - $y0}]]
+}
