@@ -4,9 +4,9 @@ Layout generators
 The ``kohma`` Tcl package draws matched MOS structures for the IHP SG13G2
 3.3 V devices (``sg13_hv_nmos``, ``sg13_hv_pmos``), switches and ``cap_cmim``
 arrays straight from Magic's own layers. It runs inside Magic with the kit's
-``ihp-sg13g2.magicrc`` and lives in ``layout/lib``. Every generator also writes the netlist it means to draw, from
-the same parameters but through separate code, and that netlist is the LVS
-reference of the cell.
+``ihp-sg13g2.magicrc`` and lives in ``layout/lib``. Every generator also writes
+the netlist it means to draw, from the same parameters but through separate
+code, and that netlist is the LVS reference of the cell.
 
 How a cell is drawn
 -------------------
