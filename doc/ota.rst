@@ -37,7 +37,10 @@ cascodes in saturation from about one nmos threshold below VCM to one pmos thres
 branch of two devices. The threshold of the cascode devices moves by less than 30 mV
 over the three corners, so the window barely moves either. The cascode gates draw no
 DC current, but VCM must be a low-impedance reference, because the CMFB and the
-cascodes both hang on it.
+cascodes both hang on it. With one integrator fed from VCM through 2 kohm the
+differential sample did not move, while 10 kohm shifted it by about 6 mV (design
+review, cases that held), so we ask for 2 kohm at most. Four integrators kick VCM
+harder, and the modulator's bench must check it again.
 
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
@@ -130,7 +133,8 @@ INP   input     non-inverting input
 INN   input     inverting input
 OUTP  output    positive output
 OUTN  output    negative output
-VCM   input     common-mode reference (1.65 V), also the cascode gate bias
+VCM   input     common-mode reference (1.65 V), also the cascode gate bias;
+                source impedance at most 2 kohm
 IBIAS input     bias current, 10 uA pushed into the pin
 ===== ========= ===========================================================
 
