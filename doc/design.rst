@@ -117,6 +117,28 @@ random search over every tap, a and b (a*b = 2 kept, fixed seeds) found no stabl
 set. The largest pole radius never fell below 1 (1.0002 over 2,000 sets in the
 printout, 1.000009 over 3,000 in the test).
 
+The timing is also checked in a circuit. ``python/kohma/scloop.py`` writes an
+ngspice deck of the whole switched-capacitor loop from the capacitor table, with
+ideal OTAs (a VCVS of gain 1e6 with its output common mode at VCM), 100 ohm
+switches with early phases for bottom-plate sampling, a latch and a DAC register,
+and compares it with the model at -6 dBFS. ``PYTHONPATH=python python3 -m
+kohma.scloop --cycles 2048`` (18 s) gave:
+
+========== ======= ======= ==========
+Figure     ngspice model   difference
+========== ======= ======= ==========
+SQNR (dB)  81.20   81.91   -0.72 dB
+A1 peak    0.709 V 0.728 V -2.7 %
+B1 peak    0.731 V 0.773 V -5.5 %
+A2 peak    0.510 V 0.542 V -5.9 %
+B2 peak    0.505 V 0.555 V -9.1 %
+========== ======= ======= ==========
+
+The two bitstreams are identical for the first 77 clocks, with the states within
+1.7, 2.5, 16 and 24 mV. After that they part, and the two SQNR figures are separate
+draws with a spread of about 1.7 dB, so the bit-exact start is the sharper check.
+The same check fails at once when the DAC acts in the same clock.
+
 Coefficients and scaling
 ------------------------
 

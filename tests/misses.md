@@ -8,3 +8,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 95.6 MHz against a 103.7 MHz target; the resize belongs to the integrator issue |
 | ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
+| test_scloop SQNR and peak comparison over 2,048 clocks | tests/test_scloop.py | passes, but weakly: after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3), and B2's peak sits 9.1 % low against a 10 % tolerance | -0.72 dB, B2 -9.1 %; the bit-exact start over 40 clocks is the decisive test |
