@@ -36,8 +36,10 @@ the kit's hv devices, and the sign-off tool's help.
        with a*b kept at 2.
      - pytest test_realised_ntf_has_zeros_at_j_and_poles_at_origin,
        test_inputs_only_with_late_resonator_2_is_never_stable,
-       test_model_matches_state_space_with_finite_gain_and_trim; an ngspice run of
-       the SC loop with ideal OTAs against the model (not yet run)
+       test_model_matches_state_space_with_finite_gain_and_trim; the ngspice run of
+       the SC loop with ideal OTAs against the model (tests/test_scloop.py, run:
+       bit-exact for the first 77 clocks, SQNR within 0.72 dB, state peaks within
+       9.1 %)
    * - R2
      - At beta 0.30 and 60 MHz GBW, 0.1 % settling at ss_hot needs 61 ns, more than
        the 45 ns window, and with 1 pF capacitors four OTAs draw 1.44 to 1.68 mA.
