@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
-SCHEMATICS := ota
+SCHEMATICS := ota trim_array
 BENCHES := ota_tb ota_loop_tb
 
 .PHONY: all layouts netlists summary check tests signoff lock deps clean
