@@ -40,3 +40,14 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | doc | design notes and reports |
 | views | committed small views (LEF, Verilog-A) |
 | build | everything generated (ignored) |
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/design.rst | loop design: NTF, timing, coefficients, capacitors, trim, OTA targets, noise, fault predictions |
+| doc/ota.rst | the loop-filter OTA: circuit, devices, benches, layout and results |
+| doc/generators.rst | the layout generators, their parameters and ports, and the primitive sweep |
+| doc/trim_array.rst | one side of a resonator's trim branch |
+| doc/simulation_budget.rst | measured simulation cost and the rules for the CI budget |
+| doc/design_review.rst | review findings, their fixes and the runs that cover them |
