@@ -248,8 +248,9 @@ both plates tied to ``DUM`` (LVS drops them as shorted).
    * - ``dummies``
      - rings of dummy units, default 1
    * - ``common``
-     - empty (default) for a bottom plate port per group, or ``bottom`` for
-       one bottom plate ``B`` shared by every group
+     - empty (default) for a port per plate of every group, ``bottom`` for
+       one bottom plate ``B`` shared by every group, or ``top`` for one top
+       plate ``T`` shared by every group
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +264,9 @@ both plates tied to ``DUM`` (LVS drops them as shorted).
    * - ``B0``, ``B1``, ...
      - Metal3
      - bottom plate of each group (``B`` alone with ``common bottom``)
+   * - ``T``
+     - TopMetal1
+     - shared top plate with ``common top``, after the ``B`` ports
    * - ``DUM``
      - Metal3
      - both plates of every dummy unit, to be tied to a rail
@@ -276,6 +280,30 @@ top plate first. With 4.03 um units a unit is 25 fF, and with 1.145 um units
 .. code-block:: tcl
 
    kohma::make cap_array trim {unit 1.145 groups {1 2 4 8 16} common bottom}
+
+With ``common top`` the shared top plate never goes down to the buses. The
+TopMetal1 squares of neighbouring units in a row are joined into a strip, and
+the strips are joined by one TopMetal1 link per channel, placed in the
+rightmost column where both rows hold a unit. The sheet covers the core only.
+Spare core slots and the dummy ring keep their own squares and drop to
+``DUM`` as before. The port ``T`` is the square of the last unit in the top
+core row, so a cell that needs the node lower must bring its own via stack.
+
+The bottom-plate buses are shielded in this mode. A channel carries the
+``DUM`` bus lowest, then the group buses with a ``DUM`` line between each
+two. A group bus ends at its last drop, and a shield ends with the shorter of
+its two neighbours, so only the ``DUM`` bus runs under the channel links. On
+the left edge the Metal3 columns are ``B0``, a ``DUM`` shield, ``B1`` and so
+on, with the ``DUM`` port last. Only the last ``DUM`` column is a port, and
+the shield columns join it through the ``DUM`` lines.
+
+.. code-block:: tcl
+
+   kohma::make cap_array caps {unit 1.145 groups {1 2 4 8 16 31} common top}
+
+The parameters are checked before anything is drawn. Any other value of
+``common`` is refused, ``{top bottom}`` among them, and so is a placement in
+which spare slots would split the shared top into parts.
 
 switch
 ~~~~~~

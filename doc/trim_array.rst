@@ -57,24 +57,31 @@ Layout
 The script layout/cells/trim_array.tcl builds the two generated cells and
 places them:
 
-* ``trim_array_caps``: cap_array with unit 1.145 and groups ``{1 2 4 8 16 31}``,
-  one ring of dummy units, 44.0 x 69.0 um. Its core is 9 x 7 units with one
-  spare slot, and the ring makes it 11 x 9.
+* ``trim_array_caps``: cap_array with unit 1.145, groups ``{1 2 4 8 16 31}``
+  and ``common top``, one ring of dummy units, 43.5 x 65.5 um. Its core is
+  9 x 7 units with one spare slot, and the ring makes it 11 x 9.
 * ``trim_array_switch``: switch, nmos, w 1.0, l 0.45, one finger, 4.5 x 4.5 um,
   placed ten times in one column left of the array, on a 6.5 um pitch from the
   bottom. Bit n's BP switch comes first and its VCM switch above it.
+
+MID is the array's shared top plate, a TopMetal1 sheet over the core (rows of
+unit squares joined side by side and one link per channel near the right
+edge). It never leaves TopMetal1, so the cell draws nothing for it. The
+bottom plates reach the left edge on Metal4 buses with a grounded ``DUM``
+line between every two groups, and the Metal3 port columns are interleaved
+the same way (``B0``, shield, ``B1``, ... ``B5``, ``DUM``).
 
 Each switch's ``A`` bus runs right on Metal3, drops to Metal2 and crosses to
 the array's port column ``Bn``. The ``B`` buses of the BP switches and of the
 VCM switches are picked up by two Metal4 trunks over the switch column, which
 run to the top edge as ports ``BP`` and ``VCM``. The gate buses run left to the
-cell's left edge as ``CODEn`` and ``CODEBn``. MID is a Metal2 strap across the
-array's columns ``T0`` to ``T5``, and ``TOP`` is column ``B5``, drawn up to the
-top edge. A Metal1 bar joins the left sides of the switches' ptap rings and a
-Metal2 rail along the bottom ties them to the array's ``DUM`` column and is the
-``VSS`` port on the left edge.
+cell's left edge as ``CODEn`` and ``CODEBn``. ``TOP`` is column ``B5``, drawn
+up to the top edge. A Metal1 bar joins the left sides of the switches' ptap
+rings and a Metal2 rail along the bottom ties them to the array's ``DUM``
+column and is the ``VSS`` port on the left edge.
 
-The cell is 51.5 x 69.0 um (3553.5 um2). Build it with::
+The cell is 51.0 x 66.0 um (3366 um2). The height is set by the switch column,
+0.5 um above the last switch. Build it with::
 
     make build/mag/trim_array.mag
 
@@ -91,49 +98,52 @@ signoff/modulator.toml and one ``[[cell]]`` for trim_array),
 ``signoff run CONFIG --only drc,lvs`` gave::
 
     PASS  lvs          2 of 2 items passed, 2 s
-    PASS  drc          1 of 1 items passed, 12 s
+    PASS  drc          1 of 1 items passed, 11 s
+    figures: trim_array.area_um2=3366
 
 The attenuator was checked by an AC run at 1 MHz at tt (mos_tt, cap_typ).
 ``BP`` carries the AC source on 1.65 V, ``VCM`` and ``TOP`` are held at 1.65 V,
-and the capacitance is the imaginary part of the current into ``TOP`` over
-2 pi f. MID has no DC path, so the deck sets ``.option rshunt=1e12``. The
-extracted netlist comes from ``signoff extract CONFIG trim_array``
-(build/extracted/trim_array.spice).
+and the capacitance is the magnitude of the imaginary part of the current
+into ``TOP`` over 2 pi f. MID has no DC path, so the deck sets
+``.option rshunt=1e12``. The extracted netlist comes from
+``signoff extract CONFIG trim_array`` (build/extracted/trim_array.spice).
 
-==== ========= ============== ==============
-Code Hand (fF) Schematic (fF) Extracted (fF)
-==== ========= ============== ==============
-0    0.000     0.000          0.016
-1    1.075     1.075          6.970
-15   16.125    16.123         45.954
-16   17.200    17.198         43.587
-31   33.325    33.321         89.525
-==== ========= ============== ==============
+==== ========= ============== ============== ================
+Code Hand (fF) Schematic (fF) Extracted (fF) Extracted / code
+==== ========= ============== ============== ================
+0    0.000     0.000          0.000          -
+1    1.075     1.075          1.250          1.250
+2    2.150     2.150          2.750          1.375
+4    4.300     4.299          5.351          1.338
+8    8.600     8.599          9.608          1.201
+15   16.125    16.123         18.960         1.264
+16   17.200    17.198         21.687         1.355
+31   33.325    33.321         40.647         1.311
+==== ========= ============== ============== ================
 
-The schematic gives the hand value, 1.075 fF a step, within 0.01 %. The
-extracted cell does not. Note that it is not even monotonic (code 16 lies below
-code 15). The cap_array generator routes every plate through Metal4 buses 0.3 um
-apart in the channels between unit rows and Metal3 columns 0.6 um apart down
-the left edge, and with 2.15 fF units that wiring couples far more than the
-units themselves:
+The extracted cell is now monotonic over these codes, and the mean step is
+1.311 fF against 1.075 fF (+22 %). The step per code spreads from 1.201 fF
+(code 8) to 1.375 fF (code 2), and the carry from 15 to 16 is 2.727 fF, that
+is 2.5 hand steps. Before the shared top the cell read 6.970 fF at code 1 and
+fell from 45.954 fF to 43.587 fF between codes 15 and 16.
 
-===================================== ==============
+The couplings below are the sums of the C lines between each pair of nets in
+build/extracted/trim_array.spice:
+
+===================================== ==============================
 Extracted coupling                    fF
-===================================== ==============
-MID to P0, P1, P2, P3, P4             21.7, 29.0, 38.0, 32.3, 84.8
-MID to TOP (in parallel with Cser)    56.8
-MID to VSS, VCM and the gates         35.5
-TOP to P4                             9.5
-===================================== ==============
+===================================== ==============================
+MID to P0, P1, P2, P3, P4             0.28, 0.52, 1.08, 2.20, 4.35
+MID to TOP (in parallel with Cser)    8.20
+MID to VSS                            13.51
+TOP to P0, P1, P2, P3, P4             0.14, 0.54, 0.92, 0.73, 3.94
+===================================== ==============================
 
-These figures reproduce the extracted column by hand. At code 1, group 0 is
-2.15 + 21.7 fF, Cser is 66.65 + 56.8 fF and the array with its coupling is
-272 fF, which with 35.5 fF on MID gives 6.84 fF plus 0.13 fF from TOP to P0.
-The design guidance of 1 fF on MID (step -0.74 %) is exceeded by a factor
-of about 35 to ground alone.
-
-The cell is therefore correct in drc and lvs but not usable as a trim until
-MID leaves the channel buses. The cap_array generator needs a shared top plate
-that joins the units on TopMetal1 over the core, with no Metal4 bus or Metal3
-column for it, and the bottom-plate buses of group 4 and Cser need a shield or
-distance between them.
+MID to Pn and to TOP is now 0.27 fF a unit in every group, so it scales the
+units and leaves the ratios alone. What still bends the step is the direct
+coupling from ``TOP`` to the bottom plates, which adds in full to a group
+that is switched to ``BP`` (3.94 fF on group 4 against the 4.5 fF excess at
+code 16). The buses are shielded, so we expect it to sit between neighbouring
+Metal5 plates, 0.3 um apart in the interleaved core, but the extraction does
+not tell the two apart. MID to VSS, 13.5 fF, is down from 35.5 fF and is
+still well above the design guidance of 1 fF on MID.

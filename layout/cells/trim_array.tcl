@@ -1,10 +1,10 @@
-# One side of a resonator's trim branch: five binary groups and the series capacitor on one MID node, ten nmos switches
+# One side of a resonator's trim branch: five binary groups and the series capacitor on one MID sheet, ten nmos switches
 
 set array trim_array_caps
 set switch trim_array_switch
-kohma::build $array cap_array {unit 1.145 groups {1 2 4 8 16 31}}
+kohma::build $array cap_array {unit 1.145 groups {1 2 4 8 16 31} common top}
 kohma::build $switch switch {type nmos w 1.0 l 0.45 fingers 1}
-lassign [kohma::cell_size $array] array_width height
+lassign [kohma::cell_size $array] array_width array_height
 lassign [kohma::cell_size $switch] switch_width switch_height
 
 # floorplan, switches in one column left of the array's port columns
@@ -13,6 +13,7 @@ set switch_y0 2.5
 set switch_pitch 6.5
 set array_x [expr {$switch_x + $switch_width + 2.0}]
 set width [expr {$array_x + $array_width}]
+set height [expr {max($array_height, $switch_y0 + 9 * $switch_pitch + $switch_height + 0.5)}]
 
 set track(bp) [expr {$switch_x + 1.4}]
 set track(vcm) [expr {$switch_x + 3.1}]
@@ -67,15 +68,6 @@ set last_top [expr {$switch_y0 + 9 * $switch_pitch + $switch_height}]
 # BP and VCM on Metal4 across the switch column, up to the top edge
 kohma::trunk $track(bp) 0.4 $bp_taps [list $height]
 kohma::trunk $track(vcm) 0.4 $vcm_taps [list $height]
-
-# MID joins the group top plates on Metal2, in the gap between bits 2 and 3
-set mid_y [expr {$switch_y0 + 5 * $switch_pitch - ($switch_pitch - $switch_height) / 2.0}]
-set first [column_x $caps T0]
-set last [column_x $caps T5]
-kohma::draw m2 $first [expr {$mid_y - 0.15}] $last [expr {$mid_y + 0.15}]
-foreach group {0 1 2 3 4 5} {
-    via2_at [column_x $caps T$group] $mid_y
-}
 
 # VSS: a Metal1 bar over the left sides of the switch rings, and a Metal2
 # rail along the bottom to the array's dummies

@@ -2,7 +2,9 @@
 # of dummy units.  Each unit's bottom plate is its own Metal5 square and its
 # top plate is Magic's mimcc (the MIM and its Vmim cuts in one layer) under
 # TopMetal1.  Both plates drop to Metal4 buses in the channels between unit
-# rows, and Metal3 columns on the left join each net's buses.
+# rows, and Metal3 columns on the left join each net's buses.  With a common
+# top, the top plates are one TopMetal1 sheet instead and only the bottom
+# plates and the dummies drop.
 
 namespace eval kohma {
     # MIM.a with MIM.f: the side of a square unit
@@ -58,8 +60,11 @@ proc kohma::cap_array_check {parameters} {
             }
         }
         kohma::check_count cap_array dummies $dummies 0
-        if {$common ni {"" bottom}} {
-            kohma::fail cap_array "common must be empty or bottom, got \"$common\""
+        if {$common ni {"" bottom top}} {
+            kohma::fail cap_array "common must be empty, bottom or top, got \"$common\""
+        }
+        if {$common eq "top"} {
+            kohma::cap_top_links [kohma::cap_grid $groups $dummies]
         }
     }
     return $parameters
@@ -67,11 +72,16 @@ proc kohma::cap_array_check {parameters} {
 
 # net names of the top and bottom plate of group index
 proc kohma::cap_nets {index common} {
+    set top [expr {$common eq "top" ? "T" : "T$index"}]
     set bottom [expr {$common eq "bottom" ? "B" : "B$index"}]
-    return [list T$index $bottom]
+    return [list $top $bottom]
 }
 
 proc kohma::cap_array_ports {groups common} {
+    if {$common eq "top"} {
+        set ports [lmap index [kohma::range [llength $groups]] {set index B$index}]
+        return [concat $ports T DUM]
+    }
     set ports {}
     foreach size $groups index [kohma::range [llength $groups]] {
         if {$common eq "bottom"} {
@@ -202,6 +212,88 @@ proc kohma::cap_unit_nets {group common} {
     return [kohma::cap_nets $group $common]
 }
 
+# Net of a Metal4 line.  A shield line between two bottom-plate buses is
+# on DUM.
+proc kohma::cap_line_net {key} {
+    return [expr {[string match shield* $key] ? "DUM" : $key}]
+}
+
+# Line keys of a channel with a common top, bottom up: the DUM bus, then
+# the bottom-plate buses with a shield between each two.
+proc kohma::cap_shielded_lines {nets groups} {
+    set keys {}
+    if {"DUM" in $nets} {
+        lappend keys DUM
+    }
+    set count 0
+    foreach index [kohma::range [llength $groups]] {
+        if {"B$index" ni $nets} {
+            continue
+        }
+        if {$count > 0} {
+            lappend keys shield$count
+        }
+        lappend keys B$index
+        incr count
+    }
+    return $keys
+}
+
+# TopMetal1 links that join the top plates of a common top.  Neighbours in
+# a row are always joined.  Rows are joined by one link per channel, as far
+# right as it can go, unless they are joined already.  Returns {row column}
+# and {column row} lists of the row and channel links.
+proc kohma::cap_top_links {grid} {
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set place [dict get $grid place]
+    set parent [dict create]
+    set row_links {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[dict get $place [list $column $row]] < 0} {
+                continue
+            }
+            set left [list [expr {$column - 1}] $row]
+            if {[dict exists $place $left] && [dict get $place $left] >= 0} {
+                dict set parent [list $column $row] [kohma::cap_root $parent $left]
+                lappend row_links [list $row [expr {$column - 1}]]
+            } else {
+                dict set parent [list $column $row] [list $column $row]
+            }
+        }
+    }
+    set channel_links {}
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        for {set column [expr {$columns - 1}]} {$column >= 0} {incr column -1} {
+            set below [list $column $row]
+            set above [list $column [expr {$row + 1}]]
+            if {[dict get $place $below] < 0 || [dict get $place $above] < 0} {
+                continue
+            }
+            set a [kohma::cap_root $parent $below]
+            set b [kohma::cap_root $parent $above]
+            if {$a ne $b} {
+                dict set parent $b $a
+                lappend channel_links [list $column $row]
+            }
+        }
+    }
+    set roots [lsort -unique [lmap slot [dict keys $parent] {kohma::cap_root $parent $slot}]]
+    if {[llength $roots] > 1} {
+        kohma::fail cap_array "the spare slots split the common top into\
+            [llength $roots] parts"
+    }
+    return [list $row_links $channel_links]
+}
+
+proc kohma::cap_root {parent slot} {
+    while {[dict get $parent $slot] ne $slot} {
+        set slot [dict get $parent $slot]
+    }
+    return $slot
+}
+
 proc kohma::cap_array_draw {parameters} {
     set parameters [kohma::cap_array_check $parameters]
     dict with parameters {}
@@ -237,13 +329,20 @@ proc kohma::cap_array_draw {parameters} {
         set nets {}
         for {set column 0} {$column < $columns} {incr column} {
             if {$channel > 0} {
-                lappend nets [lindex [kohma::cap_unit_nets [dict get $place [list $column [expr {$channel - 1}]]] $common] 0]
+                set net [lindex [kohma::cap_unit_nets [dict get $place [list $column [expr {$channel - 1}]]] $common] 0]
+                if {$net ne "T"} {
+                    lappend nets $net
+                }
             }
             if {$channel < $rows} {
                 lappend nets [lindex [kohma::cap_unit_nets [dict get $place [list $column $channel]] $common] 1]
             }
         }
-        lappend channel_nets [lmap net $order {if {$net in $nets} {set net} else continue}]
+        if {$common eq "top"} {
+            lappend channel_nets [kohma::cap_shielded_lines $nets $groups]
+        } else {
+            lappend channel_nets [lmap net $order {if {$net in $nets} {set net} else continue}]
+        }
     }
 
     # rows upward: channel buses, then the row's plates
@@ -279,10 +378,12 @@ proc kohma::cap_array_draw {parameters} {
     set stub_b [expr {[kohma::cap_rule bottom_stub] / 2}]
     set stub_t [expr {[kohma::cap_rule top_stub] / 2}]
     set drops {}
+    set sheet [dict create]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [lindex $plate_y $row]
         for {set column 0} {$column < $columns} {incr column} {
-            lassign [kohma::cap_unit_nets [dict get $place [list $column $row]] $common] top bottom
+            set group [dict get $place [list $column $row]]
+            lassign [kohma::cap_unit_nets $group $common] top bottom
             set x0 [expr {$column * $pitch_x}]
             set mx [expr {$x0 + $enclosure}]
             set my [expr {$y0 + $enclosure}]
@@ -292,16 +393,26 @@ proc kohma::cap_array_draw {parameters} {
             set plate_top [expr {$y0 + $plate}]
             lappend shapes [list m6 [expr {$centre - $tm1 / 2}] [expr {$my - $overhang}] \
                 [expr {$centre + $tm1 / 2}] [expr {$my + $side + $overhang}]]
-            lappend shapes [list m6 [expr {$centre - [kohma::cap_rule tm1_width] / 2}] $my \
-                [expr {$centre + [kohma::cap_rule tm1_width] / 2}] [expr {$plate_top + $tm1_top}]]
-            lappend shapes [list via5 [expr {$centre - $via5 / 2}] [expr {$plate_top + $via5_bottom}] \
-                [expr {$centre + $via5 / 2}] [expr {$plate_top + $via5_top}]]
+            if {$top eq "T"} {
+                # The square alone is the top plate here, so it is made a
+                # full TopMetal1 width tall when an odd unit side leaves it
+                # one step short.
+                set square [list [expr {$centre - $tm1 / 2}] [expr {$my - $overhang}] \
+                    [expr {$centre + $tm1 / 2}] [expr {$my - $overhang + $tm1}]]
+                lappend shapes [list m6 {*}$square]
+                dict set sheet [list $column $row] $square
+            } else {
+                lappend shapes [list m6 [expr {$centre - [kohma::cap_rule tm1_width] / 2}] $my \
+                    [expr {$centre + [kohma::cap_rule tm1_width] / 2}] [expr {$plate_top + $tm1_top}]]
+                lappend shapes [list via5 [expr {$centre - $via5 / 2}] [expr {$plate_top + $via5_bottom}] \
+                    [expr {$centre + $via5 / 2}] [expr {$plate_top + $via5_top}]]
 
-            # top plate down to its bus in the channel above
-            set bus [dict get [lindex $buses [expr {$row + 1}]] $top]
-            lappend shapes [list m5 [expr {$centre - $stub_t}] [expr {$plate_top + $via5_bottom}] \
-                [expr {$centre + $stub_t}] [expr {max($plate_top + $via5_top, $bus + $stub_t)}]]
-            lappend drops [list [expr {$centre}] $bus]
+                # top plate down to its bus in the channel above
+                set bus [dict get [lindex $buses [expr {$row + 1}]] $top]
+                lappend shapes [list m5 [expr {$centre - $stub_t}] [expr {$plate_top + $via5_bottom}] \
+                    [expr {$centre + $stub_t}] [expr {max($plate_top + $via5_top, $bus + $stub_t)}]]
+                lappend drops [list [expr {$centre}] $bus]
+            }
 
             # bottom plate down to its bus in the channel below
             set bus [dict get [lindex $buses $row] $bottom]
@@ -316,9 +427,18 @@ proc kohma::cap_array_draw {parameters} {
             [expr {$x + $half_via}] [expr {$bus + $half_via}]]
     }
 
-    # Metal3 columns on the left, one per net, joined to every bus of it
     set ports [kohma::cap_array_ports $groups $common]
     set right [expr {($columns - 1) * $pitch_x + $plate}]
+    if {$common eq "top"} {
+        lassign [kohma::cap_top_sheet $grid $sheet] sheet_shapes pin
+        lappend shapes {*}$sheet_shapes
+        lassign [kohma::cap_shielded_columns $groups $buses $grid $pitch_x $right $top_y] column_shapes pins
+        lappend shapes {*}$column_shapes
+        set pins [linsert $pins end-1 [list T m6 {*}$pin]]
+        return [kohma::cap_array_finish $shapes $pins]
+    }
+
+    # Metal3 columns on the left, one per net, joined to every bus of it
     set first_column [expr {-[kohma::cap_rule column_gap] - ([llength $ports] - 1) * $bus_pitch}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
@@ -340,7 +460,114 @@ proc kohma::cap_array_draw {parameters} {
         }
     }
 
-    # grid-aligned box from the origin
+    return [kohma::cap_array_finish $shapes $pins]
+}
+
+# TopMetal1 links of a common top between the units' squares.  Returns the shapes
+# and the port box, the square of the last unit in the top core row.
+proc kohma::cap_top_sheet {grid sheet} {
+    lassign [kohma::cap_top_links $grid] row_links channel_links
+    set shapes {}
+    foreach link $row_links {
+        lassign $link row column
+        lassign [dict get $sheet [list $column $row]] x1 y1 x2 y2
+        lassign [dict get $sheet [list [expr {$column + 1}] $row]] a b c d
+        lappend shapes [list m6 $x2 $y1 $a $y2]
+    }
+    foreach link $channel_links {
+        lassign $link column row
+        lassign [dict get $sheet [list $column $row]] x1 y1 x2 y2
+        lassign [dict get $sheet [list $column [expr {$row + 1}]]] a b c d
+        lappend shapes [list m6 $x1 $y2 $x2 $b]
+    }
+    set last [lindex [lsort -integer -index 1 [lsort -integer -index 0 [dict keys $sheet]]] end]
+    return [list $shapes [dict get $sheet $last]]
+}
+
+# Metal3 columns of a common top: B0, a DUM shield, B1, ... and DUM last,
+# which is the port.  A bottom-plate bus ends at its last drop, and a
+# shield line ends with the shorter of its two neighbours, so only the DUM
+# bus of the dummies runs under the whole core and its links.
+proc kohma::cap_shielded_columns {groups buses grid pitch_x right top_y} {
+    set bus_pitch [kohma::cap_rule bus_pitch]
+    set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
+    set half_via [expr {[kohma::cap_rule via] / 2}]
+    set stub_b [expr {[kohma::cap_rule bottom_stub] / 2}]
+    set place [dict get $grid place]
+
+    set nets {}
+    foreach index [kohma::range [llength $groups]] {
+        if {$index > 0} {
+            lappend nets DUM
+        }
+        lappend nets B$index
+    }
+    lappend nets DUM
+    set first [expr {-[kohma::cap_rule column_gap] - ([llength $nets] - 1) * $bus_pitch}]
+    set bottom_y [expr {-$bus_pitch}]
+    set top_edge [expr {$top_y + $bus_pitch}]
+    set shapes {}
+    set pins {}
+
+    # line ends, channel by channel
+    set ends {}
+    foreach lines $buses channel [kohma::range [llength $buses]] {
+        set reach [dict create]
+        dict for {key y} $lines {
+            if {$key eq "DUM"} {
+                dict set reach $key $right
+                continue
+            }
+            if {[string match shield* $key]} {
+                continue
+            }
+            set far 0
+            dict for {slot group} $place {
+                lassign $slot column row
+                if {$row == $channel && "B$group" eq $key} {
+                    set far [expr {max($far, $column * $pitch_x + $stub_b + $half_bus)}]
+                }
+            }
+            dict set reach $key $far
+        }
+        set keys [dict keys $lines]
+        foreach key $keys index [kohma::range [llength $keys]] {
+            if {[string match shield* $key]} {
+                dict set reach $key [expr {min([dict get $reach [lindex $keys [expr {$index - 1}]]], \
+                    [dict get $reach [lindex $keys [expr {$index + 1}]]])}]
+            }
+        }
+        lappend ends $reach
+    }
+
+    foreach net $nets index [kohma::range [llength $nets]] {
+        set x [expr {$first + $index * $bus_pitch}]
+        set rect [list [expr {$x - $half_bus}] $bottom_y [expr {$x + $half_bus}] $top_edge]
+        lappend shapes [list m3 {*}$rect]
+        if {$net ne "DUM" || $index == [llength $nets] - 1} {
+            lappend pins [list $net m3 {*}$rect]
+        }
+        foreach lines $buses reach $ends {
+            dict for {key y} $lines {
+                if {[kohma::cap_line_net $key] ne $net} {
+                    continue
+                }
+                set start [expr {$net eq "DUM" ? $first : $x}]
+                if {$net ne "DUM" || $index == [llength $nets] - 1} {
+                    lappend shapes [list m4 [expr {$start - $half_bus}] [expr {$y - $half_bus}] \
+                        [dict get $reach $key] [expr {$y + $half_bus}]]
+                }
+                lappend shapes [list via3 [expr {$x - $half_via}] [expr {$y - $half_via}] \
+                    [expr {$x + $half_via}] [expr {$y + $half_via}]]
+            }
+        }
+    }
+    return [list $shapes $pins]
+}
+
+# Paint in a grid-aligned box from the origin, then the ports.  Returns the
+# size in internal units.
+proc kohma::cap_array_finish {shapes pins} {
     lassign [kohma::bbox $shapes] x1 y1 x2 y2
     set x0 [kohma::floor_grid $x1]
     set y0 [kohma::floor_grid $y1]

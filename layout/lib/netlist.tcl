@@ -81,8 +81,13 @@ proc kohma::cap_array_netlist {cell parameters} {
     set side [kohma::spice_length $unit]
     set devices {}
     foreach size $groups index [kohma::range [llength $groups]] {
+        set top [expr {$common eq "top" ? "T" : "T$index"}]
         set bottom [expr {$common eq "bottom" ? "B" : "B$index"}]
-        lappend devices "XC$index T$index $bottom cap_cmim w=$side l=$side m=$size"
+        lappend devices "XC$index $top $bottom cap_cmim w=$side l=$side m=$size"
+    }
+    if {$common eq "top"} {
+        set ports [lmap index [kohma::range [llength $groups]] {set index B$index}]
+        return [kohma::spice_subckt $cell "cap_array $parameters" [concat $ports T DUM] $devices]
     }
     set ports {}
     foreach index [kohma::range [llength $groups]] {

@@ -32,8 +32,11 @@ set cases {
         {unit 2 groups {1 2} dummies -1}
         {cap_array: dummies must be at least 0, got -1}
     common-unknown
-        {unit 2 groups {1 2} common top}
-        {cap_array: common must be empty or bottom, got "top"}
+        {unit 2 groups {1 2} common side}
+        {cap_array: common must be empty, bottom or top, got "side"}
+    common-both
+        {unit 2 groups {1 2} common {top bottom}}
+        {cap_array: common must be empty, bottom or top, got "top bottom"}
     missing-unit
         {groups {1 2}}
         {cap_array: parameter unit is missing}
@@ -111,10 +114,22 @@ test cap-netlist-common {a shared bottom plate is one port B} -body {
     list [test::subckt_ports $text] [lsearch -all -inline -glob [split $text \n] XC*]
 } -result {{T0 T1 B DUM} {{XC0 T0 B cap_cmim w=1.145u l=1.145u m=1} {XC1 T1 B cap_cmim w=1.145u l=1.145u m=2}}}
 
+test cap-netlist-top {a shared top plate is one port T after the bottom plates} -body {
+    set text [kohma::cap_array_netlist cap_t {unit 1.145 groups {1 2} common top}]
+    list [test::subckt_ports $text] [lsearch -all -inline -glob [split $text \n] XC*]
+} -result {{B0 B1 T DUM} {{XC0 T B0 cap_cmim w=1.145u l=1.145u m=1} {XC1 T B1 cap_cmim w=1.145u l=1.145u m=2}}}
+
+test cap-top-links {a common top links every unit, one channel link per row} -body {
+    lassign [kohma::cap_top_links [kohma::cap_grid {1 2 4 8 16 31} 1]] row_links channel_links
+    list [llength $row_links] [llength $channel_links]
+} -result {55 6}
+
 set good {
     trim   {unit 1.145 groups {1 2 4 8 16} common bottom}
     three  {unit 4.03 groups {16 16 10}}
     bare   {unit 2.0 groups {2 2} dummies 0}
+    shared {unit 1.145 groups {1 2 4 8 16 31} common top}
+    wide   {unit 4.03 groups {16 16 10} common top}
 }
 
 foreach {name parameters} $good {
@@ -145,5 +160,12 @@ foreach {name parameters} $good {
         removeDirectory units_$cell
     } -result 1
 }
+
+# pins of a common top: the sheet on TopMetal1, no Metal3 column for it
+test cap-top-pin {the common top port is on TopMetal1 only} -body {
+    set cell [test::fresh cap_top]
+    kohma::make cap_array $cell {unit 1.145 groups {1 2 4 8 16 31} common top}
+    lmap pin [kohma::pins $cell] {lrange $pin 0 1}
+} -result {{B0 m3} {B1 m3} {B2 m3} {B3 m3} {B4 m3} {B5 m3} {T m6} {DUM m3}}
 
 tcltest::cleanupTests

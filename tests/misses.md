@@ -9,5 +9,5 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
 | test_scloop SQNR and peak comparison over 2,048 clocks | tests/test_scloop.py | passes, but weakly: after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3), and B2's peak sits 9.1 % low against a 10 % tolerance | -0.72 dB, B2 -9.1 %; the bit-exact start over 40 clocks is the decisive test |
-| trim_array attenuator after extraction | AC run of doc/trim_array.rst on build/extracted/trim_array.spice | the step should be 1.075 fF and monotonic; the cap_array generator's Metal4 and Metal3 plate buses couple more than the 2.15 fF units (MID to ground 35.5 fF, MID to P4 84.8 fF) | code 1 gives 6.97 fF, code 15 45.95 fF, code 16 43.59 fF; the generator needs a shared top plate on TopMetal1 |
+| trim_array attenuator after extraction | AC run of doc/trim_array.rst on build/extracted/trim_array.spice | the step should be 1.075 fF; with cap_array's shared top plate (common top) it is monotonic but reads 22 % high, because TOP couples to the bottom plates (3.94 fF to P4) and MID carries 13.5 fF to VSS against the 1 fF design guidance | 1.311 fF a code on average, 1.201 to 1.375 fF, the 15 to 16 carry 2.727 fF |
 | cap_array bus coupling in general | layout/lib/cap.tcl | the same plate buses add coupling between groups of any array, which the cap_ratio row on cap_array_ref will see; not measured yet | none |
