@@ -12,8 +12,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
-SCHEMATICS := ota trim_array
-BENCHES := ota_tb ota_loop_tb
+SCHEMATICS := ota trim_array integrator_b branch_b
+BENCHES := ota_tb ota_loop_tb integrator_settling_tb
 
 .PHONY: all layouts netlists summary check tests signoff lock deps clean
 .DELETE_ON_ERROR:
@@ -39,6 +39,9 @@ layouts: $(CELLS:%=build/mag/%.mag)
 build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 	@mkdir -p build/mag build/spice
 	CELL=$* $(MAGIC) layout/build_cell.tcl > build/mag/$*.out 2>&1 || { tail -20 build/mag/$*.out; exit 1; }
+
+# cells that place other cells
+build/mag/integrator_b.mag: build/mag/ota.mag
 
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)

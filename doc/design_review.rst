@@ -187,8 +187,10 @@ layout or extraction was used in the review.
        and summing-node parasitics included, in the loop design, and the OTA resized
        in the integrator issue (about 30 % more input-pair current, 0.12 mA over four
        OTAs, inside the supply limit).
-     - integrator settling run at ss_hot with the real switch cells, error at most
-       0.1 % (not yet run)
+     - the integrator settling bench (xschem/integrator_settling_tb.sch, run on
+       integrator_b and branch_b at ss_hot): 0.019 % on the schematics, 0.217 % on
+       the extracted cells (a miss, summing-node capacitance), 0.092 % extracted at
+       IBIAS 13 uA; the resize is still open
    * - C3
      - Rule 5 compared the SNDR of a tight and a loose run within 0.5 dB. A state
        change of 10 to 100 uV makes the ideal loop's bitstream diverge after 58 to

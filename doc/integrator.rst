@@ -1,0 +1,221 @@
+Integrator cells
+================
+
+The four integrators of the modulator are the same stray-insensitive circuit with
+bottom-plate sampling around the OTA. We draw it as two kinds of cell so that a
+resonator can be put together from them. ``integrator_b`` holds the OTA and its two
+feedback capacitors, and ``branch_b`` holds one differential sampling branch with
+its switches. The sizes are those of resonator 1's B integrator (B1), where the
+feedback capacitor Cfb1 is 10 units and the sampling capacitor Cb1 is 16 units of
+the 4.03 um, 25.01 fF cap_cmim unit, so b1 = 1.6. The schematics are
+``xschem/integrator_b.sch`` and ``xschem/branch_b.sch``, and the layouts are built by
+``layout/cells/integrator_b.tcl`` and ``layout/cells/branch_b.tcl``.
+
+Operation
+---------
+
+During the sampling phase (PS) the bottom plate of each sampling capacitor follows
+its input and the top plate is held at VCM. The top-plate switch opens first, on
+the early phase PSE, so the charge is fixed by the top plate alone and the input
+switch's charge injection does not depend on the signal. During the transfer phase
+(PT) the bottom plate goes to VCM and the top plate to the summing node, and the
+charge moves onto the feedback capacitor. This is the wiring of a non-inverting
+branch in ``python/kohma/scloop.py``.
+
+Each feedback capacitor runs from an output to the opposite summing node, because
+the OTA gives OUTP - OUTN = A (INP - INN). Charge taken from SUMP therefore moves
+OUTN, and a branch adds with a positive sign when its SUMP is wired to the
+integrator's SUMN and its SUMN to SUMP. The settling testbench is wired that way,
+so OUTP follows INP. A subtracting branch is wired straight through.
+
+=========== ======================= ======================================
+Phase       Bottom plate            Top plate
+=========== ======================= ======================================
+PS          VINP or VINN            VCM, released 1 ns early (PSE)
+gap         open                    open
+PT          VCM                     summing node
+=========== ======================= ======================================
+
+The phases must not overlap, and the testbench keeps 2 ns between them. Both
+capacitors put the top plate (TopMetal1) on the summing node and the bottom plate
+(Metal5, the larger parasitic to the substrate) on a driven node.
+
+Switches
+~~~~~~~~
+
+The bottom plate follows an input that swings 0.5 V either side of VCM (1.65 V).
+An 8 um hv nmos has several kohm at 2.15 V at ss_hot, so the input switch is a
+transmission gate. The other three switches only ever pass nodes near VCM and are
+nmos. We kept the summing-node switch as an nmos because the schematic run met
+the target with it, which saves a pmos and the PTB clock per side. All switches are
+8 um wide (4 fingers of 2 um) at l = 0.45 um, which is 20 um per pF of Cb1,
+somewhat above design.py's 16 um per pF.
+
+Ports
+-----
+
+``integrator_b``:
+
+===== ========= ==========================================================
+Port  Direction Function
+===== ========= ==========================================================
+AVDD  supply    3.3 V analog supply
+VSS   supply    ground, substrate and the dummy capacitor units
+VCM   input     common-mode reference, 1.65 V
+IBIAS input     OTA bias, 10 uA pushed into the pin
+SUMP  inout     summing node at the OTA's INP
+SUMN  inout     summing node at the OTA's INN
+OUTP  output    positive output, feedback capacitor to SUMN
+OUTN  output    negative output, feedback capacitor to SUMP
+===== ========= ==========================================================
+
+``branch_b``:
+
+===== ========= ==========================================================
+Port  Direction Function
+===== ========= ==========================================================
+VINP  input     positive input, sampled on the bottom plate
+VINN  input     negative input
+SUMP  inout     top plate of the VINP capacitor during PT
+SUMN  inout     top plate of the VINN capacitor during PT
+VCM   input     common-mode reference
+VSS   supply    ground, nmos bodies and the dummy units
+AVDD  supply    pmos bodies of the input gates
+PS    input     sampling phase, high to sample
+PSE   input     early sampling phase for the top-plate switches
+PT    input     transfer phase
+PSB   input     complement of PS, for the pmos of the input gates
+===== ========= ==========================================================
+
+There is no PTB port, because no switch of the branch is a pmos on the transfer
+side. The clocks swing from VSS to AVDD.
+
+Devices
+-------
+
+========== ============= ====================== ========================================
+Cell       Device        Size                   Role
+========== ============= ====================== ========================================
+integrator x1            ota cell, 23 devices   amplifier (doc/ota.rst)
+integrator CFP, CFN      cap_cmim, 10 x 4.03 um feedback, OUTP to SUMN and OUTN to SUMP
+branch     CSP, CSN      cap_cmim, 16 x 4.03 um sampling capacitors
+branch     MINP/MIPP,    nmos and pmos,         input transmission gates, on PS and PSB
+           MINN/MIPN     8 um, 4 fingers
+branch     MBVP, MBVN    nmos 8 um, 4 fingers   bottom plate to VCM on PT
+branch     MTVP, MTVN    nmos 8 um, 4 fingers   top plate to VCM on PSE
+branch     MTSP, MTSN    nmos 8 um, 4 fingers   top plate to the summing node on PT
+========== ============= ====================== ========================================
+
+``integrator_b`` holds 23 MOS devices and two capacitors, and ``branch_b`` holds 10 MOS
+devices and two capacitors. The testbench adds 6 MOS devices for the next stage's
+switches.
+
+Floorplan
+---------
+
+``integrator_b`` is 116.5 um x 129.5 um. The ota cell is placed as a subcell with
+4 um channels on its left, on its right and above it. The feedback array (cap_array
+with groups 10 and 10 and one ring of dummy units, 43.5 um x 57 um) sits at the top
+right, level with the top of the OTA. OUTP leaves the OTA on Metal5 into the right
+channel and reaches the array's B0 column on Metal2. OUTN goes up the left channel
+on Metal4 and across the top channel on Metal2. The OTA's input tracks go on up through the
+top channel, where they drop to Metal2 and run to the T0 and T1 columns.
+
+========= ====== ===========================
+Port      Layer  Edge
+========= ====== ===========================
+AVDD      Metal5 left, the OTA's rail
+VSS       Metal5 left and bottom, the OTA's rail
+VCM       Metal5 left
+IBIAS     Metal5 right, below the array
+SUMP      Metal4 top
+SUMN      Metal4 top
+OUTP      Metal4 bottom, right channel
+OUTN      Metal5 left
+========= ====== ===========================
+
+``branch_b`` is 60 um x 83 um. The sampling array (groups 16 and 16, 49 um x
+76.5 um) is on the right, and the eight switch cells are stacked in one column on
+its left, from the bottom: the two summing-node switches, the two top-plate VCM
+switches, the two bottom-plate VCM switches and the two transmission gates. Each
+switch's plate side runs on Metal2 to its capacitor column. Seven Metal4 trunks
+cross the column (VSS, VCM, PT, PSE, PS, AVDD, PSB) and end at the top edge as
+ports. VINP, VINN, SUMP and SUMN are the switches' own Metal3 buses, drawn out to
+the left edge. Each switch ring is tied to its trunk by its own via stack, and a
+Metal2 rail along the bottom ties the array's dummies to VSS.
+
+Both cells pass drc and lvs:
+
+.. code-block:: sh
+
+    make build/mag/integrator_b.mag build/mag/branch_b.mag
+    signoff run CONFIG --only drc,lvs     # CONFIG lists both cells
+
+Settling
+--------
+
+``xschem/integrator_settling_tb.sch`` is a branch_b feeding an integrator_b. Each
+output drives the next stage's 0.5 pF sampling capacitor through an 8 um
+transmission gate during PT, and that capacitor is reset to VCM during PS. Each
+summing node carries 40 fF of wiring, as in design.py's settling runs, and a
+1 Gohm resistor to VCM for the operating point. The clocks and inputs are ideal
+sources:
+
+======== ========= ============ ===================================================
+Signal   Rises     Falls        Notes
+======== ========= ============ ===================================================
+PS       97.5 ns   47.5 ns      every 100 ns, high at the start
+PSE      97.5 ns   46.5 ns      1 ns before PS
+PT       50 ns     95 ns        the third transfer, from 250 ns, is held to the end
+PSB, PTB                        complements of PS and PT
+======== ========= ============ ===================================================
+
+Edges take 0.5 ns. The differential input is 0 in the first clock, ``vfirst``
+(-0.5 V) in the second and ``vsecond`` (+0.5 V) in the third, a 1 V step. The
+second transfer takes the output to about -0.8 V, and the third one brings it back
+to 0. The deck prints the error of the differential output 45 ns into the third
+transfer (295 ns) against its value 900 ns into it, as a fraction of the output's
+move in that transfer::
+
+    settling_error_pct = 1.868801e-02
+
+The netlist is written with::
+
+    xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+        -o build/xschem -N integrator_settling_tb.spice xschem/integrator_settling_tb.sch
+
+and run with ``ngspice -b`` beside the kit's ``.spiceinit`` (about 20 s on the
+schematic and 150 s on the extracted cells). The deck is set up for tt. For ss_hot
+its three corner lines were changed to ``.lib cornerMOShv.lib mos_ss``,
+``.lib cornerCAP.lib cap_wcs`` and ``.temp 85``, and for 13 uA the ``ibias``
+parameter was set to 13u. For the extracted runs the subcircuits of branch_b,
+integrator_b and ota were cut from the deck and ``build/extracted/branch_b.spice``
+and ``build/extracted/integrator_b.spice``, written by ``signoff extract``, were
+included instead.
+
+======================== ======= =========== ========== ===========
+Run                      Corner  IBIAS (uA)  Schematic  Extracted
+======================== ======= =========== ========== ===========
+1 V step                 ss_hot  10          0.019 %    0.217 %
+1 V step                 tt      10          0.005 %    0.098 %
+1 V step                 ss_hot  13          0.006 %    0.092 %
+B1 largest step, 1.34 V  ss_hot  10          0.036 %    not run
+======================== ======= =========== ========== ===========
+
+The last row sets ``vfirst`` to -0.419 V and ``vsecond`` to 0.839 V, which steps the
+output from -0.67 V to +0.67 V, the step of design.py's B1 case. That case gave
+0.116 % with design.py's own deck (nmos switches without an early phase, load not
+reset), so the transmission gate and the early phase bring the schematic well
+inside the 0.1 % target.
+
+The extracted cells miss the target at ss_hot (0.217 % against 0.1 %) and only
+just meet it at tt. The extracted netlists hold much more capacitance on the
+summing side than the schematic's 40 fF. Each top plate of the branch carries
+about 106 to 154 fF, and each summing node of the integrator 90 to 119 fF. We think most of
+it sits inside the capacitor arrays, whose plate buses for the two sides run next
+to each other, although we have not located it. In the branch, TOPN couples 53 fF to BOTP, and in the integrator,
+SUMP couples 31 fF to OUTP and 24 fF to SUMN. That lowers the feedback factor and
+adds a cross-coupled path of the wrong sign. We expect that an array per side (or
+the shielded bus order of ``common top``) will remove most of it, at the cost of
+the common centroid between the two sides. With IBIAS at 13 uA the extracted
+cells meet 0.1 % at ss_hot.
