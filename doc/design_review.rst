@@ -188,8 +188,8 @@ layout or extraction was used in the review.
        in the integrator issue (about 30 % more input-pair current, 0.12 mA over four
        OTAs, inside the supply limit).
      - the integrator settling bench (xschem/integrator_settling_tb.sch, run on
-       integrator_b and branch_b at ss_hot): 0.019 % on the schematics, 0.217 % on
-       the extracted cells (a miss, summing-node capacitance), 0.092 % extracted at
+       integrator_b and branch_b at ss_hot): 0.019 % on the schematics, 0.148 % on
+       the extracted cells (a miss, summing-node capacitance), 0.058 % extracted at
        IBIAS 13 uA; the resize is still open
    * - C3
      - Rule 5 compared the SNDR of a tight and a loose run within 0.5 dB. A state

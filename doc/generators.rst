@@ -225,6 +225,18 @@ rows: the top plate through a TopVia1 above the unit, the bottom plate through
 a Metal5 tab below it. A Metal3 column per net on the left edge joins that
 net's buses in every channel and is the port.
 
+The buses of different nets are never neighbours, because two Metal4 lines
+0.3 um apart across a 50 um array couple several fF per channel. Each channel
+carries the top-plate buses low, next to the row below whose top plates drop
+into it, then the ``DUM`` bus, then the bottom-plate buses, next to the row
+above. A ``DUM`` shield line separates any two other buses, so no plate stub
+crosses a bus of the other side. Every plate bus ends at its last drop, a
+shield ends with the shorter of its two neighbours, and only the ``DUM`` bus
+runs the full width. On the left edge the Metal3 columns are ``T0``, a ``DUM``
+shield, ``B0``, a shield, ``T1`` and so on, with the ``DUM`` port last, and the
+shield columns join it through the ``DUM`` lines. With ``common bottom`` (the
+trim primitive) the buses are left in the plain port order without shields.
+
 The placement rule works on the core grid, which is near square and odd in
 both directions when any group has an odd size. Every slot is paired with its
 reflection through the grid centre, and the pairs are dealt out from the
@@ -272,8 +284,8 @@ both plates tied to ``DUM`` (LVS drops them as shorted).
      - both plates of every dummy unit, to be tied to a rail
 
 The ports are vertical lines 0.3 um wide on a 0.6 um pitch along the left
-edge, running the full height of the cell, in the order of the table. The
-netlist has one ``cap_cmim`` line per group with ``m`` set to its unit count,
+edge, running the full height of the cell, in the order of the table with the
+shield columns between them. The netlist has one ``cap_cmim`` line per group with ``m`` set to its unit count,
 top plate first. With 4.03 um units a unit is 25 fF, and with 1.145 um units
 (the trim array) it is 2.15 fF.
 
@@ -289,13 +301,10 @@ Spare core slots and the dummy ring keep their own squares and drop to
 ``DUM`` as before. The port ``T`` is the square of the last unit in the top
 core row, so a cell that needs the node lower must bring its own via stack.
 
-The bottom-plate buses are shielded in this mode. A channel carries the
-``DUM`` bus lowest, then the group buses with a ``DUM`` line between each
-two. A group bus ends at its last drop, and a shield ends with the shorter of
-its two neighbours, so only the ``DUM`` bus runs under the channel links. On
-the left edge the Metal3 columns are ``B0``, a ``DUM`` shield, ``B1`` and so
-on, with the ``DUM`` port last. Only the last ``DUM`` column is a port, and
-the shield columns join it through the ``DUM`` lines.
+In this mode a channel carries the ``DUM`` bus lowest and the bottom-plate
+buses above it, shielded as above, so only the ``DUM`` bus runs under the
+channel links. The Metal3 columns are ``B0``, a ``DUM`` shield, ``B1`` and so
+on, with the ``DUM`` port last.
 
 .. code-block:: tcl
 

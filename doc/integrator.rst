@@ -113,9 +113,9 @@ switches.
 Floorplan
 ---------
 
-``integrator_b`` is 116.5 um x 129.5 um. The ota cell is placed as a subcell with
+``integrator_b`` is 118 um x 129.5 um. The ota cell is placed as a subcell with
 4 um channels on its left, on its right and above it. The feedback array (cap_array
-with groups 10 and 10 and one ring of dummy units, 43.5 um x 57 um) sits at the top
+with groups 10 and 10 and one ring of dummy units, 45 um x 61.5 um) sits at the top
 right, level with the top of the OTA. OUTP leaves the OTA on Metal5 into the right
 channel and reaches the array's B0 column on Metal2. OUTN goes up the left channel
 on Metal4 and across the top channel on Metal2. The OTA's input tracks go on up through the
@@ -134,8 +134,8 @@ OUTP      Metal4 bottom, right channel
 OUTN      Metal5 left
 ========= ====== ===========================
 
-``branch_b`` is 60 um x 83 um. The sampling array (groups 16 and 16, 49 um x
-76.5 um) is on the right, and the eight switch cells are stacked in one column on
+``branch_b`` is 61.5 um x 84 um. The sampling array (groups 16 and 16, 50.5 um x
+84 um) is on the right, and the eight switch cells are stacked in one column on
 its left, from the bottom: the two summing-node switches, the two top-plate VCM
 switches, the two bottom-plate VCM switches and the two transmission gates. Each
 switch's plate side runs on Metal2 to its capacitor column. Seven Metal4 trunks
@@ -193,14 +193,18 @@ integrator_b and ota were cut from the deck and ``build/extracted/branch_b.spice
 and ``build/extracted/integrator_b.spice``, written by ``signoff extract``, were
 included instead.
 
-======================== ======= =========== ========== ===========
-Run                      Corner  IBIAS (uA)  Schematic  Extracted
-======================== ======= =========== ========== ===========
-1 V step                 ss_hot  10          0.019 %    0.217 %
-1 V step                 tt      10          0.005 %    0.098 %
-1 V step                 ss_hot  13          0.006 %    0.092 %
-B1 largest step, 1.34 V  ss_hot  10          0.036 %    not run
-======================== ======= =========== ========== ===========
+======================== ======= =========== ========== =========== ===========
+Run                      Corner  IBIAS (uA)  Schematic  Extracted,  Extracted
+                                                        old arrays
+======================== ======= =========== ========== =========== ===========
+1 V step                 ss_hot  10          0.019 %    0.217 %     0.148 %
+1 V step                 tt      10          0.005 %    0.098 %     0.051 %
+1 V step                 ss_hot  13          0.006 %    0.092 %     0.058 %
+B1 largest step, 1.34 V  ss_hot  10          0.036 %    not run     not run
+======================== ======= =========== ========== =========== ===========
+
+The "old arrays" column was taken before cap_array shielded its per-group
+buses (see the cap_array section of doc/generators.rst).
 
 The last row sets ``vfirst`` to -0.419 V and ``vsecond`` to 0.839 V, which steps the
 output from -0.67 V to +0.67 V, the step of design.py's B1 case. That case gave
@@ -208,14 +212,39 @@ output from -0.67 V to +0.67 V, the step of design.py's B1 case. That case gave
 reset), so the transmission gate and the early phase bring the schematic well
 inside the 0.1 % target.
 
-The extracted cells miss the target at ss_hot (0.217 % against 0.1 %) and only
-just meet it at tt. The extracted netlists hold much more capacitance on the
-summing side than the schematic's 40 fF. Each top plate of the branch carries
-about 106 to 154 fF, and each summing node of the integrator 90 to 119 fF. We think most of
-it sits inside the capacitor arrays, whose plate buses for the two sides run next
-to each other, although we have not located it. In the branch, TOPN couples 53 fF to BOTP, and in the integrator,
-SUMP couples 31 fF to OUTP and 24 fF to SUMN. That lowers the feedback factor and
-adds a cross-coupled path of the wrong sign. We expect that an array per side (or
-the shielded bus order of ``common top``) will remove most of it, at the cost of
-the common centroid between the two sides. With IBIAS at 13 uA the extracted
-cells meet 0.1 % at ss_hot.
+The extracted cells still miss the target at ss_hot (0.148 % against 0.1 %)
+and meet it at tt. Most of the summing-side capacitance sits inside the
+capacitor arrays, which we found by also extracting ``integrator_b_caps`` and
+``branch_b_caps`` on their own (Magic ``extract all`` and ``ext2spice`` with
+``cthresh 0``). Before the buses were shielded, the plate buses of the two
+sides ran next to each other at 0.3 um in every channel and on the left edge,
+and the array alone accounted for nearly all of the cross-coupling:
+
+======================== ============= ============= ============= =============
+Net pair                 Cell, before  Array, before Cell, after   Array, after
+======================== ============= ============= ============= =============
+branch TOPN, BOTP        53.0 fF       52.9 fF       1.0 fF        1.0 fF
+branch TOPP, TOPN        16.0 fF       15.9 fF       7.0 fF        6.9 fF
+integrator SUMP, OUTP    30.5 fF       30.5 fF       0.7 fF        0.7 fF
+integrator SUMP, SUMN    23.6 fF       12.8 fF       16.0 fF       5.3 fF
+======================== ============= ============= ============= =============
+
+The wrong-sign paths are gone, but the total on each summing node fell much
+less, because the shields turn the old cross-coupling into capacitance to
+``DUM`` (VSS). A branch top plate now carries 83 fF (TOPP) and 116 fF (TOPN),
+against 106 fF and 153 fF before, and the integrator's summing nodes carry
+100 fF (SUMP) and 79 fF (SUMN), against 119 fF and 90 fF. TOPN's 86 fF to
+``DUM`` in the array is the largest single term. We expect most of it to come
+from the Metal4 top-plate buses, each between two grounded lines 0.3 um away,
+so wider gaps around those buses are the next thing to try. The other 11 fF
+between SUMP and SUMN in the integrator lies outside the array, in the OTA and
+its input tracks. With IBIAS at 13 uA the extracted cells meet 0.1 % at
+ss_hot (0.058 %).
+
+The figures were taken with::
+
+    make layouts netlists
+    signoff extract CONFIG integrator_b branch_b   # writes build/extracted/NAME.spice
+
+with a configuration that lists the two cells, by summing the ``C`` lines of
+each net pair in the extracted netlists.

@@ -4,7 +4,8 @@
 # TopMetal1.  Both plates drop to Metal4 buses in the channels between unit
 # rows, and Metal3 columns on the left join each net's buses.  With a common
 # top, the top plates are one TopMetal1 sheet instead and only the bottom
-# plates and the dummies drop.
+# plates and the dummies drop.  Except with a common bottom, the buses of
+# different nets are kept apart by grounded DUM lines.
 
 namespace eval kohma {
     # MIM.a with MIM.f: the side of a square unit
@@ -218,25 +219,51 @@ proc kohma::cap_line_net {key} {
     return [expr {[string match shield* $key] ? "DUM" : $key}]
 }
 
-# Line keys of a channel with a common top, bottom up: the DUM bus, then
-# the bottom-plate buses with a shield between each two.
-proc kohma::cap_shielded_lines {nets groups} {
+# Line keys of a channel, bottom up, from the nets in the order wanted:
+# a shield line goes between every two neighbours that are not DUM.
+proc kohma::cap_shielded_lines {nets order} {
     set keys {}
-    if {"DUM" in $nets} {
-        lappend keys DUM
-    }
     set count 0
-    foreach index [kohma::range [llength $groups]] {
-        if {"B$index" ni $nets} {
+    foreach net $order {
+        if {$net ni $nets} {
             continue
         }
-        if {$count > 0} {
-            lappend keys shield$count
+        if {[llength $keys] && $net ne "DUM" && [lindex $keys end] ne "DUM"} {
+            lappend keys shield[incr count]
         }
-        lappend keys B$index
-        incr count
+        lappend keys $net
     }
     return $keys
+}
+
+# Channel order of a shielded array.  A common top has the DUM bus lowest
+# and its bottom-plate buses above.  Per group, the top-plate buses go low
+# in the channel, next to the row below whose tops drop into it, and the
+# bottom-plate buses high, next to the row above.  The DUM bus between
+# them separates the two sides, and no plate stub crosses a bus of the
+# other side.
+proc kohma::cap_line_order {groups common} {
+    set indices [kohma::range [llength $groups]]
+    if {$common eq "top"} {
+        return [concat DUM [lmap index $indices {set index B$index}]]
+    }
+    return [concat [lmap index $indices {set index T$index}] DUM \
+        [lmap index $indices {set index B$index}]]
+}
+
+# Metal3 columns on the left edge, a DUM shield between every two nets
+proc kohma::cap_column_order {groups common} {
+    set nets {}
+    foreach index [kohma::range [llength $groups]] {
+        if {$index > 0} {
+            lappend nets DUM
+        }
+        if {$common ne "top"} {
+            lappend nets T$index DUM
+        }
+        lappend nets B$index
+    }
+    return [concat $nets DUM]
 }
 
 # TopMetal1 links that join the top plates of a common top.  Neighbours in
@@ -338,8 +365,8 @@ proc kohma::cap_array_draw {parameters} {
                 lappend nets [lindex [kohma::cap_unit_nets [dict get $place [list $column $channel]] $common] 1]
             }
         }
-        if {$common eq "top"} {
-            lappend channel_nets [kohma::cap_shielded_lines $nets $groups]
+        if {$common ne "bottom"} {
+            lappend channel_nets [kohma::cap_shielded_lines $nets [kohma::cap_line_order $groups $common]]
         } else {
             lappend channel_nets [lmap net $order {if {$net in $nets} {set net} else continue}]
         }
@@ -411,30 +438,38 @@ proc kohma::cap_array_draw {parameters} {
                 set bus [dict get [lindex $buses [expr {$row + 1}]] $top]
                 lappend shapes [list m5 [expr {$centre - $stub_t}] [expr {$plate_top + $via5_bottom}] \
                     [expr {$centre + $stub_t}] [expr {max($plate_top + $via5_top, $bus + $stub_t)}]]
-                lappend drops [list [expr {$centre}] $bus]
+                lappend drops [list $centre $bus [expr {$row + 1}] $top]
             }
 
             # bottom plate down to its bus in the channel below
             set bus [dict get [lindex $buses $row] $bottom]
             set bx [expr {$x0 + $stub_b}]
             lappend shapes [list m5 $x0 [expr {$bus - $stub_b}] [expr {$x0 + 2 * $stub_b}] $y0]
-            lappend drops [list $bx $bus]
+            lappend drops [list $bx $bus $row $bottom]
         }
     }
+    set reach [dict create]
     foreach drop $drops {
-        lassign $drop x bus
+        lassign $drop x bus channel net
+        set end [expr {$x + $half_bus}]
+        if {![dict exists $reach $channel $net] || [dict get $reach $channel $net] < $end} {
+            dict set reach $channel $net $end
+        }
         lappend shapes [list via4 [expr {$x - $half_via}] [expr {$bus - $half_via}] \
             [expr {$x + $half_via}] [expr {$bus + $half_via}]]
     }
 
     set ports [kohma::cap_array_ports $groups $common]
     set right [expr {($columns - 1) * $pitch_x + $plate}]
-    if {$common eq "top"} {
-        lassign [kohma::cap_top_sheet $grid $sheet] sheet_shapes pin
-        lappend shapes {*}$sheet_shapes
-        lassign [kohma::cap_shielded_columns $groups $buses $grid $pitch_x $right $top_y] column_shapes pins
+    if {$common ne "bottom"} {
+        lassign [kohma::cap_shielded_columns [kohma::cap_column_order $groups $common] \
+            $buses $reach $right $top_y] column_shapes pins
         lappend shapes {*}$column_shapes
-        set pins [linsert $pins end-1 [list T m6 {*}$pin]]
+        if {$common eq "top"} {
+            lassign [kohma::cap_top_sheet $grid $sheet] sheet_shapes pin
+            lappend shapes {*}$sheet_shapes
+            set pins [linsert $pins end-1 [list T m6 {*}$pin]]
+        }
         return [kohma::cap_array_finish $shapes $pins]
     }
 
@@ -484,25 +519,14 @@ proc kohma::cap_top_sheet {grid sheet} {
     return [list $shapes [dict get $sheet $last]]
 }
 
-# Metal3 columns of a common top: B0, a DUM shield, B1, ... and DUM last,
-# which is the port.  A bottom-plate bus ends at its last drop, and a
-# shield line ends with the shorter of its two neighbours, so only the DUM
-# bus of the dummies runs under the whole core and its links.
-proc kohma::cap_shielded_columns {groups buses grid pitch_x right top_y} {
+# Metal3 columns of a shielded array, in the order given, with the last
+# DUM column as the port.  A plate bus ends at its last drop and a shield
+# line with the shorter of its two neighbours, so only the DUM bus runs the
+# full width of a channel.
+proc kohma::cap_shielded_columns {nets buses reach right top_y} {
     set bus_pitch [kohma::cap_rule bus_pitch]
     set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
     set half_via [expr {[kohma::cap_rule via] / 2}]
-    set stub_b [expr {[kohma::cap_rule bottom_stub] / 2}]
-    set place [dict get $grid place]
-
-    set nets {}
-    foreach index [kohma::range [llength $groups]] {
-        if {$index > 0} {
-            lappend nets DUM
-        }
-        lappend nets B$index
-    }
-    lappend nets DUM
     set first [expr {-[kohma::cap_rule column_gap] - ([llength $nets] - 1) * $bus_pitch}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
@@ -512,32 +536,22 @@ proc kohma::cap_shielded_columns {groups buses grid pitch_x right top_y} {
     # line ends, channel by channel
     set ends {}
     foreach lines $buses channel [kohma::range [llength $buses]] {
-        set reach [dict create]
+        set ends_here [dict create]
         dict for {key y} $lines {
             if {$key eq "DUM"} {
-                dict set reach $key $right
-                continue
+                dict set ends_here $key $right
+            } elseif {![string match shield* $key]} {
+                dict set ends_here $key [dict get $reach $channel $key]
             }
-            if {[string match shield* $key]} {
-                continue
-            }
-            set far 0
-            dict for {slot group} $place {
-                lassign $slot column row
-                if {$row == $channel && "B$group" eq $key} {
-                    set far [expr {max($far, $column * $pitch_x + $stub_b + $half_bus)}]
-                }
-            }
-            dict set reach $key $far
         }
         set keys [dict keys $lines]
         foreach key $keys index [kohma::range [llength $keys]] {
             if {[string match shield* $key]} {
-                dict set reach $key [expr {min([dict get $reach [lindex $keys [expr {$index - 1}]]], \
-                    [dict get $reach [lindex $keys [expr {$index + 1}]]])}]
+                dict set ends_here $key [expr {min([dict get $ends_here [lindex $keys [expr {$index - 1}]]], \
+                    [dict get $ends_here [lindex $keys [expr {$index + 1}]]])}]
             }
         }
-        lappend ends $reach
+        lappend ends $ends_here
     }
 
     foreach net $nets index [kohma::range [llength $nets]] {
@@ -547,7 +561,7 @@ proc kohma::cap_shielded_columns {groups buses grid pitch_x right top_y} {
         if {$net ne "DUM" || $index == [llength $nets] - 1} {
             lappend pins [list $net m3 {*}$rect]
         }
-        foreach lines $buses reach $ends {
+        foreach lines $buses line_ends $ends {
             dict for {key y} $lines {
                 if {[kohma::cap_line_net $key] ne $net} {
                     continue
@@ -555,7 +569,7 @@ proc kohma::cap_shielded_columns {groups buses grid pitch_x right top_y} {
                 set start [expr {$net eq "DUM" ? $first : $x}]
                 if {$net ne "DUM" || $index == [llength $nets] - 1} {
                     lappend shapes [list m4 [expr {$start - $half_bus}] [expr {$y - $half_bus}] \
-                        [dict get $reach $key] [expr {$y + $half_bus}]]
+                        [dict get $line_ends $key] [expr {$y + $half_bus}]]
                 }
                 lappend shapes [list via3 [expr {$x - $half_via}] [expr {$y - $half_via}] \
                     [expr {$x + $half_via}] [expr {$y + $half_via}]]

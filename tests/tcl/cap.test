@@ -124,6 +124,22 @@ test cap-top-links {a common top links every unit, one channel link per row} -bo
     list [llength $row_links] [llength $channel_links]
 } -result {55 6}
 
+test cap-lines-groups {per group, top buses low, bottom buses high, shields between} -body {
+    kohma::cap_shielded_lines {T0 T1 DUM B0 B1} [kohma::cap_line_order {16 16} {}]
+} -result {T0 shield1 T1 DUM B0 shield2 B1}
+
+test cap-lines-no-dummy {a channel without the DUM bus still separates the two sides} -body {
+    kohma::cap_shielded_lines {T1 B0} [kohma::cap_line_order {2 2} {}]
+} -result {T1 shield1 B0}
+
+test cap-lines-top {a common top keeps the DUM bus lowest} -body {
+    kohma::cap_shielded_lines {B2 DUM B0} [kohma::cap_line_order {1 2 4} top]
+} -result {DUM B0 shield1 B2}
+
+test cap-columns-groups {per group, a DUM column between every two plate columns} -body {
+    kohma::cap_column_order {10 10} {}
+} -result {T0 DUM B0 DUM T1 DUM B1 DUM}
+
 set good {
     trim   {unit 1.145 groups {1 2 4 8 16} common bottom}
     three  {unit 4.03 groups {16 16 10}}
@@ -167,5 +183,11 @@ test cap-top-pin {the common top port is on TopMetal1 only} -body {
     kohma::make cap_array $cell {unit 1.145 groups {1 2 4 8 16 31} common top}
     lmap pin [kohma::pins $cell] {lrange $pin 0 1}
 } -result {{B0 m3} {B1 m3} {B2 m3} {B3 m3} {B4 m3} {B5 m3} {T m6} {DUM m3}}
+
+test cap-group-pins {per group, the shield columns are not ports} -body {
+    set cell [test::fresh cap_groups]
+    kohma::make cap_array $cell {unit 4.03 groups {10 10}}
+    lmap pin [kohma::pins $cell] {lindex $pin 0}
+} -result {T0 B0 T1 B1 DUM}
 
 tcltest::cleanupTests

@@ -11,4 +11,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | test_scloop SQNR and peak comparison over 2,048 clocks | tests/test_scloop.py | passes, but weakly: after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3), and B2's peak sits 9.1 % low against a 10 % tolerance | -0.72 dB, B2 -9.1 %; the bit-exact start over 40 clocks is the decisive test |
 | trim_array attenuator after extraction | AC run of doc/trim_array.rst on build/extracted/trim_array.spice | the step should be 1.075 fF; with cap_array's shared top plate (common top) it is monotonic but reads 22 % high, because TOP couples to the bottom plates (3.94 fF to P4) and MID carries 13.5 fF to VSS against the 1 fF design guidance | 1.311 fF a code on average, 1.201 to 1.375 fF, the 15 to 16 carry 2.727 fF |
 | cap_array bus coupling in general | layout/lib/cap.tcl | the same plate buses add coupling between groups of any array, which the cap_ratio row on cap_array_ref will see; not measured yet | none |
-| integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; the extracted summing side carries 90 to 154 fF against the 40 fF the schematic bench assumes, with cross-couplings (TOPN to BOTP 53 fF, SUMP to OUTP 31 fF) | 0.217 % at IBIAS 10 uA (tt 0.098 %); 0.092 % at IBIAS 13 uA |
+| integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; with cap_array's shielded buses the summing side still carries 79 to 116 fF against the 40 fF the schematic bench assumes | 0.148 % at IBIAS 10 uA (tt 0.051 %); 0.058 % at IBIAS 13 uA |
