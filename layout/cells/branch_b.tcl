@@ -29,27 +29,7 @@ set track(AVDD) 7.0
 set track(PSB) 8.1
 set rail(vss) 1.0
 
-proc stack {x y from to} {
-    for {set layer $from} {$layer <= $to} {incr layer} {
-        kohma::centred m$layer $x $y 0.8 0.8
-    }
-    for {set layer $from} {$layer < $to} {incr layer} {
-        kohma::centred via$layer $x $y 0.62 0.62
-    }
-}
-
-proc via2_at {x y} {
-    kohma::centred m2 $x $y 0.4 0.4
-    kohma::centred m3 $x $y 0.4 0.4
-    kohma::centred via2 $x $y 0.3 0.3
-}
-
-proc column_x {placement name} {
-    lassign [kohma::pin_box $placement $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# body tie: a stack beside the ring's tap side, with a Metal1 tab onto it
+# body tie: a kohma::via_stack beside the ring's tap side, with a Metal1 tab onto it
 proc body_stack {placement pin x side} {
     lassign [kohma::pin_box $placement $pin] x1 y1 x2 y2
     if {$side eq "below"} {
@@ -59,7 +39,7 @@ proc body_stack {placement pin x side} {
         set y [expr {$y2 + 1.45}]
         kohma::draw m1 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y + 0.4}]
     }
-    stack $x $y 1 4
+    kohma::via_stack $x $y 1 4
     return $y
 }
 
@@ -100,10 +80,10 @@ foreach {name kind column net gate pgate} $switches {
     set a [kohma::bus_center $placement A]
     lassign [kohma::pin_box $placement A] x1 y1 x2 y2
     kohma::draw m3 $x2 [expr {$a - 0.13}] [expr {$drop + 0.2}] [expr {$a + 0.13}]
-    via2_at $drop $a
-    set x [column_x $caps $column]
+    kohma::via2_at $drop $a
+    set x [kohma::column_x $caps $column]
     kohma::draw m2 $drop [expr {$a - 0.15}] $x [expr {$a + 0.15}]
-    via2_at $x $a
+    kohma::via2_at $x $a
 
     # input or summing-node side out to the left edge, VCM to its trunk
     if {$net eq "VCM"} {
@@ -136,10 +116,10 @@ kohma::draw m4 [expr {$track(AVDD) - 0.2}] [tcl::mathfunc::min {*}$avdd_heights]
     [expr {$track(AVDD) + 0.2}] $height
 
 # VSS on Metal2 along the bottom to the array's dummies
-stack $track(VSS) $rail(vss) 2 4
-set dummy [column_x $caps DUM]
+kohma::via_stack $track(VSS) $rail(vss) 2 4
+set dummy [kohma::column_x $caps DUM]
 kohma::draw m2 $track(VSS) [expr {$rail(vss) - 0.3}] $dummy [expr {$rail(vss) + 0.3}]
-via2_at $dummy $rail(vss)
+kohma::via2_at $dummy $rail(vss)
 
 # ports on the cell's edges, in the schematic's order
 set pin_list {}

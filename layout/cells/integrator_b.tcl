@@ -27,35 +27,15 @@ set level(sumn) [expr {$ota_height + 2.0}]
 set level(outn) [expr {$ota_height + 3.0}]
 set level(dum) [expr {$array_y + 12.0}]
 
-proc stack {x y from to} {
-    for {set layer $from} {$layer <= $to} {incr layer} {
-        kohma::centred m$layer $x $y 0.8 0.8
-    }
-    for {set layer $from} {$layer < $to} {incr layer} {
-        kohma::centred via$layer $x $y 0.62 0.62
-    }
-}
-
-proc column_x {placement name} {
-    lassign [kohma::pin_box $placement $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc via2_at {x y} {
-    kohma::centred m2 $x $y 0.4 0.4
-    kohma::centred m3 $x $y 0.4 0.4
-    kohma::centred via2 $x $y 0.3 0.3
-}
-
-# Metal2 from a stack in a channel to an array column, which is drawn on to reach it
+# Metal2 from a kohma::via_stack in a channel to an array column, which is drawn on to reach it
 proc to_column {caps name x y} {
-    set column [column_x $caps $name]
+    set column [kohma::column_x $caps $name]
     lassign [kohma::pin_box $caps $name] x1 y1 x2 y2
     if {$y > $y2} {
         kohma::draw m3 $x1 $y2 $x2 [expr {$y + 0.2}]
     }
     kohma::draw m2 $x [expr {$y - 0.15}] $column [expr {$y + 0.15}]
-    via2_at $column $y
+    kohma::via2_at $column $y
 }
 
 cellname create integrator_b
@@ -73,7 +53,7 @@ foreach name {AVDD VSS INP INN OUTP OUTN VCM IBIAS} {
 lassign $pin(OUTP) x1 y1 x2 y2
 set y_outp [expr {($y1 + $y2) / 2.0}]
 kohma::draw m5 $x2 $y1 [expr {$track(outp) + 0.4}] $y2
-stack $track(outp) $y_outp 2 5
+kohma::via_stack $track(outp) $y_outp 2 5
 kohma::draw m4 [expr {$track(outp) - 0.2}] 0 [expr {$track(outp) + 0.2}] $y_outp
 to_column $caps B0 $track(outp) $y_outp
 
@@ -81,9 +61,9 @@ to_column $caps B0 $track(outp) $y_outp
 lassign $pin(OUTN) x1 y1 x2 y2
 set y_outn [expr {($y1 + $y2) / 2.0}]
 kohma::draw m5 0 $y1 $x1 $y2
-stack $track(outn) $y_outn 4 5
+kohma::via_stack $track(outn) $y_outn 4 5
 kohma::draw m4 [expr {$track(outn) - 0.2}] $y_outn [expr {$track(outn) + 0.2}] $level(outn)
-stack $track(outn) $level(outn) 2 4
+kohma::via_stack $track(outn) $level(outn) 2 4
 to_column $caps B1 $track(outn) $level(outn)
 
 # summing nodes: the input tracks go on up to the top edge
@@ -91,7 +71,7 @@ foreach name {INP INN} net {sump sumn} column {T1 T0} {
     lassign $pin($name) x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     kohma::draw m4 $x1 $y1 $x2 $height
-    stack $x $level($net) 2 4
+    kohma::via_stack $x $level($net) 2 4
     to_column $caps $column $x $level($net)
 }
 
@@ -107,9 +87,9 @@ kohma::draw m5 0 $y1 $x1 $y2
 lassign $pin(VSS) x1 y1 x2 y2
 set y_vss [expr {($y1 + $y2) / 2.0}]
 kohma::draw m5 0 $y1 [expr {$track(dum) + 0.6}] $y2
-stack $track(dum) $y_vss 4 5
+kohma::via_stack $track(dum) $y_vss 4 5
 kohma::draw m4 [expr {$track(dum) - 0.2}] $y_vss [expr {$track(dum) + 0.2}] $level(dum)
-stack $track(dum) $level(dum) 2 4
+kohma::via_stack $track(dum) $level(dum) 2 4
 to_column $caps DUM $track(dum) $level(dum)
 
 # ports on the cell's edges, in the schematic's order

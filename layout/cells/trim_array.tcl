@@ -20,17 +20,6 @@ set track(vcm) [expr {$switch_x + 3.1}]
 set track(drop) [expr {$switch_x + $switch_width + 1.0}]
 set rail(vss) 1.2
 
-proc via2_at {x y} {
-    kohma::centred m2 $x $y 0.4 0.4
-    kohma::centred m3 $x $y 0.4 0.4
-    kohma::centred via2 $x $y 0.3 0.3
-}
-
-proc column_x {placement name} {
-    lassign [kohma::pin_box $placement $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
 cellname create trim_array
 load trim_array
 
@@ -52,10 +41,10 @@ for {set bit 0} {$bit < 5} {incr bit} {
         set a [kohma::bus_center $placement A]
         kohma::draw m3 [expr {$switch_x + $switch_width}] [expr {$a - 0.13}] \
             [expr {$track(drop) + 0.2}] [expr {$a + 0.13}]
-        via2_at $track(drop) $a
-        set column [column_x $caps B$bit]
+        kohma::via2_at $track(drop) $a
+        set column [kohma::column_x $caps B$bit]
         kohma::draw m2 $track(drop) [expr {$a - 0.15}] $column [expr {$a + 0.15}]
-        via2_at $column $a
+        kohma::via2_at $column $a
 
         # gate out to the left edge
         set g [kohma::bus_center $placement G]
@@ -76,9 +65,9 @@ kohma::draw m1 [expr {$ring_x - 0.18}] [expr {$rail(vss) - 0.3}] [expr {$ring_x 
 kohma::centred m1 $ring_x $rail(vss) 0.6 0.6
 kohma::centred m2 $ring_x $rail(vss) 0.6 0.6
 kohma::centred via1 $ring_x $rail(vss) 0.4 0.4
-set dummy [column_x $caps DUM]
+set dummy [kohma::column_x $caps DUM]
 kohma::draw m2 0 [expr {$rail(vss) - 0.3}] $dummy [expr {$rail(vss) + 0.3}]
-via2_at $dummy $rail(vss)
+kohma::via2_at $dummy $rail(vss)
 
 # TOP is the series capacitor's bottom plate, column B5
 lassign [kohma::pin_box $caps B5] x1 y1 x2 y2

@@ -118,3 +118,26 @@ proc kohma::ring_bridge {left right y width} {
     set to [expr {$a + ($d - $b)}]
     kohma::draw m1 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}]
 }
+
+# x centre of a placed cell's vertical pin column
+proc kohma::column_x {placement name} {
+    lassign [kohma::pin_box $placement $name] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# small via between Metal2 and Metal3
+proc kohma::via2_at {x y} {
+    kohma::centred m2 $x $y 0.4 0.4
+    kohma::centred m3 $x $y 0.4 0.4
+    kohma::centred via2 $x $y 0.3 0.3
+}
+
+# stacked vias with 0.8 um pads, from metal layer `from` up to `to`
+proc kohma::via_stack {x y from to} {
+    for {set layer $from} {$layer <= $to} {incr layer} {
+        kohma::centred m$layer $x $y 0.8 0.8
+    }
+    for {set layer $from} {$layer < $to} {incr layer} {
+        kohma::centred via$layer $x $y 0.62 0.62
+    }
+}
