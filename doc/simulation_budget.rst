@@ -145,8 +145,9 @@ Each row was made from the repository's root by, for example::
 
     PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.cost_probe build/xschem/ota.spice \
         --copies 6 --cycles 100 --step-ns 5 --workdir build/cost_probe
- The runs with several copies ran three or four at a time
-on the eight cores, which adds some spread to the per-evaluation figure.
+
+The runs with several copies ran three or four at a time on the eight cores, which
+adds some spread to the per-evaluation figure.
 
 The cost per device evaluation is 7 to 9 us, as the plan assumed. The cost per cycle
 is linear in the device count, at 1.6 to 3.5 ms per device and cycle depending on
