@@ -155,6 +155,29 @@ how many timepoints the step and tolerance allow. Even the loosest setting above
 (58 timepoints a cycle, reltol relaxed, accuracy not yet checked against a tight run)
 gives 0.24 s per cycle for 150 devices.
 
+Device counts of the cells
+--------------------------
+
+PSP devices of every modulator cell drawn so far, in the schematic netlist and in
+Magic's extraction (``signoff extract signoff/modulator.toml ota trim_array
+integrator_b branch_b``). The extracted count holds every finger and every dummy
+as its own device.
+
+============= ========= ========= ===================
+Cell          Schematic Extracted Extracted capacitors
+============= ========= ========= ===================
+ota           23        186       107
+integrator_b  23        186       112
+branch_b      10        60        87
+trim_array    10        30        100
+============= ========= ========= ===================
+
+integrator_b holds the OTA and two capacitors, so its devices are the OTA's. A
+resonator built from these cells (two integrators, four branches and two trim
+arrays) would hold about 106 devices in its schematic and about 670 extracted,
+against the plan's 70 for the trim bench. The finger-merged extraction of rule 2
+below is therefore needed for the trim bench as much as for the top.
+
 The budget against the plan
 ---------------------------
 
