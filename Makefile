@@ -15,10 +15,13 @@ LIBRARY := $(wildcard layout/lib/*.tcl)
 SCHEMATICS := ota trim_array integrator_b branch_b
 BENCHES := ota_tb ota_loop_tb integrator_settling_tb
 
-.PHONY: all layouts netlists summary check tests signoff lock deps clean
+# cells whose finger-merged netlists are made, all on signoff/compare/magic.toml
+MERGED := ota integrator_b branch_b
+
+.PHONY: all layouts netlists merged merge-check summary check tests signoff lock deps clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists build/.spiceinit summary
+all: layouts netlists merged build/.spiceinit summary
 
 # tools and packages
 deps: build/.deps
@@ -57,12 +60,37 @@ $(BENCHES:%=build/xschem/%.spice): build/xschem/%.spice: $(wildcard xschem/*.sch
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem -N $*.spice xschem/$*.sch
 	@test -s $@ && ! grep -qi '^\.subckt $*' $@ || { echo "$@ is not a plain deck"; exit 1; }
 
+# finger-merged netlists from Magic's extraction with signoff's settings.  One
+# signoff call extracts them all, because parallel calls on one configuration
+# would empty each other's run folder.
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merge/.extracted: $(MERGED:%=build/mag/%.mag) $(MERGED:%=build/xschem/%.spice) signoff/compare/magic.toml
+	@mkdir -p build/merge
+	signoff extract signoff/compare/magic.toml $(MERGED) > build/merge/extract.out 2>&1 || { cat build/merge/extract.out; exit 1; }
+	for cell in $(MERGED); do cp build/extracted/$$cell.spice build/merge/$$cell.magic.spice || exit 1; done
+	@touch $@
+
+build/merged/%.spice: build/merge/.extracted python/kohma/merge.py
+	@mkdir -p build/merged
+	PYTHONPATH=python $(PYTHON) -m kohma.merge build/merge/$*.magic.spice $@
+
+# second simulation: the cell benches on Magic's netlists against the merged ones.
+# A failing row of either run still leaves its values, which merge_check reads.
+merge-check: merged build/.deps
+	@mkdir -p build/merge
+	signoff run signoff/compare/magic.toml --only spec > build/merge/compare_magic.out 2>&1 & \
+	signoff run signoff/compare/merged.toml --only spec > build/merge/compare_merged.out 2>&1; \
+	wait; tail -n 3 build/merge/compare_magic.out build/merge/compare_merged.out
+	PYTHONPATH=python $(PYTHON) -m kohma.merge_check build/signoff/compare_magic/spec/values.csv \
+		build/signoff/compare_merged/spec/values.csv --rows ota_dc_gain ota_phase_margin ota_cm_overshoot
+
 summary: build/.deps
 	@echo "built cells: $(CELLS)"
 	PYTHONPATH=python $(PYTHON) -m kohma.design
 
 # tests and sign-off
-check: all deps tests signoff
+check: all deps tests merge-check signoff
 
 tests: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -158,25 +158,107 @@ gives 0.24 s per cycle for 150 devices.
 Device counts of the cells
 --------------------------
 
-PSP devices of every modulator cell drawn so far, in the schematic netlist and in
-Magic's extraction (``signoff extract signoff/modulator.toml ota trim_array
-integrator_b branch_b``). The extracted count holds every finger and every dummy
-as its own device.
+PSP devices of every modulator cell drawn so far, in the schematic netlist, in
+Magic's extraction as signoff makes it, and in our finger-merged netlist (next
+section). The extracted count holds every finger and every dummy as its own
+device. The merged count holds one device for each group of parallel fingers,
+shorted dummy groups included, and leaves out devices whose four terminals sit on
+one net.
 
-============= ========= ========= ===================
-Cell          Schematic Extracted Extracted capacitors
-============= ========= ========= ===================
-ota           23        186       107
-integrator_b  23        186       112
-branch_b      10        60        87
-trim_array    10        30        100
-============= ========= ========= ===================
+============= ========= ========= ====== ============= ================
+Cell          Schematic Extracted Merged Dummy groups  MIM units merged
+============= ========= ========= ====== ============= ================
+ota           23        186       38     15            0
+integrator_b  23        186       38     15            20 of 42
+branch_b      10        60        17     7             32 of 64
+trim_array    10        30        17     7             62 of 99
+============= ========= ========= ====== ============= ================
 
-integrator_b holds the OTA and two capacitors, so its devices are the OTA's. A
-resonator built from these cells (two integrators, four branches and two trim
-arrays) would hold about 106 devices in its schematic and about 670 extracted,
-against the plan's 70 for the trim bench. The finger-merged extraction of rule 2
-below is therefore needed for the trim bench as much as for the top.
+The counts come from ``make merged`` (ota, integrator_b, branch_b) and from
+``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
+extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
+column counts the cap_cmim units that remain after the dummy units with both
+plates on one net are dropped. integrator_b holds the OTA and two capacitors, so its
+devices are the OTA's.
+
+Every dummy group left is a shorted dummy on a signal net (drain, gate and source
+on the net, bulk on a rail), with one exception. The generators already tie a
+dummy whose end strip is a supply rail wholly to that rail (the pmos dummies on
+AVDD and the nmos dummies on VSS), so the merge drops them. The exception is the
+pair of pmos dummies beside the CMFB pairs' drains on VSS, whose bulk is the n-well
+on AVDD. The switch cells carry two dummies each, which are a third of branch_b's
+and trim_array's merged devices. A resonator of these cells (two integrators, four
+branches and two trim arrays) would hold about 106 devices in its schematic, about
+670 extracted and about 178 merged. Shorted dummies replaced by their junction
+capacitance (design review M4) would bring it to about 106, but that step is not
+built yet.
+
+Finger-merged extraction
+------------------------
+
+Sign-off simulates Magic's netlist of a cell unless the configuration names another
+one as ``extracted``, which must match the schematic and hold at least half of
+Magic's capacitance. ``make merged`` writes ``build/merged/CELL.spice`` for every cell
+in the Makefile's MERGED list, in two steps:
+
+1. ``signoff extract signoff/compare/magic.toml CELLS`` runs Magic on the cells with
+   signoff's own extraction settings and capacitance threshold, and gives the nets
+   the schematic's names and the schematic's port order from netgen's match. We use
+   its netlist as the source, because a Magic run of our own would give the inner
+   nets of placed cells their layout names, which the benches cannot probe.
+2. ``python3 -m kohma.merge SOURCE OUT`` merges the fingers.
+
+The merge groups MOS devices that share model, w, l, gate, bulk and the pair of
+drain and source nets, and writes one device with m set to the count. A finger
+drawn the other way round has its drain and source figures swapped first. The
+junction figures of the merged device are the sums of its fingers' figures divided
+by m, so every net keeps exactly the junction area and perimeter it had. Magic gives
+some fingers as=0, and the kit's model then recomputes all four junction figures of
+that finger from its width, so the merge puts in those recomputed values before it
+sums. Devices with all four terminals on one net are dropped, and so are MIM units
+with both plates on one net. Other MIM units are kept one by one, because the kit's
+MIM mismatch scales with each instance's own area and one instance with m would
+overstate a group's mismatch. Every wiring capacitor is kept as it is. Before it
+writes, the merge checks that every net holds the same wiring capacitance, junction
+area and junction perimeter as before, and stops otherwise.
+
+Replacing shorted dummies by their junction capacitance is not done. The gate of
+such a dummy also couples to its bulk, which a linear capacitor at one bias would
+only approximate, and it needs its own bench comparison.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``make merge-check`` runs the OTA's two benches on Magic's netlists
+(``signoff/compare/magic.toml``) and on the merged ones
+(``signoff/compare/merged.toml``), and ``python3 -m kohma.merge_check`` holds the
+rows within DC gain 0.1 dB, phase margin 1 degree and overshoot 0.5 points of
+Magic's figures at every corner. It is part of ``make check``, so it runs in CI.
+The run of this commit (OTA before the RC work of the same issue):
+
+================ ======= ======= ======= ======= =======
+Row              Corner  Magic   Merged  Change  Within
+================ ======= ======= ======= ======= =======
+ota_dc_gain      tt      69.31   69.31   +0.000  0.1
+ota_dc_gain      ss_hot  68.78   68.78   +0.000  0.1
+ota_dc_gain      ff_cold 69.45   69.45   +0.000  0.1
+ota_phase_margin tt      56.39   56.25   -0.143  1
+ota_phase_margin ss_hot  56.43   56.28   -0.152  1
+ota_phase_margin ff_cold 56.30   56.17   -0.134  1
+ota_cm_overshoot tt      2.36    2.37    +0.010  0.5
+ota_cm_overshoot ss_hot  2.32    2.33    +0.010  0.5
+ota_cm_overshoot ff_cold 2.21    2.21    +0.000  0.5
+================ ======= ======= ======= ======= =======
+
+SETTLING_PLACEHOLDER
+
+The merged configuration also shows that sign-off takes a merged netlist as
+``extracted``: lvs and pex pass for ota, integrator_b and branch_b with the merged
+netlists (``signoff run signoff/compare/merged.toml --only lvs,pex``). The two spec
+runs took 393 s on Magic's netlists and 28 s to 60 s on the merged ones, on a busy
+machine.
+
+RC_PLACEHOLDER
 
 The budget against the plan
 ---------------------------

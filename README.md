@@ -7,7 +7,9 @@ KOHMA (Kit Of Hv Matched Arrays) is a Tcl library of Magic layout generators for
 | command | what it does |
 |---|---|
 | `make` | builds every layout (Magic, batch), netlist (xschem, batch) and view from source into build/, and prints the design summary |
-| `make check` | builds, runs the tests (pytest, with the generators' tcltest suite run inside Magic) and `signoff run` on each configuration in signoff/ |
+| `make check` | builds, runs the tests (pytest, with the generators' tcltest suite run inside Magic), the merge check and `signoff run` on each configuration in signoff/ |
+| `make merged` | writes the finger-merged netlists of the cells in the Makefile's MERGED list into build/merged/ (also part of `make`) |
+| `make merge-check` | runs the OTA benches on Magic's netlists and on the merged ones (signoff/compare/) and compares them |
 | `make lock` | copies the locked specification into signoff/ (developers only) |
 
 Both `make` and `make check` install the Python packages they use from requirements.txt. CI runs `bash .ci/run`, which also installs the Debian packages, calls `make check` and prints signoff/pending.
@@ -35,7 +37,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | layout/lib, layout/cells, layout/check | generator package, one script a cell, layout checks |
 | xschem | schematics, symbols, testbenches and the project's xschemrc |
 | python/kohma | design scripts, measurements and bench drivers |
-| signoff | configurations, the locked limits files and the pending list |
+| signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check |
 | tests | pytest and tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (planted bugs), misses.md |
 | doc | design notes and reports |
 | views | committed small views (LEF, Verilog-A) |
