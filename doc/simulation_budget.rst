@@ -169,7 +169,7 @@ Cell          Schematic Extracted Extracted capacitors
 ota           23        186       107
 integrator_b  23        186       112
 branch_b      10        60        87
-trim_array    10        30        100
+trim_array    10        30        126
 ============= ========= ========= ===================
 
 integrator_b holds the OTA and two capacitors, so its devices are the OTA's. A

@@ -9,6 +9,6 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
 | test_scloop SQNR and peak comparison over 2,048 clocks | tests/test_scloop.py | passes, but weakly: after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3), and B2's peak sits 9.1 % low against a 10 % tolerance | -0.72 dB, B2 -9.1 %; the bit-exact start over 40 clocks is the decisive test |
-| trim_array attenuator after extraction | AC run of doc/trim_array.rst on build/extracted/trim_array.spice | the step should be 1.075 fF; with cap_array's shared top plate (common top) it is monotonic but reads 22 % high, because TOP couples to the bottom plates (3.94 fF to P4) and MID carries 13.5 fF to VSS against the 1 fF design guidance | 1.311 fF a code on average, 1.201 to 1.375 fF, the 15 to 16 carry 2.727 fF |
+| trim_array middle node after extraction | trim_array bench (signoff sim signoff/modulator.toml trim_array) on the extracted cell, doc/trim_array.rst | the steps are now even and the mean on design at three corners, since Cser has its own array and TOP no longer couples to the bit plates; MID still carries 18.2 fF to VSS against the 1 fF design guidance, and it is that capacitance which offsets the TopMetal1-to-plate coupling (about 12 % on every unit and on Cser); group 3 picks up 0.29 fF a unit from MID against 0.27 fF elsewhere | mean step 1.003 to 1.005 of design, steps 0.928 to 1.116 of the mean (tt, ss_hot, ff_cold); first layout: 1.311 fF mean (1.22 of design), steps 0.196 to 2.08 of the mean |
 | cap_array bus coupling in general | layout/lib/cap.tcl | the same plate buses add coupling between groups of any array, which the cap_ratio row on cap_array_ref will see; not measured yet | none |
 | integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; with cap_array's shielded buses the summing side still carries 79 to 116 fF against the 40 fF the schematic bench assumes | 0.148 % at IBIAS 10 uA (tt 0.051 %); 0.058 % at IBIAS 13 uA |
