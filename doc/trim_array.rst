@@ -76,7 +76,7 @@ binary carries went uneven (see the figures below).
 
 MID is the top plate of both arrays, a TopMetal1 sheet over each core (rows of
 unit squares joined side by side and one link per channel near the right
-edge). The two sheets are joined by one TopMetal2 strap, 2 um wide and 38 um
+edge). The two sheets are joined by one TopMetal2 strap, 2 um wide and 35 um
 long, with a TopVia2 on the last square of each array's top core row. The
 series array is placed level with the binary one at these squares, so the
 strap is straight. It crosses the binary array's spare corner and dummy ring,
@@ -160,6 +160,9 @@ mean / design   1.0031 1.0021 1.0045
 min step / mean 0.9339 0.9388 0.9280
 max step / mean 1.1065 1.0984 1.1160
 =============== ====== ====== =======
+
+A whole ``signoff run signoff/modulator.toml`` ended ``SIGNOFF OPEN`` with the
+three rows met at every corner and only the pending rows open.
 
 The step between neighbouring codes, in fF, from the same runs:
 
