@@ -165,7 +165,15 @@ device. The merged count holds one device for each group of parallel fingers,
 shorted dummy groups included, and leaves out devices whose four terminals sit on
 one net.
 
-============= ========= ========= ====== ============= =========
+============= ========= ========= ====== ============ ================ =================
+Cell          Schematic Extracted Merged Dummy groups MIM units merged Wiring capacitors
+============= ========= ========= ====== ============ ================ =================
+ota           23        186       38     15           0                107
+integrator_b  23        186       38     15           20 of 42         112
+branch_b      10        60        17     7            32 of 64         87
+trim_array    10        30        17     7            62 of 126        95
+============= ========= ========= ====== ============ ================ =================
+
 The counts come from ``make merged`` (ota, integrator_b, branch_b) and from
 ``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
 extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
