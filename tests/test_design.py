@@ -264,10 +264,99 @@ def test_finite_gain_factors_by_hand():
 
 def test_integrator_noise_by_hand():
     caps = design.capacitors("tt")
-    sigmas = design.integrator_noise(caps, "tt")
     kelvin = 300.15
     expected_b1 = math.sqrt(4 * design.BOLTZMANN * kelvin * caps["Cb1"] * 1e-15) / (caps["Cfb1"] * 1e-15)
-    assert sigmas[1] == pytest.approx(expected_b1)
+    assert design.ktc_noise(caps, "tt")[1] == pytest.approx(expected_b1)
+    assert design.integrator_noise(caps, "tt", ota=False)[1] == pytest.approx(expected_b1)
+    ota_b1 = design.OTA_NOISE_V["tt"]["B1"]
+    assert design.integrator_noise(caps, "tt")[1] == pytest.approx(math.hypot(expected_b1, ota_b1))
+
+
+@pytest.mark.parametrize("corner", list(design.CORNERS))
+def test_recorded_ota_noise_against_a_one_pole_estimate(corner):
+    # plateau density over pi/2 times the closed-loop bandwidth, against the ngspice integration
+    for part in design.integrators(design.capacitors(corner)):
+        density = design.OTA_NOISE_DENSITY[corner][part.name]
+        hand = design.noise_hand_estimate(part, corner, density, design.OTA_AS_BUILT[corner]["gbw_hz"])
+        assert design.OTA_NOISE_V[corner][part.name] == pytest.approx(hand, rel=0.1), part.name
+
+
+def test_noise_hand_estimate_by_hand():
+    part = design.Integrator("test", 250.0, (400.0,), 500.0)
+    beta = design.feedback_factor(part, "tt")
+    load = design.output_load(part, beta, "tt")
+    bandwidth = beta * 100e6 * 710.0 / load
+    assert design.noise_hand_estimate(part, "tt", 40e-9, 100e6) == \
+        pytest.approx(40e-9 * math.sqrt(math.pi / 2 * bandwidth))
+
+
+def test_noise_budget_adds_ota_noise_and_scales_resonator_1():
+    budget = design.noise_budget("ss_hot")
+    assert budget["total_v2"] == pytest.approx(budget["ktc_total_v2"] + sum(budget["ota_v2"].values()))
+    assert budget["snr_db"] < budget["ktc_snr_db"]
+    doubled = design.noise_budget("ss_hot", resonator1_scale=2.0)
+    for name in ("A1", "B1"):
+        assert doubled["inband_v2"][name] == pytest.approx(budget["inband_v2"][name] / 2)
+    for name in ("A2", "B2"):
+        assert doubled["inband_v2"][name] == pytest.approx(budget["inband_v2"][name])
+    with pytest.raises(DesignError):
+        design.noise_budget("ss_hot", resonator1_scale=0.0)
+
+
+def test_closing_scale_reaches_the_target_and_no_more():
+    scale = design.closing_scale("ss_hot")
+    assert design.noise_budget("ss_hot", resonator1_scale=scale)["snr_db"] == pytest.approx(68.0, abs=1e-6)
+    assert design.noise_budget("ss_hot", resonator1_scale=scale * 0.99)["snr_db"] < 68.0
+    assert design.closing_scale("ss_hot", target_db=50.0) == 1.0
+    with pytest.raises(DesignError, match="resonator 2"):
+        design.closing_scale("ss_hot", target_db=95.0)
+
+
+def test_parse_ota_noise_reads_and_rejects():
+    output = "RESULT_NOISE 3.27e-04\nRESULT_DENSITY 4.8e-08\nRESULT_AT 2.51e+06\n"
+    assert design.parse_ota_noise(output) == (3.27e-4, 4.8e-8, 2.51e6)
+    with pytest.raises(DesignError, match="RESULT_DENSITY"):
+        design.parse_ota_noise("RESULT_NOISE 3.27e-04\nRESULT_AT 2.51e+06\n")
+    with pytest.raises(DesignError, match="unreadable"):
+        design.parse_ota_noise("RESULT_NOISE volts\nRESULT_DENSITY 4.8e-08\nRESULT_AT 2.51e+06\n")
+    with pytest.raises(DesignError, match="positive"):
+        design.parse_ota_noise("RESULT_NOISE 0\nRESULT_DENSITY 4.8e-08\nRESULT_AT 2.51e+06\n")
+
+
+def test_ota_noise_deck_holds_the_integrator():
+    part = design.integrators(design.capacitors("ss_hot"))[1]
+    deck = design.ota_noise_deck(part, "ss_hot", "/some/ota.spice", ibias_ua=13.0)
+    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 85" in deck and "ib 0 ib 13u" in deck
+    assert f"cfp sn op {part.feedback:.3f}f" in deck and f"csp bp sp {sum(part.inputs):.3f}f" in deck
+    assert "onoise_spectrum[16]" in deck and "noise v(op,on) vs dec 40 1e+06 1e+10" in deck
+    with pytest.raises(DesignError):
+        design.ota_noise_deck(part, "ss_hot", "/some/ota.spice", ibias_ua=0.0)
+
+
+# supply
+
+def test_supply_budget_by_hand():
+    budget = design.supply_budget({"A1": 13.0, "B1": 13.0, "A2": 10.0, "B2": 10.0})
+    currents = dict(budget["avdd"])
+    assert currents["OTA A1, IBIAS 13 uA"] == pytest.approx(254.5 * 1.3)
+    assert currents["OTA A2, IBIAS 10 uA"] == pytest.approx(254.5)
+    assert currents["bias mirrors (IBIAS diode and four outputs)"] == pytest.approx(10 + 46)
+    assert budget["avdd_total_ua"] == pytest.approx(sum(currents.values()))
+    inputs = dict(budget["inputs"])
+    caps = design.capacitors("ss_hot")
+    assert inputs["VREFP, out of the pin"] == pytest.approx((caps["Cin1"] + caps["Cd2"]) * 1e-15 * 0.5 * 1e7 * 1e6)
+    scaled = design.supply_budget({"A1": 13.0, "B1": 13.0, "A2": 10.0, "B2": 10.0}, resonator1_scale=2.0)
+    assert dict(scaled["avdd"])["OTA A1, IBIAS 26 uA"] == pytest.approx(2 * 254.5 * 1.3)
+
+
+@pytest.mark.parametrize("ibias", [{"A1": 13.0, "B1": 13.0, "A2": 10.0}, {"A1": 0.0, "B1": 13.0, "A2": 10.0, "B2": 10.0}])
+def test_supply_budget_rejects_missing_or_bad_bias(ibias):
+    with pytest.raises(DesignError):
+        design.supply_budget(ibias)
+
+
+def test_chosen_bias_stays_inside_the_supply_row():
+    assert design.supply_budget()["avdd_total_ua"] < design.SUPPLY_LIMIT_MA * 1000
 
 
 def test_noise_gains_by_hand_at_the_centre():
@@ -342,7 +431,8 @@ def test_ota_decks_hold_the_corner_and_print_every_key():
 
 @pytest.mark.xfail(strict=True, reason="the model reads the 100 ohm cases 1.5 and 1.7 times high "
                                        "(0.039 % against 0.026 %, 0.206 % against 0.122 %) and the "
-                                       "IBIAS 13 uA case 1.9 times low (0.021 % against 0.039 %)")
+                                       "cases at raised IBIAS up to 2 times low (B1 at 13 uA 0.021 % against "
+                                       "0.039 %, B1 scaled at 14 uA 0.022 % against 0.043 %)")
 def test_settling_model_follows_ngspice_within_a_third_at_ss_hot():
     for case in design.SETTLING_RUNS:
         if case.corner == "ss_hot" and case.measured > 1e-4:

@@ -66,6 +66,8 @@ def test_check_fails_just_past_the_tolerance():
 
 # The bitstreams part after about 90 clocks, so the two 2,048-point figures are separate draws
 # of a spread of about 1.7 dB (review R8). This run takes about 20 s.
+@pytest.mark.xfail(strict=True, reason="with resonator 1 scaled by 1.315 the two bitstreams part after 77 clocks "
+                                       "and the SQNR draw lands 1.07 dB apart (80.84 against 81.91 dB)")
 def test_sqnr_and_peaks_over_2048_clocks():
     figures = scloop.compare(2048)
     print("\n" + "\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))

@@ -27,7 +27,6 @@ VCM = 1.65
 VREFP = 2.15
 VREFN = 1.15
 FULL_SCALE = VREFP - VREFN
-OTA_SWING = 1.0
 
 SETTLING_WINDOW_S = 45e-9
 SETTLING_ERROR = 1e-3
@@ -43,6 +42,41 @@ CORNERS = {
 class DesignError(ValueError):
     pass
 
+
+# OTA swing: differential output range with more than 60 dB of incremental
+# gain, from PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.swing --samples 40
+# on build/xschem/ota.spice (schematic, input common mode at VCM)
+OTA_SWING_MEASURED = {"tt": 1.684, "ss_hot": 1.691, "ff_cold": 1.489}
+OTA_SWING_MISMATCH = {"tt": (1.292, 0.1413), "ss_hot": (1.382, 0.1528), "ff_cold": (1.217, 0.1464)}
+OTA_CM_OFFSET_SIGMA_V = 0.029
+
+# the unit counts below scale every state to this swing
+REFERENCE_SWING = 1.0
+
+
+def usable_swing(swings, cm_offset_sigma_v=OTA_CM_OFFSET_SIGMA_V, sigmas=3.0):
+    """Least swing over the corners less the output common-mode offset, as (corner, volts).
+
+    The offset moves both outputs the same way, so the output that moves
+    towards its edge reaches it when the differential output is twice the
+    offset short of the figure measured without mismatch.
+    """
+    if not swings:
+        raise DesignError("no corner to compare")
+    for corner, value in swings.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise DesignError(f"swing at {corner} must be a positive number, got {value!r}")
+    if not (math.isfinite(cm_offset_sigma_v) and cm_offset_sigma_v >= 0):
+        raise DesignError(f"common-mode offset sigma {cm_offset_sigma_v!r} V must be a non-negative number")
+    corner = min(swings, key=lambda name: swings[name])
+    usable = swings[corner] - 2 * sigmas * cm_offset_sigma_v
+    if usable <= 0:
+        raise DesignError(f"the offset leaves no swing at {corner}")
+    return corner, usable
+
+
+SWING_CORNER, OTA_SWING = usable_swing(OTA_SWING_MEASURED)
+RESONATOR1_SCALE = OTA_SWING / REFERENCE_SWING
 
 def check_corner(corner):
     if corner not in CORNERS:
@@ -306,11 +340,14 @@ def mismatch_sigma(area_um2):
     return MIM_MISMATCH_PCT_UM / 100 / math.sqrt(area_um2)
 
 
-# unit counts of the main array, with the unit at MAIN_UNIT_SIDE_UM
+# unit counts of the main array, with the unit at MAIN_UNIT_SIDE_UM; resonator 1's
+# states are scaled up by RESONATOR1_SCALE with the same integrating capacitors,
+# so its input and DAC capacitor grows and the coupling into A2 shrinks by it
 UNITS = {
-    "Cin1": 3, "Ca1": 20, "Cfa1": 16, "Cb1": 16, "Cfb1": 10,
-    "Cc2": 5, "Cd2": 3, "Ca2": 20, "Cfa2": 16, "Cb2": 16, "Cfb2": 10,
+    "Cin1": 3 * RESONATOR1_SCALE, "Ca1": 20, "Cfa1": 16, "Cb1": 16, "Cfb1": 10,
+    "Cc2": 5 / RESONATOR1_SCALE, "Cd2": 3, "Ca2": 20, "Cfa2": 16, "Cb2": 16, "Cfb2": 10,
 }
+SPLIT_CAPACITORS = ("Cin1", "Cc2")
 ROLES = {
     "Cin1": "input and DAC into A1",
     "Ca1": "B1 into A1, sets a1 (fixed part)",
@@ -397,25 +434,43 @@ def a_fixed_part():
     return parts
 
 
-def a_fixed_split(resonator):
-    """Fixed part of a as whole main units and the side of one odd square capacitor."""
-    fixed = a_fixed_part()[resonator]
+def unit_split(capacitance_ff):
+    """A capacitor at tt as whole main units and the side of one odd square capacitor (0 if none)."""
     unit = mim_capacitance(MAIN_UNIT_SIDE_UM, MAIN_UNIT_SIDE_UM)
     smallest = mim_capacitance(TRIM_UNIT_SIDE_UM, TRIM_UNIT_SIDE_UM)
-    whole = math.floor(fixed / unit)
-    if fixed - whole * unit < smallest:
+    whole = math.floor(capacitance_ff / unit + 1e-9)
+    rest = capacitance_ff - whole * unit
+    if rest < 1e-6 * unit:
+        return whole, 0.0
+    if rest < smallest:
         whole -= 1
-    return whole, round(mim_side_for(fixed - whole * unit) / GRID_UM) * GRID_UM
+        rest += unit
+    return whole, round(mim_side_for(rest) / GRID_UM) * GRID_UM
+
+
+def split_capacitance(whole, side, corner="tt"):
+    unit = mim_capacitance(MAIN_UNIT_SIDE_UM, MAIN_UNIT_SIDE_UM, corner)
+    return whole * unit + (mim_capacitance(side, side, corner) if side else 0.0)
+
+
+def a_fixed_split(resonator):
+    """Fixed part of a as whole main units and the side of one odd square capacitor."""
+    return unit_split(a_fixed_part()[resonator])
+
+
+def fractional_split(name):
+    unit = mim_capacitance(MAIN_UNIT_SIDE_UM, MAIN_UNIT_SIDE_UM)
+    return unit_split(UNITS[name] * unit)
 
 
 def capacitors(corner="tt", errors=None):
     """Every capacitor in fF at a corner, with relative errors applied by name."""
     errors = check_errors(errors)
     caps = nominal_capacitors(corner)
-    unit = mim_capacitance(MAIN_UNIT_SIDE_UM, MAIN_UNIT_SIDE_UM, corner)
     for r in (1, 2):
-        whole, side = a_fixed_split(r)
-        caps[f"Ca{r}"] = whole * unit + mim_capacitance(side, side, corner)
+        caps[f"Ca{r}"] = split_capacitance(*a_fixed_split(r), corner)
+    for name in SPLIT_CAPACITORS:
+        caps[name] = split_capacitance(*fractional_split(name), corner)
     for name, value in errors.items():
         caps[name] *= 1 + value
     for name, value in caps.items():
@@ -658,7 +713,8 @@ class SettlingCase:
     fit: bool = False
 
 
-# errors at 45 ns from python3 -m kohma.design --settling --ota build/xschem/ota.spice,
+# errors at 45 ns from python3 -m kohma.design --settling --ota build/xschem/ota.spice
+# (the scaled cases were run on their own with measure_settling),
 # the schematic OTA after review finding C1 (197 s)
 SETTLING_RUNS = (
     SettlingCase("A1, inputs lumped", 575, 400, 400, 1.218, measured=5.05e-4, fit=True),
@@ -672,6 +728,15 @@ SETTLING_RUNS = (
     SettlingCase("B1, IBIAS 13 uA", 400, 250, 500, 1.342, ibias_ua=13.0, measured=3.91e-4),
     SettlingCase("B1", 400, 250, 500, 1.342, corner="tt", measured=2.17e-4),
     SettlingCase("B1", 400, 250, 500, 1.342, corner="ff_cold", measured=2.0e-5),
+    SettlingCase("A1 scaled, inputs lumped", 600, 400, 400, 1.594, measured=8.94e-4),
+    SettlingCase("B1 scaled", 400, 250, 500, 1.785, measured=1.749e-3),
+    SettlingCase("A1 scaled, IBIAS 12 uA", 600, 400, 400, 1.594, ibias_ua=12.0, measured=3.76e-4),
+    SettlingCase("B1 scaled, IBIAS 12 uA", 400, 250, 500, 1.785, ibias_ua=12.0, measured=8.18e-4),
+    SettlingCase("B1 scaled, IBIAS 13 uA", 400, 250, 500, 1.785, ibias_ua=13.0, measured=5.86e-4),
+    SettlingCase("B1 scaled, IBIAS 14 uA", 400, 250, 500, 1.785, ibias_ua=14.0, measured=4.32e-4),
+    SettlingCase("B1 scaled", 400, 250, 500, 1.785, corner="tt", measured=3.58e-4),
+    SettlingCase("A2, inputs lumped, IBIAS 12 uA", 690, 400, 400, 0.936, ibias_ua=12.0, measured=4.22e-4),
+    SettlingCase("A2, inputs lumped", 690, 400, 400, 0.936, measured=8.89e-4),
 )
 
 
@@ -912,7 +977,26 @@ def ntf_zeros_poles():
 
 # noise
 
-def integrator_noise(caps, corner="tt", codes=(TRIM_MID, TRIM_MID)):
+# closed-loop output noise of the OTA in each integrator's transfer phase, V rms
+# differential, 1 MHz to 10 GHz, from PDK=ihp-sg13g2 PYTHONPATH=python python3
+# -m kohma.design --ota-noise (schematic OTA, IBIAS 10 uA); at 13 uA every
+# figure is within 1 % of these
+OTA_NOISE_V = {
+    "tt": {"A1": 307.0e-6, "B1": 317.2e-6, "A2": 314.4e-6, "B2": 317.2e-6},
+    "ss_hot": {"A1": 317.7e-6, "B1": 327.4e-6, "A2": 325.4e-6, "B2": 327.4e-6},
+    "ff_cold": {"A1": 288.2e-6, "B1": 298.7e-6, "A2": 295.1e-6, "B2": 298.7e-6},
+}
+
+
+# output noise density at 2.5 MHz from the same runs, V/rtHz differential
+OTA_NOISE_DENSITY = {
+    "tt": {"A1": 39.0e-9, "B1": 42.8e-9, "A2": 41.6e-9, "B2": 42.8e-9},
+    "ss_hot": {"A1": 44.4e-9, "B1": 48.4e-9, "A2": 47.3e-9, "B2": 48.4e-9},
+    "ff_cold": {"A1": 33.1e-9, "B1": 36.5e-9, "A2": 35.2e-9, "B2": 36.5e-9},
+}
+
+
+def ktc_noise(caps, corner="tt", codes=(TRIM_MID, TRIM_MID)):
     """kT/C noise added to each integrator's state per clock, as a differential rms voltage.
 
     Each branch capacitor samples and transfers once a clock, 2kT/C a side.
@@ -923,6 +1007,20 @@ def integrator_noise(caps, corner="tt", codes=(TRIM_MID, TRIM_MID)):
         charge = 4 * BOLTZMANN * kelvin * sum(c * 1e-15 for c in integrator.inputs)
         sigmas.append(math.sqrt(charge) / (integrator.feedback * 1e-15))
     return np.array(sigmas)
+
+
+def ota_noise(corner="tt"):
+    """The OTA's own noise added to each integrator's state per clock, V rms differential."""
+    check_corner(corner)
+    return np.array([OTA_NOISE_V[corner][name] for name in INTEGRATORS])
+
+
+def integrator_noise(caps, corner="tt", codes=(TRIM_MID, TRIM_MID), ota=True):
+    """kT/C noise and, unless ota is False, the OTA's own noise of each integrator, V rms differential."""
+    sigmas = ktc_noise(caps, corner, codes)
+    if ota:
+        sigmas = np.sqrt(sigmas ** 2 + ota_noise(corner) ** 2)
+    return sigmas
 
 
 def noise_gains(loop, frequencies=None):
@@ -940,19 +1038,105 @@ def noise_gains(loop, frequencies=None):
     return gains / len(frequencies)
 
 
-def noise_budget(corner="tt", amplitude_dbfs=-6.0):
-    """In-band input-referred kT/C noise of each integrator and the SNR it allows."""
+NOISE_TARGET_DB = 68.0
+
+
+def noise_budget(corner="tt", amplitude_dbfs=-6.0, resonator1_scale=1.0):
+    """In-band input-referred noise of each integrator (kT/C and OTA apart) and the SNR it allows.
+
+    resonator1_scale multiplies every capacitor of resonator 1, and its OTAs'
+    currents with them, which divides both noise powers of A1 and B1 by it.
+    """
+    if not resonator1_scale > 0:
+        raise DesignError(f"capacitor scale {resonator1_scale!r} must be positive")
     caps = capacitors(corner)
-    sigmas = integrator_noise(caps, corner)
-    gains = noise_gains(realised_loop(corner=corner))
-    inband = sigmas ** 2 * gains / OSR
+    gains = noise_gains(realised_loop(corner=corner)) / OSR
+    divide = np.array([resonator1_scale, resonator1_scale, 1.0, 1.0])
+    ktc = ktc_noise(caps, corner) ** 2 * gains / divide
+    ota = ota_noise(corner) ** 2 * gains / divide
+    total = float(np.sum(ktc) + np.sum(ota))
     signal_power = (FULL_SCALE * 10 ** (amplitude_dbfs / 20)) ** 2 / 2
     return {
-        "inband_v2": dict(zip(INTEGRATORS, inband)),
-        "total_v2": float(np.sum(inband)),
-        "snr_db": 10 * math.log10(signal_power / np.sum(inband)),
-        "sigma_v": dict(zip(INTEGRATORS, sigmas)),
+        "ktc_v2": dict(zip(INTEGRATORS, ktc)),
+        "ota_v2": dict(zip(INTEGRATORS, ota)),
+        "inband_v2": dict(zip(INTEGRATORS, ktc + ota)),
+        "ktc_total_v2": float(np.sum(ktc)),
+        "total_v2": total,
+        "ktc_snr_db": 10 * math.log10(signal_power / np.sum(ktc)),
+        "snr_db": 10 * math.log10(signal_power / total),
+        "sigma_v": dict(zip(INTEGRATORS, np.sqrt(ktc_noise(caps, corner) ** 2 + ota_noise(corner) ** 2))),
     }
+
+
+def closing_scale(corner="ss_hot", target_db=NOISE_TARGET_DB, amplitude_dbfs=-6.0):
+    """Scale of resonator 1's capacitors (and its OTAs' current) that reaches the target SNR."""
+    budget = noise_budget(corner, amplitude_dbfs)
+    signal_power = (FULL_SCALE * 10 ** (amplitude_dbfs / 20)) ** 2 / 2
+    allowed = signal_power / 10 ** (target_db / 10)
+    first = sum(budget["inband_v2"][name] for name in ("A1", "B1"))
+    rest = budget["total_v2"] - first
+    if allowed <= rest:
+        raise DesignError(f"resonator 2 alone leaves no room for {target_db} dB at {corner}")
+    return max(1.0, first / (allowed - rest))
+
+
+# supply
+
+SUPPLY_LIMIT_MA = 1.5
+IBIAS_INPUT_UA = 10.0
+
+# IBIAS of each OTA: the current into its IBIAS pin, which scales every
+# current of the OTA as built (10 uA)
+OTA_IBIAS_UA = {"A1": 13.0, "B1": 13.0, "A2": 12.0, "B2": 12.0}
+
+# estimates until the cells exist: a StrongARM latch moves about 100 fF of
+# internal nodes through AVDD once a decision, and the clock generator drives
+# the switch gates (about 3 fF per um of hv nmos at l = 0.45 um, eight
+# switches per branch capacitor) with buffers taking as much again
+COMPARATOR_SWITCHED_FF = 100.0
+SWITCH_GATE_FF_PER_UM = 3.0
+CLOCK_BUFFER_FACTOR = 2.0
+SUPPLY_V = 3.3
+
+
+def ota_current_ua(name, ibias_ua, corner="ss_hot"):
+    """AVDD current of one OTA at the given IBIAS, from the as-built current at 10 uA."""
+    if not ibias_ua > 0:
+        raise DesignError(f"IBIAS of {name} must be positive, got {ibias_ua!r}")
+    return OTA_AS_BUILT[corner]["current_ua"] * ibias_ua / 10.0
+
+
+def supply_budget(ibias=None, corner="ss_hot", resonator1_scale=1.0):
+    """AVDD branches and the currents of the block's inputs, in uA.
+
+    resonator1_scale multiplies resonator 1's capacitors and the current of
+    its two OTAs.
+    """
+    ibias = dict(OTA_IBIAS_UA if ibias is None else ibias)
+    if set(ibias) != set(INTEGRATORS):
+        raise DesignError(f"IBIAS is needed for exactly {', '.join(INTEGRATORS)}")
+    scale = {"A1": resonator1_scale, "B1": resonator1_scale, "A2": 1.0, "B2": 1.0}
+    caps = capacitors(corner)
+    avdd = [(f"OTA {name}, IBIAS {ibias[name] * scale[name]:g} uA",
+             ota_current_ua(name, ibias[name] * scale[name], corner)) for name in INTEGRATORS]
+
+    # bias cell: a pmos diode carries the block's IBIAS, and one pmos output pushes each OTA's IBIAS
+    avdd.append(("bias mirrors (IBIAS diode and four outputs)",
+                 IBIAS_INPUT_UA + sum(ibias[name] * scale[name] for name in INTEGRATORS)))
+    avdd.append(("comparator, estimate", COMPARATOR_SWITCHED_FF * 1e-15 * SUPPLY_V * FS_HZ * 1e6))
+
+    # each clock the DAC plate of a side moves from VCM (on average) to VREFP
+    dac = (caps["Cin1"] * resonator1_scale + caps["Cd2"]) * 1e-15
+    switches = 8 * SWITCH_UM_PER_PF * sum(sum(i.inputs) for i in integrators(caps)) / 1000
+    inputs = [
+        ("VREFP, out of the pin", dac * (VREFP - VCM) * FS_HZ * 1e6),
+        ("VREFN, into the pin", dac * (VCM - VREFN) * FS_HZ * 1e6),
+        ("VCM, mean", 0.0),
+        ("IBIAS, into the pin", IBIAS_INPUT_UA),
+        ("DVDD, clock generator, estimate",
+         CLOCK_BUFFER_FACTOR * switches * SWITCH_GATE_FF_PER_UM * 1e-15 * SUPPLY_V * FS_HZ * 1e6),
+    ]
+    return {"avdd": avdd, "avdd_total_ua": sum(value for _, value in avdd), "inputs": inputs}
 
 
 # mismatch of a*b
@@ -1276,6 +1460,114 @@ echo RESULT_SLEW $&slew
 """
 
 
+# the integrator in its transfer phase: the OTA with the feedback capacitors
+# across it, the branch capacitors and the summing-node parasitics on its
+# inputs, and the next sampling capacitor on its outputs. The DC path is a
+# 1 G conductance made of a controlled source, because a resistor would add
+# its own noise below a few kHz. The switches are left out, which widens the
+# noise bandwidth a little, and their noise is the kT/C of the branches.
+OTA_NOISE_DECK = """* OTA noise in the integrator, {name}, {corner}
+.lib cornerMOShv.lib {library}
+.temp {temp:g}
+.include {ota}
+xota avdd 0 sp sn op on vcm ib ota
+vdd avdd 0 3.3
+vcm vcm 0 {vcm}
+ib 0 ib {ibias:g}u
+vs bp vcm dc 0 ac 1
+csp bp sp {sampling:.3f}f
+csn vcm sn {sampling:.3f}f
+cpp sp vcm {parasitic:.3f}f
+cpn sn vcm {parasitic:.3f}f
+cfp sn op {feedback:.3f}f
+cfn sp on {feedback:.3f}f
+clp op vcm {load:.3f}f
+cln on vcm {load:.3f}f
+gdp op sn op sn 1e-9
+gdn on sp on sp 1e-9
+.control
+set num_threads=1
+noise v(op,on) vs dec 40 {low:g} {high:g}
+print onoise_total
+let total = onoise_total
+echo RESULT_NOISE $&total
+setplot noise1
+let density = onoise_spectrum[{plateau_index}]
+let at = frequency[{plateau_index}]
+echo RESULT_DENSITY $&density
+echo RESULT_AT $&at
+.endc
+.end
+"""
+
+# the sampled noise is counted from 1 MHz up: flicker noise below it stays
+# near DC and its multiples of fs after sampling, far from fs/4
+NOISE_LOW_HZ = 1e6
+NOISE_HIGH_HZ = 1e10
+NOISE_POINTS_PER_DECADE = 40
+NOISE_PLATEAU_HZ = CENTRE_HZ
+
+
+def ota_noise_deck(integrator, corner, ota_netlist, ibias_ua=10.0):
+    """The .noise deck of one integrator in its transfer phase, capacitors in fF at the corner."""
+    settings = check_corner(corner)
+    if not ibias_ua > 0:
+        raise DesignError(f"IBIAS {ibias_ua!r} uA must be positive")
+    plateau_index = round(NOISE_POINTS_PER_DECADE * math.log10(NOISE_PLATEAU_HZ / NOISE_LOW_HZ))
+    return OTA_NOISE_DECK.format(
+        name=integrator.name, corner=corner, library=MOS_LIBRARIES[corner], temp=settings["temp_c"],
+        ota=ota_netlist, vcm=VCM, ibias=ibias_ua, sampling=sum(integrator.inputs),
+        parasitic=summing_parasitic(integrator, corner) - OTA_INPUT_FF[corner],
+        feedback=integrator.feedback,
+        load=integrator.load + SWITCH_ON_FF[corner] / SWITCH_REFERENCE_UM * switch_width(integrator.load),
+        low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ, plateau_index=plateau_index)
+
+
+def parse_ota_noise(output):
+    """Integrated output noise (V rms), the spot density (V/rtHz) and its frequency from the deck."""
+    total, density, at = parse_results(output, ("RESULT_NOISE", "RESULT_DENSITY", "RESULT_AT"))
+    if not (total > 0 and density > 0 and at > 0):
+        raise DesignError(f"noise figures {total}, {density}, {at} are not all positive")
+    return total, density, at
+
+
+def noise_hand_estimate(integrator, corner, density, gbw_hz):
+    """Output noise of a one-pole closed loop: the plateau density over pi/2 times its bandwidth.
+
+    The bandwidth is beta times the GBW moved from the bench load to the
+    integrator's load.
+    """
+    beta = feedback_factor(integrator, corner)
+    load = output_load(integrator, beta, corner)
+    bandwidth = beta * gbw_hz * OTA_BENCH_LOAD_FF / load
+    return density * math.sqrt(math.pi / 2 * bandwidth)
+
+
+def measure_ota_noise(ota_netlist="build/xschem/ota.spice", ibias_ua=10.0):
+    """Integrated closed-loop output noise of every integrator at every corner, V rms differential."""
+    netlist = Path(ota_netlist).resolve()
+    if not netlist.exists():
+        raise DesignError(f"{netlist} is missing; make build/xschem/ota.spice first")
+    kit, env = kit_environment()
+    results = {}
+    with tempfile.TemporaryDirectory() as work:
+        shutil.copy(kit, Path(work) / ".spiceinit")
+        for corner in CORNERS:
+            for integrator in integrators(capacitors(corner)):
+                (Path(work) / "noise.spice").write_text(ota_noise_deck(integrator, corner, netlist, ibias_ua))
+                run = subprocess.run(["ngspice", "-b", "noise.spice"], cwd=work, env=env,
+                                     capture_output=True, text=True, timeout=300)
+                if run.returncode != 0:
+                    raise DesignError(f"ngspice failed on the {corner} {integrator.name} noise deck:\n"
+                                      f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
+                total, density, at = parse_ota_noise(run.stdout)
+                results[(corner, integrator.name)] = {
+                    "total_v": total, "density": density, "at_hz": at,
+                    "hand_v": noise_hand_estimate(integrator, corner, density,
+                                                  OTA_AS_BUILT[corner]["gbw_hz"] * ibias_ua / 10.0)}
+    return results
+
+
 def ota_decks(corner, ota_netlist):
     """The capacitance and slew decks of one corner, each with the result keys it prints."""
     temp = check_corner(corner)["temp_c"]
@@ -1402,6 +1694,9 @@ def report_capacitors():
         elif name.startswith("Ca"):
             whole, side = a_fixed_split(int(name[-1]))
             drawn = f"{whole} units + one {side:.3f} um square"
+        elif name in SPLIT_CAPACITORS:
+            whole, side = fractional_split(name)
+            drawn = f"{whole} units + one {side:.3f} um square" if side else f"{whole} units"
         else:
             drawn = f"{UNITS[name]} units"
         value = caps[name] if not name.startswith("Ctrim") else trim
@@ -1484,7 +1779,8 @@ def report_ota(steps):
          f"{built['gbw_hz'] / 1e6:.1f} (extracted {built['extracted_gbw_hz'] / 1e6:.1f})"),
         ("tail current (uA)", f"{tail:.0f}", f"{OTA_TAIL_UA:.0f}"),
         ("slew rate in the bench load (V/us)", f"{OTA_SLEW_V_PER_US * scale:.0f}", f"{OTA_SLEW_V_PER_US:.0f}"),
-        ("linear swing, differential (V)", f"+/- {OTA_SWING:g}", "+/- 1"),
+        ("linear swing, differential (V)", f"+/- {OTA_SWING:.3f}",
+         f"+/- {OTA_SWING_MEASURED[SWING_CORNER]:.3f} ({SWING_CORNER})"),
         ("current of one OTA (uA)", f"{built['current_ua'] * scale:.0f}", f"{built['current_ua']:.0f}"),
         ("four OTAs (mA)", f"{4 * built['current_ua'] * scale / 1000:.2f}",
          f"{4 * built['current_ua'] / 1000:.2f}"),
@@ -1497,12 +1793,39 @@ def report_noise():
     rows = []
     for corner in CORNERS:
         budget = noise_budget(corner)
-        parts = budget["inband_v2"]
-        rows.append((corner, f"{CORNERS[corner]['temp_c']:g}", f"{CORNERS[corner]['carea']:g}",
-                     *(f"{math.sqrt(parts[name]) * 1e6:.1f}" for name in INTEGRATORS),
-                     f"{math.sqrt(budget['total_v2']) * 1e6:.1f}", f"{budget['snr_db']:.1f}"))
-    text = section("kT/C noise, input-referred in band (uV rms), SNR at -6 dBFS")
-    return text + table(("corner", "temp (C)", "MIM area", "A1", "B1", "A2", "B2", "total", "SNR (dB)"), rows)
+        ktc, ota = budget["ktc_v2"], budget["ota_v2"]
+        rows.append((corner, f"{CORNERS[corner]['temp_c']:g}",
+                     *(f"{math.sqrt(ktc[name]) * 1e6:.1f}" for name in INTEGRATORS),
+                     *(f"{math.sqrt(ota[name]) * 1e6:.1f}" for name in INTEGRATORS),
+                     f"{math.sqrt(budget['total_v2']) * 1e6:.1f}", f"{budget['ktc_snr_db']:.1f}",
+                     f"{budget['snr_db']:.1f}"))
+    text = section("Noise, input-referred in band (uV rms), SNR at -6 dBFS")
+    text += table(("corner", "temp (C)", "kT/C A1", "B1", "A2", "B2", "OTA A1", "B1", "A2", "B2", "total",
+                   "SNR, kT/C (dB)", "SNR (dB)"), rows)
+    rows = []
+    for corner in CORNERS:
+        budget = noise_budget(corner)
+        scale = closing_scale(corner)
+        rows.append((corner, f"{budget['snr_db']:.1f}", f"{NOISE_TARGET_DB - budget['snr_db']:+.1f}",
+                     f"{scale:.2f}", f"{capacitors(corner)['Cfb1'] * scale:.0f}"))
+    text += "\n\n" + table(("corner", "SNR (dB)", f"short of {NOISE_TARGET_DB:g} dB", "resonator 1 C and I scale",
+                             "Cfb1 then (fF)"), rows)
+    return text
+
+
+def report_supply():
+    budget = supply_budget()
+    rows = [(label, f"{value:.1f}") for label, value in budget["avdd"]]
+    rows.append(("AVDD total", f"{budget['avdd_total_ua']:.1f}"))
+    text = section(f"Supply at ss_hot against the {SUPPLY_LIMIT_MA:g} mA row (uA)")
+    text += table(("AVDD branch", "current (uA)"), rows)
+    text += "\n\n" + table(("input", "mean current (uA)"), [(label, f"{value:.2f}")
+                                                              for label, value in budget["inputs"]])
+    scale = closing_scale("ss_hot")
+    closing = supply_budget(resonator1_scale=scale)
+    text += (f"\n\nresonator 1's capacitors and OTA current x {scale:.2f} reach {NOISE_TARGET_DB:g} dB at ss_hot "
+             f"and draw {closing['avdd_total_ua'] / 1000:.2f} mA from AVDD")
+    return text
 
 
 def report_model():
@@ -1511,12 +1834,13 @@ def report_model():
     for label, options in (("ideal OTA", {}), ("66 dB", {"ota_gain": 10 ** (66 / 20)}),
                            (f"{built:g} dB (as built, ss_hot)", {"ota_gain": 10 ** (built / 20)}),
                            ("60 dB", {"ota_gain": 10 ** (60 / 20)}),
-                           ("ideal OTA, kT/C at tt", {"noise_corner": "tt"})):
+                           ("ideal OTA, kT/C and OTA noise at tt", {"noise_corner": "tt"})):
         mean, spread = sndr_runs(16384, MODEL_PHASES, **options)
         rows.append((label, f"{mean:.1f}", f"{spread:.1f}"))
     text = section("Model SNDR at -6 dBFS, 16,384 points, 4 phases")
     text += table(("OTA gain", "mean (dB)", "spread (dB)"), rows)
-    text += f"\n\nmodel stability ladder (clip at 1.5 V, 5 % beyond 1 V): {max_stable_dbfs()} dBFS"
+    text += (f"\n\nmodel stability ladder (clip at {1.5 * OTA_SWING:.2f} V, 5 % beyond {OTA_SWING:.3f} V): "
+             f"{max_stable_dbfs()} dBFS")
     return text
 
 
@@ -1525,7 +1849,7 @@ def report_faults():
     for label, short, long in fault_predictions():
         rows.append((label, f"{short[0]:.1f} +/- {short[1]:.1f}", f"{long[0]:.1f} +/- {long[1]:.1f}"))
     for label, short, long in fault_predictions(noise_corner="tt"):
-        rows.append((label + ", kT/C at tt", f"{short[0]:.1f} +/- {short[1]:.1f}",
+        rows.append((label + ", noise at tt", f"{short[0]:.1f} +/- {short[1]:.1f}",
                      f"{long[0]:.1f} +/- {long[1]:.1f}"))
     text = section("Planted faults, SNDR at -6 dBFS over 20 phases (mean +/- standard deviation)")
     return text + table(("case", "2,048 points (dB)", "16,384 points (dB)"), rows)
@@ -1539,8 +1863,11 @@ def main(argv=None):
                         help="rerun the integrator settling cases with ngspice (about 4 minutes)")
     parser.add_argument("--ota-figures", action="store_true",
                         help="measure the OTA's current, capacitances and slew rate with ngspice")
+    parser.add_argument("--ota-noise", action="store_true",
+                        help="measure the OTA's noise in every integrator with ngspice .noise")
+    parser.add_argument("--ibias", type=float, default=10.0, help="OTA bias current in uA for --ota-noise")
     parser.add_argument("--ota", default="build/xschem/ota.spice",
-                        help="OTA netlist for --settling and --ota-figures")
+                        help="OTA netlist for --settling, --ota-figures and --ota-noise")
     args = parser.parse_args(argv)
 
     started = time.time()
@@ -1557,6 +1884,16 @@ def main(argv=None):
                  f"{f['slew_v_per_us']:.1f}") for corner, f in measure_ota(args.ota).items()]
         print(section(f"OTA {args.ota}, 10 MHz capacitance a side, slew 10 to 90 % of a 2 V step"))
         print(table(("corner", "AVDD current (uA)", "input (fF)", "output (fF)", "slew (V/us)"), rows))
+        return 0
+    if args.ota_noise:
+        measured = measure_ota_noise(args.ota, args.ibias)
+        rows = [(corner, name, f"{f['total_v'] * 1e6:.1f}", f"{f['density'] * 1e9:.1f}",
+                 f"{f['hand_v'] * 1e6:.1f}") for (corner, name), f in measured.items()]
+        print(section(f"OTA {args.ota} at IBIAS {args.ibias:g} uA, closed-loop output noise, "
+                      f"{NOISE_LOW_HZ / 1e6:g} MHz to {NOISE_HIGH_HZ / 1e9:g} GHz"))
+        print(table(("corner", "integrator", "ngspice (uV rms)", f"density at {NOISE_PLATEAU_HZ / 1e6:g} MHz "
+                     "(nV/rtHz)", "one-pole estimate (uV rms)"), rows))
+        print(f"\nrun time {time.time() - started:.0f} s")
         return 0
     if args.switches:
         rows = [(corner, f"{f['ron_ohm']:.1f}", f"{f['on_ff']:.2f}", f"{f['off_ff']:.2f}")
@@ -1575,6 +1912,7 @@ def main(argv=None):
     print(report_trim())
     print(report_ota(steps))
     print(report_noise())
+    print(report_supply())
     print(report_model())
     if args.faults:
         print(report_faults())

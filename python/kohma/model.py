@@ -36,8 +36,8 @@ def simulate(cycles, amplitude_dbfs, tone_bin=None, frequency_hz=None, phase=0.0
 
     ota_gain is the OTA's DC gain in V/V (None is ideal), codes=None the ideal
     resonators with a*b = 2 and no trim, clip the swing limit in volts applied
-    to every state, and noise_corner adds kT/C noise of that corner drawn
-    with seed.
+    to every state, and noise_corner adds the kT/C and OTA noise of that
+    corner drawn with seed.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, Integral) or cycles < 1:
         raise ModelError(f"cycles must be a positive integer, got {cycles!r}")

@@ -4,11 +4,13 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 
 | case | where | what fails | figure |
 |---|---|---|---|
-| test_settling_model_follows_ngspice_within_a_third_at_ss_hot | tests/test_design.py (xfail, strict) | the settling model of python/kohma/design.py against ngspice integrator runs at ss_hot | on the OTA after review C1: B1 with 100 ohm switches reads 0.039 % against 0.026 % measured, the OTA bench integrator with 100 ohm switches 0.206 % against 0.122 %, and B1 at IBIAS 13 uA 0.021 % against 0.039 % |
-| B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 95.6 MHz against a 103.7 MHz target; the resize belongs to the integrator issue |
+| test_settling_model_follows_ngspice_within_a_third_at_ss_hot | tests/test_design.py (xfail, strict) | the settling model of python/kohma/design.py against ngspice integrator runs at ss_hot | on the OTA after review C1: B1 with 100 ohm switches reads 0.039 % against 0.026 % measured, the OTA bench integrator with 100 ohm switches 0.206 % against 0.122 %, and B1 at IBIAS 13 uA 0.021 % against 0.039 %; with resonator 1 scaled, B1 at IBIAS 13 uA 0.035 % against 0.059 % and at 14 uA 0.022 % against 0.043 % |
+| B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 95.6 MHz against a 103.7 MHz target; the resize belongs to the integrator issue; with resonator 1 scaled by 1.315 (step 1.785 V) B1 at IBIAS 10 uA reads 0.175 %, and the chosen 13 uA gives 0.059 % |
 | ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
-| test_scloop SQNR and peak comparison over 2,048 clocks | tests/test_scloop.py | passes, but weakly: after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3), and B2's peak sits 9.1 % low against a 10 % tolerance | -0.72 dB, B2 -9.1 %; the bit-exact start over 40 clocks is the decisive test |
+| test_sqnr_and_peaks_over_2048_clocks | tests/test_scloop.py (xfail, strict) | after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3); with resonator 1 scaled by 1.315 the draw lands just past the 1 dB tolerance; the bit-exact start over 40 clocks is the decisive test | -1.07 dB (80.84 against 81.91 dB); peaks within 4.7 % |
 | trim_array attenuator after extraction | AC run of doc/trim_array.rst on build/extracted/trim_array.spice | the step should be 1.075 fF; with cap_array's shared top plate (common top) it is monotonic but reads 22 % high, because TOP couples to the bottom plates (3.94 fF to P4) and MID carries 13.5 fF to VSS against the 1 fF design guidance | 1.311 fF a code on average, 1.201 to 1.375 fF, the 15 to 16 carry 2.727 fF |
 | cap_array bus coupling in general | layout/lib/cap.tcl | the same plate buses add coupling between groups of any array, which the cap_ratio row on cap_array_ref will see; not measured yet | none |
 | integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; with cap_array's shielded buses the summing side still carries 79 to 116 fF against the 40 fF the schematic bench assumes | 0.148 % at IBIAS 10 uA (tt 0.051 %); 0.058 % at IBIAS 13 uA |
+| OTA swing under mismatch | python3 -m kohma.swing --samples 40 (doc/ota.rst, Linear swing) | resonator 1 is scaled to the swing without mismatch less twice three sigma of the output common-mode offset (1.315 V), but the swing itself falls by about five times the common-mode offset, because that offset uses up the CMFB's 20 uA of range; mean less three sigma over 40 seeds is below the scale at every corner, and below the old 1 V at ff_cold and tt | ff_cold 0.777 V, tt 0.868 V, ss_hot 0.924 V; least sample 0.956 V at ff_cold |
+| noise-limited SNR at -6 dBFS | python3 -m kohma.design (doc/design.rst, Noise) | kT/C and OTA noise together miss the 68 dB target at every corner; the OTA's own noise is about equal to the kT/C noise of its branches | ss_hot 63.5 dB, 4.5 dB short; resonator 1's capacitors and OTA current x 2.85 would close it at 2.61 mA of AVDD |
