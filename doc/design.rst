@@ -22,7 +22,7 @@ band                      2.475 to 2.525 MHz, OSR 100
 VCM                       1.65 V
 VREFP, VREFN              2.15 V, 1.15 V
 full scale                1 V differential amplitude
-OTA linear swing          +/- 1 V differential
+OTA linear swing          +/- 1.315 V differential
 settling window           45 ns to 0.1 %
 ========================= ============================
 
@@ -127,27 +127,47 @@ kohma.scloop --cycles 2048`` (18 s) gave:
 ========== ======= ======= ==========
 Figure     ngspice model   difference
 ========== ======= ======= ==========
-SQNR (dB)  81.20   81.91   -0.72 dB
-A1 peak    0.709 V 0.728 V -2.7 %
-B1 peak    0.731 V 0.773 V -5.5 %
-A2 peak    0.510 V 0.542 V -5.9 %
-B2 peak    0.505 V 0.555 V -9.1 %
+SQNR (dB)  80.84   81.91   -1.07 dB
+A1 peak    0.931 V 0.958 V -2.8 %
+B1 peak    1.041 V 1.017 V +2.4 %
+A2 peak    0.517 V 0.542 V -4.7 %
+B2 peak    0.559 V 0.555 V +0.6 %
 ========== ======= ======= ==========
 
 The two bitstreams are identical for the first 77 clocks, with the states within
-1.7, 2.5, 16 and 24 mV. After that they part, and the two SQNR figures are separate
+2.4, 3.8, 18 and 27 mV. After that they part, and the two SQNR figures are separate
 draws with a spread of about 1.7 dB, so the bit-exact start is the sharper check.
-The same check fails at once when the DAC acts in the same clock.
+With resonator 1 scaled as below, the draw lands 1.07 dB apart, just past the
+test's 1 dB, and that test is a listed miss. The same check fails at once when the
+DAC acts in the same clock.
 
 Coefficients and scaling
 ------------------------
 
 Unscaled, resonator 2's B output peaks at about 4 times full scale at -6 dBFS. We
 scale every state to the OTA swing by the usual diagonal scaling, which multiplies
-a and divides b by the same factor, so a*b stays 2. Resonator 1 gets about 0.83 V
-of peak at -6 dBFS and resonator 2 about 0.6 V. Resonator 1 gets more because its
-states set the kT/C noise (see Noise), and resonator 2 gets less because its states
-grow faster with the input (B2 nearly doubles from -6 to -2 dBFS).
+a and divides b by the same factor, so a*b stays 2. The unit counts were first
+chosen for a swing of +/- 1 V, which gave resonator 1 about 0.83 V of peak at
+-6 dBFS and resonator 2 about 0.6 V. Resonator 1 gets more because its states set
+the noise (see Noise), and resonator 2 gets less because its states grow faster
+with the input (B2 nearly doubles from -6 to -2 dBFS).
+
+The OTA keeps more than 60 dB of gain over +/- 1.489 V at ff_cold, its worst
+corner, and +/- 1.684 and 1.691 V at tt and ss_hot (doc/ota.rst, Linear swing). An
+output common-mode offset d moves both outputs, so one of them meets its edge when
+the differential output is 2 d short of that figure. With three sigma of the
+measured 29 mV, resonator 1's states are scaled to 1.489 - 6 x 0.029 = 1.315 V,
+1.315 times the first scale. The integrating capacitors stay, so Cin1 grows by
+1.315 (input1 and dac1 from 3/16 to 0.2466) and Cc2 shrinks by it (coupling from
+5/16 to 0.2377), and a1 and b1 do not change. Resonator 2 keeps its scale.
+``design.OTA_SWING_MEASURED`` holds the measured swings and ``design.usable_swing()``
+takes the worst corner and the offset, so a new measurement rescales the loop.
+
+Note that this rule is optimistic. Under mismatch the swing falls by about five
+times the common-mode offset, and over 40 mismatch seeds the mean less three sigma
+is only 0.777 V at ff_cold (doc/ota.rst). The scale therefore asks the OTA for
++/- 1.315 V at three sigma, which the present OTA does not give, and this stands in
+tests/misses.md.
 
 The input capacitor Cin1 is also resonator 1's DAC capacitor. Its bottom plate
 samples the input in phi1 and switches to VREFP or VREFN in phi2, so input1 equals
@@ -159,8 +179,8 @@ Coefficient     Path                   Ratio       Value
 =============== ====================== =========== ==============
 a1              B1 into A1             Ca1 / Cfa1  1.2500
 b1              A1 into B1             Cb1 / Cfb1  1.6000
-input1, dac1    input and DAC into A1  Cin1 / Cfa1 0.1875
-coupling        B1 into A2             Cc2 / Cfa2  0.3125
+input1, dac1    input and DAC into A1  Cin1 / Cfa1 0.2466
+coupling        B1 into A2             Cc2 / Cfa2  0.2376
 a2              B2 into A2             Ca2 / Cfa2  1.2500
 b2              A2 into B2             Cb2 / Cfb2  1.6000
 dac2            DAC into A2            Cd2 / Cfa2  0.1875
@@ -178,17 +198,17 @@ which is the step that its OTA must settle (4 phases of 16,384 cycles):
 ===== ==================== ==================== ===========================
 State Peak at -6 dBFS (V)  Peak at -2 dBFS (V)  Largest step at -6 dBFS (V)
 ===== ==================== ==================== ===========================
-A1    0.832                0.966                1.216
-B1    0.819                1.002                1.331
-A2    0.590                0.823                0.952
-B2    0.624                1.197                0.944
+A1    1.116                1.291                1.594
+B1    1.075                1.267                1.785
+A2    0.636                0.803                0.936
+B2    0.627                0.999                1.018
 ===== ==================== ==================== ===========================
 
 The steps are larger than the peaks because every state rings at fs/4, which
 turns a sine of amplitude A into steps of up to about 1.4 A. The model runs at
-code 16 with an ideal OTA, where a*b lies 0.16 % above 2 (see Trim), and the peak
-of B2 at -2 dBFS is sensitive to that. With a*b exactly 2 the same runs give
-0.97 V, and at code 16 they give 1.20 V, which is beyond the OTA's linear swing.
+code 16 with an ideal OTA, where a*b lies 0.17 % above 2 (see Trim), and the peak
+of B2 at -2 dBFS is sensitive to that. Before resonator 1 was scaled, the same
+runs gave 1.20 V at code 16 and 0.97 V with a*b exactly 2.
 
 We set full scale to 1 V (VREFP = 2.15 V, VREFN = 1.15 V around VCM). Once the
 states are scaled, the kT/C-limited SNR barely depends on full scale, so we kept
@@ -202,20 +222,22 @@ Capacitors
 The main unit is a 4.03 um square cap_cmim of 25.01 fF. The MIM figures come from
 the PDK's ngspice capacitor models: 1.5 fF/um2 of area (cap_carea, which the corner
 library scales to 0.9 and 1.1 times at cap_bcs and cap_wcs) and 0.04 fF/um of
-perimeter (CJSW of cmim_core). Both resonators use the same counts, so one
-resonator cell can serve both.
+perimeter (CJSW of cmim_core). Both resonators use the same integrating, a and b
+capacitors, so one resonator core can serve both. Cin1 and Cc2 differ, because
+resonator 1 is scaled by 1.315 (see Coefficients and scaling), and each is drawn as
+three units and one odd square, like the fixed part of a.
 
 ====== =================================== ===================================== ======
 Name   Role                                Drawn as                              fF
 ====== =================================== ===================================== ======
-Cin1   input and DAC into A1               3 units                               75.02
-Ca1    B1 into A1, fixed part of a1        19 units + one 2.345 um square        483.74
+Cin1   input and DAC into A1               3 units + one 3.915 um square         98.64
+Ca1    B1 into A1, fixed part of a1        19 units + one 2.350 um square        483.78
 Cfa1   A1 feedback                         16 units                              400.10
 Cb1    A1 into B1, sets b1                 16 units                              400.10
 Cfb1   B1 feedback                         10 units                              250.06
 Cser1  trim series capacitor, resonator 1  31 trim units                         66.64
 Ctrim1 trim array, resonator 1             31 units of 1.145 um (1, 2, 4, 8, 16) 2.15 each
-Cc2    B1 into A2                          5 units                               125.03
+Cc2    B1 into A2                          3 units + one 3.605 um square         95.09
 Cd2    DAC into A2                         3 units                               75.02
 Ca2    B2 into A2, fixed part of a2        19 units + one 2.355 um square        483.81
 Cfa2   A2 feedback                         16 units                              400.10
@@ -246,15 +268,15 @@ must be reset to VCM in the transfer phase to fix its charge. One femtofarad of
 parasitic on it lowers a*b at code 16 by 0.026 % and the step by 0.74 %.
 
 The code is offset binary. The fixed part of a is raised by the pull that finite
-OTA gain and settling cause at tt with the OTA as built (0.17 % in resonator 1,
-0.18 % in resonator 2), so code 16 centres the notch at tt. With an ideal OTA,
-code 16 sits 0.16 % high in resonator 1 and 0.18 % high in resonator 2.
+OTA gain and settling cause at tt with the OTA as built (0.17 % in each
+resonator), so code 16 centres the notch at tt. With an ideal OTA, code 16 sits
+0.17 % high in resonator 1 and 0.18 % high in resonator 2.
 
 ========= =================== =============== ========== ==================== =====================
 Resonator a*b range at tt (%) Step (% of a*b) Step (kHz) Smallest step / mean a*b - 2 at code 16,
                                                                               ideal OTA (%)
 ========= =================== =============== ========== ==================== =====================
-1         -3.28 to +3.39      0.2149          3.42       1.000                +0.163
+1         -3.27 to +3.39      0.2149          3.42       1.000                +0.170
 2         -3.26 to +3.40      0.2149          3.42       1.000                +0.177
 ========= =================== =============== ========== ==================== =====================
 
@@ -271,17 +293,19 @@ error, which is the pessimistic side.
 ========= ======= ============= ===================== =========== ===================== ================
 Resonator Corner  MIM shift (%) Gain and settling (%) 4 sigma (%) Code at -4/0/+4 sigma Headroom (steps)
 ========= ======= ============= ===================== =========== ===================== ================
-1         tt      +0.000        -0.174                0.519       13.6 / 16.1 / 18.5    12.5
-1         ss_hot  -0.021        -0.317                0.519       14.4 / 16.8 / 19.3    11.7
-1         ff_cold +0.026        -0.153                0.519       13.4 / 15.8 / 18.3    12.7
-2         tt      +0.000        -0.178                0.519       13.6 / 16.0 / 18.4    12.6
-2         ss_hot  -0.021        -0.311                0.519       14.3 / 16.7 / 19.2    11.8
-2         ff_cold +0.026        -0.159                0.519       13.4 / 15.8 / 18.2    12.8
+1         tt      +0.000        -0.200                0.519       13.7 / 16.1 / 18.6    12.4
+1         ss_hot  -0.021        -0.451                0.519       15.0 / 17.4 / 19.9    11.1
+1         ff_cold +0.026        -0.157                0.519       13.4 / 15.8 / 18.2    12.8
+2         tt      +0.000        -0.175                0.519       13.6 / 16.0 / 18.4    12.6
+2         ss_hot  -0.021        -0.303                0.519       14.3 / 16.7 / 19.1    11.9
+2         ff_cold +0.026        -0.157                0.519       13.4 / 15.8 / 18.2    12.8
 ========= ======= ============= ===================== =========== ===================== ================
 
 The specification's trim_headroom row asks for 4 steps. The design keeps at least
-11.7 at every corner. The plan expected finite gain and settling to pull a*b by up
-to 2 %, and the computed pull is under 0.35 %.
+11.1 at every corner. The plan expected finite gain and settling to pull a*b by up
+to 2 %, and the computed pull is under 0.5 %. It uses the OTA as built at
+IBIAS 10 uA, where resonator 1's larger steps settle worst (B1 0.2 % at ss_hot),
+so at the chosen bias it is smaller.
 
 OTA targets
 -----------
@@ -359,9 +383,22 @@ B1, switches 32 um/pF                  ss_hot  0.102       0.115
 B1, IBIAS 13 uA                        ss_hot  0.039       0.021
 B1                                     tt      0.022       0.018
 B1                                     ff_cold 0.002       0.002
+A1 scaled, inputs lumped               ss_hot  0.089       0.094
+B1 scaled                              ss_hot  0.175       0.203
+A1 scaled, IBIAS 12 uA                 ss_hot  0.038       0.028
+B1 scaled, IBIAS 12 uA                 ss_hot  0.082       0.060
+B1 scaled, IBIAS 13 uA                 ss_hot  0.059       0.035
+B1 scaled, IBIAS 14 uA                 ss_hot  0.043       0.022
+B1 scaled                              tt      0.036       0.036
+A2, inputs lumped, IBIAS 12 uA         ss_hot  0.042       0.022
+A2, inputs lumped                      ss_hot  0.089       0.070
 ====================================== ======= =========== =========
 
-Each run steps the output from minus to plus half the step in one clock and
+The first ten runs are from before resonator 1 was scaled, with the steps of that
+loop. The scaled runs use the new largest steps (A1 1.594 V, B1 1.785 V, A2
+0.936 V) and A1 and A2's new lumped sampling capacitance (600 and 690 fF). They
+were run on their own with ``design.measure_settling()`` on those cases, 236 and
+59 s. Each run steps the output from minus to plus half the step in one clock and
 compares the output 45 ns into the transfer phase with its value after 600 ns. The
 OTA bench integrator is that bench's load (0.5 pF sampling, 0.25 pF feedback) with
 a 2 V output step. Finding C2 in the design review (review of the OTA and the
@@ -384,10 +421,10 @@ trustworthy near the OTA as built and too low for an OTA that has to gain much.
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
 Stage    Cp (fF) beta  Load (fF) Largest step (V) GBW, one pole (MHz) Tail (uA) GBW in bench load (MHz) Slew (V/us) Error as built (%)
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
-A1       134     0.364 760       1.216            67.1                89        91.0                    88          0.048
-B1       128     0.326 779       1.331            74.9                102       103.7                   98          0.113
-A2       138     0.326 777       0.952            74.9                95        97.1                    92          0.074
-B2       128     0.326 779       0.944            74.9                96        97.3                    92          0.075
+A1       135     0.356 764       1.594            68.5                99        100.6                   97          0.092
+B1       128     0.326 779       1.785            74.9                111       113.1                   107         0.202
+A2       137     0.335 773       0.936            73.0                93        94.4                    90          0.062
+B2       128     0.326 779       1.018            74.9                97        98.4                    93          0.080
 ======== ======= ===== ========= ================ =================== ========= ======================= =========== ==================
 
 The tail column is the least tail current at which the OTA as built, with every
@@ -396,70 +433,168 @@ GBW column gives the same OTA's GBW in its own bench load (0.71 pF a side), whic
 how doc/ota.rst reports it. The last column is the model's error for the OTA as
 built, on the schematic.
 
-=================================== ====== ======================
-Figure                              Target As built
-=================================== ====== ======================
-DC gain, worst corner (dB)          66     68.8 (extracted 68.8)
-GBW in the bench load, ss_hot (MHz) 103.7  101.8 (extracted 95.6)
-tail current (uA)                   102    100
-slew rate in the bench load (V/us)  108    106
-linear swing, differential (V)      +/- 1  +/- 1
-current of one OTA (uA)             259    254
-four OTAs (mA)                      1.04   1.02
-=================================== ====== ======================
+=================================== ========= ======================
+Figure                              Target    As built
+=================================== ========= ======================
+DC gain, worst corner (dB)          66        68.8 (extracted 68.8)
+GBW in the bench load, ss_hot (MHz) 113.1     101.8 (extracted 95.6)
+tail current (uA)                   111       100
+slew rate in the bench load (V/us)  117       106
+linear swing, differential (V)      +/- 1.315 +/- 1.489 (ff_cold)
+current of one OTA (uA)             283       254
+four OTAs (mA)                      1.13      1.02
+=================================== ========= ======================
 
-The OTA as built misses its settling target at ss_hot, in B1. B1 settles to
-0.116 % in the transistor-level run on the schematic against 0.1 %, and the model
-agrees (0.113 %). The model asks for 103.7 MHz of GBW in the bench load, and the
-schematic gives 101.8 MHz. The extracted OTA gives 95.6 MHz, 8 % short of the
-target, so it will settle worse than the schematic, although no settling run was
-made on it. A1 (0.051 %) and A2 (0.094 %) meet 0.1 % on the schematic, A2 with
-little margin, and B2 is computed at 0.075 %. At tt B1 settles to 0.022 %. The
-DC gain (68.8 dB against 66 dB) and the swing are met, and the model loses under
-1 dB of SNDR at 60 dB of gain (see the behavioural model).
+The larger steps of resonator 1 break the settling target at IBIAS 10 uA. On the
+schematic at ss_hot, B1 now settles to 0.175 % (0.116 % before the scaling) and A1
+to 0.089 %, and the model agrees within 16 %. Resonator 2 is barely changed (A2
+0.089 %). The scaling mostly adds slewing. B1's step grew from 1.34 to 1.79 V,
+and at 107 V/us in its load the OTA slews for about 4 ns more.
 
-We do not resize the OTA here. The resizing belongs to the integrator issue of
-finding C2, together with the switches and the wiring of the real integrator cell,
-and it should be sized on transistor-level runs rather than on the tail column,
-which asks for only 2 % more current. The run with IBIAS at 13 uA shows what about
-30 % more current buys. It scales every current of the OTA, and it took B1 at
-ss_hot from 0.116 % to 0.039 %. At that bias the operating point of the
-``--ota-figures`` capacitance deck gives 329 to 332 uA per OTA, so four such OTAs
-would draw about 1.33 mA against the specification's 1.5 mA.
+We therefore raise the bias rather than the OTA's size, and keep the OTA current a
+parameter (``design.OTA_IBIAS_UA``). Every current of the OTA scales with the
+current pushed into its IBIAS pin. At 13 uA, B1 settles to 0.059 % and at 12 uA to
+0.082 %, and A1 to 0.038 % at 12 uA. A2 settles to 0.042 % at 12 uA. The extracted
+integrator settled about 1.3 times worse than the schematic at 10 uA
+(doc/integrator.rst), so we choose 13 uA for A1 and B1 (B1 about 0.077 % once
+extracted) and 12 uA for A2 and B2. That is 331 uA for each of resonator 1's OTAs
+and 305 uA for each of resonator 2's at ss_hot (see Supply). Note that the model
+reads the raised-bias cases up to 2 times low, so the tail column above is too low
+for this choice, and the choice rests on the transistor-level runs.
 
 Noise
 -----
 
 Each branch capacitor samples and transfers once a clock, so it adds a charge of
-variance 4kT C (differential, 2kT C a side) to its integrator. We refer the noise of
-each integrator to the input through the ratio of its transfer to the STF,
-averaged over the band, and compare it with the -6 dBFS signal (0.5 V amplitude).
-The corner sets the temperature and scales the MIM area density.
+variance 4kT C (differential, 2kT C a side) to its integrator. The OTA adds its own
+noise in the transfer phase, and that noise is held by the feedback capacitor and
+sampled by the next stage when the phase ends. We refer the noise of each
+integrator to the input through the ratio of its transfer to the STF, averaged
+over the band, and compare it with the -6 dBFS signal (0.5 V amplitude). The
+corner sets the temperature and scales the MIM area density.
 
-======= ======== ======== ===== ===== === === ===== ========
-Corner  Temp (C) MIM area A1    B1    A2  B2  Total SNR (dB)
-======= ======== ======== ===== ===== === === ===== ========
-tt      27       1        130.2 153.5 5.3 5.7 201.5 64.9
-ss_hot  85       1.1      135.8 160.1 5.5 5.9 210.1 64.5
-ff_cold -40      0.9      120.8 142.4 5.0 5.3 186.9 65.6
-======= ======== ======== ===== ===== === === ===== ========
+The OTA's part comes from an ngspice ``.noise`` run of the schematic OTA in each
+integrator's transfer phase: the feedback capacitors across it, the branch
+capacitors and the summing-node wiring and switch junctions on its inputs, and the
+next sampling capacitor and its switch on its outputs. The DC path is a 1 GOhm
+conductance made of a controlled source, which adds no noise. The switches are left
+out, because their noise is the kT/C above, and without them the noise bandwidth is
+a little wider. The differential output noise is integrated from 1 MHz to 10 GHz
+and counted as white noise added to the state once a clock. Flicker noise below
+1 MHz stays near DC and the multiples of fs after sampling, far from fs/4, so it is
+left out. The runs were made with::
+
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --ota-noise   # about 5 s
+
+======= ========== ================ ============================ ==========================
+Corner  Integrator ngspice (uV rms) Density at 2.5 MHz (nV/rtHz) One-pole estimate (uV rms)
+======= ========== ================ ============================ ==========================
+tt      A1         307.0            39.0                         312.2
+tt      B1         317.2            42.8                         323.3
+ss_hot  A1         317.7            44.4                         323.0
+ss_hot  B1         327.4            48.4                         333.5
+ff_cold A1         288.2            33.1                         293.3
+ff_cold B1         298.7            36.5                         304.8
+======= ========== ================ ============================ ==========================
+
+A2 and B2 read within 3 % of A1 and B1. The one-pole estimate is the plateau
+density times the square root of pi/2 times the closed-loop bandwidth, beta times
+the GBW moved into the integrator's load, and it agrees with the integration within
+2 %. At IBIAS 13 uA every figure rises by under 1 %, because the noise density falls
+as the bandwidth rises. The OTA's noise is as large as the kT/C noise of B1's
+branch (340 uV at ss_hot). Referred to the OTA's input, the plateau is 15.7 nV/rtHz
+differential, about twice the input pair's own noise in voltage (four times in
+power, with gamma 2/3 and gm1 = 0.46 mS), so the folding sinks and the pmos sources
+add more than the input pair.
+
+==========  ======== ======= ===== === === ====== ===== === === ===== ============== ========
+Corner      Temp (C) kT/C A1 B1    A2  B2  OTA A1 B1    A2  B2  Total SNR, kT/C (dB) SNR (dB)
+==========  ======== ======= ===== === === ====== ===== === === ===== ============== ========
+tt          27       101.1   116.8 5.2 5.7 124.5  113.7 6.2 5.5 229.0 67.2           63.8
+ss_hot      85       105.4   121.8 5.4 5.9 128.9  117.4 6.4 5.7 237.6 66.8           63.5
+ff_cold     -40      93.8    108.3 4.9 5.3 116.9  107.1 5.9 5.2 214.0 67.9           64.4
+==========  ======== ======= ===== === === ====== ===== === === ===== ============== ========
 
 The integrator columns and the total are in uV rms, input-referred, in the band.
-Resonator 1 sets the figure. Noise at A1 reads at the input 1 / input1 = 5.3 times
-larger, and noise at B1 sqrt(2) / (b1 input1) = 4.7 times larger. The input
-coefficient has to stay at 3/16 to keep A1 within its swing, because A1 carries
-the out-of-band quantization noise as well as the signal. Resonator 2's noise is
-shaped away by resonator 1. The plan's first review estimated about 71 dB for this
-figure, and our computed 64.5 to 65.6 dB is 6 dB lower. Doubling resonator 1's
-capacitors would gain 3 dB and cost the current of its two OTAs. The OTA's own
-noise is not included.
+Resonator 1 sets the figure. Noise at A1 reads at the input 1 / input1 = 4.1 times
+larger, and noise at B1 sqrt(2) / (b1 input1) = 3.6 times larger. Resonator 2's
+noise is shaped away by resonator 1. The scaling of resonator 1 raised the
+kT/C-limited SNR at ss_hot from 64.5 to 66.8 dB, and the OTA's noise takes 3.3 dB
+of it back, which leaves 63.5 dB against the 68 dB target, 4.5 dB short.
 
-With kT/C noise at tt, the model gives 65.2 dB at -6 dBFS from 16,384 points, 5 dB
-above the specification's 60 dB for sndr_peak and 8 dB above its 57 dB for
-sndr_mc. The same runs read 67.3 dB from 2,048 points. The spectrum code counts as
-noise only 6 of the 11 bins of that band, so white noise reads about 2.6 dB low in
-the short form, and a transistor-level SNDR from 2,048 points will read high by
-about that much when kT/C noise dominates.
+======= ======== ============== ========================= =====================
+Corner  SNR (dB) Short of 68 dB Resonator 1 C and I scale Cfb1 then, at tt (fF)
+======= ======== ============== ========================= =====================
+tt      63.8     4.2            2.64                      661
+ss_hot  63.5     4.5            2.85                      713
+ff_cold 64.4     3.6            2.31                      578
+======= ======== ============== ========================= =====================
+
+Both noise powers of A1 and B1 fall in proportion when every capacitor of resonator
+1 is scaled up and its two OTAs' currents with it, because the kT/C noise goes as
+1/C and the OTA's as kT over its load. Closing the gap at ss_hot needs 2.85 times
+resonator 1's capacitance (Cfb1 713 fF and Cfa1 1.14 pF at tt) and 2.85 times the
+current of A1 and B1 (IBIAS 37 uA each), about 2.61 mA of AVDD in all (see Supply),
+which the 1.5 mA row does not allow. Within that row, the room left after the bias
+chosen for settling is 0.16 mA. Spent on resonator 1 it would buy a scale of at
+most 1.24, under 1 dB, and leave no margin on the row, so we keep resonator 1's
+capacitors and spend the current on settling. The remaining levers lie in the OTA:
+its own noise (an OTA whose sinks and sources added nothing to its input pair's
+noise would give about 2.3 dB at ss_hot) and its swing under mismatch
+(doc/ota.rst).
+
+With kT/C and OTA noise at tt, the model gives 64.8 dB at -6 dBFS from 16,384
+points (the budget gives 63.8 dB), 4.8 dB above the specification's 60 dB for
+sndr_peak and 7.8 dB above its 57 dB for sndr_mc. The spectrum code counts as noise
+only 6 of the 11 bins of that band in the 2,048-point short form, so white noise
+reads about 2.6 dB low there, and a transistor-level SNDR from 2,048 points will
+read high by about that much when noise dominates.
+
+Supply
+------
+
+The AVDD current at ss_hot, with the OTA bias chosen for settling, is printed by
+``python3 -m kohma.design``. The comparator is an estimate until its cell exists (a
+StrongARM latch that moves about 100 fF through AVDD once a decision). The bias cell
+is taken as a pmos diode carrying the block's IBIAS and one pmos output pushing each
+OTA's IBIAS.
+
+=========================================== ============
+AVDD branch                                 Current (uA)
+=========================================== ============
+OTA A1, IBIAS 13 uA                         330.9
+OTA B1, IBIAS 13 uA                         330.9
+OTA A2, IBIAS 12 uA                         305.4
+OTA B2, IBIAS 12 uA                         305.4
+bias mirrors (IBIAS diode and four outputs) 60.0
+comparator, estimate                        3.3
+AVDD total                                  1335.8
+=========================================== ============
+
+That leaves 0.16 mA below the specification's 1.5 mA for supply_current and
+0.06 mA below the plan's 1.4 mA target. The currents of the block's inputs are
+listed apart, because the user supplies them.
+
+=============================== =================
+Input                           Mean current (uA)
+=============================== =================
+VREFP, out of the pin           0.95
+VREFN, into the pin             0.95
+VCM, mean                       0.00
+IBIAS, into the pin             10.00
+DVDD, clock generator, estimate 57.59
+=============================== =================
+
+Each clock the DAC plate of one side moves from the input (VCM on average) to VREFP
+and the other's to VREFN, so each reference carries (Cin1 + Cd2) x 0.5 V x fs at
+ss_hot. The input's correlation with the bitstream moves this figure, which is
+an estimate until the top is simulated. VCM carries no mean
+current, because the two sides of every branch take equal and opposite charges, but
+it takes the charge kicks of every branch and hangs on the OTAs' cascode gates, so
+VCM needs a source below about 2 kohm (doc/ota.rst). A divider on AVDD would need
+about 0.4 mA to meet that. The clock generator runs from DVDD and is estimated from
+the switch gates (about 3 fF per um, eight switches per branch capacitor at
+16 um per pF) with its buffers taking as much again.
 
 Behavioural model
 -----------------
@@ -483,7 +618,7 @@ cap_errors     relative errors by capacitor name, for example {"Cb1": 0.08}
 ota_gain       OTA DC gain in V/V, as leakage and gain error of every integrator
 open_bits      open trim bits of each resonator, for example ((4,), ())
 clip           swing limit in volts applied to every state
-noise_corner   adds kT/C noise of that corner, drawn with seed
+noise_corner   adds kT/C and OTA noise of that corner, drawn with seed
 return_states  also return the states
 ============== ======================================================================
 
@@ -492,51 +627,52 @@ rebuilt from its own quantization error through ``design.ntf()`` and from the in
 through ``design.stf()``, matches to 1e-9, and with finite gain, trim codes and
 capacitor errors it matches the state space of ``design.realised_loop()`` to 1e-6.
 The shape of its output noise between the band and fs/8 follows the squared NTF (0.6 dB
-apart, the test allows 3 dB). Its kT/C noise agrees with the noise budget within
-0.3 dB over eight seeds (the test allows 1.5 dB).
+apart, the test allows 3 dB). Its kT/C and OTA noise agrees with the noise budget
+within 0.3 dB over eight seeds (the test allows 1.5 dB).
 
-============================= ========= ===========
-OTA gain at -6 dBFS           SNDR (dB) Spread (dB)
-============================= ========= ===========
-ideal                         79.6      0.4
-66 dB                         79.5      0.7
-68.8 dB (as built, ss_hot)    80.0      1.0
-60 dB                         78.7      1.1
-ideal, kT/C at tt             65.8      1.1
-============================= ========= ===========
+=================================== ========= ===========
+OTA gain at -6 dBFS                 SNDR (dB) Spread (dB)
+=================================== ========= ===========
+ideal                               79.5      0.8
+66 dB                               79.5      1.4
+68.8 dB (as built, ss_hot)          80.0      1.1
+60 dB                               79.2      1.6
+ideal, kT/C and OTA noise at tt     64.8      1.0
+=================================== ========= ===========
 
 These are 16,384-point records at 4 phases, and the differences between the first
 four rows lie within their spread. Over 20 phases the nominal loop gives
-78.1 +/- 1.4 dB from 2,048 points and 79.2 +/- 1.1 dB from 16,384 points (mean and
+77.9 +/- 2.6 dB from 2,048 points and 78.7 +/- 1.0 dB from 16,384 points (mean and
 standard deviation), where finding R8 quoted 76.8 +/- 1.7 and 79.8 +/- 0.7 dB.
 On the model, the stability ladder (512 cycles a rung, tone in bin 129, states
-clipped at 1.5 V, a rung failing when B1 or B2 lies beyond 1 V in more than 5 % of
-cycles) passes up to -1 dBFS.
+clipped at 1.97 V, a rung failing when B1 or B2 lies beyond the 1.315 V swing in
+more than 5 % of cycles) passes up to -1 dBFS.
 
 Planted faults
 --------------
 
 The planted SNDR faults were run on the model at -6 dBFS over 20 input phases, with
 the trim code that a calibration would choose (the one nearest a*b = 2). Entries
-are mean +/- standard deviation.
+are mean +/- standard deviation, and "noise at tt" adds the kT/C and OTA noise of
+tt.
 
 =============================================== ============== ===============
 Case                                            2,048 points   16,384 points
 =============================================== ============== ===============
-nominal, codes 16/16                            78.1 +/- 1.4   79.2 +/- 1.1
-Cb1 +8 %, code 0                                67.5 +/- 2.4   66.0 +/- 0.9
-Ca1 fixed part +8 %, code 0                     67.3 +/- 3.1   67.0 +/- 1.0
-MSB open, needs 16, code 11                     79.1 +/- 3.2   79.6 +/- 1.3
-MSB open, needs 24, code 15                     80.0 +/- 3.5   80.4 +/- 1.1
-nominal, kT/C at tt                             67.3 +/- 2.5   65.2 +/- 0.8
-Cb1 +8 %, code 0, kT/C at tt                    64.0 +/- 2.9   62.7 +/- 0.8
-Ca1 fixed part +8 %, code 0, kT/C at tt         62.9 +/- 1.5   62.9 +/- 0.7
-MSB open, needs 16, code 11, kT/C at tt         67.1 +/- 2.3   65.2 +/- 0.7
-MSB open, needs 24, code 15, kT/C at tt         67.1 +/- 2.3   65.1 +/- 0.8
+nominal, codes 16/16                            77.9 +/- 2.6   78.7 +/- 1.0
+Cb1 +8 %, code 0                                67.1 +/- 3.2   66.4 +/- 0.9
+Ca1 fixed part +8 %, code 0                     67.2 +/- 2.9   67.1 +/- 0.8
+MSB open, needs 16, code 11                     78.6 +/- 2.5   79.9 +/- 1.1
+MSB open, needs 24, code 15                     78.7 +/- 3.2   80.1 +/- 1.2
+nominal, noise at tt                            66.4 +/- 2.8   64.0 +/- 0.8
+Cb1 +8 %, code 0, noise at tt                   64.5 +/- 2.8   62.0 +/- 0.7
+Ca1 fixed part +8 %, code 0, noise at tt        64.2 +/- 2.0   62.4 +/- 0.9
+MSB open, needs 16, code 11, noise at tt        66.6 +/- 2.8   64.1 +/- 0.8
+MSB open, needs 24, code 15, noise at tt        65.9 +/- 2.6   64.0 +/- 0.8
 =============================================== ============== ===============
 
 With one resonator capacitor 8 % large, code 0 still leaves a*b 4.4 % high (notch
-about 70 kHz off), and the loop keeps 63 dB with kT/C noise. That is above the
+about 70 kHz off), and the loop keeps 62 dB with kT/C and OTA noise. That is above the
 specification's 60 dB, so sndr_peak will not catch this fault, as the plan
 predicted. The needed code lies near -19 (Cb1) or -21 (Ca1), so trim_headroom
 catches it.
@@ -551,23 +687,36 @@ while trim_monotonic and LVS will.
 Verification
 ------------
 
-The tests are ``tests/test_design.py`` and ``tests/test_model.py``. They run with
-``python3 -m pytest -q tests`` and take about 12 s of it. They check the mapping,
-the realised NTF and STF, the failing timing against a random search, the pole and
-zero limits of the NTF check on both sides, the MIM unit against its rules, the trim
-branch, the notch against e fs / (2 pi), the settling time constant and count
-against a hand calculation, settling time and settling error against each other with
-and without slewing, the summing-node parasitic, finite-gain leakage and kT/C noise
-against hand calculations, the ngspice decks and their parsers, and the model
+The tests are ``tests/test_design.py``, ``tests/test_model.py`` and
+``tests/test_swing.py``. They run with ``python3 -m pytest -q tests`` and take about
+15 s of it. They check the mapping, the realised NTF and STF, the failing timing
+against a random search, the pole and zero limits of the NTF check on both sides,
+the MIM unit against its rules, the trim branch, the notch against e fs / (2 pi),
+the settling time constant and count against a hand calculation, settling time and
+settling error against each other with and without slewing, the summing-node
+parasitic, finite-gain leakage and kT/C noise against hand calculations, the
+recorded OTA noise against the one-pole estimate from its own plateau density
+(within 10 %), the noise budget's sum and its scaling with resonator 1's
+capacitance, the capacitance that reaches 68 dB (and 1 % less that does not), the
+supply table against a hand sum, the ngspice decks and their parsers, and the model
 against the state space, with bad inputs (a trim code outside 0..31, a capacitor
-that is not positive, an amplitude above 0 dBFS) failing with a clear error. One
-test is a listed miss, marked as an expected failure: the settling model against
-every ss_hot run within a third, which fails on the 100 ohm cases (0.039 % against
-0.026 % and 0.206 % against 0.122 %) and on the IBIAS 13 uA case (0.021 % against
-0.039 %), see OTA targets.
+that is not positive, an amplitude above 0 dBFS, a missing OTA bias) failing with a
+clear error. The swing tests use a tanh amplifier whose edge is known by hand, a
+gain just above and just below 60 dB, an edge outside the sweep, an output that
+never crosses zero, the worst corner and the least swing under mismatch in both
+orders, and a missing, empty, garbled or short-rowed sweep file, which must fail.
+
+Two tests are listed misses, marked as expected failures. One is the loop deck's
+SQNR against the model over 2,048 clocks (see Resonators and timing). The other is
+the settling model against every ss_hot run within a third, which fails on the
+100 ohm cases (0.039 % against 0.026 % and 0.206 % against 0.122 %) and on the
+raised-bias cases (B1 at 13 uA 0.021 % against 0.039 %, scaled B1 at 14 uA 0.022 %
+against 0.043 %), see OTA targets.
 
 Not run yet: an ngspice run of the switched-capacitor loop with ideal OTAs against
 the model's SQNR and state peaks (finding R1), the settling runs and
 ``--ota-figures`` on the extracted OTA, the settling runs with A1 and A2's real
-branches instead of one lumped branch, the comparator's input load, and the trim
-branch's middle-node parasitic from extraction.
+branches instead of one lumped branch, the comparator's input load, the trim
+branch's middle-node parasitic from extraction, the scaled steps on the extracted
+integrator, the OTA noise run on the extracted OTA, and any transistor-level
+figure of the supply table.

@@ -327,8 +327,63 @@ the integrator, that margin is 88.5 to 88.7 degrees. The DC loop gain is 52 to
 
 At +/- 1.2 V the gain is still 67.2 dB at ss_hot, but the cascodes on the low and
 high outputs then come within 0.15 to 0.2 V of the edge of saturation and the output
-common mode sits 72 mV above VCM at ff_cold. The modulator should therefore treat +/- 1 V
-as the linear swing.
+common mode sits 72 mV above VCM at ff_cold. The swing that the loop may use is
+measured directly below.
+
+Linear swing
+~~~~~~~~~~~~
+
+The linear swing is the differential output range over which the incremental gain
+stays above 60 dB. ``python/kohma/swing.py`` sweeps the differential input of the
+schematic OTA open loop (input common mode at VCM, output common mode left to the
+CMFB, IBIAS 10 uA) from -10 mV to +10 mV in 4 uV steps, takes the gain between
+neighbouring points, and follows it from the output's zero crossing outwards until
+it falls below 60 dB on each side. The edge is placed by linear interpolation of the
+gain against the output, and the swing is the smaller of the two sides. A sweep that
+cannot be read, an output that does not cross zero, or an edge that lies outside the
+sweep makes the script fail. The figures were made with::
+
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.swing --samples 40   # about 3 minutes on 6 jobs
+
+======= =========== ============ ========= ===========================
+Corner  Lowest (V)  Highest (V)  Swing (V) Output CM - VCM at 0 V (mV)
+======= =========== ============ ========= ===========================
+tt      -1.684      +1.684       1.684     -0.1
+ss_hot  -1.691      +1.691       1.691     -1.9
+ff_cold -1.489      +1.489       1.489     +2.7
+======= =========== ============ ========= ===========================
+
+ff_cold is the worst corner. At its edge the output common mode has risen about
+0.22 V above VCM, because both CMFB pairs are fully steered there, so the high
+output's pmos cascode leaves saturation first.
+
+The ``--samples`` option repeats the sweep with the corner's mismatch library
+(``mos_tt_mismatch`` and so on) for seeds 1 to 40. The output common-mode offset of
+these samples is 29.6 to 29.8 mV rms, which agrees with the 29 mV of the forty
+samples quoted above.
+
+======= ============== ========== ========= ================== =========================
+Corner  Mean swing (V) Sigma (mV) Least (V) Mean - 3 sigma (V) Output CM offset (mV rms)
+======= ============== ========== ========= ================== =========================
+tt      1.292          141.3      1.030     0.868              29.6
+ss_hot  1.382          152.8      1.098     0.924              29.8
+ff_cold 1.217          146.4      0.956     0.777              29.7
+======= ============== ========== ========= ================== =========================
+
+Mismatch costs far more swing than the offset itself. If a common-mode offset d
+only moved both outputs, the swing would lose 2 d, a spread of about 59 mV. The
+measured spread is 141 to 153 mV, and the mean falls by 0.3 to 0.4 V, because the
+sink current error behind the offset also uses up part of the 20 uA that the CMFB
+controls. The same shows when equal currents are pushed into both outputs
+(``--cm-current``): at tt, +2 uA moves the output common mode by +43 mV and the swing
+to 1.347 V, and -2 uA moves it by -43 mV and the swing to 1.107 V.
+
+The loop design in doc/design.rst scales resonator 1 to 1.315 V, the swing at
+ff_cold less 2 x 3 x 29 mV. At three sigma of mismatch that is not met, and neither
+is the former +/- 1 V at ff_cold and tt.
+The swing under mismatch is a figure that the OTA has to improve (a larger CMFB
+share of the folding current or a better-matched fixed sink), and it stands in
+tests/misses.md.
 
 Extraction stand-in
 ~~~~~~~~~~~~~~~~~~~

@@ -1807,9 +1807,9 @@ def report_noise():
         budget = noise_budget(corner)
         scale = closing_scale(corner)
         rows.append((corner, f"{budget['snr_db']:.1f}", f"{NOISE_TARGET_DB - budget['snr_db']:+.1f}",
-                     f"{scale:.2f}", f"{capacitors(corner)['Cfb1'] * scale:.0f}"))
+                     f"{scale:.2f}", f"{capacitors('tt')['Cfb1'] * scale:.0f}"))
     text += "\n\n" + table(("corner", "SNR (dB)", f"short of {NOISE_TARGET_DB:g} dB", "resonator 1 C and I scale",
-                             "Cfb1 then (fF)"), rows)
+                             "Cfb1 then, at tt (fF)"), rows)
     return text
 
 
