@@ -136,22 +136,6 @@ def worst_corner(figures):
     return min(figures, key=lambda corner: figures[corner]["swing_v"])
 
 
-def usable_swing(figures, cm_offset_sigma_v, sigmas=3.0):
-    """Differential swing at the worst corner less the output common-mode offset on both outputs.
-
-    A common-mode offset moves both outputs the same way, so the output that
-    moves towards its edge reaches it when the differential output is twice
-    the offset short of the measured figure.
-    """
-    if not (math.isfinite(cm_offset_sigma_v) and cm_offset_sigma_v >= 0):
-        raise SwingError(f"common-mode offset sigma {cm_offset_sigma_v!r} V must be a non-negative number")
-    corner = worst_corner(figures)
-    usable = figures[corner]["swing_v"] - 2 * sigmas * cm_offset_sigma_v
-    if usable <= 0:
-        raise SwingError(f"the offset leaves no swing at {corner}")
-    return corner, usable
-
-
 def run_sweep(corner, ota_netlist, cm_current_ua=0.0, seed=None):
     netlist = Path(ota_netlist).resolve()
     if not netlist.exists():
@@ -218,7 +202,7 @@ def main(argv=None):
     print(f"OTA {args.ota}, gain above {GAIN_LIMIT_DB:g} dB, {args.cm_current:g} uA into each output")
     print(design.table(("corner", "lowest (V)", "highest (V)", "swing (V)", "output CM - VCM at 0 V (mV)"),
                        rows))
-    corner, usable = usable_swing(figures, args.cm_sigma)
+    corner, usable = design.usable_swing({name: f["swing_v"] for name, f in figures.items()}, args.cm_sigma)
     print(f"\nworst corner {corner}: +/- {figures[corner]['swing_v']:.3f} V, "
           f"less 2 x 3 x {args.cm_sigma * 1e3:g} mV of output common-mode offset: +/- {usable:.3f} V")
 
