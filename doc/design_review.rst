@@ -239,3 +239,99 @@ sample, while 10 kohm shifts it by about 6 mV, so the port table must bound VCM'
 source impedance); the current at ff_cold (263 uA per OTA, about 1.09 mA for four
 OTAs and bias); the DC gain margin; and rule 4, which decides the row of at least
 -6 dBFS, with the datasheet figure taken from the full ladder.
+
+Review of the measured changes
+------------------------------
+
+After the first cells were extracted, the plan was changed from measured figures
+(extraction cost, OTA swing, noise, trim steps) and reviewed once more. Two cases
+found by our own runs on the landed design (trim steps T1, noise margin N1) are
+listed with the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The top's cycle table summed to 39,808, not 35,000, and a fault entry takes
+       no corners or samples, so a fault on sndr_peak or sndr_mc would run every
+       corner and sample. One sndr case at 230 devices takes 12 to 32 minutes at
+       the 5 ns rate.
+     - serious
+     - Each planted SNDR fault targets a project row that holds the limit at one
+       corner and sample. The long cells are simulated on finger-merged netlists
+       (python/kohma/merge.py), which cut the OTA from 186 devices to 38 and its
+       two benches from 393 s to under 60 s on a busy machine.
+     - ``make merge-check`` in CI (merged against Magic's netlist within 0.1 dB,
+       1 degree and 0.5 points at three corners); the timing of the schematic top
+       (not yet run)
+   * - M2
+     - RC on every cell below the top makes the long benches unaffordable (a
+       resonator on RC takes 37 to 62 minutes a corner).
+     - serious
+     - RC only where the rows depend on wire resistance and the benches are short
+       (ota, integrator_b, branch_b). Resonators and the top run on merged C
+       netlists. An RC reduction was tried and does not hold (M5).
+     - the RC rows of ota and the integrator in signoff/modulator.toml; the RC
+       reduction table in doc/simulation_budget.rst
+   * - M3
+     - The plan's trim text described a fixed capacitor in parallel with the
+       array, where each step scales by the square of the divider ratio.
+     - medium
+     - The drawn topology switches every unit between the branch input and VCM,
+       so each unit adds half a unit. Bypass capacitance into TOP counts twice.
+     - the trim_array bench (mean step within 10 % of design.py's, steps between
+       0.8 and 1.25 of the mean) on the extracted cell at three corners
+   * - M4
+     - 230 devices cannot be met with merged OTAs of 40 devices, and a count on the
+       schematic top would pass while the merged top fails.
+     - serious
+     - The count is taken on the merged extraction of each cell. Rail-edge dummies
+       are tied wholly to the rail, so the merge drops them. Replacing shorted
+       dummies by junction capacitance is not built, so a merged OTA holds 38
+       devices (15 of them dummy groups) and a resonator about 178.
+     - the merged device table in doc/simulation_budget.rst (``make merged``); the
+       merged top count (not yet run)
+   * - M5
+     - The top's missing wire resistance could not stand in the project's pending
+       list.
+     - minor
+     - The locked list has kohma:extraction:top_rc. Shorting resistors below 50 ohm
+       keeps the OTA's phase margin within 0.84 degrees of the full RC netlist but
+       leaves 64 devices, and from 100 ohm, where the fingers merge, the margin
+       moves by 1.0 to 1.3 degrees, so the row stays open with that reason.
+     - signoff lock; the RC reduction runs in doc/simulation_budget.rst
+   * - T1
+     - An AC run of the extracted trim array at all 32 codes gave the step from
+       code 7 to 8 as 0.196 of the mean (trim_monotonic needs 0.5) and the step
+       from 15 to 16 as 2.08 of it, because the bit plates coupled straight into
+       TOP (3.94 fF from P4) and bypassed the attenuator.
+     - serious
+     - The trim array was redrawn with the series capacitor in its own array,
+       dummy rings on VSS between every bit plate and every TOP plate, and MID on
+       one TopMetal2 strap. Coupling from TOP to the bit plates fell to at most
+       0.007 fF, and the steps lie within 0.93 to 1.12 of the mean. MID still
+       carries 18.2 fF (a listed miss).
+     - the trim_array bench with its three rows at tt, ss_hot and ff_cold
+       (doc/trim_array.rst); the fault trim_msb_open on lvs
+   * - N1
+     - The kT/C-limited SNR at -6 dBFS was 64.5 dB at ss_hot, 4.5 dB above
+       sndr_peak's limit before the OTAs' own noise, while the OTA keeps its gain
+       over far more than the +/- 1 V that resonator 1 was scaled to.
+     - serious
+     - Resonator 1 is scaled to 1.315 V, the swing at ff_cold without mismatch
+       less twice three sigma of the output common-mode offset (it moves both
+       outputs). The noise budget now holds the OTA's own noise from .noise. The
+       result is 63.5 dB at ss_hot against the 68 dB target: the OTA's noise about
+       equals the kT/C noise of its branches, and closing the gap would take 2.85
+       times resonator 1's capacitance and current, about 2.6 mA. Under mismatch
+       the swing itself falls by about five times the common-mode offset (0.78 V
+       at mean less three sigma at ff_cold), which the scaling rule did not
+       foresee. Both stand as listed misses.
+     - ``python3 -m kohma.swing --samples 40`` and the noise table of
+       ``python3 -m kohma.design`` (doc/design.rst, doc/ota.rst)

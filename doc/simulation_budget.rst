@@ -258,7 +258,43 @@ netlists (``signoff run signoff/compare/merged.toml --only lvs,pex``). The two s
 runs took 393 s on Magic's netlists and 28 s to 60 s on the merged ones, on a busy
 machine.
 
-RC_PLACEHOLDER
+RC reduction
+~~~~~~~~~~~~
+
+Magic cannot merge an RC netlist, because every finger sits on its own resistor
+node. ``python3 -m kohma.merge --short-ohms R`` first shorts every resistor below R,
+adds up the capacitors that now join the same two nodes, and then merges the
+fingers that share their nodes. We tried it on signoff's RC extraction of the OTA
+(1,423 resistors, 428 capacitors, 186 devices), against signoff's own full RC
+netlist, with the OTA benches at three corners. Each column is a scratch
+configuration like signoff/compare/merged.toml with the OTA's ``extracted`` set to
+the reduced netlist (``parasitics = "rc"`` for the full one), run with ``signoff
+run CONFIG --only spec``:
+
+======================= ============ ============ ============ ============
+Figure (tt/ss_hot/ff)   Full RC      R < 50 ohm   R < 100 ohm  R < 200 ohm
+======================= ============ ============ ============ ============
+devices                 186          64           45           38
+resistors               1,423        254          123          28
+dc gain (dB)            69.30/68.75/ 69.30/68.75/ 69.31/68.78/ 69.31/68.78/
+                        69.46        69.45        69.45        69.45
+phase margin (deg)      54.55/54.72/ 55.26/55.33/ 55.66/55.69/ 55.66/55.69/
+                        54.27        55.11        55.57        55.57
+cm overshoot (%)        1.70/1.64/   1.73/1.66/   1.89/1.81/   1.89/1.80/
+                        1.57         1.60         1.79         1.79
+======================= ============ ============ ============ ============
+
+The phase margin moves by 0.6 to 0.8 degrees when only the resistors below 50 ohm
+are shorted, and by 1.0 to 1.3 degrees, past the 1 degree that the merge check
+allows, once the fingers merge (100 ohm and up). The many small resistors along a
+finger row add up to the resistance that costs the margin, so no threshold both
+merges the fingers and keeps the margin. The reduction that holds (50 ohm) leaves 64
+devices, 1.7 times the C merge, and four such OTAs alone would exceed the 230
+devices of the top. The long benches therefore run on the merged C netlist, and the
+cells whose rows depend on wire resistance (ota, integrator_b, branch_b) are signed
+off on signoff's own RC extraction. The top's missing wire resistance stands in
+signoff/pending as kohma:extraction:top_rc. These runs were made on the OTA of this
+issue's start, before its RC fixes.
 
 The budget against the plan
 ---------------------------
