@@ -30,7 +30,7 @@ the kit's hv devices, and the sign-off tool's help.
        scaling the last state peaks at 4.2 times full scale at -6 dBFS.
      - serious
      - The loop is designed on the state space of the real circuit
-       (python/kohma/design.py). Resonator 2 samples resonator 1 in the same clock
+       (python/kohma/loop.py). Resonator 2 samples resonator 1 in the same clock
        and the DAC acts a clock late, which gives (1+z^-2)^2 with every pole at the
        origin and an STF of z^-2. The states are scaled to 0.83 V peak at -6 dBFS
        with a*b kept at 2.
@@ -285,7 +285,7 @@ listed with the review's findings.
      - medium
      - The drawn topology switches every unit between the branch input and VCM,
        so each unit adds half a unit. Bypass capacitance into TOP counts twice.
-     - the trim_array bench (mean step within 10 % of design.py's, steps between
+     - the trim_array bench (mean step within 10 % of the design's, steps between
        0.8 and 1.25 of the mean) on the extracted cell at three corners
    * - M4
      - 230 devices cannot be met with merged OTAs of 40 devices, and a count on the

@@ -136,7 +136,7 @@ sources, runs an AC at 1 MHz and prints the imaginary part of the current into
 ``TOP`` over 2 pi f for each of the 32 codes in turn. MID has no DC path, so
 the deck sets ``.option rshunt=1e12``. The bench prints the mean step (code 31
 less code 0, over 31), the smallest and largest step between neighbouring
-codes over the mean, and the mean over the step that design.py gives for the
+codes over the mean, and the mean over the step that python/kohma/capacitors.py gives for the
 drawn attenuator at the same corner (half a unit, with the unit from the MIM
 area and perimeter densities). Three rows hold these figures at every corner:
 

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from kohma import design, model, spectrum
-from kohma.design import DesignError
+from kohma import loop, model, noise, plan, spectrum
 from kohma.model import ModelError
+from kohma.plan import DesignError
 
 MINUS_6_DBFS = -6.0
 
@@ -16,11 +16,11 @@ def drive(cycles, tone_bin, amplitude_dbfs, phase=0.0):
     return 10 ** (amplitude_dbfs / 20) * np.cos(2 * np.pi * tone_bin * n / cycles + phase)
 
 
-def linear_prediction(bits, states, loop, u):
+def linear_prediction(bits, states, coefficients, u):
     """Bitstream rebuilt from the quantization error through the design's NTF and STF."""
-    error = bits - states[:, 3] / loop.quantizer_scale
-    ntf_num, ntf_den = design.loop_ntf(loop)
-    stf_num, stf_den = design.loop_stf(loop)
+    error = bits - states[:, 3] / coefficients.quantizer_scale
+    ntf_num, ntf_den = loop.loop_ntf(coefficients)
+    stf_num, stf_den = loop.loop_stf(coefficients)
     return signal.lfilter(ntf_num, ntf_den, error) + signal.lfilter(stf_num, stf_den, u)
 
 
@@ -29,8 +29,8 @@ def linear_prediction(bits, states, loop, u):
 def test_model_bitstream_is_ntf_of_its_own_quantization_error():
     cycles, tone = 4096, 1025
     bits, states = model.simulate(cycles, MINUS_6_DBFS, tone_bin=tone, codes=None, return_states=True)
-    numerator, denominator = design.ntf()
-    error = bits - states[:, 3] / design.nominal_loop().quantizer_scale
+    numerator, denominator = loop.ntf()
+    error = bits - states[:, 3] / loop.nominal_loop().quantizer_scale
     rebuilt = signal.lfilter(numerator, denominator, error) + np.concatenate(
         [[0.0, 0.0], drive(cycles, tone, MINUS_6_DBFS)[:-2]])
     assert np.max(np.abs(rebuilt - bits)) < 1e-9
@@ -40,8 +40,8 @@ def test_model_matches_state_space_with_finite_gain_and_trim():
     cycles, tone = 4096, 1025
     options = {"codes": (5, 27), "cap_errors": {"Cb1": 0.01, "Cfa2": -0.02}, "ota_gain": 10 ** (50 / 20)}
     bits, states = model.simulate(cycles, -10.0, tone_bin=tone, return_states=True, **options)
-    loop = design.realised_loop(**options)
-    rebuilt = linear_prediction(bits, states, loop, drive(cycles, tone, -10.0))
+    coefficients = loop.realised_loop(**options)
+    rebuilt = linear_prediction(bits, states, coefficients, drive(cycles, tone, -10.0))
     assert np.max(np.abs(rebuilt - bits)) < 1e-6
 
 
@@ -50,9 +50,9 @@ def test_in_band_noise_shape_follows_the_ntf():
     cycles = 65536
     bits = model.simulate(cycles, -40.0, tone_bin=16385, codes=None)
     power = spectrum.spectrum(bits)
-    frequencies = np.arange(power.size) * design.FS_HZ / cycles
-    numerator, denominator = design.ntf()
-    _, response = signal.freqz(numerator, denominator, worN=frequencies, fs=design.FS_HZ)
+    frequencies = np.arange(power.size) * plan.FS_HZ / cycles
+    numerator, denominator = loop.ntf()
+    _, response = signal.freqz(numerator, denominator, worN=frequencies, fs=plan.FS_HZ)
     near = (np.abs(frequencies - 2.5e6) > 100e3) & (np.abs(frequencies - 2.5e6) < 300e3)
     far = np.abs(frequencies - 1.25e6) < 200e3
     measured = np.mean(power[near]) / np.mean(power[far])
@@ -99,15 +99,15 @@ def test_trim_direction_in_both_orders():
 def test_kt_c_noise_in_the_model_agrees_with_the_noise_budget():
     points = 16384
     tone = spectrum.coherent_bin(points, 2.505e6)
-    noise = []
+    noise_powers = []
     for seed in range(8):
         bits = model.simulate(points, MINUS_6_DBFS, tone_bin=tone, noise_corner="tt", seed=seed, phase=0.4 * seed)
-        noise.append(spectrum.inband_noise(bits, tone))
+        noise_powers.append(spectrum.inband_noise(bits, tone))
     quiet = spectrum.inband_noise(model.simulate(points, MINUS_6_DBFS, tone_bin=tone), tone)
     low, high = spectrum.band_bins(points)
     kept = (high - low + 1 - 2 * spectrum.MAIN_LOBE_BINS - 1) / (high - low + 1)
-    predicted = design.noise_budget("tt")["total_v2"] / design.FULL_SCALE ** 2 * kept
-    measured = np.mean(noise) - quiet
+    predicted = noise.noise_budget("tt")["total_v2"] / plan.FULL_SCALE ** 2 * kept
+    measured = np.mean(noise_powers) - quiet
     print(f"\nkT/C in band: model {measured:.3g}, budget {predicted:.3g} (full-scale units)")
     assert abs(10 * np.log10(measured / predicted)) < 1.5
 

@@ -2,7 +2,7 @@ import numpy as np
 from pydsm.delsig import evalTF, rmsGain, simulateDSM, synthesizeNTF
 from scipy import signal
 
-from kohma import design, model, spectrum
+from kohma import loop, model, spectrum
 
 FS = 10e6
 POINTS = 16384
@@ -18,7 +18,7 @@ def pydsm_ntf():
 
 
 def stf_delay():
-    numerator, denominator = design.stf()
+    numerator, denominator = loop.stf()
     nonzero = np.flatnonzero(numerator)
     pure = nonzero.size == 1 and abs(numerator[nonzero[0]] - 1) < 1e-9 and list(denominator) == [1]
     assert pure, f"STF {numerator} / {denominator} is not a pure delay"
@@ -39,7 +39,7 @@ def test_ntf_against_pydsm():
 
     # 200 points leave out the notch itself, where both are -inf dB
     frequencies = np.linspace(2.475e6, 2.525e6, 200)
-    numerator, denominator = design.ntf()
+    numerator, denominator = loop.ntf()
     _, realised = signal.freqz(numerator, denominator, worN=frequencies, fs=FS)
     expected = evalTF(reference, np.exp(2j * np.pi * frequencies / FS))
     difference = 20 * np.log10(np.abs(realised) / np.abs(expected))
@@ -55,7 +55,7 @@ def test_ntf_against_pydsm():
 def test_model_matches_pydsm_bit_for_bit():
     # pydsm takes the STF as 1 and the model's is a pure delay, so a drive
     # delayed by that much must give exactly the model's bitstream
-    zeros, poles = design.ntf_zeros_poles()
+    zeros, poles = loop.ntf_zeros_poles()
     delay = stf_delay()
     tone_bin = spectrum.coherent_bin(POINTS, 2.5049e6, FS)
     for seed, phase in enumerate((0.4, 1.9)):
@@ -67,7 +67,7 @@ def test_model_matches_pydsm_bit_for_bit():
 def test_sqnr_against_pydsm():
     # Undelayed drive, so the two bitstreams are separate runs. One record
     # spreads by about 1.1 dB, so 64 phases bring the gap's spread near 0.19 dB.
-    zeros, poles = design.ntf_zeros_poles()
+    zeros, poles = loop.ntf_zeros_poles()
     tone_bin = spectrum.coherent_bin(POINTS, 2.5049e6, FS)
     phases = np.pi * (np.arange(64) + 0.5) / 64
     model_figures, pydsm_figures = [], []

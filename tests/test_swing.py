@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kohma import design, swing
+from kohma import loop, plan, scaling, swing
 from kohma.swing import SwingError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -68,7 +68,7 @@ def test_worst_corner_in_both_orders(order):
     figures = {corner: {"swing_v": values[corner]} for corner in order}
     assert swing.worst_corner(figures) == "ff_cold"
     swings = {corner: values[corner] for corner in order}
-    corner, usable = design.usable_swing(swings, 0.029)
+    corner, usable = swing.usable_swing(swings, 0.029)
     assert corner == "ff_cold"
     assert usable == pytest.approx(1.489 - 6 * 0.029)
 
@@ -89,12 +89,12 @@ def test_mismatch_statistics_need_two_samples():
 
 
 def test_usable_swing_rejects_bad_figures():
-    with pytest.raises(design.DesignError):
-        design.usable_swing({})
-    with pytest.raises(design.DesignError, match="positive"):
-        design.usable_swing({"tt": float("nan")})
-    with pytest.raises(design.DesignError, match="no swing"):
-        design.usable_swing({"tt": 0.1}, 0.02)
+    with pytest.raises(plan.DesignError):
+        swing.usable_swing({}, 0.029)
+    with pytest.raises(plan.DesignError, match="positive"):
+        swing.usable_swing({"tt": float("nan")}, 0.029)
+    with pytest.raises(plan.DesignError, match="no swing"):
+        swing.usable_swing({"tt": 0.1}, 0.02)
 
 
 def test_read_sweep_of_a_short_wrdata_file():
@@ -121,13 +121,13 @@ def test_deck_holds_the_corner_and_the_mismatch_seed():
     assert "dc vd -0.01 0.01 4e-06" in deck and "wrdata out.txt v(outp,outn)" in deck
     deck = swing.swing_deck("ss_hot", "/some/ota.spice", "out.txt", seed=7)
     assert ".lib cornerMOShv.lib mos_ss_mismatch" in deck and "seed=7" in deck
-    with pytest.raises(design.DesignError):
+    with pytest.raises(plan.DesignError):
         swing.swing_deck("nokit", "/some/ota.spice", "out.txt")
 
 
 def test_design_scale_follows_the_recorded_swing():
-    corner, usable = design.usable_swing(design.OTA_SWING_MEASURED)
+    corner, usable = swing.usable_swing(scaling.OTA_SWING_MEASURED, scaling.OTA_CM_OFFSET_SIGMA_V)
     assert corner == "ff_cold"
-    assert design.OTA_SWING == pytest.approx(usable)
-    assert design.nominal_loop().input1 == pytest.approx(3 / 16 * design.RESONATOR1_SCALE)
-    assert design.nominal_loop().coupling == pytest.approx(5 / 16 / design.RESONATOR1_SCALE)
+    assert scaling.OTA_SWING == pytest.approx(usable)
+    assert loop.nominal_loop().input1 == pytest.approx(3 / 16 * scaling.RESONATOR1_SCALE)
+    assert loop.nominal_loop().coupling == pytest.approx(5 / 16 / scaling.RESONATOR1_SCALE)

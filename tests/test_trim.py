@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kohma import design, trim
+from kohma import capacitors, trim, tuning
 from kohma.trim import TrimError, TrimFigures
 
 CASES = Path(__file__).parent / "cases"
@@ -204,13 +204,13 @@ def test_even_table_by_hand():
 
 def test_design_table():
     # the design's own notch against code at tt, then with the MSB open
-    caps = design.capacitors("tt")
-    notches = [design.notch_hz(design.a_times_b(caps, 1, code)) for code in range(32)]
+    caps = tuning.capacitors("tt")
+    notches = [capacitors.notch_hz(capacitors.a_times_b(caps, 1, code)) for code in range(32)]
     result = trim.trim_figures(notches)
     assert result.mean_step_hz == pytest.approx(3420, rel=0.01)
     assert result.min_step_ratio == pytest.approx(1.0, abs=0.01)
     assert 14 < result.headroom_steps < 16
-    open_msb = [design.notch_hz(design.a_times_b(caps, 1, code, open_bits=(4,))) for code in range(32)]
+    open_msb = [capacitors.notch_hz(capacitors.a_times_b(caps, 1, code, open_bits=(4,))) for code in range(32)]
     assert trim.trim_figures(open_msb).min_step_ratio < -10
 
 

@@ -5,7 +5,10 @@ from numbers import Integral, Real
 
 import numpy as np
 
-from kohma import design
+from kohma.loop import realised_loop
+from kohma.noise import integrator_noise
+from kohma.plan import FS_HZ, FULL_SCALE
+from kohma.tuning import capacitors
 
 
 class ModelError(ValueError):
@@ -23,8 +26,8 @@ def tone_frequency(cycles, tone_bin, frequency_hz):
             raise ModelError(f"tone_bin must be an integer, got {tone_bin!r}")
         if not 0 < tone_bin < cycles / 2:
             raise ModelError(f"tone_bin {tone_bin} lies outside 1..{cycles // 2 - 1}")
-        return tone_bin * design.FS_HZ / cycles
-    if not (isinstance(frequency_hz, Real) and 0 < frequency_hz < design.FS_HZ / 2):
+        return tone_bin * FS_HZ / cycles
+    if not (isinstance(frequency_hz, Real) and 0 < frequency_hz < FS_HZ / 2):
         raise ModelError(f"frequency {frequency_hz!r} Hz lies outside 0..fs/2")
     return float(frequency_hz)
 
@@ -48,15 +51,15 @@ def simulate(cycles, amplitude_dbfs, tone_bin=None, frequency_hz=None, phase=0.0
     if clip is not None and not (isinstance(clip, Real) and clip > 0):
         raise ModelError(f"clip must be a positive voltage, got {clip!r}")
     frequency = tone_frequency(cycles, tone_bin, frequency_hz)
-    loop = design.realised_loop(codes, cap_errors, ota_gain, open_bits)
+    loop = realised_loop(codes, cap_errors, ota_gain, open_bits)
 
-    amplitude = design.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
-    drive = (amplitude * np.cos(2 * np.pi * frequency / design.FS_HZ * np.arange(cycles) + phase)).tolist()
+    amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    drive = (amplitude * np.cos(2 * np.pi * frequency / FS_HZ * np.arange(cycles) + phase)).tolist()
     if noise_corner is None:
         noise = None
     else:
-        caps = design.capacitors(noise_corner, cap_errors)
-        sigmas = design.integrator_noise(caps, noise_corner, codes or (16, 16))
+        caps = capacitors(noise_corner, cap_errors)
+        sigmas = integrator_noise(caps, noise_corner, codes or (16, 16))
         noise = (np.random.default_rng(seed).standard_normal((cycles, 4)) * sigmas).tolist()
 
     a1c, b1c, inc, dac1 = loop.a1, loop.b1, loop.input1, loop.dac1

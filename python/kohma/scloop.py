@@ -13,7 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from kohma import design, model, spectrum
+from kohma import model, spectrum
+from kohma.capacitors import UNITS, a_capacitor, nominal_capacitors
+from kohma.plan import FS_HZ, FULL_SCALE, INTEGRATORS, SETTLING_WINDOW_S, VCM, VREFN, VREFP
+from kohma.tuning import capacitors
 
 
 class ScloopError(RuntimeError):
@@ -25,12 +28,12 @@ class ScloopError(RuntimeError):
 OTA_GAIN = 1e6
 
 # clock, in seconds from the start of each clock period
-PERIOD = 1 / design.FS_HZ
+PERIOD = 1 / FS_HZ
 EDGE = 0.5e-9
 PHI1_RISE = 2.5e-9
-PHI1_FALL = PHI1_RISE + design.SETTLING_WINDOW_S
+PHI1_FALL = PHI1_RISE + SETTLING_WINDOW_S
 PHI2_RISE = PERIOD / 2 + PHI1_RISE
-PHI2_FALL = PHI2_RISE + design.SETTLING_WINDOW_S
+PHI2_FALL = PHI2_RISE + SETTLING_WINDOW_S
 EARLY = 1e-9
 
 # Both register pulses sit in the gap after phi2. The DAC register copies the
@@ -65,12 +68,12 @@ def loop_capacitors(codes):
     """Capacitors in fF. codes=None gives the unit counts (a*b = 2), otherwise the tt values with
     the trim branch lumped into each a capacitor at its code."""
     if codes is None:
-        caps = design.nominal_capacitors("tt")
+        caps = nominal_capacitors("tt")
     else:
-        caps = design.capacitors("tt")
+        caps = capacitors("tt")
         for r, code in zip((1, 2), codes):
-            caps[f"Ca{r}"] = design.a_capacitor(caps, r, code)
-    return {name: caps[name] for name in design.UNITS}
+            caps[f"Ca{r}"] = a_capacitor(caps, r, code)
+    return {name: caps[name] for name in UNITS}
 
 
 def sine_phase_degrees(frequency, phase):
@@ -126,19 +129,19 @@ def deck(cycles, amplitude_dbfs=-6.0, tone_bin=None, phase=0.0, codes=None, ota_
     if not (isinstance(amplitude_dbfs, Real) and math.isfinite(amplitude_dbfs) and amplitude_dbfs <= 0):
         raise ScloopError(f"amplitude {amplitude_dbfs!r} dBFS must be a finite number at or below 0")
     caps = loop_capacitors(codes)
-    amplitude = design.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
     stop = stop_time(cycles)
 
     lines = [f"* switched-capacitor bandpass loop, ideal OTAs, {cycles} clocks", ""]
 
     # supplies and references
-    lines += [f"Vvcm vcm 0 {design.VCM:g}", f"Vrefp refp 0 {design.VREFP:g}",
-              f"Vrefn refn 0 {design.VREFN:g}", ""]
+    lines += [f"Vvcm vcm 0 {VCM:g}", f"Vrefp refp 0 {VREFP:g}",
+              f"Vrefn refn 0 {VREFN:g}", ""]
 
     # input, differential cosine around VCM
     degrees = sine_phase_degrees(frequency, phase)
-    lines += [f"Vinp inp 0 SIN({design.VCM:g} {amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})",
-              f"Vinn inn 0 SIN({design.VCM:g} {-amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})", ""]
+    lines += [f"Vinp inp 0 SIN({VCM:g} {amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})",
+              f"Vinn inn 0 SIN({VCM:g} {-amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})", ""]
 
     # clock phases
     lines += [clock("phi1", PHI1_RISE, PHI1_FALL), clock("phi1e", PHI1_RISE, PHI1_FALL - EARLY),
@@ -331,7 +334,7 @@ def compare(cycles=2048, amplitude_dbfs=-6.0, phase=0.0, codes=None, ngspice="ng
     figures["sqnr_ngspice_db"] = spectrum.sndr_db(bits, tone_bin)
     figures["sqnr_model_db"] = spectrum.sndr_db(model_bits, tone_bin)
     figures["sqnr_difference_db"] = figures["sqnr_ngspice_db"] - figures["sqnr_model_db"]
-    for k, name in enumerate(design.INTEGRATORS):
+    for k, name in enumerate(INTEGRATORS):
         spice_peak = float(np.max(np.abs(states[:, k])))
         model_peak = float(np.max(np.abs(model_states[:, k])))
         figures[f"peak_{name.lower()}_ngspice_v"] = spice_peak
@@ -358,7 +361,7 @@ def main(argv=None):
 
     rows = [("SQNR (dB)", figures["sqnr_ngspice_db"], figures["sqnr_model_db"],
              figures["sqnr_difference_db"], "dB")]
-    for name in design.INTEGRATORS:
+    for name in INTEGRATORS:
         key = name.lower()
         rows.append((f"peak {name} (V)", figures[f"peak_{key}_ngspice_v"], figures[f"peak_{key}_model_v"],
                      figures[f"peak_{key}_difference_pct"], "%"))

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kohma import design
+from kohma import report, results, spice
+from kohma.plan import CORNERS, VCM, DesignError, check_corner
 
 GAIN_LIMIT_DB = 60.0
 
@@ -22,8 +23,57 @@ SWEEP_SPAN_V = 10e-3
 SWEEP_STEP_V = 4e-6
 
 
+SWING_FILE = "swing.csv"
+SWING_COLUMNS = ("corner", "low_v", "high_v", "swing_v", "cm_offset_v", "mean_v", "sigma_v", "least_v",
+                 "usable_v", "cm_offset_sigma_v")
+
+# output common-mode offset under mismatch that the state scaling allows for
+CM_OFFSET_FILE = "ota_cm_offset.csv"
+CM_OFFSET_COLUMNS = ("corner", "samples", "cm_offset_sigma_v")
+
+
 class SwingError(ValueError):
     pass
+
+
+def usable_swing(swings, cm_offset_sigma_v, sigmas=3.0):
+    """Least swing over the corners less the output common-mode offset, as (corner, volts).
+
+    The offset moves both outputs the same way, so the output that moves
+    towards its edge reaches it when the differential output is twice the
+    offset short of the figure measured without mismatch.
+    """
+    if not swings:
+        raise DesignError("no corner to compare")
+    for corner, value in swings.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise DesignError(f"swing at {corner} must be a positive number, got {value!r}")
+    if not (math.isfinite(cm_offset_sigma_v) and cm_offset_sigma_v >= 0):
+        raise DesignError(f"common-mode offset sigma {cm_offset_sigma_v!r} V must be a non-negative number")
+    corner = min(swings, key=lambda name: swings[name])
+    usable = swings[corner] - 2 * sigmas * cm_offset_sigma_v
+    if usable <= 0:
+        raise DesignError(f"the offset leaves no swing at {corner}")
+    return corner, usable
+
+
+def read_swing(folder=None):
+    """Rows of results/swing.csv by corner."""
+    rows = results.read(SWING_FILE, SWING_COLUMNS, SWING_COLUMNS[1:], folder)
+    return results.by_key(rows, "corner", CORNERS)
+
+
+def read_cm_offset(folder=None):
+    """Corner and sigma of the output common-mode offset that the design allows for."""
+    rows = results.read(CM_OFFSET_FILE, CM_OFFSET_COLUMNS, CM_OFFSET_COLUMNS[1:], folder)
+    if len(rows) != 1:
+        raise results.ResultError(f"{CM_OFFSET_FILE} must hold one row, it holds {len(rows)}")
+    row = rows[0]
+    if row["corner"] not in CORNERS:
+        raise results.ResultError(f"{CM_OFFSET_FILE}: unknown corner {row['corner']!r}")
+    if not row["cm_offset_sigma_v"] >= 0:
+        raise results.ResultError(f"{CM_OFFSET_FILE}: sigma {row['cm_offset_sigma_v']} V is negative")
+    return row["corner"], row["cm_offset_sigma_v"]
 
 
 def swing_deck(corner, ota_netlist, output_file, cm_current_ua=0.0, seed=None):
@@ -33,8 +83,8 @@ def swing_deck(corner, ota_netlist, output_file, cm_current_ua=0.0, seed=None):
     output common mode as a mismatch of the sink currents would. A seed runs
     the corner's mismatch library with that seed.
     """
-    settings = design.check_corner(corner)
-    library = design.MOS_LIBRARIES[corner]
+    settings = check_corner(corner)
+    library = spice.MOS_LIBRARIES[corner]
     options = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
     if seed is not None:
         library += "_mismatch"
@@ -47,7 +97,7 @@ def swing_deck(corner, ota_netlist, output_file, cm_current_ua=0.0, seed=None):
         options,
         "xota avdd 0 inp inn outp outn vcm ib ota",
         "vdd avdd 0 3.3",
-        f"vcm vcm 0 {design.VCM}",
+        f"vcm vcm 0 {VCM}",
         "ib 0 ib 10u",
         f"icmp 0 outp {cm_current_ua:g}u",
         f"icmn 0 outn {cm_current_ua:g}u",
@@ -140,7 +190,7 @@ def run_sweep(corner, ota_netlist, cm_current_ua=0.0, seed=None):
     netlist = Path(ota_netlist).resolve()
     if not netlist.exists():
         raise SwingError(f"{netlist} is missing; make build/xschem/ota.spice first")
-    kit, env = design.kit_environment()
+    kit, env = spice.kit_environment()
     with tempfile.TemporaryDirectory() as work:
         shutil.copy(kit, Path(work) / ".spiceinit")
         (Path(work) / "swing.spice").write_text(swing_deck(corner, netlist, "swing.txt", cm_current_ua, seed))
@@ -150,7 +200,7 @@ def run_sweep(corner, ota_netlist, cm_current_ua=0.0, seed=None):
             raise SwingError(f"ngspice failed at {corner}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
         vin, vout, common = read_sweep(Path(work) / "swing.txt")
     figures = swing_figures(vin, vout)
-    figures["cm_offset_v"] = float(np.interp(0.0, vout, common)) - design.VCM
+    figures["cm_offset_v"] = float(np.interp(0.0, vout, common)) - VCM
     return figures
 
 
@@ -172,7 +222,7 @@ def least_usable(statistics):
     return corner, statistics[corner]["usable_v"]
 
 
-def run_mismatch(ota_netlist, samples, corners=tuple(design.CORNERS), jobs=4):
+def run_mismatch(ota_netlist, samples, corners=tuple(CORNERS), jobs=4):
     """Swing of every corner over mismatch seeds 1..samples, one ngspice thread per run."""
     from concurrent.futures import ThreadPoolExecutor
     tasks = [(corner, seed) for corner in corners for seed in range(1, samples + 1)]
@@ -189,23 +239,22 @@ def main(argv=None):
     parser.add_argument("--ota", default="build/xschem/ota.spice", help="OTA netlist")
     parser.add_argument("--cm-current", type=float, default=0.0,
                         help="current in uA pushed into each output to move the output common mode")
-    parser.add_argument("--cm-sigma", type=float, default=0.029,
-                        help="output common-mode offset under mismatch, V rms")
+    parser.add_argument("--cm-sigma", type=float, default=None,
+                        help="output common-mode offset under mismatch, V rms "
+                        "(default: results/ota_cm_offset.csv)")
     parser.add_argument("--samples", type=int, default=0,
                         help="also sweep this many mismatch seeds at every corner")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs in parallel for --samples")
+    parser.add_argument("--results", default=None,
+                        help="folder for swing.csv, written when --samples is given (default results/)")
     args = parser.parse_args(argv)
 
-    figures = {corner: run_sweep(corner, args.ota, args.cm_current) for corner in design.CORNERS}
+    figures = {corner: run_sweep(corner, args.ota, args.cm_current) for corner in CORNERS}
     rows = [(corner, f"{f['low_v']:+.3f}", f"{f['high_v']:+.3f}", f"{f['swing_v']:.3f}",
              f"{f['cm_offset_v'] * 1e3:+.1f}") for corner, f in figures.items()]
     print(f"OTA {args.ota}, gain above {GAIN_LIMIT_DB:g} dB, {args.cm_current:g} uA into each output")
-    print(design.table(("corner", "lowest (V)", "highest (V)", "swing (V)", "output CM - VCM at 0 V (mV)"),
+    print(report.table(("corner", "lowest (V)", "highest (V)", "swing (V)", "output CM - VCM at 0 V (mV)"),
                        rows))
-    corner, usable = design.usable_swing({name: f["swing_v"] for name, f in figures.items()}, args.cm_sigma)
-    print(f"\nworst corner {corner}: +/- {figures[corner]['swing_v']:.3f} V, "
-          f"less 2 x 3 x {args.cm_sigma * 1e3:g} mV of output common-mode offset: +/- {usable:.3f} V")
-
     if args.samples:
         grouped = run_mismatch(args.ota, args.samples, jobs=args.jobs)
         statistics = {corner: mismatch_statistics(samples) for corner, samples in grouped.items()}
@@ -216,16 +265,36 @@ def main(argv=None):
                          f"{stats['least_v']:.3f}", f"{stats['usable_v']:.3f}",
                          f"{np.std(offsets, ddof=1) * 1e3:.1f}"))
         print(f"\nmismatch, seeds 1 to {args.samples}")
-        print(design.table(("corner", "mean swing (V)", "sigma (mV)", "least (V)", "mean - 3 sigma (V)",
+        print(report.table(("corner", "mean swing (V)", "sigma (mV)", "least (V)", "mean - 3 sigma (V)",
                             "output CM offset (mV rms)"), rows))
         corner, usable = least_usable(statistics)
         print(f"\nleast usable swing: +/- {usable:.3f} V at {corner}")
+
+        # the design reads the figures as printed, 1 mV and 0.1 mV
+        table = []
+        for name, f in figures.items():
+            stats = statistics[name]
+            offsets = np.array([sample["cm_offset_v"] for sample in grouped[name]])
+            table.append((name, round(f["low_v"], 3), round(f["high_v"], 3), round(f["swing_v"], 3),
+                          round(f["cm_offset_v"], 4), round(stats["mean_v"], 3), round(stats["sigma_v"], 4),
+                          round(stats["least_v"], 3), round(stats["usable_v"], 3),
+                          round(float(np.std(offsets, ddof=1)), 4)))
+        results.write(SWING_FILE, results.command_line("kohma.swing", argv if argv is not None
+                                                               else sys.argv[1:]),
+                      SWING_COLUMNS, table, args.results)
+
+    # the offset sigma without mismatch runs is the one the design reads
+    if args.cm_sigma is None:
+        args.cm_sigma = read_cm_offset()[1]
+    corner, usable = usable_swing({name: f["swing_v"] for name, f in figures.items()}, args.cm_sigma)
+    print(f"\nworst corner {corner}: +/- {figures[corner]['swing_v']:.3f} V, "
+          f"less 2 x 3 x {args.cm_sigma * 1e3:g} mV of output common-mode offset: +/- {usable:.3f} V")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SwingError, design.DesignError) as error:
+    except (SwingError, DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

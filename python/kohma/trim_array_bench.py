@@ -9,7 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kohma import design
+from kohma.capacitors import TRIM_SERIES_UNITS, TRIM_UNIT_SIDE_UM, mim_capacitance, trim_capacitance
+from kohma.plan import DesignError
 
 CODES = 32
 BITS = 5
@@ -102,12 +103,12 @@ def steps(capacitances):
 
 
 def design_step(corner):
-    """Step of the drawn attenuator in fF, from design.py's trim unit and series capacitor."""
+    """Step of the drawn attenuator in fF, from the design's trim unit and series capacitor."""
     try:
-        unit = design.mim_capacitance(design.TRIM_UNIT_SIDE_UM, design.TRIM_UNIT_SIDE_UM, corner)
-    except design.DesignError as error:
+        unit = mim_capacitance(TRIM_UNIT_SIDE_UM, TRIM_UNIT_SIDE_UM, corner)
+    except DesignError as error:
         raise BenchError(str(error)) from None
-    return design.trim_capacitance(1, unit, design.TRIM_SERIES_UNITS * unit)
+    return trim_capacitance(1, unit, TRIM_SERIES_UNITS * unit)
 
 
 def simulate(netlist, header, folder):

@@ -4,7 +4,7 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 
 | case | where | what fails | figure |
 |---|---|---|---|
-| test_settling_model_follows_ngspice_within_a_third_at_ss_hot | tests/test_design.py (xfail, strict) | the settling model of python/kohma/design.py against ngspice integrator runs at ss_hot | on the OTA after review C1: B1 with 100 ohm switches reads 0.039 % against 0.026 % measured, the OTA bench integrator with 100 ohm switches 0.206 % against 0.122 %, and B1 at IBIAS 13 uA 0.021 % against 0.039 %; with resonator 1 scaled, B1 at IBIAS 13 uA 0.035 % against 0.059 % and at 14 uA 0.022 % against 0.043 % |
+| test_settling_model_follows_ngspice_within_a_third_at_ss_hot | tests/test_settling.py (xfail, strict) | the settling model of python/kohma/settling.py against ngspice integrator runs at ss_hot | on the OTA after review C1: B1 with 100 ohm switches reads 0.039 % against 0.026 % measured, the OTA bench integrator with 100 ohm switches 0.206 % against 0.122 %, and B1 at IBIAS 13 uA 0.021 % against 0.039 %; with resonator 1 scaled, B1 at IBIAS 13 uA 0.035 % against 0.059 % and at 14 uA 0.022 % against 0.043 % |
 | B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 95.6 MHz against a 103.7 MHz target; the resize belongs to the integrator issue; with resonator 1 scaled by 1.315 (step 1.785 V) B1 at IBIAS 10 uA reads 0.175 %, and the chosen 13 uA gives 0.059 % |
 | ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
