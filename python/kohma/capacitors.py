@@ -13,32 +13,15 @@ from kohma.scaling import RESONATOR1_SCALE
 # perimeter density is CJSW of the cmim_core model. Mismatch is agauss 1 %
 # divided by the square root of the area in um2, for every cap_cmim instance.
 MIM_AREA_FF_PER_UM2 = 1.5
-
-
 MIM_PERIMETER_FF_PER_UM = 0.04
-
-
 MIM_MISMATCH_PCT_UM = 1.0
-
-
 MIM_MIN_WIDTH_UM = 1.14
-
-
 MIM_MIN_AREA_UM2 = 1.30
-
-
 GRID_UM = 0.005
 
-
 MAIN_UNIT_SIDE_UM = 4.03
-
-
 TRIM_BITS = 5
-
-
 TRIM_CODES = 2 ** TRIM_BITS
-
-
 TRIM_MID = 16
 
 
@@ -84,8 +67,6 @@ UNITS = {
 
 
 SPLIT_CAPACITORS = ("Cin1", "Cc2")
-
-
 ROLES = {
     "Cin1": "input and DAC into A1",
     "Ca1": "B1 into A1, sets a1 (fixed part)",
@@ -106,8 +87,6 @@ ROLES = {
 
 
 CAPACITOR_NAMES = tuple(ROLES)
-
-
 TRIM_SERIES_UNITS = TRIM_CODES - 1
 
 

@@ -190,14 +190,8 @@ echo RESULT_AT $&at
 # the sampled noise is counted from 1 MHz up: flicker noise below it stays
 # near DC and its multiples of fs after sampling, far from fs/4
 NOISE_LOW_HZ = 1e6
-
-
 NOISE_HIGH_HZ = 1e10
-
-
 NOISE_POINTS_PER_DECADE = 40
-
-
 NOISE_PLATEAU_HZ = CENTRE_HZ
 
 

@@ -86,17 +86,6 @@ def write_figures(figures, generator, folder=None):
     return results.write(FIGURES_FILE, generator, FIGURES_COLUMNS, rows, folder)
 
 
-# the OTA as built after review finding C1 (23 devices); its bench load is 0.71 pF a side
-OTA_BENCH_LOAD_FF = 710.0
-
-
-OTA_TAIL_UA = 100.0
-
-
-# summing-node wiring, the same in the model and in the settling deck
-SUMMING_WIRING_FF = 40.0
-
-
 # open loop at 10 MHz, 1 G resistors close the operating point, and each AC run
 # drives one port pair through 1 F while the other is held at VCM through 1 F
 OTA_CAPACITANCE_DECK = """* OTA input and output capacitance, {corner}

@@ -9,8 +9,6 @@ from kohma.tuning import capacitors
 
 
 SUPPLY_LIMIT_MA = 1.5
-
-
 IBIAS_INPUT_UA = 10.0
 
 
@@ -24,14 +22,8 @@ OTA_IBIAS_UA = {"A1": 13.0, "B1": 13.0, "A2": 12.0, "B2": 12.0}
 # the switch gates (about 3 fF per um of hv nmos at l = 0.45 um, eight
 # switches per branch capacitor) with buffers taking as much again
 COMPARATOR_SWITCHED_FF = 100.0
-
-
 SWITCH_GATE_FF_PER_UM = 3.0
-
-
 CLOCK_BUFFER_FACTOR = 2.0
-
-
 SUPPLY_V = 3.3
 
 

@@ -283,7 +283,7 @@ def main(argv=None):
                                                                else sys.argv[1:]),
                       SWING_COLUMNS, table, args.results)
 
-    # the offset sigma without mismatch runs is the one the design reads
+    # unless given, the offset sigma is the one the design reads
     if args.cm_sigma is None:
         args.cm_sigma = read_cm_offset()[1]
     corner, usable = usable_swing({name: f["swing_v"] for name, f in figures.items()}, args.cm_sigma)

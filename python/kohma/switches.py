@@ -11,12 +11,6 @@ from kohma.plan import CORNERS, VCM, DesignError
 from kohma.spice import MOS_LIBRARIES, kit_environment, parse_results
 
 
-# switches are hv nmos, l = 0.45 um, 16 um wide per pF of the capacitor they
-# serve; R_on and node capacitance of an 8 um switch at VCM come from ngspice
-# operating-point and 1 MHz AC runs (python3 -m kohma.design --switches)
-SWITCH_UM_PER_PF = 16.0
-SWITCH_REFERENCE_UM = 8.0
-
 SWITCH_FILE = "switches.csv"
 SWITCH_COLUMNS = ("corner", "ron_ohm", "on_ff", "off_ff")
 
@@ -46,8 +40,6 @@ def __getattr__(name):
 # serve; R_on and node capacitance of an 8 um switch at VCM come from ngspice
 # operating-point and 1 MHz AC runs (python3 -m kohma.design --switches)
 SWITCH_UM_PER_PF = 16.0
-
-
 SWITCH_REFERENCE_UM = 8.0
 
 
