@@ -5,13 +5,17 @@ The modulator is a fourth-order bandpass loop of two switched-capacitor LDI
 resonators and a 1-bit quantizer, clocked at 10 MHz and centred on fs/4. Its noise
 transfer function is (1 + z^-2)^2 with every pole at the origin, the signal sees
 two clocks of delay, and a full-scale input is a differential sine of amplitude
-VREFP - VREFN = 1 V. The design equations are in ``python/kohma/design.py`` and the
-behavioural model in ``python/kohma/model.py``. Every table on this page apart
-from the OTA's own figures (see OTA targets) is printed, from the repository's
-root, by::
+VREFP - VREFN = 1 V. The design equations are in the modules of ``python/kohma/``
+listed under Code, and the behavioural model in ``python/kohma/model.py``. Every
+table on this page apart from the OTA's own figures (see OTA targets) is printed,
+from the repository's root, by::
 
-    PYTHONPATH=python python3 -m kohma.design            # about 5 s
+    PYTHONPATH=python python3 -m kohma.design            # about 7 s
     PYTHONPATH=python python3 -m kohma.design --faults   # adds the fault table, about 25 s
+
+The summary computes nothing from typed-in measurements. Every measured figure it
+uses is read from a small file in ``results/`` whose first line names the command
+that wrote it (see Measured figures).
 
 ========================= ============================
 Quantity                  Value
@@ -43,8 +47,8 @@ realised NTF  [1, 0, 2, 0, 1]  [1]
 realised STF  [0, 0, 1]        [1]
 ============= ================ ===========
 
-The realised rows come from the state space of the circuit below (``design.ntf()``
-and ``design.stf()``). Its zeros lie at +/- j to better than 1e-6 and its largest
+The realised rows come from the state space of the circuit below (``loop.ntf()``
+and ``loop.stf()``). Its zeros lie at +/- j to better than 1e-6 and its largest
 pole radius prints as 0.
 
 Resonators and timing
@@ -153,19 +157,23 @@ the noise (see Noise), and resonator 2 gets less because its states grow faster
 with the input (B2 nearly doubles from -6 to -2 dBFS).
 
 The OTA keeps more than 60 dB of gain over +/- 1.489 V at ff_cold, its worst
-corner, and +/- 1.684 and 1.691 V at tt and ss_hot (doc/ota.rst, Linear swing). An
-output common-mode offset d moves both outputs, so one of them meets its edge when
-the differential output is 2 d short of that figure. With three sigma of the
-measured 29 mV, resonator 1's states are scaled to 1.489 - 6 x 0.029 = 1.315 V,
-1.315 times the first scale. The integrating capacitors stay, so Cin1 grows by
-1.315 (input1 and dac1 from 3/16 to 0.2466) and Cc2 shrinks by it (coupling from
-5/16 to 0.2377), and a1 and b1 do not change. Resonator 2 keeps its scale.
-``design.OTA_SWING_MEASURED`` holds the measured swings and ``design.usable_swing()``
-takes the worst corner and the offset, so a new measurement rescales the loop.
+corner, and +/- 1.684 and 1.691 V at tt and ss_hot (``python3 -m kohma.swing
+--samples 40``, results/swing.csv, doc/ota.rst, Linear swing). An output
+common-mode offset d moves both outputs, so one of them meets its edge when the
+differential output is 2 d short of that figure. With three sigma of the 29 mV
+that forty mos_tt_mismatch samples gave (results/ota_cm_offset.csv, see Measured
+figures), resonator 1's states are scaled to 1.489 - 6 x 0.029 = 1.315 V, 1.315
+times the first scale. The integrating capacitors stay, so Cin1 grows by 1.315
+(input1 and dac1 from 3/16 to 0.2466) and Cc2 shrinks by it (coupling from 5/16 to
+0.2377), and a1 and b1 do not change. Resonator 2 keeps its scale.
+``python/kohma/scaling.py`` reads the two files and ``swing.usable_swing()`` takes
+the worst corner and the offset, so a new measurement rescales the loop. Note that
+the swing run's own forty seeds give 29.6 mV at tt. Taking that figure would scale
+resonator 1 to 1.311 V and change Cin1 and Cc2, which has not been done.
 
 Note that this rule is optimistic. Under mismatch the swing falls by about five
 times the common-mode offset, and over 40 mismatch seeds the mean less three sigma
-is only 0.777 V at ff_cold (doc/ota.rst). The scale therefore asks the OTA for
+is only 0.777 V at ff_cold (same run). The scale therefore asks the OTA for
 +/- 1.315 V at three sigma, which the present OTA does not give, and this stands in
 tests/misses.md.
 
@@ -312,22 +320,25 @@ OTA targets
 
 The targets are computed for the OTA that doc/ota.rst describes, as changed for
 review finding C1 (folding sinks split 80/20, M8/M9 at L = 0.5 um, M1/M2 48 um
-wide, 23 devices). Its tail current is 100 uA. Its benches give:
+wide, 23 devices). Its tail current is 100 uA. Its open-loop bench gives:
 
 ============================================= ===== ====== =======
 Figure                                        tt    ss_hot ff_cold
 ============================================= ===== ====== =======
 dc_gain_db, schematic                         69.3  68.8   69.5
 gbw_mhz, schematic                            114.1 101.8  129.8
-dc_gain_db, extracted                         69.31 68.78  69.45
+phase_margin_deg, schematic                   84.5  84.6   84.4
+dc_gain_db, extracted                         69.3  68.8   69.5
 gbw_mhz, extracted                            107.5 95.6   122.6
-phase_margin_deg, extracted (open-loop bench) 79.0  78.9   79.2
+phase_margin_deg, extracted                   79.0  78.9   79.2
 ============================================= ===== ====== =======
 
 The schematic rows come from ``signoff sim signoff/modulator.toml ota --schematic
---corner CORNER`` and the extracted rows from the same command without
-``--schematic``. The GBW is taken in the bench's own load of 0.71 pF a side. The
-rest was measured on the schematic netlist with::
+-j 2 --out build/signoff/ota_schematic`` and the extracted rows from the same
+command without ``--schematic`` (``--out build/signoff/ota_extracted``), each
+copied into results/ by ``python3 -m kohma.ota_rows build/signoff/NAME/spec``.
+The GBW is taken in the bench's own load of 0.71 pF a side. The rest was measured
+on the schematic netlist with::
 
     PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --ota-figures --ota build/xschem/ota.spice   # about 18 s
 
@@ -361,11 +372,11 @@ integrator's own load.
 
 The switches are hv nmos, l = 0.45 um, 16 um wide per pF of the capacitor they
 serve. Their R_on at VCM is 466, 666 and 310 ohm for 8 um at tt, ss_hot and ff_cold
-(``python3 -m kohma.design --switches``), which gives an R_on C of only 0.67 ns
+(``python3 -m kohma.design --switches``, about 4 s, results/switches.csv), which gives an R_on C of only 0.67 ns
 through two switches at ss_hot. Transistor-level runs of one integrator with the
 schematic OTA and these switches settle much worse than that. They were made with::
 
-    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --settling --ota build/xschem/ota.spice   # 197 s
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --settling --ota build/xschem/ota.spice   # 570 s
 
 A switch pole of 3.88 ns, the mean of the values fitted one by one to the four runs
 marked for fitting (3.36 to 4.33 ns), reproduces those four within 23 %:
@@ -394,11 +405,11 @@ A2, inputs lumped, IBIAS 12 uA         ss_hot  0.042       0.022
 A2, inputs lumped                      ss_hot  0.089       0.070
 ====================================== ======= =========== =========
 
-The first ten runs are from before resonator 1 was scaled, with the steps of that
-loop. The scaled runs use the new largest steps (A1 1.594 V, B1 1.785 V, A2
-0.936 V) and A1 and A2's new lumped sampling capacitance (600 and 690 fF). They
-were run on their own with ``design.measure_settling()`` on those cases, 236 and
-59 s. Each run steps the output from minus to plus half the step in one clock and
+The first ten cases use the steps of the loop before resonator 1 was scaled. The
+scaled cases use the new largest steps (A1 1.594 V, B1 1.785 V, A2 0.936 V) and A1
+and A2's new lumped sampling capacitance (600 and 690 fF). All nineteen were run in
+one call of the command above, which writes results/settling.csv, and every error
+came out as it had been recorded from the earlier runs, to 0.0001 %. Each run steps the output from minus to plus half the step in one clock and
 compares the output 45 ns into the transfer phase with its value after 600 ns. The
 OTA bench integrator is that bench's load (0.5 pF sampling, 0.25 pF feedback) with
 a 2 V output step. Finding C2 in the design review (review of the OTA and the
@@ -452,12 +463,18 @@ to 0.089 %, and the model agrees within 16 %. Resonator 2 is barely changed (A2
 and at 107 V/us in its load the OTA slews for about 4 ns more.
 
 We therefore raise the bias rather than the OTA's size, and keep the OTA current a
-parameter (``design.OTA_IBIAS_UA``). Every current of the OTA scales with the
+parameter (``supply.OTA_IBIAS_UA``). Every current of the OTA scales with the
 current pushed into its IBIAS pin. At 13 uA, B1 settles to 0.059 % and at 12 uA to
-0.082 %, and A1 to 0.038 % at 12 uA. A2 settles to 0.042 % at 12 uA. The extracted
-integrator settled about 1.3 times worse than the schematic at 10 uA
-(doc/integrator.rst), so we choose 13 uA for A1 and B1 (B1 about 0.077 % once
-extracted) and 12 uA for A2 and B2. That is 331 uA for each of resonator 1's OTAs
+0.082 %, and A1 to 0.038 % at 12 uA. A2 settles to 0.042 % at 12 uA.
+
+The integrator has also been settled as drawn, on the integrator bench of
+doc/integrator.rst (B1's cells, a 1 V output step, a transmission gate at the input
+and an early sampling phase, run with ngspice on the extracted integrator_b and
+branch_b). At ss_hot and IBIAS 10 uA the extracted cells leave 0.148 % at the end
+of the window, against 0.019 % on the schematic, because the summing nodes carry
+79 to 116 fF where our decks assume 40 fF. At tt they leave 0.051 %, and at ss_hot
+with 13 uA 0.058 %. We therefore choose 13 uA for A1 and B1 and 12 uA for A2 and
+B2. That is 331 uA for each of resonator 1's OTAs
 and 305 uA for each of resonator 2's at ss_hot (see Supply). Note that the model
 reads the raised-bias cases up to 2 times low, so the tail column above is too low
 for this choice, and the choice rests on the transistor-level runs.
@@ -482,9 +499,9 @@ out, because their noise is the kT/C above, and without them the noise bandwidth
 a little wider. The differential output noise is integrated from 1 MHz to 10 GHz
 and counted as white noise added to the state once a clock. Flicker noise below
 1 MHz stays near DC and the multiples of fs after sampling, far from fs/4, so it is
-left out. The runs were made with::
+left out. The runs were made with (results/ota_noise.csv)::
 
-    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --ota-noise   # about 5 s
+    PDK=ihp-sg13g2 PYTHONPATH=python python3 -m kohma.design --ota-noise   # about 7 s
 
 ======= ========== ================ ============================ ==========================
 Corner  Integrator ngspice (uV rms) Density at 2.5 MHz (nV/rtHz) One-pole estimate (uV rms)
@@ -601,7 +618,7 @@ Behavioural model
 
 ``model.simulate(cycles, amplitude_dbfs, ...)`` runs the loop above one clock at a
 time and returns the bitstream as +1/-1, and the states A1, B1, A2 and B2 in volts
-when asked. The coefficients come from ``design.realised_loop()``, so capacitor
+when asked. The coefficients come from ``loop.realised_loop()``, so capacitor
 errors and trim codes act on the same capacitors as the tables above. 65,536 cycles
 take about 0.3 s.
 
@@ -623,9 +640,9 @@ return_states  also return the states
 ============== ======================================================================
 
 The model is checked against the design's state space in two ways. Its bitstream,
-rebuilt from its own quantization error through ``design.ntf()`` and from the input
-through ``design.stf()``, matches to 1e-9, and with finite gain, trim codes and
-capacitor errors it matches the state space of ``design.realised_loop()`` to 1e-6.
+rebuilt from its own quantization error through ``loop.ntf()`` and from the input
+through ``loop.stf()``, matches to 1e-9, and with finite gain, trim codes and
+capacitor errors it matches the state space of ``loop.realised_loop()`` to 1e-6.
 The shape of its output noise between the band and fs/8 follows the squared NTF (0.6 dB
 apart, the test allows 3 dB). Its kT/C and OTA noise agrees with the noise budget
 within 0.3 dB over eight seeds (the test allows 1.5 dB).
@@ -641,7 +658,7 @@ ideal, kT/C and OTA noise at tt     64.8      1.0
 =================================== ========= ===========
 
 These are 16,384-point records at 4 phases, and the differences between the first
-four rows lie within their spread. Over 20 phases the nominal loop gives
+four rows lie within their spread. Over 20 phases (``--faults``) the nominal loop gives
 77.9 +/- 2.6 dB from 2,048 points and 78.7 +/- 1.0 dB from 16,384 points (mean and
 standard deviation), where finding R8 quoted 76.8 +/- 1.7 and 79.8 +/- 0.7 dB.
 On the model, the stability ladder (512 cycles a rung, tone in bin 129, states
@@ -684,27 +701,103 @@ remaining code is 11, and with capacitors that need code 24 it is 15, and the
 SNDR does not change in either case. sndr_mc (57 dB) will not catch this fault,
 while trim_monotonic and LVS will.
 
+Measured figures
+----------------
+
+Every measured figure that the design uses sits in a small CSV file in
+``results/``. The file's first line is ``# generated by: COMMAND`` and names the run
+that wrote it, and the next line names the columns. The readers fail with a clear
+error when a file is missing, has no generator line or other columns than expected,
+holds no rows, misses a corner or integrator, or holds a value that is not a finite
+number. The settling file must also hold exactly the cases that
+``settling.SETTLING_CASES`` defines, in order. The files are read on first use, so
+that each measurement runs without its own file.
+
+=========================== ============================================== =====================================================
+File                        Figures                                        Written by
+=========================== ============================================== =====================================================
+results/swing.csv           linear swing by corner, its spread over 40     ``python3 -m kohma.swing --samples 40 --jobs 2``
+                            mismatch seeds                                 (minutes)
+results/ota_cm_offset.csv   output common-mode offset that the scaling     transcribed, see below
+                            allows for (29 mV at tt)
+results/switches.csv        R_on and node capacitance of an 8 um switch    ``python3 -m kohma.design --switches`` (4 s)
+results/ota_figures.csv     AVDD current, input and output capacitance,    ``python3 -m kohma.design --ota-figures`` (18 s)
+                            closed-loop slew rate
+results/ota_schematic.csv   gain, GBW and phase margin of the ota bench,   ``python3 -m kohma.ota_rows`` after ``signoff sim
+                            schematic                                      signoff/modulator.toml ota --schematic`` (3 s)
+results/ota_extracted.csv   the same on the extracted cell                 ``python3 -m kohma.ota_rows`` after ``signoff sim
+                                                                           signoff/modulator.toml ota`` (8 s)
+results/ota_noise.csv       closed-loop OTA noise of every integrator      ``python3 -m kohma.design --ota-noise`` (7 s)
+results/settling.csv        error at 45 ns of every settling case          ``python3 -m kohma.design --settling`` (570 s)
+=========================== ============================================== =====================================================
+
+Every file but results/ota_cm_offset.csv was written by its command on this
+revision. Each run gave the figures that had been typed into the code before, to
+the resolution of its printed table, apart from the switch's C on at ss_hot, which
+reads 10.05 fF where 10.04 fF had been typed in. The measuring commands write each
+figure to the resolution they print, so the summary does not move on the last
+digit of a rerun. results/ota_cm_offset.csv is a transcription of
+the forty-sample mos_tt_mismatch figure quoted in doc/ota.rst, whose command was
+not recorded, and its generator line says so.
+
+Code
+----
+
+=============================== =====================================================================
+Module                          Contents
+=============================== =====================================================================
+plan.py                         frequency plan, references, settling window, corners
+results.py                      reading and writing the result files
+scaling.py                      resonator 1's scale from the measured swing
+capacitors.py                   MIM unit, unit counts, the trim branch, a*b and the notch
+switches.py                     switch sizing, R_on and node capacitance, their deck
+ota.py                          the OTA as built (from results/), its capacitance and slew decks
+ota_rows.py                     copies the ota bench's figures from a signoff sim run into results/
+integrators.py                  the four integrators, summing-node parasitics, loads, finite gain
+settling.py                     slewing and two-pole settling, OTA targets, the settling decks
+tuning.py                       centring of a at tt, the capacitors as drawn, a*b against code
+loop.py                         NTF mapping, clock timings, state space, coefficients
+noise.py                        kT/C and OTA noise, the noise budget, the OTA noise deck
+supply.py                       AVDD branches and the currents of the block's inputs
+model_figures.py                state peaks and steps, SNDR and the stability ladder from the model
+headroom.py                     trim headroom at every corner
+faults.py                       planted faults and their predicted SNDR
+design.py                       the printed summary and the measurement options
+spice.py, report.py             ngspice plumbing and table printing
+=============================== =====================================================================
+
+The modules import each other in this order, roughly from the top of the table
+down, and no module imports one that imports it. ``tests/test_imports.py`` walks the
+import statements of every module, including those inside functions, and fails on
+a cycle.
+
 Verification
 ------------
 
-The tests are ``tests/test_design.py``, ``tests/test_model.py`` and
-``tests/test_swing.py``. They run with ``python3 -m pytest -q tests`` and take about
-15 s of it. They check the mapping, the realised NTF and STF, the failing timing
-against a random search, the pole and zero limits of the NTF check on both sides,
-the MIM unit against its rules, the trim branch, the notch against e fs / (2 pi),
-the settling time constant and count against a hand calculation, settling time and
-settling error against each other with and without slewing, the summing-node
-parasitic, finite-gain leakage and kT/C noise against hand calculations, the
-recorded OTA noise against the one-pole estimate from its own plateau density
-(within 10 %), the noise budget's sum and its scaling with resonator 1's
-capacitance, the capacitance that reaches 68 dB (and 1 % less that does not), the
-supply table against a hand sum, the ngspice decks and their parsers, and the model
-against the state space, with bad inputs (a trim code outside 0..31, a capacitor
-that is not positive, an amplitude above 0 dBFS, a missing OTA bias) failing with a
-clear error. The swing tests use a tanh amplifier whose edge is known by hand, a
-gain just above and just below 60 dB, an edge outside the sweep, an output that
-never crosses zero, the worst corner and the least swing under mismatch in both
-orders, and a missing, empty, garbled or short-rowed sweep file, which must fail.
+The tests are ``tests/test_loop.py``, ``test_capacitors.py``, ``test_settling.py``,
+``test_noise.py``, ``test_supply.py``, ``test_model.py``, ``test_swing.py``,
+``test_results.py`` and ``test_imports.py``. They run with ``python3 -m pytest -q
+tests`` and take about 15 s of it. They check the mapping, the realised NTF and STF,
+the failing timing against a random search, the pole and zero limits of the NTF
+check on both sides, the MIM unit against its rules, the trim branch, the notch
+against e fs / (2 pi), the settling time constant and count against a hand
+calculation, settling time and settling error against each other with and without
+slewing, the summing-node parasitic, finite-gain leakage and kT/C noise against hand
+calculations, the recorded OTA noise against the one-pole estimate from its own
+plateau density (within 10 %), the noise budget's sum and its scaling with
+resonator 1's capacitance, the capacitance that reaches 68 dB (and 1 % less that
+does not), the supply table against a hand sum, the ngspice decks and their
+parsers, and the model against the state space, with bad inputs (a trim code
+outside 0..31, a capacitor that is not positive, an amplitude above 0 dBFS, a
+missing OTA bias) failing with a clear error. The swing tests use a tanh amplifier
+whose edge is known by hand, a gain just above and just below 60 dB, an edge outside
+the sweep, an output that never crosses zero, the worst corner and the least swing
+under mismatch in both orders, and a missing, empty, garbled or short-rowed sweep
+file, which must fail. The result-file tests read every committed file, and feed the
+readers a missing, blank, garbled, short-rowed or repeated-corner file, a settling
+file whose case differs from its definition, and ota bench logs whose gain lies
+just past the tolerance against the signoff row in either direction, each of which
+must fail.
 
 Two tests are listed misses, marked as expected failures. One is the loop deck's
 SQNR against the model over 2,048 clocks (see Resonators and timing). The other is
@@ -713,10 +806,9 @@ the settling model against every ss_hot run within a third, which fails on the
 raised-bias cases (B1 at 13 uA 0.021 % against 0.039 %, scaled B1 at 14 uA 0.022 %
 against 0.043 %), see OTA targets.
 
-Not run yet: an ngspice run of the switched-capacitor loop with ideal OTAs against
-the model's SQNR and state peaks (finding R1), the settling runs and
-``--ota-figures`` on the extracted OTA, the settling runs with A1 and A2's real
-branches instead of one lumped branch, the comparator's input load, the trim
-branch's middle-node parasitic from extraction, the scaled steps on the extracted
-integrator, the OTA noise run on the extracted OTA, and any transistor-level
-figure of the supply table.
+Not run yet: the ``--settling`` cases and ``--ota-figures`` on the extracted OTA
+(the integrator bench on the extracted cells was run, see OTA targets), the
+settling runs with A1 and A2's real branches instead of one lumped branch, the
+scaled steps on the extracted integrator, the comparator's input load, the trim
+branch's extracted middle-node capacitance in the trim tables above, the OTA noise
+run on the extracted OTA, and any transistor-level figure of the supply table.
