@@ -299,7 +299,7 @@ def main(argv=None):
         rows = [(case.label, case.corner, f"{value * 100:.4f}", before, f"{case_error(replace(case, measured=value)) * 100:.4f}")
                 for case, value, before in zip(SETTLING_CASES, measured, recorded)]
         print(section("Integrator settling, error at 45 ns"))
-        print(table(("case", "corner", "ngspice now (%)", "recorded before (%)", "model (%)"), rows))
+        print(table(("case", "corner", "ngspice now (%)", "recorded (%)", "model (%)"), rows))
         print(f"\nrun time {time.time() - started:.0f} s")
         return 0
     if args.ota_figures:
