@@ -125,6 +125,14 @@ def test_noise_file_needs_every_integrator(tmp_path):
         noise.read_ota_noise(tmp_path)
 
 
+def test_noise_file_at_another_bias_fails(tmp_path):
+    measured = {(corner, name): {"total_v": 3e-4, "density": 4e-8, "at_hz": 2.5e6, "hand_v": 3e-4}
+                for corner in ("tt", "ss_hot", "ff_cold") for name in ("A1", "B1", "A2", "B2")}
+    noise.write_ota_noise(measured, 13.0, "python3 -m kohma.design --ota-noise --ibias 13", tmp_path)
+    with pytest.raises(results.ResultError, match="IBIAS 13 uA"):
+        noise.read_ota_noise(tmp_path)
+
+
 def test_cm_offset_file_needs_one_row(tmp_path):
     results.write(swing.CM_OFFSET_FILE, "transcribed", swing.CM_OFFSET_COLUMNS, [("tt", 40, 0.029)], tmp_path)
     assert swing.read_cm_offset(tmp_path) == ("tt", 0.029)

@@ -21,8 +21,8 @@ from kohma.loop import (
     ntf_zeros_poles, prototype_ntf, random_loops, stf, target_ntf)
 from kohma.model_figures import MODEL_PHASES, max_stable_dbfs, sndr_runs, state_figures
 from kohma.noise import (
-    NOISE_HIGH_HZ, NOISE_LOW_HZ, NOISE_PLATEAU_HZ, NOISE_TARGET_DB, closing_scale, measure_ota_noise,
-    noise_budget, write_ota_noise)
+    NOISE_HIGH_HZ, NOISE_IBIAS_UA, NOISE_LOW_HZ, NOISE_PLATEAU_HZ, NOISE_TARGET_DB, closing_scale,
+    measure_ota_noise, noise_budget, write_ota_noise)
 from kohma.ota import OTA_BENCH_LOAD_FF, OTA_TAIL_UA, measure_ota
 from kohma.plan import (
     BAND_HZ, CENTRE_HZ, CORNERS, FS_HZ, FULL_SCALE, INTEGRATORS, OSR, SETTLING_WINDOW_S, VCM, VREFN, VREFP,
@@ -280,7 +280,8 @@ def main(argv=None):
                         help="measure the OTA's current, capacitances and slew rate with ngspice")
     parser.add_argument("--ota-noise", action="store_true",
                         help="measure the OTA's noise in every integrator with ngspice .noise")
-    parser.add_argument("--ibias", type=float, default=10.0, help="OTA bias current in uA for --ota-noise")
+    parser.add_argument("--ibias", type=float, default=10.0,
+                        help="OTA bias current in uA for --ota-noise; only 10 uA updates results/ota_noise.csv")
     parser.add_argument("--ota", default="build/xschem/ota.spice",
                         help="OTA netlist for --settling, --ota-figures and --ota-noise")
     parser.add_argument("--results", default=None,
@@ -312,7 +313,9 @@ def main(argv=None):
         return 0
     if args.ota_noise:
         measured = measure_ota_noise(args.ota, args.ibias)
-        write_ota_noise(measured, args.ibias, generator, folder=args.results)
+        # only the run at the budget's bias replaces the recorded figures
+        if args.ibias == NOISE_IBIAS_UA:
+            write_ota_noise(measured, args.ibias, generator, folder=args.results)
         rows = [(corner, name, f"{f['total_v'] * 1e6:.1f}", f"{f['density'] * 1e9:.1f}",
                  f"{f['hand_v'] * 1e6:.1f}") for (corner, name), f in measured.items()]
         print(section(f"OTA {args.ota} at IBIAS {args.ibias:g} uA, closed-loop output noise, "

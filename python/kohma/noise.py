@@ -26,6 +26,7 @@ from kohma.tuning import capacitors
 # differential, 1 MHz to 10 GHz, and its density at 2.5 MHz in V/rtHz, from
 # python3 -m kohma.design --ota-noise (schematic OTA, IBIAS 10 uA)
 NOISE_FILE = "ota_noise.csv"
+NOISE_IBIAS_UA = 10.0
 NOISE_COLUMNS = ("corner", "integrator", "ibias_ua", "total_v", "density_v_per_rthz", "at_hz", "hand_v")
 
 
@@ -36,6 +37,9 @@ def read_ota_noise(folder=None):
     densities = {corner: {} for corner in CORNERS}
     for row in rows:
         corner, name = row["corner"], row["integrator"]
+        if row["ibias_ua"] != NOISE_IBIAS_UA:
+            raise results.ResultError(f"{NOISE_FILE}: {corner} {name} was run at IBIAS {row['ibias_ua']:g} uA, "
+                                      f"the budget takes {NOISE_IBIAS_UA:g} uA")
         if corner not in CORNERS or name not in INTEGRATORS:
             raise results.ResultError(f"{NOISE_FILE}: unknown corner or integrator {corner} {name}")
         if name in totals[corner]:
