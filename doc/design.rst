@@ -518,10 +518,10 @@ A2 and B2 read within 3 % of A1 and B1. The one-pole estimate is the plateau
 density times the square root of pi/2 times the closed-loop bandwidth, beta times
 the GBW moved into the integrator's load, and it agrees with the integration within
 2 %. At IBIAS 13 uA (``--ota-noise --ibias 13``, which leaves results/ alone) every
-figure rises by under 1 %, because the noise density falls
-as the bandwidth rises. The OTA's noise is as large as the kT/C noise of B1's
-branch (340 uV at ss_hot, from ``noise.ktc_noise()``). Referred to the OTA's input, the plateau is 15.7 nV/rtHz
-differential, about twice the input pair's own noise in voltage (four times in
+figure rises by under 1 %, because the noise density falls as the bandwidth rises.
+The OTA's noise is as large as the kT/C noise of B1's branch (340 uV at ss_hot,
+from ``noise.ktc_noise()``). Referred to the OTA's input, the plateau is
+15.7 nV/rtHz differential, about twice the input pair's own noise in voltage (four times in
 power, with gamma 2/3 and gm1 = 0.46 mS), so the folding sinks and the pmos sources
 add more than the input pair.
 
