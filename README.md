@@ -6,7 +6,7 @@ KOHMA (Kit Of Hv Matched Arrays) is a Tcl library of Magic layout generators for
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (Magic, batch), netlist (xschem, batch) and view from source into build/, and prints the design summary |
+| `make` | builds every layout (Magic, batch), netlist (xschem, batch) and finger-merged netlist from source into build/, and prints the design summary |
 | `make check` | builds, runs the tests (pytest, with the generators' tcltest suite run inside Magic), the merge check and `signoff run` on each configuration in signoff/ |
 | `make merged` | writes the finger-merged netlists of the cells in the Makefile's MERGED list into build/merged/ (also part of `make`) |
 | `make merge-check` | runs the OTA benches on Magic's netlists and on the merged ones (signoff/compare/) and compares them |
@@ -34,13 +34,14 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 
 | folder | contents |
 |---|---|
-| layout/lib, layout/cells, layout/check | generator package, one script a cell, layout checks |
+| layout/lib, layout/cells | generator package, one script a cell |
+| layout/build_cell.tcl | runs one cell script in batch Magic |
 | xschem | schematics, symbols, testbenches and the project's xschemrc |
 | python/kohma | design scripts, measurements and bench drivers |
+| results | measured figures that the design scripts read, each file written by the command named on its first line |
 | signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check |
 | tests | pytest and tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (planted bugs), misses.md |
 | doc | design notes and reports |
-| views | committed small views (LEF, Verilog-A) |
 | build | everything generated (ignored) |
 
 ## Documents
@@ -52,5 +53,5 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | doc/generators.rst | the layout generators, their parameters and ports, and the primitive sweep |
 | doc/trim_array.rst | one side of a resonator's trim branch |
 | doc/integrator.rst | the integrator and sampling-branch cells of resonator 1's B integrator, and their settling |
-| doc/simulation_budget.rst | measured simulation cost and the rules for the CI budget |
+| doc/simulation_budget.rst | measured simulation cost, device counts, the finger-merged extraction and the rules for the CI budget |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
