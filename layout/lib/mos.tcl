@@ -490,7 +490,8 @@ proc kohma::mirror_draw {parameters} {
 }
 
 # diff_pair: rows ABBA... and BAAB..., gate sides facing each other, gate
-# buses between them, drain and source buses outside, joined on both ends
+# buses between them, drain and source buses outside (DA, S, DB outward),
+# joined on both ends
 
 proc kohma::diff_pair_defaults {} {
     return {type "" w "" l "" fingers "" dummies 1}
@@ -540,10 +541,13 @@ proc kohma::diff_pair_draw {parameters} {
     set lower [kohma::flip_row $lower $sum]
 
     set shapes [concat [dict get $upper shapes] [dict get $lower shapes]]
+    # The source bus runs between the two drain buses and shields them
+    # from each other, because drain-to-drain coupling loads a folded
+    # cascode's folding nodes twice over in differential mode.
     set top_lines [kohma::bus_lines [expr {[kohma::strap_extent $upper top] + [kohma::rule bus_clearance]}] \
-        1 {S DA DB}]
+        1 {DA S DB}]
     set bottom_lines [kohma::bus_lines [expr {[kohma::strap_extent $lower bottom] - [kohma::rule bus_clearance]}] \
-        -1 {S DA DB}]
+        -1 {DA S DB}]
     lappend shapes {*}[kohma::strip_risers $upper $top_lines]
     lappend shapes {*}[kohma::strip_risers $lower $bottom_lines]
 
