@@ -189,10 +189,10 @@ kohma::trunk $middle 1.0 [list [list $input S] [list $tail DB]]
 kohma::trunk $track(in) 0.4 [list [list $input GA]] [list $top_edge]
 kohma::trunk [mirror $track(in)] 0.4 [list [list $input GB]] [list $top_edge]
 
-# The two halves of the folded cascode.  A DA bus lies between S and DB
-# and carries more capacitance, so FN, which has the input pair's DA,
-# takes the sinks' DB.  The nmos cascodes are joined drain for source to
-# put their end dummies on the output instead of the folding node.
+# The two halves of the folded cascode.  FN takes the input pair's DA and
+# the sinks' DB, which keeps the two folding nodes within a few fF of each
+# other.  The nmos cascodes are joined drain for source to put their end
+# dummies on the output instead of the folding node.
 foreach side {n p} device {A B} other {B A} {
     set fold [on_side $side $track(fold)]
     set fold_drop [on_side $side $track(fold_drop)]

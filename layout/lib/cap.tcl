@@ -24,6 +24,7 @@ namespace eval kohma {
         top_stub 124 \
         bus_width 60 \
         bus_pitch 120 \
+        top_gap 120 \
         bus_margin 100 \
         via 40 \
         column_gap 200]
@@ -236,6 +237,26 @@ proc kohma::cap_shielded_lines {nets order} {
     return $keys
 }
 
+# Offsets of lines or columns from the first, in order.  A top-plate line
+# gets a wider gap to its neighbours, because its capacitance to them
+# loads the integrator's summing node.
+proc kohma::cap_line_offsets {keys} {
+    set offsets {}
+    set offset 0
+    set previous ""
+    foreach key $keys {
+        if {$previous ne ""} {
+            incr offset [kohma::cap_rule bus_pitch]
+            if {[regexp {^T[0-9]+$} $key] || [regexp {^T[0-9]+$} $previous]} {
+                incr offset [kohma::cap_rule top_gap]
+            }
+        }
+        lappend offsets $offset
+        set previous $key
+    }
+    return $offsets
+}
+
 # Channel order of a shielded array.  A common top has the DUM bus lowest
 # and its bottom-plate buses above.  Per group, the top-plate buses go low
 # in the channel, next to the row below whose tops drop into it, and the
@@ -381,11 +402,12 @@ proc kohma::cap_array_draw {parameters} {
         set nets [lindex $channel_nets $channel]
         set start [expr {$channel > 0 ? $y + $via5_top + [kohma::cap_rule bus_margin] : $y}]
         set lines [dict create]
-        foreach net $nets index [kohma::range [llength $nets]] {
-            dict set lines $net [expr {$start + $index * $bus_pitch}]
+        set offsets [kohma::cap_line_offsets $nets]
+        foreach net $nets offset $offsets {
+            dict set lines $net [expr {$start + $offset}]
         }
         lappend buses $lines
-        set last [expr {$start + max(0, [llength $nets] - 1) * $bus_pitch}]
+        set last [expr {$start + [lindex [concat 0 $offsets] end]}]
         if {$channel == $rows} {
             set y [expr {max($last, $y + $tm1_top)}]
             break
@@ -527,7 +549,8 @@ proc kohma::cap_shielded_columns {nets buses reach right top_y} {
     set bus_pitch [kohma::cap_rule bus_pitch]
     set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
     set half_via [expr {[kohma::cap_rule via] / 2}]
-    set first [expr {-[kohma::cap_rule column_gap] - ([llength $nets] - 1) * $bus_pitch}]
+    set offsets [kohma::cap_line_offsets $nets]
+    set first [expr {-[kohma::cap_rule column_gap] - [lindex $offsets end]}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
     set shapes {}
@@ -554,8 +577,8 @@ proc kohma::cap_shielded_columns {nets buses reach right top_y} {
         lappend ends $ends_here
     }
 
-    foreach net $nets index [kohma::range [llength $nets]] {
-        set x [expr {$first + $index * $bus_pitch}]
+    foreach net $nets index [kohma::range [llength $nets]] offset $offsets {
+        set x [expr {$first + $offset}]
         set rect [list [expr {$x - $half_bus}] $bottom_y [expr {$x + $half_bus}] $top_edge]
         lappend shapes [list m3 {*}$rect]
         if {$net ne "DUM" || $index == [llength $nets] - 1} {
