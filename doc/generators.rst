@@ -130,6 +130,11 @@ lower row is joined to them at both ends (``DA`` on the left, ``DB`` on the
 right, ``S`` on both). The lower row has its gate tracks in the opposite order,
 so each device has one track near its fingers and one farther away.
 
+Outward from each row the buses are ``DA``, ``S`` and ``DB``, so the source bus
+shields the two drains from each other. With the drains side by side, the fixed
+sinks of the OTA coupled its two folding nodes by 23 fF, which counts twice in
+differential mode and cost several degrees of phase margin (doc/ota.rst).
+
 .. list-table::
    :header-rows: 1
 
@@ -236,6 +241,11 @@ runs the full width. On the left edge the Metal3 columns are ``T0``, a ``DUM``
 shield, ``B0``, a shield, ``T1`` and so on, with the ``DUM`` port last, and the
 shield columns join it through the ``DUM`` lines. With ``common bottom`` (the
 trim primitive) the buses are left in the plain port order without shields.
+A top-plate bus or column keeps 0.9 um to its neighbours instead of 0.3 um,
+because a top plate is a summing node in the integrators, where every fF of
+parasitic capacitance slows the settling. In the sampling branch of
+doc/integrator.rst this took the two top plates from 83 and 116 fF to 60 and
+67 fF.
 
 The placement rule works on the core grid, which is near square and odd in
 both directions when any group has an odd size. Every slot is paired with its
@@ -283,9 +293,9 @@ both plates tied to ``DUM`` (LVS drops them as shorted).
      - Metal3
      - both plates of every dummy unit, to be tied to a rail
 
-The ports are vertical lines 0.3 um wide on a 0.6 um pitch along the left
-edge, running the full height of the cell, in the order of the table with the
-shield columns between them. The netlist has one ``cap_cmim`` line per group with ``m`` set to its unit count,
+The ports are vertical lines 0.3 um wide on a 0.6 um pitch (1.2 um beside a
+top-plate column) along the left edge, running the full height of the cell, in
+the order of the table with the shield columns between them. The netlist has one ``cap_cmim`` line per group with ``m`` set to its unit count,
 top plate first. With 4.03 um units a unit is 25 fF, and with 1.145 um units
 (the trim array) it is 2.15 fF.
 

@@ -252,7 +252,7 @@ cm_overshoot_pct     largest of the four
 A measurement that finds no crossing, a transient that stops early or a missing
 response makes the deck print an ``ERROR`` line and leave ngspice with exit code 1
 before the affected figure is printed. The deck takes about 9 s on the schematic and
-about 100 s on an extracted cell.
+about 100 s on Magic's C extraction (see Verification for the RC extraction).
 
 The netlists are made from the repository's root with::
 
@@ -448,9 +448,9 @@ extraction (see the end of this section):
   two edge fingers out of 16. MB1 keeps its dummies, so the ratio of M10/M11 to MB1
   carries the edge effect of those two fingers. We expect it to be small at L = 3 um, but the
   extracted netlist holds no edge or stress parameters, so no bench shows it.
-* In a diff_pair the DA bus lies between S and DB and carries more capacitance. FN
-  therefore takes the input pair's DA and the fixed sinks' DB, and FP the other two.
-  M12/M13 keep DA on FN.
+* FN takes the input pair's DA and the fixed sinks' DB, and FP the other two.
+  M12/M13 keep DA on FN. With the diff_pair's source bus between its drain buses,
+  this leaves the two folding nodes within 0.3 fF of each other.
 * The nmos cascodes M8/M9 are joined drain for source. The generator's source bus,
   which carries the end dummies and four of the seven strips, goes to the output, and
   its drain bus to the folding node. LVS accepts the swap because the two terminals of
@@ -545,27 +545,52 @@ transistors, which are the 148 fingers of the 23 devices and 38 dummies whose dr
 gate and source share one net. The simulation budget of the modulator has to count
 these finger devices, not the 23 of the schematic.
 
-Both benches were run on the extracted cell with ``signoff sim signoff/modulator.toml
-BENCH --corner CORNER``. The loop bench takes about 100 to 115 s a corner and the
-open-loop bench about 5 s.
+The OTA is signed off on signoff's RC extraction (``parasitics = "rc"`` in
+``signoff/modulator.toml``), which has the same devices as Magic's C extraction and
+splits every net into pieces joined by its wire resistance (547 nodes in place of
+17). The figures below were made from the repository's root by::
+
+    signoff run signoff/modulator.toml
+
+which simulates both benches at every corner. ``signoff sim signoff/modulator.toml
+BENCH --corner CORNER`` prints the same figures for one bench and corner.
 
 ======================================= ===== ====== =======
-Figure, extracted                       tt    ss_hot ff_cold
+Figure, RC extraction                   tt    ss_hot ff_cold
 ======================================= ===== ====== =======
-phase_margin_min_deg (hold_nonext)      56.4  56.4   56.3
-pm_deg_hold_next                        81.1  81.0   81.2
-pm_deg_int_nonext                       79.9  79.8   80.0
-pm_deg_int_next                         86.8  86.7   86.8
-cm_overshoot_pct (hold_nonext)          2.36  2.32   2.21
-dc_gain_db                              69.3  68.8   69.5
-gbw_mhz                                 107.5 95.6   122.6
-phase_margin_deg (ota_tb)               79.0  78.9   79.2
+phase_margin_min_deg (hold_nonext)      58.9  59.1   58.6
+pm_deg_hold_next                        82.8  82.8   82.8
+pm_deg_int_nonext                       81.5  81.5   81.5
+pm_deg_int_next                         87.4  87.4   87.4
+cm_overshoot_pct (hold_nonext)          1.50  1.43   1.38
+dc_gain_db                              69.3  68.7   69.5
+gbw_mhz                                 109.8 97.8   125.0
+phase_margin_deg (ota_tb)               81.1  81.1   81.1
 ======================================= ===== ====== =======
 
 The other load cases give 0 % on the kick. Against the schematic, the layout keeps the
-gain, costs about 6 % of the unity-gain frequency and takes about 10 degrees of
-differential margin in hold_nonext, which leaves 1.3 to 1.4 degrees above the limit
-of 55 degrees.
+gain, costs about 4 % of the unity-gain frequency and takes about 7 degrees of
+differential margin in hold_nonext, which leaves 3.6 to 4.1 degrees above the limit
+of 55 degrees. The wire resistance accounts for about 1.1 degrees of that: with every
+resistor of the RC netlist set to 1 mohm, a scratch copy of the hold_nonext case gave
+60.0 degrees at tt and 59.8 at ff_cold.
+
+On this machine, with other jobs sharing it (load average 11 to 18 on 8 cores), the
+loop bench took 20 to 24 minutes a corner on the RC netlist and the open-loop bench
+11 to 13 s. The loop bench holds eight copies of the OTA, and nearly all of its time
+goes into the 30 ns transient, so it is given ``minutes = 30``.
+
+Before the diff_pair change below, the same run gave the following on RC, which
+missed the phase margin row at every corner:
+
+======================================= ===== ====== =======
+Figure, RC extraction, before           tt    ss_hot ff_cold
+======================================= ===== ====== =======
+phase_margin_min_deg (hold_nonext)      54.6  54.7   54.3
+======================================= ===== ====== =======
+
+On Magic's C extraction of that layout the margin was 56.3 to 56.4 degrees, with a
+common-mode kick of 2.21 to 2.36 % and the same DC gain.
 
 Folding-node capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -579,24 +604,32 @@ FN and FP gave back 14 degrees, the 39 fF between FN and FP alone 6.5 degrees, a
 the dummy devices on the two nodes 2.2 degrees. Nothing on CMB, CTA or CTB moved the
 margin by more than 0.3 degrees.
 
-================================== =========== ===========
-Wiring capacitance (fF), extracted first draw  final
-================================== =========== ===========
-FN, total                          118.9       90.6
-FP, total                          91.8        100.6
-between FN and FP                  39.1        36.8
-CMB                                37.2        37.2
-CTA / CTB                          41.5 / 37.6 41.5 / 37.6
-OUTP / OUTN                        30.1 / 29.7 32.3 / 31.9
-================================== =========== ===========
+================================== =========== =========== ===========
+Wiring capacitance (fF), extracted first draw  second      S shield
+================================== =========== =========== ===========
+FN, total                          118.9       90.6        81.8
+FP, total                          91.8        100.6       82.1
+between FN and FP                  39.1        36.8        5.7
+CMB                                37.2        37.2        37.3
+CTA / CTB                          41.5 / 37.6 41.5 / 37.6 40.7 / 41.2
+OUTP / OUTN                        30.1 / 29.7 32.3 / 31.9 32.3 / 31.9
+================================== =========== =========== ===========
 
 Most of this capacitance is inside the generator cells, not in the routing between
 them. A diff_pair runs its S, DA and DB buses side by side across the full width of
 the cell, once above and once below the rows, so DA and DB of the fixed sinks couple
 by 23 fF, those of the input pair by 8.4 fF and those of M12/M13 by 4.5 fF. The routing
-between cells adds about 7 fF to each folding node. The three choices above bring
-the margin to 56.3 to 56.4 degrees. Drawing the input pair without dummies as well
-gave another 0.7 degrees on the scratch bench, which we did not take, because the
-input pair sets the offset and its short fingers are the most sensitive to a missing
-neighbour. A larger step needs a generator change that keeps
-DA and DB apart, for example with the S bus between them.
+between cells adds about 7 fF to each folding node. The three choices above brought
+the margin to 56.3 to 56.4 degrees on the C extraction (the "second" column), but only
+54.3 to 54.7 on RC. Drawing the input pair without dummies as well gave another
+0.7 degrees on the scratch bench, which we did not take, because the input pair sets
+the offset and its short fingers are the most sensitive to a missing neighbour.
+
+The diff_pair generator now runs its buses DA, S, DB outward from each row, so the
+source bus (VSS for the fixed sinks, the tail for the input pair) lies between the two
+drains. The coupling between FN and FP fell from 36.8 to 5.7 fF (the "S shield"
+column, from ``signoff extract signoff/modulator.toml ota`` and a sum of the ``C``
+lines of each net pair). Coupling between the two folding nodes counts twice in
+differential mode, while the same capacitance to a quiet bus counts once, so the
+margin rose by about 4.3 degrees on RC at no cost in current or area. The cell keeps
+its size, because the buses only change places.
