@@ -46,6 +46,9 @@ N 700 10 730 10 {lab=OUTN}
 C {lab_pin.sym} 730 10 2 0 {name=l19 sig_type=std_logic lab=OUTN}
 T {branch crossed onto the summing nodes, so OUTP follows INP} -120 -220 0 0 0.4 0.4 {}
 T {supplies, bias, clocks and input} -760 -720 0 0 0.4 0.4 {}
+T {The clocks stop after the third transfer starts at 250 ns, which is held to the end.
+The output then settles fully, and its value at 490 ns (240 ns into the transfer)
+is the reference for the error 45 ns into it (295 ns).} -760 -860 0 0 0.3 0.3 {}
 C {vsource.sym} -700 -600 0 0 {name=Vdd value="\{vdd\}"}
 N -700 -630 -700 -660 {lab=AVDD}
 C {lab_pin.sym} -700 -660 3 0 {name=l20 sig_type=std_logic lab=AVDD}
@@ -86,17 +89,19 @@ N 0 -630 0 -660 {lab=PTB}
 C {lab_pin.sym} 0 -660 3 0 {name=l34 sig_type=std_logic lab=PTB}
 N 0 -570 0 -540 {lab=GND}
 C {lab_pin.sym} 0 -540 1 0 {name=l35 sig_type=std_logic lab=GND}
-C {vsource.sym} 100 -600 0 0 {name=Vinp value="pwl(0 1.65 96n 1.65 96.5n \{1.65+vfirst/2\} 196n \{1.65+vfirst/2\} 196.5n \{1.65+vsecond/2\})"}
+C {vsource.sym} 100 -600 0 0 {name=Vinp value="pwl(0 \{vcm\} 96n \{vcm\} 96.5n \{vcm+vfirst/2\} 196n \{vcm+vfirst/2\} 196.5n \{vcm+vsecond/2\})"}
 N 100 -630 100 -660 {lab=INP}
 C {lab_pin.sym} 100 -660 3 0 {name=l36 sig_type=std_logic lab=INP}
 N 100 -570 100 -540 {lab=GND}
 C {lab_pin.sym} 100 -540 1 0 {name=l37 sig_type=std_logic lab=GND}
-C {vsource.sym} 200 -600 0 0 {name=Vinn value="pwl(0 1.65 96n 1.65 96.5n \{1.65-vfirst/2\} 196n \{1.65-vfirst/2\} 196.5n \{1.65-vsecond/2\})"}
+C {vsource.sym} 200 -600 0 0 {name=Vinn value="pwl(0 \{vcm\} 96n \{vcm\} 96.5n \{vcm-vfirst/2\} 196n \{vcm-vfirst/2\} 196.5n \{vcm-vsecond/2\})"}
 N 200 -630 200 -660 {lab=INN}
 C {lab_pin.sym} 200 -660 3 0 {name=l38 sig_type=std_logic lab=INN}
 N 200 -570 200 -540 {lab=GND}
 C {lab_pin.sym} 200 -540 1 0 {name=l39 sig_type=std_logic lab=GND}
-T {summing-node wiring} 400 300 0 0 0.4 0.4 {}
+T {summing-node wiring between cells} 400 300 0 0 0.4 0.4 {}
+T {stands in for the routing and the other branches on each summing node
+of the resonator; the wiring inside the cells is in their extraction} 380 230 0 0 0.25 0.25 {}
 C {capa.sym} 450 420 0 0 {name=Cwp m=1 value=\{cwire\}}
 N 450 390 450 360 {lab=SUMP}
 C {lab_pin.sym} 450 360 3 0 {name=l40 sig_type=std_logic lab=SUMP}
@@ -228,17 +233,17 @@ C {lab_pin.sym} 1780 480 1 0 {name=l75 sig_type=std_logic lab=VCM}
 C {code_shown.sym} -760 200 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param vdd=3.3 vcm=1.65 ibias=10u vfirst=-0.5 vsecond=0.5 cload=0.5p cwire=40f
 .option method=gear
 .control
 set num_threads=1
-tran 0.02n 1160n 0 0.05n
+tran 0.02n 500n 0 0.05n
 let vo = v(outp) - v(outn)
 meas tran start find vo at=249n
 meas tran window find vo at=295n
-meas tran final find vo at=1150n
+meas tran final find vo at=490n
 let settling_error_pct = 100 * abs(window - final) / abs(final - start)
-echo output_step_v = $&start to $&final
-print settling_error_pct
+let output_start_v = start
+let output_final_v = final
+print output_start_v output_final_v settling_error_pct
 .endc"}
