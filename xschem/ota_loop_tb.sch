@@ -43,7 +43,7 @@ C {lab_pin.sym} 240 -10 0 1 {name=l15 sig_type=std_logic lab=OUTP_INT_NEXT}
 N 200 10 240 10 {lab=OUTN_INT_NEXT}
 C {lab_pin.sym} 240 10 0 1 {name=l16 sig_type=std_logic lab=OUTN_INT_NEXT}
 T {open loop, int_next} -20 -200 0 0 0.4 0.4 {}
-C {isource.sym} 0 300 0 0 {name=Ibias_ol_int_next value=10u}
+C {isource.sym} 0 300 0 0 {name=Ibias_ol_int_next value=\{ibias\}}
 N 0 270 0 240 {lab=GND}
 N 0 330 0 360 {lab=IBIAS_INT_NEXT}
 C {gnd.sym} 0 240 0 0 {name=l17 lab=GND}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 2640 -10 0 1 {name=l49 sig_type=std_logic lab=OUTP_INT_NONEXT}
 N 2600 10 2640 10 {lab=OUTN_INT_NONEXT}
 C {lab_pin.sym} 2640 10 0 1 {name=l50 sig_type=std_logic lab=OUTN_INT_NONEXT}
 T {open loop, int_nonext} 2380 -200 0 0 0.4 0.4 {}
-C {isource.sym} 2400 300 0 0 {name=Ibias_ol_int_nonext value=10u}
+C {isource.sym} 2400 300 0 0 {name=Ibias_ol_int_nonext value=\{ibias\}}
 N 2400 270 2400 240 {lab=GND}
 N 2400 330 2400 360 {lab=IBIAS_INT_NONEXT}
 C {gnd.sym} 2400 240 0 0 {name=l51 lab=GND}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 5040 -10 0 1 {name=l79 sig_type=std_logic lab=OUTP_HOLD_NEXT}
 N 5000 10 5040 10 {lab=OUTN_HOLD_NEXT}
 C {lab_pin.sym} 5040 10 0 1 {name=l80 sig_type=std_logic lab=OUTN_HOLD_NEXT}
 T {open loop, hold_next} 4780 -200 0 0 0.4 0.4 {}
-C {isource.sym} 4800 300 0 0 {name=Ibias_ol_hold_next value=10u}
+C {isource.sym} 4800 300 0 0 {name=Ibias_ol_hold_next value=\{ibias\}}
 N 4800 270 4800 240 {lab=GND}
 N 4800 330 4800 360 {lab=IBIAS_HOLD_NEXT}
 C {gnd.sym} 4800 240 0 0 {name=l81 lab=GND}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 7440 -10 0 1 {name=l113 sig_type=std_logic lab=OUTP_HOLD_NONEXT}
 N 7400 10 7440 10 {lab=OUTN_HOLD_NONEXT}
 C {lab_pin.sym} 7440 10 0 1 {name=l114 sig_type=std_logic lab=OUTN_HOLD_NONEXT}
 T {open loop, hold_nonext} 7180 -200 0 0 0.4 0.4 {}
-C {isource.sym} 7200 300 0 0 {name=Ibias_ol_hold_nonext value=10u}
+C {isource.sym} 7200 300 0 0 {name=Ibias_ol_hold_nonext value=\{ibias\}}
 N 7200 270 7200 240 {lab=GND}
 N 7200 330 7200 360 {lab=IBIAS_HOLD_NONEXT}
 C {gnd.sym} 7200 240 0 0 {name=l115 lab=GND}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 240 1190 0 1 {name=l143 sig_type=std_logic lab=KOUTP_INT_NEXT}
 N 200 1210 240 1210 {lab=KOUTN_INT_NEXT}
 C {lab_pin.sym} 240 1210 0 1 {name=l144 sig_type=std_logic lab=KOUTN_INT_NEXT}
 T {closed loop with kick, int_next} -20 1000 0 0 0.4 0.4 {}
-C {isource.sym} 0 1500 0 0 {name=Ibias_cl_int_next value=10u}
+C {isource.sym} 0 1500 0 0 {name=Ibias_cl_int_next value=\{ibias\}}
 N 0 1470 0 1440 {lab=GND}
 N 0 1530 0 1560 {lab=KIBIAS_INT_NEXT}
 C {gnd.sym} 0 1440 0 0 {name=l145 lab=GND}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 2640 1190 0 1 {name=l173 sig_type=std_logic lab=KOUTP_INT_NONEXT
 N 2600 1210 2640 1210 {lab=KOUTN_INT_NONEXT}
 C {lab_pin.sym} 2640 1210 0 1 {name=l174 sig_type=std_logic lab=KOUTN_INT_NONEXT}
 T {closed loop with kick, int_nonext} 2380 1000 0 0 0.4 0.4 {}
-C {isource.sym} 2400 1500 0 0 {name=Ibias_cl_int_nonext value=10u}
+C {isource.sym} 2400 1500 0 0 {name=Ibias_cl_int_nonext value=\{ibias\}}
 N 2400 1470 2400 1440 {lab=GND}
 N 2400 1530 2400 1560 {lab=KIBIAS_INT_NONEXT}
 C {gnd.sym} 2400 1440 0 0 {name=l175 lab=GND}
@@ -491,7 +491,7 @@ C {lab_pin.sym} 5040 1190 0 1 {name=l199 sig_type=std_logic lab=KOUTP_HOLD_NEXT}
 N 5000 1210 5040 1210 {lab=KOUTN_HOLD_NEXT}
 C {lab_pin.sym} 5040 1210 0 1 {name=l200 sig_type=std_logic lab=KOUTN_HOLD_NEXT}
 T {closed loop with kick, hold_next} 4780 1000 0 0 0.4 0.4 {}
-C {isource.sym} 4800 1500 0 0 {name=Ibias_cl_hold_next value=10u}
+C {isource.sym} 4800 1500 0 0 {name=Ibias_cl_hold_next value=\{ibias\}}
 N 4800 1470 4800 1440 {lab=GND}
 N 4800 1530 4800 1560 {lab=KIBIAS_HOLD_NEXT}
 C {gnd.sym} 4800 1440 0 0 {name=l201 lab=GND}
@@ -564,7 +564,7 @@ C {lab_pin.sym} 7440 1190 0 1 {name=l229 sig_type=std_logic lab=KOUTP_HOLD_NONEX
 N 7400 1210 7440 1210 {lab=KOUTN_HOLD_NONEXT}
 C {lab_pin.sym} 7440 1210 0 1 {name=l230 sig_type=std_logic lab=KOUTN_HOLD_NONEXT}
 T {closed loop with kick, hold_nonext} 7180 1000 0 0 0.4 0.4 {}
-C {isource.sym} 7200 1500 0 0 {name=Ibias_cl_hold_nonext value=10u}
+C {isource.sym} 7200 1500 0 0 {name=Ibias_cl_hold_nonext value=\{ibias\}}
 N 7200 1470 7200 1440 {lab=GND}
 N 7200 1530 7200 1560 {lab=KIBIAS_HOLD_NONEXT}
 C {gnd.sym} 7200 1440 0 0 {name=l231 lab=GND}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 7950 1640 0 1 {name=l247 sig_type=std_logic lab=KINP_HOLD_NONEXT
 C {lab_pin.sym} 7950 1760 0 1 {name=l248 sig_type=std_logic lab=VCM}
 C {code_shown.sym} 9800 -400 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
-.param vdd=3.3
+.param vdd=3.3 ibias=10.25u
 .param cnext=0.5p cfb=0.25p csum_int=0.61p csum_hold=0.11p cin=0.07p ikick=10u
 .control
 ac dec 40 1k 10G

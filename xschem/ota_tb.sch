@@ -31,7 +31,7 @@ N -550 -330 -550 -360 {lab=VCM}
 N -550 -270 -550 -240 {lab=GND}
 C {lab_pin.sym} -550 -360 0 1 {name=l11 sig_type=std_logic lab=VCM}
 C {gnd.sym} -550 -240 0 0 {name=l12 lab=GND}
-C {isource.sym} -400 -300 0 0 {name=Ibias value=10u}
+C {isource.sym} -400 -300 0 0 {name=Ibias value=\{ibias\}}
 N -400 -330 -400 -360 {lab=GND}
 N -400 -270 -400 -240 {lab=IBIAS}
 C {gnd.sym} -400 -360 0 0 {name=l13 lab=GND}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1500 -310 0 1 {name=l45 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1500 -190 0 1 {name=l46 sig_type=std_logic lab=VCM}
 C {code_shown.sym} 350 100 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
-.param vdd=3.3 vdiff=0
+.param vdd=3.3 vdiff=0 ibias=10.25u
 .param cnext=0.5p cfb=0.25p csum=0.61p
 .control
 ac dec 40 1 10G
