@@ -62,7 +62,7 @@ Port  Direction Function
 AVDD  supply    3.3 V analog supply
 VSS   supply    ground, substrate and the dummy capacitor units
 VCM   input     common-mode reference, 1.65 V
-IBIAS input     OTA bias, 10 uA pushed into the pin
+IBIAS input     OTA bias, 10.25 uA pushed into the pin
 SUMP  inout     summing node at the OTA's INP
 SUMN  inout     summing node at the OTA's INN
 OUTP  output    positive output, feedback capacitor to SUMN
@@ -113,9 +113,9 @@ switches.
 Floorplan
 ---------
 
-``integrator_b`` is 118 um x 129.5 um. The ota cell is placed as a subcell with
+``integrator_b`` is 120 um x 129.5 um. The ota cell is placed as a subcell with
 4 um channels on its left, on its right and above it. The feedback array (cap_array
-with groups 10 and 10 and one ring of dummy units, 45 um x 61.5 um) sits at the top
+with groups 10 and 10 and one ring of dummy units, 47 um x 69 um) sits at the top
 right, level with the top of the OTA. OUTP leaves the OTA on Metal5 into the right
 channel and reaches the array's B0 column on Metal2. OUTN goes up the left channel
 on Metal4 and across the top channel on Metal2. The OTA's input tracks go on up through the
@@ -134,8 +134,8 @@ OUTP      Metal4 bottom, right channel
 OUTN      Metal5 left
 ========= ====== ===========================
 
-``branch_b`` is 61.5 um x 84 um. The sampling array (groups 16 and 16, 50.5 um x
-84 um) is on the right, and the eight switch cells are stacked in one column on
+``branch_b`` is 63.5 um x 94.5 um. The sampling array (groups 16 and 16, 52.5 um x
+94.5 um) is on the right, and the eight switch cells are stacked in one column on
 its left, from the bottom: the two summing-node switches, the two top-plate VCM
 switches, the two bottom-plate VCM switches and the two transmission gates. Each
 switch's plate side runs on Metal2 to its capacitor column. Seven Metal4 trunks
@@ -157,9 +157,10 @@ Settling
 ``xschem/integrator_settling_tb.sch`` is a branch_b feeding an integrator_b. Each
 output drives the next stage's 0.5 pF sampling capacitor through an 8 um
 transmission gate during PT, and that capacitor is reset to VCM during PS. Each
-summing node carries 40 fF of wiring, as in design.py's settling runs, and a
-1 Gohm resistor to VCM for the operating point. The clocks and inputs are ideal
-sources:
+summing node carries 40 fF (``cwire``) and a 1 Gohm resistor to VCM for the
+operating point. The cells' own wiring is in their extraction, so the 40 fF stands
+in for what the resonator adds between the cells: the routing to the other branches
+and their switches. The clocks and inputs are ideal sources:
 
 ======== ========= ============ ===================================================
 Signal   Rises     Falls        Notes
@@ -170,28 +171,100 @@ PT       50 ns     95 ns        the third transfer, from 250 ns, is held to the 
 PSB, PTB                        complements of PS and PT
 ======== ========= ============ ===================================================
 
-Edges take 0.5 ns. The differential input is 0 in the first clock, ``vfirst``
-(-0.5 V) in the second and ``vsecond`` (+0.5 V) in the third, a 1 V step. The
-second transfer takes the output to about -0.8 V, and the third one brings it back
-to 0. The deck prints the error of the differential output 45 ns into the third
-transfer (295 ns) against its value 900 ns into it, as a fraction of the output's
-move in that transfer::
+Edges take 0.5 ns. The differential input sits at ``vcm``, and steps by ``vfirst``
+(-0.5 V) in the second clock and by ``vsecond`` (+0.5 V) in the third, a 1 V step.
+The second transfer takes the output to about -0.8 V, and the third one brings it
+back to 0. The clocks stop once the third transfer has started, because the
+transfer is held so that the output settles fully. The deck prints the error of the
+differential output 45 ns into the third transfer (295 ns) against its value at
+490 ns, as a fraction of the output's move in that transfer::
 
-    settling_error_pct = 1.868801e-02
+    output_start_v = -8.145925e-01
+    output_final_v = -1.261120e-02
+    settling_error_pct = 9.398349e-02
 
-The netlist is written with::
+The reference was taken at 1150 ns before. On the extracted cells at IBIAS 10 uA,
+the value at 490 ns differs from the one at 1150 ns by 0.002 % of the step at tt
+and by less than 0.0001 % at ss_hot, so the transient now ends at 500 ns and costs
+less than half as much.
 
-    xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-        -o build/xschem -N integrator_settling_tb.spice xschem/integrator_settling_tb.sch
+Sign-off
+~~~~~~~~
 
-and run with ``ngspice -b`` beside the kit's ``.spiceinit`` (about 20 s on the
-schematic and 150 s on the extracted cells). The deck is set up for tt. For ss_hot
-its three corner lines were changed to ``.lib cornerMOShv.lib mos_ss``,
-``.lib cornerCAP.lib cap_wcs`` and ``.temp 85``, and for 13 uA the ``ibias``
-parameter was set to 13u. For the extracted runs the subcircuits of branch_b,
-integrator_b and ota were cut from the deck and ``build/extracted/branch_b.spice``
-and ``build/extracted/integrator_b.spice``, written by ``signoff extract``, were
-included instead.
+The deck is the ``integrator_settling`` bench of ``signoff/modulator.toml``, and the
+row ``integrator_settling`` (at most 0.1 %, cell integrator_b) holds it at tt, ss_hot
+and ff_cold. integrator_b, branch_b and the ota cell inside integrator_b are signed
+off on signoff's RC extraction (``parasitics = "rc"``). signoff replaces the deck's
+model lines and subcircuits with its own, and sets the temperature, so the deck
+carries no ``.temp`` line (a deck with one fails the row at ss_hot and ff_cold).
+At ff_cold the operating point of the RC netlists found no solution with ngspice's
+default gmin, so the deck sets ``gmin=1e-15``, which moved the figure at ss_hot by
+less than 0.1 % of itself.
+
+=========================== ======== ======== ========
+Figure, RC extraction       tt       ss_hot   ff_cold
+=========================== ======== ======== ========
+settling_error_pct          0.033    0.094    0.0069
+=========================== ======== ======== ========
+
+These were made from the repository's root by ``signoff run
+signoff/modulator.toml``, with IBIAS at 10.25 uA. The bench took about 8 minutes (471 to
+486 s) a corner on a machine shared with other jobs (load average 11 to 16 on 8
+cores), against about 24 minutes with the old 1160 ns transient.
+``signoff sim signoff/modulator.toml integrator_settling --corner ss_hot`` prints one
+corner.
+
+Summing-node capacitance and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted cells the settling is set by the capacitance on the summing side,
+which lowers the feedback factor. cap_array now keeps 0.9 um between a top-plate bus
+or column and its neighbours (0.3 um before), which made branch_b 63.5 um x 94.5 um
+and integrator_b 120 um x 129.5 um. The capacitances below are sums of the ``C``
+lines of each net in ``build/extracted/NAME.spice``, written by ``signoff extract
+signoff/modulator.toml integrator_b branch_b``:
+
+===================== ============ ============ ============
+Net                   shields only 0.9 um gaps  1.5 um gaps
+===================== ============ ============ ============
+branch TOPP           83.5 fF      59.8 fF      56.7 fF
+branch TOPN           116.4 fF     67.0 fF      59.7 fF
+integrator SUMP       100.1 fF     66.6 fF      61.4 fF
+integrator SUMN       78.6 fF      62.4 fF      60.2 fF
+===================== ============ ============ ============
+
+The error at ss_hot was then measured against IBIAS with scratch copies of the deck:
+the branch_b, integrator_b and ota subcircuits were cut and the RC netlists from
+``signoff extract`` included, the corner set to ``mos_ss``, ``cap_wcs`` and 85 C, and
+the deck run with ``ngspice -b`` beside the kit's ``.spiceinit``. These runs took the
+reference at 480 ns, except the first one at 10 uA, which ran to 1160 ns as the
+deck did then (0.048 % at tt).
+
+=========== ============ ============ ============
+IBIAS (uA)  shields only 0.9 um gaps  1.5 um gaps
+=========== ============ ============ ============
+10          0.138 %      0.103 %      0.107 %
+10.25       not run      0.094 %      not run
+10.5        0.116 %      0.086 %      not run
+11          0.098 %      not run      not run
+11.5        0.082 %      not run      not run
+12          0.070 %      not run      not run
+=========== ============ ============ ============
+
+The "shields only" column already has the OTA with its folding nodes shielded
+(doc/ota.rst). The 0.9 um gaps bring the error at 10 uA close to the target, and we
+keep them. Wider gaps took off another 9 fF a side, but the error grew, and the
+branch grew by 11 um in height, so we did not take them. We did not find why the
+wider gaps settle slower. The least bias that meets the row with the 0.9 um gaps is
+10.25 uA, which is 2.5 % more current in every OTA (about 261 uA instead of 255 uA
+at tt on the RC netlist). At 10.5 uA the error would be 0.086 %, for 267 uA.
+
+Earlier figures
+~~~~~~~~~~~~~~~
+
+Before the bench was signed off, it was run by hand on Magic's C extraction with the
+reference at 1150 ns, with the corner lines edited for ss_hot and the ``ibias``
+parameter set for 13 uA:
 
 ======================== ======= =========== ========== =========== ===========
 Run                      Corner  IBIAS (uA)  Schematic  Extracted,  Extracted
@@ -231,12 +304,12 @@ integrator SUMP, SUMN    23.6 fF       12.8 fF       16.0 fF       5.3 fF
 
 The wrong-sign paths are gone, but the total on each summing node fell much
 less, because the shields turn the old cross-coupling into capacitance to
-``DUM`` (VSS). A branch top plate now carries 83 fF (TOPP) and 116 fF (TOPN),
-against 106 fF and 153 fF before, and the integrator's summing nodes carry
+``DUM`` (VSS). A branch top plate then carried 83 fF (TOPP) and 116 fF (TOPN),
+against 106 fF and 153 fF before, and the integrator's summing nodes carried
 100 fF (SUMP) and 79 fF (SUMN), against 119 fF and 90 fF. TOPN's 86 fF to
-``DUM`` in the array is the largest single term. We expect most of it to come
-from the Metal4 top-plate buses, each between two grounded lines 0.3 um away,
-so wider gaps around those buses are the next thing to try. The other 11 fF
+``DUM`` in the array was the largest single term. Most of it came from the
+top-plate buses and columns, each between two grounded lines 0.3 um away, which
+is why they now keep 0.9 um (see above). The other 11 fF
 between SUMP and SUMN in the integrator lies outside the array, in the OTA and
 its input tracks. With IBIAS at 13 uA the extracted cells meet 0.1 % at
 ss_hot (0.058 %).

@@ -97,6 +97,14 @@ pushed into IBIAS is not part of the AVDD figure. Note that the IBIAS node now c
 the gates of M10/M11 (about 0.6 pF), so the 10 uA takes about 60 ns to charge it at
 power-up.
 
+The cell was sized at 10 uA, and the currents on this page are given at 10 uA. The
+bias is now 10.25 uA, which every bench uses (the ``ibias`` parameter), because the
+integrator did not settle to 0.1 % in its window at ss_hot on the RC extraction with
+10 uA (doc/integrator.rst). Every current scales with it. At 10.25 uA one OTA draws
+260.9, 259.9 and 262.1 uA at tt, ss_hot and ff_cold on the RC netlist (254.7, 253.6
+and 255.9 uA at 10 uA), from an ``op`` of the extracted cell with its outputs tied
+back to its inputs through 1 Gohm.
+
 Why these sizes
 ~~~~~~~~~~~~~~~
 
@@ -135,7 +143,7 @@ OUTP  output    positive output
 OUTN  output    negative output
 VCM   input     common-mode reference (1.65 V), also the cascode gate bias;
                 source impedance at most 2 kohm
-IBIAS input     bias current, 10 uA pushed into the pin
+IBIAS input     bias current, 10.25 uA pushed into the pin
 ===== ========= ===========================================================
 
 Devices
@@ -271,7 +279,8 @@ models and temperature.
 Results
 -------
 
-All figures in this table are from the schematic, made from the repository's root.
+All figures in this table are from the schematic at IBIAS 10 uA, made from the
+repository's root before the bias was raised.
 The ``ota`` and ``ota_loop`` rows were made by ``signoff sim signoff/modulator.toml
 BENCH --schematic --corner CORNER``, with ``--at vdiff=1,-1`` added for the swing row
 (both signs give the same figures).
@@ -556,32 +565,37 @@ which simulates both benches at every corner. ``signoff sim signoff/modulator.to
 BENCH --corner CORNER`` prints the same figures for one bench and corner.
 
 ======================================= ===== ====== =======
-Figure, RC extraction                   tt    ss_hot ff_cold
+Figure, RC extraction, IBIAS 10.25 uA   tt    ss_hot ff_cold
 ======================================= ===== ====== =======
-phase_margin_min_deg (hold_nonext)      58.9  59.1   58.6
+phase_margin_min_deg (hold_nonext)      58.9  59.1   58.5
 pm_deg_hold_next                        82.8  82.8   82.8
 pm_deg_int_nonext                       81.5  81.5   81.5
 pm_deg_int_next                         87.4  87.4   87.4
-cm_overshoot_pct (hold_nonext)          1.50  1.43   1.38
-dc_gain_db                              69.3  68.7   69.5
-gbw_mhz                                 109.8 97.8   125.0
+cm_overshoot_pct (hold_nonext)          1.50  1.42   1.38
+dc_gain_db                              69.3  68.7   69.4
+gbw_mhz                                 111.4 99.2   126.8
 phase_margin_deg (ota_tb)               81.1  81.1   81.1
 ======================================= ===== ====== =======
 
-The other load cases give 0 % on the kick. Against the schematic, the layout keeps the
-gain, costs about 4 % of the unity-gain frequency and takes about 7 degrees of
-differential margin in hold_nonext, which leaves 3.6 to 4.1 degrees above the limit
+At 10 uA the same run gave 58.6 to 59.1 degrees, a kick of 1.38 to 1.50 %, 68.7 to
+69.5 dB and 97.8 to 125.0 MHz.
+
+The other load cases give 0 % on the kick. Against the schematic at 10 uA, the layout
+keeps the gain, costs about 4 % of the unity-gain frequency and takes about 7 degrees
+of differential margin in hold_nonext, which leaves 3.5 to 4.0 degrees above the limit
 of 55 degrees. The wire resistance accounts for about 1.1 degrees of that: with every
 resistor of the RC netlist set to 1 mohm, a scratch copy of the hold_nonext case gave
 60.0 degrees at tt and 59.8 at ff_cold.
 
-On this machine, with other jobs sharing it (load average 11 to 18 on 8 cores), the
-loop bench took 20 to 24 minutes a corner on the RC netlist and the open-loop bench
-11 to 13 s. The loop bench holds eight copies of the OTA, and nearly all of its time
+On this machine, with other jobs sharing it, the loop bench took 10 to 13 minutes a
+corner on the RC netlist at a load average of 10 to 16 on 8 cores, and up to 24
+minutes when it was busier. The open-loop bench took 8 to 14 s. The loop bench holds eight copies of the OTA, and nearly all of its time
 goes into the 30 ns transient, so it is given ``minutes = 30``.
 
-Before the diff_pair change below, the same run gave the following on RC, which
-missed the phase margin row at every corner:
+Before the diff_pair change below, the loop bench on RC timed out in its transient
+at the old limit of 10 minutes, after printing 54.55 degrees for hold_nonext at tt.
+A scratch copy of the bench with only the hold_nonext case (AC only, about 10 s a
+corner) on the same netlist gave the margin at every corner, which missed the row:
 
 ======================================= ===== ====== =======
 Figure, RC extraction, before           tt    ss_hot ff_cold
