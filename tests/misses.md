@@ -5,12 +5,13 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | case | where | what fails | figure |
 |---|---|---|---|
 | test_settling_model_follows_ngspice_within_a_third_at_ss_hot | tests/test_settling.py (xfail, strict) | the settling model of python/kohma/settling.py against ngspice integrator runs at ss_hot | on the OTA after review C1: B1 with 100 ohm switches reads 0.039 % against 0.026 % measured, the OTA bench integrator with 100 ohm switches 0.206 % against 0.122 %, and B1 at IBIAS 13 uA 0.021 % against 0.039 %; with resonator 1 scaled, B1 at IBIAS 13 uA 0.035 % against 0.059 % and at 14 uA 0.022 % against 0.043 % |
-| B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 95.6 MHz against a 103.7 MHz target; the resize belongs to the integrator issue; with resonator 1 scaled by 1.315 (step 1.785 V) B1 at IBIAS 10 uA reads 0.175 %, and the chosen 13 uA gives 0.059 % |
-| ota_loop phase margin on the extracted OTA | signoff sim signoff/modulator.toml ota_loop | met, with little margin: the folding nodes' coupling inside the diff_pair cells (DA and DB buses side by side) costs about 6 degrees | 56.3 to 56.4 degrees against at least 55 |
+| B1 integrator settling at ss_hot | python3 -m kohma.design --settling, schematic OTA | the error at the end of the 45 ns window is above the 0.1 % target | 0.116 %; the extracted GBW at ss_hot is 99.2 MHz on RC at IBIAS 10.25 uA (95.6 MHz on C at 10 uA) against a 103.7 MHz target; the resize belongs to the integrator issue; with resonator 1 scaled by 1.315 (step 1.785 V) B1 at IBIAS 10 uA reads 0.175 %, and the chosen 13 uA gives 0.059 % |
 | ota_loop bench, input capacitance stand-in | xschem/ota_loop_tb.sch | the bench's summing-node capacitor assumes a 0.07 pF OTA input, where the OTA's input measures 75 to 83 fF | not yet corrected |
 | test_sqnr_and_peaks_over_2048_clocks | tests/test_scloop.py (xfail, strict) | after about 77 clocks the ngspice and model bitstreams part, so the SQNR difference is a draw with about 1.7 dB spread (review C3); with resonator 1 scaled by 1.315 the draw lands just past the 1 dB tolerance; the bit-exact start over 40 clocks is the decisive test | -1.07 dB (80.84 against 81.91 dB); peaks within 4.7 % |
 | trim_array middle node after extraction | trim_array bench (signoff sim signoff/modulator.toml trim_array) on the extracted cell, doc/trim_array.rst | the steps are now even and the mean on design at three corners, since Cser has its own array and TOP no longer couples to the bit plates; MID still carries 18.2 fF to VSS against the 1 fF design guidance, and it is that capacitance which offsets the TopMetal1-to-plate coupling (about 12 % on every unit and on Cser); group 3 picks up 0.29 fF a unit from MID against 0.27 fF elsewhere | mean step 1.003 to 1.005 of design, steps 0.928 to 1.116 of the mean (tt, ss_hot, ff_cold); first layout: 1.311 fF mean (1.22 of design), steps 0.196 to 2.08 of the mean |
 | cap_array bus coupling in general | layout/lib/cap.tcl | the same plate buses add coupling between groups of any array, which the cap_ratio row on cap_array_ref will see; not measured yet | none |
-| integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; with cap_array's shielded buses the summing side still carries 79 to 116 fF against the 40 fF the schematic bench assumes | 0.148 % at IBIAS 10 uA (tt 0.051 %); 0.058 % at IBIAS 13 uA |
 | OTA swing under mismatch | python3 -m kohma.swing --samples 40 (doc/ota.rst, Linear swing) | resonator 1 is scaled to the swing without mismatch less twice three sigma of the output common-mode offset (1.315 V), but the swing itself falls by about five times the common-mode offset, because that offset uses up the CMFB's 20 uA of range; mean less three sigma over 40 seeds is below the scale at every corner, and below the old 1 V at ff_cold and tt | ff_cold 0.777 V, tt 0.868 V, ss_hot 0.924 V; least sample 0.956 V at ff_cold |
 | noise-limited SNR at -6 dBFS | python3 -m kohma.design (doc/design.rst, Noise) | kT/C and OTA noise together miss the 68 dB target at every corner; the OTA's own noise is about equal to the kT/C noise of its branches | ss_hot 63.5 dB, 4.5 dB short; resonator 1's capacitors and OTA current x 2.85 would close it at 2.61 mA of AVDD |
+| wider top-plate gaps in cap_array settle slower | scratch copies of xschem/integrator_settling_tb.sch on RC netlists of integrator_b and branch_b at ss_hot (doc/integrator.rst) | with 1.5 um gaps instead of 0.9 um the summing side loses another 9 fF a side, yet the error at 45 ns rises; the cause is not found, so the capacitance sums alone do not predict the settling | 0.107 % against 0.103 % at IBIAS 10 uA |
+| integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the real routing and the other branches on the summing node are not drawn yet, and the row has 6 % margin at ss_hot | 0.094 % at IBIAS 10.25 uA (0.103 % at 10 uA) |
+| RC bench time-outs | signoff/modulator.toml, ota_loop and integrator_settling | on a machine shared with other jobs the RC loop bench took 20 to 24 minutes a corner against its 30-minute limit, and a time-out fails the rows | see doc/ota.rst and doc/integrator.rst |
