@@ -1,7 +1,7 @@
 # pmos array in its own n-well and ntap ring, ringed by a ptap guard ring
 set core prim_ring_pmos_core
 set parameters {type pmos w 1.0 l 0.5 pattern DABBAD}
-kohma::make mos_array $core $parameters
+kohma::make $core mos_array $parameters
 kohma::save_cell $core build/mag
 
 cellname create prim_ring_pmos

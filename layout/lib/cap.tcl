@@ -7,47 +7,20 @@
 # plates and the dummies drop.  Except with a common bottom, the buses of
 # different nets are kept apart by grounded DUM lines.
 
-namespace eval kohma {
-    # MIM.a with MIM.f: the side of a square unit
-    variable mim_min 1.145
-
-    # internal units (5 nm)
-    variable cap_rules [dict create \
-        m5_enclosure 120 \
-        m5_space 60 \
-        tm1_width 328 \
-        tm1_space 328 \
-        tm1_via_enclosure 84 \
-        mimcc_to_via5 240 \
-        via5 124 \
-        bottom_stub 80 \
-        top_stub 124 \
-        bus_width 60 \
-        bus_pitch 120 \
-        top_gap 120 \
-        bus_margin 100 \
-        via 40 \
-        column_gap 200]
-}
-
-proc kohma::cap_rule {name} {
-    variable cap_rules
-    return [dict get $cap_rules $name]
-}
-
 proc kohma::cap_array_defaults {} {
     return {unit "" groups "" dummies 1 common ""}
 }
 
 proc kohma::cap_array_check {parameters} {
-    variable mim_min
     set parameters [kohma::merge_parameters cap_array [kohma::cap_array_defaults] \
         $parameters {unit groups dummies}]
     dict with parameters {
         kohma::check_number cap_array unit $unit
-        if {$unit < $mim_min - 1e-9} {
+        set minimum [kohma::rule_um mim_min]
+        if {$unit < $minimum - 1e-9} {
             kohma::fail cap_array "unit $unit um is below the MIM minimum of\
-                $mim_min um (MIM.a width 1.14 um, MIM.f area 1.30 um2)"
+                $minimum um (MIM.a width [kohma::rule_um MIM.a] um,\
+                MIM.f area [kohma::rule_um MIM.f] um2)"
         }
         kohma::check_on_grid cap_array unit $unit
         if {[catch {llength $groups} count] || $count == 0} {
@@ -246,9 +219,9 @@ proc kohma::cap_line_offsets {keys} {
     set previous ""
     foreach key $keys {
         if {$previous ne ""} {
-            incr offset [kohma::cap_rule bus_pitch]
+            incr offset [kohma::rule bus_pitch]
             if {[regexp {^T[0-9]+$} $key] || [regexp {^T[0-9]+$} $previous]} {
-                incr offset [kohma::cap_rule top_gap]
+                incr offset [kohma::rule top_gap]
             }
         }
         lappend offsets $offset
@@ -351,24 +324,24 @@ proc kohma::cap_array_draw {parameters} {
     set rows [dict get $grid rows]
     set place [dict get $grid place]
 
-    set enclosure [kohma::cap_rule m5_enclosure]
+    set enclosure [kohma::rule MIM.c]
     set plate [expr {$side + 2 * $enclosure}]
-    set tm1 [expr {max($side, [kohma::cap_rule tm1_width])}]
+    set tm1 [expr {max($side, [kohma::rule TM1.a])}]
     set overhang [expr {($tm1 - $side) / 2}]
-    set pitch_x [expr {max($plate + [kohma::cap_rule m5_space], $tm1 + [kohma::cap_rule tm1_space])}]
+    set pitch_x [expr {max($plate + [kohma::rule m5_space], $tm1 + [kohma::rule TM1.b])}]
     set pitch_x [expr {$pitch_x + $pitch_x % 2}]
-    set via5 [kohma::cap_rule via5]
-    set bus_pitch [kohma::cap_rule bus_pitch]
-    set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
-    set half_via [expr {[kohma::cap_rule via] / 2}]
+    set via5 [kohma::rule via5]
+    set bus_pitch [kohma::rule bus_pitch]
+    set half_bus [expr {[kohma::rule bus_width] / 2}]
+    set half_via [expr {[kohma::rule via] / 2}]
 
     # Heights above a plate's top edge.  The drawn via5 is 0.62 um because
     # Magic writes a TopVia1 cut only 0.1 um inside it.  The Vmim-to-TopVia1
     # gap sets its height, and TopMetal1 spacing sets how far the next row's
     # MIM stays above the top-plate drop.
-    set via5_bottom [expr {[kohma::cap_rule mimcc_to_via5] - $enclosure}]
+    set via5_bottom [expr {[kohma::rule mimcc_to_via5] - $enclosure}]
     set via5_top [expr {$via5_bottom + $via5}]
-    set tm1_top [expr {$via5_top + [kohma::cap_rule tm1_via_enclosure]}]
+    set tm1_top [expr {$via5_top + [kohma::rule TV1.d]}]
 
     # nets each channel carries, channel c lying below row c
     set channel_nets {}
@@ -400,7 +373,7 @@ proc kohma::cap_array_draw {parameters} {
     set plate_y {}
     for {set channel 0} {$channel <= $rows} {incr channel} {
         set nets [lindex $channel_nets $channel]
-        set start [expr {$channel > 0 ? $y + $via5_top + [kohma::cap_rule bus_margin] : $y}]
+        set start [expr {$channel > 0 ? $y + $via5_top + [kohma::rule bus_margin] : $y}]
         set lines [dict create]
         set offsets [kohma::cap_line_offsets $nets]
         foreach net $nets offset $offsets {
@@ -412,10 +385,10 @@ proc kohma::cap_array_draw {parameters} {
             set y [expr {max($last, $y + $tm1_top)}]
             break
         }
-        set bottom [expr {$last + max([kohma::cap_rule bus_margin], \
-            [kohma::cap_rule top_stub] / 2 + [kohma::cap_rule m5_space])}]
+        set bottom [expr {$last + max([kohma::rule bus_margin], \
+            [kohma::rule top_stub] / 2 + [kohma::rule m5_space])}]
         if {$channel > 0} {
-            set clear [expr {$y + $tm1_top + [kohma::cap_rule tm1_space] + $overhang - $enclosure}]
+            set clear [expr {$y + $tm1_top + [kohma::rule TM1.b] + $overhang - $enclosure}]
             set bottom [expr {max($bottom, $clear)}]
         }
         lappend plate_y $bottom
@@ -424,8 +397,8 @@ proc kohma::cap_array_draw {parameters} {
     set top_y $y
 
     # units with their drops
-    set stub_b [expr {[kohma::cap_rule bottom_stub] / 2}]
-    set stub_t [expr {[kohma::cap_rule top_stub] / 2}]
+    set stub_b [expr {[kohma::rule bottom_stub] / 2}]
+    set stub_t [expr {[kohma::rule top_stub] / 2}]
     set drops {}
     set sheet [dict create]
     for {set row 0} {$row < $rows} {incr row} {
@@ -451,8 +424,8 @@ proc kohma::cap_array_draw {parameters} {
                 lappend shapes [list m6 {*}$square]
                 dict set sheet [list $column $row] $square
             } else {
-                lappend shapes [list m6 [expr {$centre - [kohma::cap_rule tm1_width] / 2}] $my \
-                    [expr {$centre + [kohma::cap_rule tm1_width] / 2}] [expr {$plate_top + $tm1_top}]]
+                lappend shapes [list m6 [expr {$centre - [kohma::rule TM1.a] / 2}] $my \
+                    [expr {$centre + [kohma::rule TM1.a] / 2}] [expr {$plate_top + $tm1_top}]]
                 lappend shapes [list via5 [expr {$centre - $via5 / 2}] [expr {$plate_top + $via5_bottom}] \
                     [expr {$centre + $via5 / 2}] [expr {$plate_top + $via5_top}]]
 
@@ -496,7 +469,7 @@ proc kohma::cap_array_draw {parameters} {
     }
 
     # Metal3 columns on the left, one per net, joined to every bus of it
-    set first_column [expr {-[kohma::cap_rule column_gap] - ([llength $ports] - 1) * $bus_pitch}]
+    set first_column [expr {-[kohma::rule column_gap] - ([llength $ports] - 1) * $bus_pitch}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
     set pins {}
@@ -546,11 +519,11 @@ proc kohma::cap_top_sheet {grid sheet} {
 # line with the shorter of its two neighbours, so only the DUM bus runs the
 # full width of a channel.
 proc kohma::cap_shielded_columns {nets buses reach right top_y} {
-    set bus_pitch [kohma::cap_rule bus_pitch]
-    set half_bus [expr {[kohma::cap_rule bus_width] / 2}]
-    set half_via [expr {[kohma::cap_rule via] / 2}]
+    set bus_pitch [kohma::rule bus_pitch]
+    set half_bus [expr {[kohma::rule bus_width] / 2}]
+    set half_via [expr {[kohma::rule via] / 2}]
     set offsets [kohma::cap_line_offsets $nets]
-    set first [expr {-[kohma::cap_rule column_gap] - [lindex $offsets end]}]
+    set first [expr {-[kohma::rule column_gap] - [lindex $offsets end]}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
     set shapes {}

@@ -9,13 +9,15 @@ namespace eval kohma {
     # pin grid, 0.5 um in internal units
     variable grid 100
 
-    # minimum channel length per device type, um
-    variable lmin {nmos 0.45 pmos 0.40}
-    variable wmin 0.15
     variable model {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     variable pin_table
     array set pin_table {}
     variable kit ihp-sg13g2
+
+    # Magic's layer names and the kit's
+    variable layer_names {
+        m1 Metal1 m2 Metal2 m3 Metal3 m4 Metal4 m5 Metal5 m6 TopMetal1 m7 TopMetal2
+    }
 }
 
 proc kohma::technology {} {
@@ -65,6 +67,10 @@ proc kohma::merge_parameters {generator defaults parameters required} {
         kohma::fail $generator "parameters must be a dictionary, got \"$parameters\""
     }
     dict for {key value} $parameters {
+        # Magic's toolkit passes gencell along to switch the generator
+        if {$key eq "gencell"} {
+            continue
+        }
         if {![dict exists $defaults $key]} {
             kohma::fail $generator "unknown parameter \"$key\"\
                 (known: [lsort [dict keys $defaults]])"
@@ -101,16 +107,15 @@ proc kohma::check_type {generator type} {
 }
 
 proc kohma::check_size {generator type w l} {
-    variable lmin
-    variable wmin
     variable model
     kohma::check_number $generator w $w
     kohma::check_number $generator l $l
+    set wmin [kohma::rule_um Act.a]
     if {$w < $wmin - 1e-9} {
         kohma::fail $generator "w $w um is below the minimum of $wmin um\
             for [dict get $model $type]"
     }
-    set minimum [dict get $lmin $type]
+    set minimum [kohma::rule_um [dict get {nmos Gat.a3 pmos Gat.a4} $type]]
     if {$l < $minimum - 1e-9} {
         kohma::fail $generator "l $l um is below the minimum of $minimum um\
             for [dict get $model $type]"
@@ -233,10 +238,11 @@ proc kohma::discard {cell} {
 }
 
 # Checks first, then draws into a new cell.  A failure anywhere leaves no
-# cell behind.
-proc kohma::make {generator cell parameters} {
+# cell behind.  The cell carries Magic's gencell properties, so it can be
+# edited and regenerated like a cell placed by magic::gencell.
+proc kohma::make {cell generator parameters} {
     if {[info commands ::kohma::${generator}_draw] eq ""} {
-        error "kohma: unknown generator \"$generator\""
+        error "kohma: unknown generator \"$generator\" (kohma::make takes cell generator parameters)"
     }
     set parameters [kohma::${generator}_check $parameters]
     kohma::check_kit
@@ -249,12 +255,33 @@ proc kohma::make {generator cell parameters} {
         kohma::discard $cell
         return -options $options $message
     }
-    property kohma_generator $generator
-    property kohma_parameters $parameters
+    kohma::mark_gencell $generator $parameters
     return $cell
 }
 
-# pins of a cell drawn in this session or loaded from build/mag
+proc kohma::mark_gencell {generator parameters} {
+    property library kohma
+    property gencell $generator
+    property parameters $parameters
+}
+
+proc kohma::kit_layer {layer} {
+    variable layer_names
+    return [expr {[dict exists $layer_names $layer] ? [dict get $layer_names $layer] : $layer}]
+}
+
+proc kohma::magic_layer {name} {
+    variable layer_names
+    dict for {layer kit_name} $layer_names {
+        if {$kit_name eq $name} {
+            return $layer
+        }
+    }
+    return $name
+}
+
+# Pins of a cell drawn in this session or loaded from build/mag, as
+# {name layer x1 y1 x2 y2} with the kit's layer name and internal units
 proc kohma::pins {cell} {
     variable pin_table
     if {![info exists pin_table($cell)]} {
@@ -263,7 +290,7 @@ proc kohma::pins {cell} {
         set pin_table($cell) [property kohma_pins]
         load $current
     }
-    return $pin_table($cell)
+    return [lmap pin $pin_table($cell) {lset pin 1 [kohma::kit_layer [lindex $pin 1]]}]
 }
 
 proc kohma::save_cell {cell directory} {
@@ -278,7 +305,7 @@ proc kohma::save_cell {cell directory} {
     }
 }
 
-proc kohma::write_netlist {cell generator parameters directory} {
+proc kohma::write_netlist {cell generator parameters {directory build/spice}} {
     file mkdir $directory
     set text [kohma::${generator}_netlist $cell $parameters]
     set channel [open [file join $directory $cell.spice] w]
@@ -289,7 +316,7 @@ proc kohma::write_netlist {cell generator parameters directory} {
 # the one call of a primitive cell script, writing root/mag and root/spice
 proc kohma::build {cell generator parameters {root build}} {
     set parameters [kohma::${generator}_check $parameters]
-    kohma::make $generator $cell $parameters
+    kohma::make $cell $generator $parameters
     kohma::save_cell $cell [file join $root mag]
     kohma::write_netlist $cell $generator $parameters [file join $root spice]
     return $cell
@@ -318,6 +345,7 @@ proc kohma::export_pins {placement x1 x2} {
     set shapes {}
     foreach pin [kohma::pins $cell] {
         lassign $pin name layer a b c d
+        set layer [kohma::magic_layer $layer]
         set rect [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
         if {$layer eq "m3"} {
             lset rect 0 [expr {min($left, [lindex $rect 0])}]

@@ -5,39 +5,10 @@
 # are in Magic internal units (5 nm).
 
 namespace eval kohma {
-    # The level offset keeps level 0's Metal1 0.18 um off the straps, and the
-    # ring margin keeps the tap's implant 0.40 um off every gate (pSD.i1,
-    # pSD.j1).  Gate buses sit 0.3 um below the deepest gate track.
-    variable rules [dict create \
-        contact 32 \
-        active_enclosure 14 \
-        gate_to_contact 22 \
-        dogbone_gate_to_contact 28 \
-        contact_height 60 \
-        poly_endcap 36 \
-        strap_half 26 \
-        metal_endcap 10 \
-        strap_min 72 \
-        via_half 20 \
-        wire_half 26 \
-        level_offset 58 \
-        level_pitch 88 \
-        ring_margin 80 \
-        ring_width 72 \
-        well_enclosure 124 \
-        bus_clearance 40 \
-        gate_bus_clearance 60 \
-        stub_pitch 100]
-
     variable layers {
         nmos {diffusion hvndiff contact hvndc tap ptap}
         pmos {diffusion hvpdiff contact hvpdc tap ntap}
     }
-}
-
-proc kohma::rule {name} {
-    variable rules
-    return [dict get $rules $name]
 }
 
 # Grid-aligned box around shapes and the Metal3 buses that run across it
@@ -101,7 +72,7 @@ proc kohma::row_plan {type w l pattern levels stubs} {
     set shapes {}
 
     # channel and dogbone
-    set gate_to_contact [kohma::rule gate_to_contact]
+    set gate_to_contact [kohma::rule Cnt.f]
     set low 0
     set high $w
     if {$w < [kohma::rule contact_height]} {
@@ -109,9 +80,9 @@ proc kohma::row_plan {type w l pattern levels stubs} {
         set low [expr {-(([kohma::rule contact_height] - $w) / 2)}]
         set high [expr {$low + [kohma::rule contact_height]}]
     }
-    set half_contact [expr {[kohma::rule contact] / 2}]
-    set pitch [expr {$l + 2 * $gate_to_contact + [kohma::rule contact]}]
-    set enclosure [kohma::rule active_enclosure]
+    set half_contact [expr {[kohma::rule Cnt.a] / 2}]
+    set pitch [expr {$l + 2 * $gate_to_contact + [kohma::rule Cnt.a]}]
+    set enclosure [kohma::rule Cnt.c]
 
     set strip_x {}
     for {set index 0} {$index <= $fingers} {incr index} {
@@ -125,8 +96,8 @@ proc kohma::row_plan {type w l pattern levels stubs} {
     # strips: contacts, straps, via1, riser base
     set contact_bottom [expr {min(0, $low) + $enclosure}]
     set contact_top [expr {max($w, $high) - $enclosure}]
-    set strap_bottom [expr {$contact_bottom - [kohma::rule metal_endcap]}]
-    set strap_top [expr {max($contact_top + [kohma::rule metal_endcap], $strap_bottom + [kohma::rule strap_min])}]
+    set strap_bottom [expr {$contact_bottom - [kohma::rule M1.c1]}]
+    set strap_top [expr {max($contact_top + [kohma::rule M1.c1], $strap_bottom + [kohma::rule strap_min])}]
     set strips {}
     foreach x $strip_x net $nets {
         if {$w < [kohma::rule contact_height]} {
@@ -137,8 +108,8 @@ proc kohma::row_plan {type w l pattern levels stubs} {
         lappend shapes [list m1 [expr {$x - [kohma::rule strap_half]}] $strap_bottom \
             [expr {$x + [kohma::rule strap_half]}] $strap_top]
         lappend shapes [list via1 [expr {$x - [kohma::rule via_half]}] \
-            [expr {$strap_bottom + [kohma::rule metal_endcap]}] \
-            [expr {$x + [kohma::rule via_half]}] [expr {$strap_top - [kohma::rule metal_endcap]}]]
+            [expr {$strap_bottom + [kohma::rule M1.c1]}] \
+            [expr {$x + [kohma::rule via_half]}] [expr {$strap_top - [kohma::rule M1.c1]}]]
         lappend strips [list $x $net $strap_bottom $strap_top]
     }
 
@@ -156,7 +127,7 @@ proc kohma::row_plan {type w l pattern levels stubs} {
         set center [expr {$x1 + $l / 2}]
         set y [dict get $level_y $letter]
         lappend shapes [list poly $x1 [expr {$y - $half_contact - $enclosure}] \
-            [expr {$x1 + $l}] [expr {$w + [kohma::rule poly_endcap]}]]
+            [expr {$x1 + $l}] [expr {$w + [kohma::rule Gat.c]}]]
         lappend shapes [list pc [expr {$center - $half_contact}] [expr {$y - $half_contact}] \
             [expr {$center + $half_contact}] [expr {$y + $half_contact}]]
         dict lappend finger_x $letter $center
@@ -253,7 +224,7 @@ proc kohma::slots_used {stubs side} {
 # via2 on the bus
 proc kohma::riser {x y1 y2 bus_y} {
     set half [kohma::rule wire_half]
-    set end [expr {[kohma::rule via_half] + [kohma::rule metal_endcap]}]
+    set end [expr {[kohma::rule via_half] + [kohma::rule M1.c1]}]
     set bottom [expr {min($y1, $y2, $bus_y - $end)}]
     set top [expr {max($y1, $y2, $bus_y + $end)}]
     return [list \
@@ -264,14 +235,14 @@ proc kohma::riser {x y1 y2 bus_y} {
 
 # Metal2 column between two buses, via2 on both
 proc kohma::column {x y1 y2} {
-    set end [expr {[kohma::rule via_half] + [kohma::rule metal_endcap]}]
+    set end [expr {[kohma::rule via_half] + [kohma::rule M1.c1]}]
     return [concat [kohma::riser $x [expr {$y1 - $end}] [expr {$y1 + $end}] $y2] \
         [lrange [kohma::riser $x $y2 $y2 $y1] 1 1]]
 }
 
 # Metal2 stub from a gate track (via1 at y) to a bus
 proc kohma::stub {x y bus_y} {
-    set end [expr {[kohma::rule via_half] + [kohma::rule metal_endcap]}]
+    set end [expr {[kohma::rule via_half] + [kohma::rule M1.c1]}]
     return [kohma::riser $x [expr {$y - $end}] [expr {$y + $end}] $bus_y]
 }
 
@@ -323,7 +294,7 @@ proc kohma::finish_cell {type core rows buses ports} {
         lappend front [list box {*}[dict get $row bbox]]
     }
     lassign [kohma::bbox $front] x1 y1 x2 y2
-    set margin [kohma::rule ring_margin]
+    set margin [kohma::rule pSD.i1]
     set inner [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
         [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
     set ring [kohma::ring_shapes $inner [kohma::rule ring_width] $tap]
@@ -555,7 +526,7 @@ proc kohma::diff_pair_draw {parameters} {
     foreach letter {A B} {
         lassign [dict get $upper gates $letter] x y_upper
         lassign [dict get $lower gates $letter] x y_lower
-        set end [expr {[kohma::rule via_half] + [kohma::rule metal_endcap]}]
+        set end [expr {[kohma::rule via_half] + [kohma::rule M1.c1]}]
         lappend shapes {*}[kohma::riser $x [expr {$y_lower - $end}] [expr {$y_upper + $end}] \
             [dict get $gate_lines G$letter]]
     }

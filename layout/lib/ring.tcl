@@ -14,7 +14,7 @@ proc kohma::ring_shapes {inner width kind} {
     lassign $inner x1 y1 x2 y2
     set diffusion [dict get $taps $kind diffusion]
     set contact [dict get $taps $kind contact]
-    set inset [kohma::rule active_enclosure]
+    set inset [kohma::rule Cnt.c]
     set shapes {}
 
     set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
@@ -42,7 +42,7 @@ proc kohma::ring_shapes {inner width kind} {
     }
 
     if {$kind eq "ntap"} {
-        set well [kohma::rule well_enclosure]
+        set well [kohma::rule NW.e1]
         lappend shapes [list nwell [expr {$a - $well}] [expr {$b - $well}] \
             [expr {$c + $well}] [expr {$d + $well}]]
     }
@@ -50,7 +50,7 @@ proc kohma::ring_shapes {inner width kind} {
 }
 
 proc kohma::guard_ring_defaults {} {
-    return {box "" kind "" width 0.36 net B}
+    return [list box "" kind "" width [kohma::rule_um ring_width] net B]
 }
 
 proc kohma::guard_ring_check {parameters} {
@@ -72,8 +72,9 @@ proc kohma::guard_ring_check {parameters} {
             kohma::fail guard_ring "unknown kind \"$kind\" (ptap or ntap)"
         }
         kohma::check_number guard_ring width $width
-        if {$width < 0.30 - 1e-9} {
-            kohma::fail guard_ring "width $width um is below 0.30 um, a contact\
+        set minimum [kohma::rule_um ring_min_width]
+        if {$width < $minimum - 1e-9} {
+            kohma::fail guard_ring "width $width um is below $minimum um, a contact\
                 with its diffusion enclosure"
         }
         kohma::check_on_grid guard_ring width $width

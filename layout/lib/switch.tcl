@@ -3,12 +3,6 @@
 # both rise to one pair of A and B buses between them.  Each row has its own
 # tap ring: ptap for the nmos, ntap in an n-well for the pmos.
 
-namespace eval kohma {
-    # The NW.f1 clearance between the ptap ring and the pmos n-well, plus
-    # both rings and their margins, set the gap between the two rows.
-    variable switch_row_gap 560
-}
-
 proc kohma::switch_defaults {} {
     return {type "" w "" l "" fingers 2}
 }
@@ -44,7 +38,7 @@ proc kohma::switch_draw {parameters} {
     set pattern [kohma::switch_pattern $fingers]
     set stubs {A {left 0}}
     set half_wire [kohma::rule wire_half]
-    set margin [kohma::rule ring_margin]
+    set margin [kohma::rule pSD.i1]
     set width [kohma::rule ring_width]
 
     # nmos row, gate bus below, A and B buses above
@@ -63,7 +57,7 @@ proc kohma::switch_draw {parameters} {
         set upper [kohma::row_plan pmos $w $l $pattern {A} $stubs]
         lassign [dict get $upper bbox] x1 y1 x2 y2
         lassign [dict get $lower bbox] a b c d
-        set floor [expr {max($d + $kohma::switch_row_gap, \
+        set floor [expr {max($d + [kohma::rule switch_row_gap], \
             [dict get $sides DA] + $half_wire + [kohma::rule bus_clearance])}]
         set upper [kohma::flip_row $upper [expr {$floor + $y2}]]
         lappend shapes {*}[dict get $upper shapes]

@@ -52,7 +52,7 @@ foreach {name parameters message} $cases {
 
     test cap-make-$name "cap_array with $name leaves no cell" -body {
         set cell [test::fresh bad_cap]
-        list [catch {kohma::make cap_array $cell $parameters}] [test::exists $cell]
+        list [catch {kohma::make $cell cap_array $parameters}] [test::exists $cell]
     } -result {1 0}
 }
 
@@ -152,7 +152,7 @@ foreach {name parameters} $good {
     set cell [test::fresh cap_$name]
 
     test cap-make-$name "cap_array $name draws a cell" -body {
-        kohma::make cap_array $cell $parameters
+        kohma::make $cell cap_array $parameters
         test::exists $cell
     } -result 1
 
@@ -180,13 +180,13 @@ foreach {name parameters} $good {
 # pins of a common top: the sheet on TopMetal1, no Metal3 column for it
 test cap-top-pin {the common top port is on TopMetal1 only} -body {
     set cell [test::fresh cap_top]
-    kohma::make cap_array $cell {unit 1.145 groups {1 2 4 8 16 31} common top}
+    kohma::make $cell cap_array {unit 1.145 groups {1 2 4 8 16 31} common top}
     lmap pin [kohma::pins $cell] {lrange $pin 0 1}
-} -result {{B0 m3} {B1 m3} {B2 m3} {B3 m3} {B4 m3} {B5 m3} {T m6} {DUM m3}}
+} -result {{B0 Metal3} {B1 Metal3} {B2 Metal3} {B3 Metal3} {B4 Metal3} {B5 Metal3} {T TopMetal1} {DUM Metal3}}
 
 test cap-group-pins {per group, the shield columns are not ports} -body {
     set cell [test::fresh cap_groups]
-    kohma::make cap_array $cell {unit 4.03 groups {10 10}}
+    kohma::make $cell cap_array {unit 4.03 groups {10 10}}
     lmap pin [kohma::pins $cell] {lindex $pin 0}
 } -result {T0 B0 T1 B1 DUM}
 

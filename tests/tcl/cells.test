@@ -21,7 +21,7 @@ foreach {generator name parameters} $good {
     set cell [test::fresh ${generator}_$name]
 
     test make-$generator-$name "$generator $name draws a cell" -body {
-        kohma::make $generator $cell $parameters
+        kohma::make $cell $generator $parameters
         test::exists $cell
     } -result 1
 
@@ -37,7 +37,7 @@ foreach {generator name parameters} $good {
         set values [test::fixed_bbox $cell]
         foreach pin [kohma::pins $cell] {
             lassign $pin port layer x1 y1 x2 y2
-            if {$layer eq "m3"} {
+            if {$layer eq "Metal3"} {
                 lappend values [expr {($y1 + $y2) / 2}] $x1 $x2
             }
         }
@@ -59,13 +59,13 @@ test drc-control {the rule count sees a planted Metal1 area error} -setup {
 
 test ring-make {a ptap ring around a box is a cell with one port} -body {
     set cell [test::fresh ring]
-    kohma::make guard_ring $cell {box {0 0 6 4} kind ptap}
+    kohma::make $cell guard_ring {box {0 0 6 4} kind ptap}
     list [test::port_names $cell] [test::drc_count $cell]
 } -result {B 0}
 
 test ring-ntap {an ntap ring draws its n-well and stays clean} -body {
     set cell [test::fresh ring]
-    kohma::make guard_ring $cell {box {-1 -1 3 2} kind ntap width 0.5 net VDD}
+    kohma::make $cell guard_ring {box {-1 -1 3 2} kind ntap width 0.5 net VDD}
     list [test::port_names $cell] [test::drc_count $cell]
 } -result {VDD 0}
 
@@ -115,7 +115,7 @@ test strip-nets {shared strips are the source between unlike devices} -body {
 test place-export {a placed cell's pins come out as ports of the parent} -setup {
     set child [test::fresh child]
     set parent [test::fresh parent]
-    kohma::make mirror $child {type nmos w 0.5 l 0.45 ratio 2}
+    kohma::make $child mirror {type nmos w 0.5 l 0.45 ratio 2}
     lassign [kohma::cell_size $child] width height
     cellname create $parent
     load $parent

@@ -112,7 +112,7 @@ foreach {generator name parameters message} $cases {
 
     test make-$generator-$name "$generator with $name leaves no cell" -body {
         set cell [test::fresh bad_$generator]
-        list [catch {kohma::make $generator $cell $parameters}] [test::exists $cell]
+        list [catch {kohma::make $cell $generator $parameters}] [test::exists $cell]
     } -result {1 0}
 }
 
@@ -121,8 +121,8 @@ test check-not-a-dictionary {parameters that are no dictionary} -body {
 } -returnCodes error -result {mirror: parameters must be a dictionary, got "type nmos w"}
 
 test make-unknown-generator {an unknown generator is refused} -body {
-    kohma::make bandgap [test::fresh bad] {}
-} -returnCodes error -result {kohma: unknown generator "bandgap"}
+    kohma::make [test::fresh bad] bandgap {}
+} -returnCodes error -result {kohma: unknown generator "bandgap" (kohma::make takes cell generator parameters)}
 
 test make-fails-half-way {a failure while painting removes the cell} -setup {
     rename kohma::paint_shapes kohma::paint_shapes_saved
@@ -132,7 +132,7 @@ test make-fails-half-way {a failure while painting removes the cell} -setup {
     }
     set cell [test::fresh half]
 } -body {
-    list [catch {kohma::make mos_array $cell {type nmos w 1 l 0.45 pattern DABBAD}} message] \
+    list [catch {kohma::make $cell mos_array {type nmos w 1 l 0.45 pattern DABBAD}} message] \
         $message [test::exists $cell]
 } -cleanup {
     rename kohma::paint_shapes {}
@@ -144,7 +144,7 @@ test make-wrong-kit {another technology is refused before a cell is made} -setup
     proc kohma::technology {} {return nokit}
     set cell [test::fresh nokit]
 } -body {
-    list [catch {kohma::make diff_pair $cell {type nmos w 1 l 0.45 fingers 2}} message] \
+    list [catch {kohma::make $cell diff_pair {type nmos w 1 l 0.45 fingers 2}} message] \
         $message [test::exists $cell]
 } -cleanup {
     rename kohma::technology {}
@@ -169,7 +169,7 @@ test make-existing-cell {a cell name in use is refused and kept} -setup {
     set cell [test::fresh taken]
     cellname create $cell
 } -body {
-    list [catch {kohma::make mirror $cell {type nmos w 1 l 0.45 ratio 2}} message] $message \
+    list [catch {kohma::make $cell mirror {type nmos w 1 l 0.45 ratio 2}} message] $message \
         [test::exists $cell]
 } -cleanup {
     kohma::discard $cell

@@ -37,7 +37,7 @@ foreach {name parameters message} $cases {
 
     test switch-make-$name "switch with $name leaves no cell" -body {
         set cell [test::fresh bad_switch]
-        list [catch {kohma::make switch $cell $parameters}] [test::exists $cell]
+        list [catch {kohma::make $cell switch $parameters}] [test::exists $cell]
     } -result {1 0}
 }
 
@@ -64,7 +64,7 @@ foreach {name parameters} $good {
     set cell [test::fresh switch_$name]
 
     test switch-make-$name "switch $name draws a cell" -body {
-        kohma::make switch $cell $parameters
+        kohma::make $cell switch $parameters
         test::exists $cell
     } -result 1
 
@@ -80,7 +80,7 @@ foreach {name parameters} $good {
         set values [test::fixed_bbox $cell]
         foreach pin [kohma::pins $cell] {
             lassign $pin port layer x1 y1 x2 y2
-            if {$layer eq "m3"} {
+            if {$layer eq "Metal3"} {
                 lappend values [expr {($y1 + $y2) / 2}] $x1 $x2
             }
         }
