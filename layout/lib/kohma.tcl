@@ -200,11 +200,13 @@ proc kohma::make_ports {pins} {
     if {$index eq "" || $index < 0} {
         set index 0
     }
-    set known {}
-    if {[info exists pin_table($cell)]} {
-        set known $pin_table($cell)
-    }
+    set known [kohma::edit_property kohma_pins]
     foreach pin $pins {
+        # Magic's toolkit draws a second instance with the same parameters
+        # into the same cell again, which must not label a port twice.
+        if {$pin in $known} {
+            continue
+        }
         lassign $pin name layer x1 y1 x2 y2
         box values ${x1}i ${y1}i ${x2}i ${y2}i
         label $name c $layer
@@ -213,6 +215,17 @@ proc kohma::make_ports {pins} {
     }
     set pin_table($cell) $known
     property kohma_pins $known
+}
+
+# a property of the edit cell, empty if it has none, without Magic's
+# message for a missing one
+proc kohma::edit_property {key} {
+    foreach pair [property] {
+        if {[lindex $pair 0] eq $key} {
+            return [lindex $pair 1]
+        }
+    }
+    return ""
 }
 
 # Magic reads FIXED_BBOX in the current units
