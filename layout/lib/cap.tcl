@@ -318,34 +318,67 @@ proc kohma::cap_root {parent slot} {
 proc kohma::cap_array_draw {parameters} {
     set parameters [kohma::cap_array_check $parameters]
     dict with parameters {}
-    set side [kohma::to_internal $unit]
     set grid [kohma::cap_grid $groups $dummies]
-    set columns [dict get $grid columns]
-    set rows [dict get $grid rows]
-    set place [dict get $grid place]
+    set sizes [kohma::cap_sizes [kohma::to_internal $unit]]
 
+    set channels [kohma::cap_channel_nets $grid $groups $common]
+    lassign [kohma::cap_rows $channels $sizes] buses plate_y top_y
+    lassign [kohma::cap_units $grid $common $sizes $buses $plate_y] shapes drops sheet
+    lassign [kohma::cap_drop_vias $drops] vias reach
+    lappend shapes {*}$vias
+
+    set right [expr {([dict get $grid columns] - 1) * [dict get $sizes pitch_x] + [dict get $sizes plate]}]
+    if {$common eq "bottom"} {
+        set nets [kohma::cap_array_ports $groups $common]
+        set offsets [lmap net $nets index [kohma::range [llength $nets]] {
+            expr {$index * [kohma::rule bus_pitch]}
+        }]
+        set ends [lmap lines $buses {
+            dict map {key y} $lines {set right}
+        }]
+    } else {
+        set nets [kohma::cap_column_order $groups $common]
+        set offsets [kohma::cap_line_offsets $nets]
+        set ends [kohma::cap_line_ends $buses $reach $right]
+    }
+    lassign [kohma::cap_columns $nets $offsets $buses $ends $top_y [expr {$common ne "bottom"}]] \
+        column_shapes pins
+    lappend shapes {*}$column_shapes
+
+    if {$common eq "top"} {
+        lassign [kohma::cap_top_sheet $grid $sheet] sheet_shapes pin
+        lappend shapes {*}$sheet_shapes
+        set pins [linsert $pins end-1 [list T m6 {*}$pin]]
+    }
+    return [kohma::cap_array_finish $shapes $pins]
+}
+
+# Unit and pitch sizes, internal units.  The drawn via5 is taller than
+# TV1.a because the Vmim-to-TopVia1 gap sets its height, and TopMetal1
+# spacing sets how far the next row's MIM stays above the top-plate drop.
+# Heights are above a plate's top edge.
+proc kohma::cap_sizes {side} {
     set enclosure [kohma::rule MIM.c]
     set plate [expr {$side + 2 * $enclosure}]
     set tm1 [expr {max($side, [kohma::rule TM1.a])}]
-    set overhang [expr {($tm1 - $side) / 2}]
     set pitch_x [expr {max($plate + [kohma::rule m5_space], $tm1 + [kohma::rule TM1.b])}]
-    set pitch_x [expr {$pitch_x + $pitch_x % 2}]
-    set via5 [kohma::rule via5]
-    set bus_pitch [kohma::rule bus_pitch]
-    set half_bus [expr {[kohma::rule bus_width] / 2}]
-    set half_via [expr {[kohma::rule via] / 2}]
-
-    # Heights above a plate's top edge.  The drawn via5 is 0.62 um because
-    # Magic writes a TopVia1 cut only 0.1 um inside it.  The Vmim-to-TopVia1
-    # gap sets its height, and TopMetal1 spacing sets how far the next row's
-    # MIM stays above the top-plate drop.
     set via5_bottom [expr {[kohma::rule mimcc_to_via5] - $enclosure}]
-    set via5_top [expr {$via5_bottom + $via5}]
-    set tm1_top [expr {$via5_top + [kohma::rule TV1.d]}]
+    set via5_top [expr {$via5_bottom + [kohma::rule via5]}]
+    return [dict create side $side plate $plate tm1 $tm1 \
+        overhang [expr {($tm1 - $side) / 2}] \
+        pitch_x [expr {$pitch_x + $pitch_x % 2}] \
+        via5_bottom $via5_bottom via5_top $via5_top \
+        tm1_top [expr {$via5_top + [kohma::rule TV1.d]}]]
+}
 
-    # nets each channel carries, channel c lying below row c
-    set channel_nets {}
-    set order [concat [kohma::cap_array_ports $groups $common]]
+# Line keys of every channel, channel c lying below row c: the top plates
+# of the row below and the bottom plates of the row above
+proc kohma::cap_channel_nets {grid groups common} {
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set place [dict get $grid place]
+    set order [kohma::cap_array_ports $groups $common]
+    set channels {}
     for {set channel 0} {$channel <= $rows} {incr channel} {
         set nets {}
         for {set column 0} {$column < $columns} {incr column} {
@@ -360,19 +393,23 @@ proc kohma::cap_array_draw {parameters} {
             }
         }
         if {$common ne "bottom"} {
-            lappend channel_nets [kohma::cap_shielded_lines $nets [kohma::cap_line_order $groups $common]]
+            lappend channels [kohma::cap_shielded_lines $nets [kohma::cap_line_order $groups $common]]
         } else {
-            lappend channel_nets [lmap net $order {if {$net in $nets} {set net} else continue}]
+            lappend channels [lmap net $order {if {$net in $nets} {set net} else continue}]
         }
     }
+    return $channels
+}
 
-    # rows upward: channel buses, then the row's plates
-    set shapes {}
+# Rows upward: each channel's bus heights, then the row's plates.  Returns
+# the buses of every channel, the bottom of every row's plates and the top.
+proc kohma::cap_rows {channels sizes} {
+    dict with sizes {}
+    set rows [expr {[llength $channels] - 1}]
     set buses {}
-    set y 0
     set plate_y {}
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        set nets [lindex $channel_nets $channel]
+    set y 0
+    foreach nets $channels channel [kohma::range [llength $channels]] {
         set start [expr {$channel > 0 ? $y + $via5_top + [kohma::rule bus_margin] : $y}]
         set lines [dict create]
         set offsets [kohma::cap_line_offsets $nets]
@@ -388,23 +425,32 @@ proc kohma::cap_array_draw {parameters} {
         set bottom [expr {$last + max([kohma::rule bus_margin], \
             [kohma::rule top_stub] / 2 + [kohma::rule m5_space])}]
         if {$channel > 0} {
-            set clear [expr {$y + $tm1_top + [kohma::rule TM1.b] + $overhang - $enclosure}]
+            set clear [expr {$y + $tm1_top + [kohma::rule TM1.b] + $overhang - [kohma::rule MIM.c]}]
             set bottom [expr {max($bottom, $clear)}]
         }
         lappend plate_y $bottom
         set y [expr {$bottom + $plate}]
     }
-    set top_y $y
+    return [list $buses $plate_y $y]
+}
 
-    # units with their drops
+# Every unit's plates with their drops to the buses.  Returns the shapes,
+# the drops as {x bus channel net}, and the TopMetal1 squares of a common
+# top by {column row}.
+proc kohma::cap_units {grid common sizes buses plate_y} {
+    dict with sizes {}
+    set enclosure [kohma::rule MIM.c]
+    set tm1_width [kohma::rule TM1.a]
+    set via5 [kohma::rule via5]
     set stub_b [expr {[kohma::rule bottom_stub] / 2}]
     set stub_t [expr {[kohma::rule top_stub] / 2}]
+    set shapes {}
     set drops {}
     set sheet [dict create]
-    for {set row 0} {$row < $rows} {incr row} {
+    for {set row 0} {$row < [dict get $grid rows]} {incr row} {
         set y0 [lindex $plate_y $row]
-        for {set column 0} {$column < $columns} {incr column} {
-            set group [dict get $place [list $column $row]]
+        for {set column 0} {$column < [dict get $grid columns]} {incr column} {
+            set group [dict get $grid place [list $column $row]]
             lassign [kohma::cap_unit_nets $group $common] top bottom
             set x0 [expr {$column * $pitch_x}]
             set mx [expr {$x0 + $enclosure}]
@@ -424,8 +470,8 @@ proc kohma::cap_array_draw {parameters} {
                 lappend shapes [list m6 {*}$square]
                 dict set sheet [list $column $row] $square
             } else {
-                lappend shapes [list m6 [expr {$centre - [kohma::rule TM1.a] / 2}] $my \
-                    [expr {$centre + [kohma::rule TM1.a] / 2}] [expr {$plate_top + $tm1_top}]]
+                lappend shapes [list m6 [expr {$centre - $tm1_width / 2}] $my \
+                    [expr {$centre + $tm1_width / 2}] [expr {$plate_top + $tm1_top}]]
                 lappend shapes [list via5 [expr {$centre - $via5 / 2}] [expr {$plate_top + $via5_bottom}] \
                     [expr {$centre + $via5 / 2}] [expr {$plate_top + $via5_top}]]
 
@@ -438,11 +484,19 @@ proc kohma::cap_array_draw {parameters} {
 
             # bottom plate down to its bus in the channel below
             set bus [dict get [lindex $buses $row] $bottom]
-            set bx [expr {$x0 + $stub_b}]
             lappend shapes [list m5 $x0 [expr {$bus - $stub_b}] [expr {$x0 + 2 * $stub_b}] $y0]
-            lappend drops [list $bx $bus $row $bottom]
+            lappend drops [list [expr {$x0 + $stub_b}] $bus $row $bottom]
         }
     }
+    return [list $shapes $drops $sheet]
+}
+
+# A via4 at every drop, and how far right each channel's line of a net
+# must reach to take its drops
+proc kohma::cap_drop_vias {drops} {
+    set half_bus [expr {[kohma::rule bus_width] / 2}]
+    set half_via [expr {[kohma::rule via] / 2}]
+    set shapes {}
     set reach [dict create]
     foreach drop $drops {
         lassign $drop x bus channel net
@@ -453,44 +507,76 @@ proc kohma::cap_array_draw {parameters} {
         lappend shapes [list via4 [expr {$x - $half_via}] [expr {$bus - $half_via}] \
             [expr {$x + $half_via}] [expr {$bus + $half_via}]]
     }
+    return [list $shapes $reach]
+}
 
-    set ports [kohma::cap_array_ports $groups $common]
-    set right [expr {($columns - 1) * $pitch_x + $plate}]
-    if {$common ne "bottom"} {
-        lassign [kohma::cap_shielded_columns [kohma::cap_column_order $groups $common] \
-            $buses $reach $right $top_y] column_shapes pins
-        lappend shapes {*}$column_shapes
-        if {$common eq "top"} {
-            lassign [kohma::cap_top_sheet $grid $sheet] sheet_shapes pin
-            lappend shapes {*}$sheet_shapes
-            set pins [linsert $pins end-1 [list T m6 {*}$pin]]
+# Right ends of the lines of a shielded array, channel by channel.  A plate
+# bus ends at its last drop and a shield line with the shorter of its two
+# neighbours, so only the DUM bus runs the full width of a channel.
+proc kohma::cap_line_ends {buses reach right} {
+    set ends {}
+    foreach lines $buses channel [kohma::range [llength $buses]] {
+        set ends_here [dict create]
+        dict for {key y} $lines {
+            if {$key eq "DUM"} {
+                dict set ends_here $key $right
+            } elseif {![string match shield* $key]} {
+                dict set ends_here $key [dict get $reach $channel $key]
+            }
         }
-        return [kohma::cap_array_finish $shapes $pins]
+        set keys [dict keys $lines]
+        foreach key $keys index [kohma::range [llength $keys]] {
+            if {[string match shield* $key]} {
+                dict set ends_here $key [expr {min([dict get $ends_here [lindex $keys [expr {$index - 1}]]], \
+                    [dict get $ends_here [lindex $keys [expr {$index + 1}]]])}]
+            }
+        }
+        lappend ends $ends_here
     }
+    return $ends
+}
 
-    # Metal3 columns on the left, one per net, joined to every bus of it
-    set first_column [expr {-[kohma::rule column_gap] - ([llength $ports] - 1) * $bus_pitch}]
+# Metal3 columns on the left edge at the given offsets, each joined by
+# via3 to every line of its net, with the last DUM column as the port.
+# Every net but DUM draws its own lines from its column.  The DUM lines
+# are drawn once, by the last DUM column, and in a shielded array they
+# start at the first column so that every shield column can tap them.
+proc kohma::cap_columns {nets offsets buses ends top_y shielded} {
+    set bus_pitch [kohma::rule bus_pitch]
+    set half_bus [expr {[kohma::rule bus_width] / 2}]
+    set half_via [expr {[kohma::rule via] / 2}]
+    set first [expr {-[kohma::rule column_gap] - [lindex $offsets end]}]
     set bottom_y [expr {-$bus_pitch}]
     set top_edge [expr {$top_y + $bus_pitch}]
+    set last_dum [lsearch -exact -all $nets DUM]
+    set last_dum [lindex $last_dum end]
+    set shapes {}
     set pins {}
-    foreach net $ports index [kohma::range [llength $ports]] {
-        set x [expr {$first_column + $index * $bus_pitch}]
+
+    foreach net $nets index [kohma::range [llength $nets]] offset $offsets {
+        set x [expr {$first + $offset}]
         set rect [list [expr {$x - $half_bus}] $bottom_y [expr {$x + $half_bus}] $top_edge]
         lappend shapes [list m3 {*}$rect]
-        lappend pins [list $net m3 {*}$rect]
-        foreach lines $buses {
-            if {![dict exists $lines $net]} {
-                continue
+        set drawn [expr {$net ne "DUM" || $index == $last_dum}]
+        if {$drawn} {
+            lappend pins [list $net m3 {*}$rect]
+        }
+        foreach lines $buses line_ends $ends {
+            dict for {key y} $lines {
+                if {[kohma::cap_line_net $key] ne $net} {
+                    continue
+                }
+                set start [expr {$net eq "DUM" && $shielded ? $first : $x}]
+                if {$drawn} {
+                    lappend shapes [list m4 [expr {$start - $half_bus}] [expr {$y - $half_bus}] \
+                        [dict get $line_ends $key] [expr {$y + $half_bus}]]
+                }
+                lappend shapes [list via3 [expr {$x - $half_via}] [expr {$y - $half_via}] \
+                    [expr {$x + $half_via}] [expr {$y + $half_via}]]
             }
-            set bus [dict get $lines $net]
-            lappend shapes [list m4 [expr {$x - $half_bus}] [expr {$bus - $half_bus}] \
-                $right [expr {$bus + $half_bus}]]
-            lappend shapes [list via3 [expr {$x - $half_via}] [expr {$bus - $half_via}] \
-                [expr {$x + $half_via}] [expr {$bus + $half_via}]]
         }
     }
-
-    return [kohma::cap_array_finish $shapes $pins]
+    return [list $shapes $pins]
 }
 
 # TopMetal1 links of a common top between the units' squares.  Returns the shapes
@@ -512,67 +598,6 @@ proc kohma::cap_top_sheet {grid sheet} {
     }
     set last [lindex [lsort -integer -index 1 [lsort -integer -index 0 [dict keys $sheet]]] end]
     return [list $shapes [dict get $sheet $last]]
-}
-
-# Metal3 columns of a shielded array, in the order given, with the last
-# DUM column as the port.  A plate bus ends at its last drop and a shield
-# line with the shorter of its two neighbours, so only the DUM bus runs the
-# full width of a channel.
-proc kohma::cap_shielded_columns {nets buses reach right top_y} {
-    set bus_pitch [kohma::rule bus_pitch]
-    set half_bus [expr {[kohma::rule bus_width] / 2}]
-    set half_via [expr {[kohma::rule via] / 2}]
-    set offsets [kohma::cap_line_offsets $nets]
-    set first [expr {-[kohma::rule column_gap] - [lindex $offsets end]}]
-    set bottom_y [expr {-$bus_pitch}]
-    set top_edge [expr {$top_y + $bus_pitch}]
-    set shapes {}
-    set pins {}
-
-    # line ends, channel by channel
-    set ends {}
-    foreach lines $buses channel [kohma::range [llength $buses]] {
-        set ends_here [dict create]
-        dict for {key y} $lines {
-            if {$key eq "DUM"} {
-                dict set ends_here $key $right
-            } elseif {![string match shield* $key]} {
-                dict set ends_here $key [dict get $reach $channel $key]
-            }
-        }
-        set keys [dict keys $lines]
-        foreach key $keys index [kohma::range [llength $keys]] {
-            if {[string match shield* $key]} {
-                dict set ends_here $key [expr {min([dict get $ends_here [lindex $keys [expr {$index - 1}]]], \
-                    [dict get $ends_here [lindex $keys [expr {$index + 1}]]])}]
-            }
-        }
-        lappend ends $ends_here
-    }
-
-    foreach net $nets index [kohma::range [llength $nets]] offset $offsets {
-        set x [expr {$first + $offset}]
-        set rect [list [expr {$x - $half_bus}] $bottom_y [expr {$x + $half_bus}] $top_edge]
-        lappend shapes [list m3 {*}$rect]
-        if {$net ne "DUM" || $index == [llength $nets] - 1} {
-            lappend pins [list $net m3 {*}$rect]
-        }
-        foreach lines $buses line_ends $ends {
-            dict for {key y} $lines {
-                if {[kohma::cap_line_net $key] ne $net} {
-                    continue
-                }
-                set start [expr {$net eq "DUM" ? $first : $x}]
-                if {$net ne "DUM" || $index == [llength $nets] - 1} {
-                    lappend shapes [list m4 [expr {$start - $half_bus}] [expr {$y - $half_bus}] \
-                        [dict get $line_ends $key] [expr {$y + $half_bus}]]
-                }
-                lappend shapes [list via3 [expr {$x - $half_via}] [expr {$y - $half_via}] \
-                    [expr {$x + $half_via}] [expr {$y + $half_via}]]
-            }
-        }
-    }
-    return [list $shapes $pins]
 }
 
 # Paint in a grid-aligned box from the origin, then the ports.  Returns the
