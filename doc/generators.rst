@@ -63,22 +63,55 @@ Minimum sizes
      - 0.45 um (Gat.a3)
      - 0.40 um (Gat.a4)
 
-Both w and l must lie on the 0.005 um grid. Fingers narrower than 0.30 um get
+Both w and l must lie on the 0.005 um grid. The smallest ``cap_cmim`` unit is
+1.145 um square, which meets both the MIM width (MIM.a, 1.14 um) and the MIM
+area (MIM.f, 1.30 um2) on that grid. Fingers narrower than 0.30 um get
 wider diffusion under their contacts (a dogbone), with the contacts moved
 0.03 um further from the gate.
 
 Generators
 ----------
 
-Each generator follows the convention of the kit's own Magic device generator.
-``kohma::NAME_defaults`` returns the parameter dictionary, ``NAME_check``
-checks it and returns it completed, and ``NAME_draw`` draws into the edit cell.
+Each generator is a Magic device generator of library ``kohma``, written to
+the convention of Magic's toolkit (``toolkit.tcl``) and the kit's own
+generators. For a generator NAME the package has these procedures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - what it does
+   * - ``kohma::NAME_defaults``
+     - returns the parameter dictionary with its defaults
+   * - ``kohma::NAME_convert``
+     - turns SPICE instance parameters into NAME's own (lengths such as
+       ``2u`` or ``500n`` into um, ``w`` as the total of ``nf`` or ``ng``
+       fingers, ``m 1`` dropped)
+   * - ``kohma::NAME_dialog``
+     - fills Magic's parameter window, one field for each parameter
+   * - ``kohma::NAME_check``
+     - checks the dictionary and returns it completed
+   * - ``kohma::NAME_draw``
+     - draws into the edit cell
+
 Required parameters have an empty default. A missing or unknown parameter, a
 size below the minimum, an unknown device type, a finger count that the
 layout cannot take, or an empty ring box stops ``NAME_check`` with an error
-that names the parameter. ``kohma::make`` runs the check before it creates the
-cell and deletes the cell again if drawing fails part way, so a failure leaves
-nothing behind.
+that names the generator, the parameter and the rule. The kit's generators
+clamp a bad value instead, and Magic's ``gencell_create`` and
+``gencell_change`` expect that. They print a failed check and draw anyway,
+which would leave an empty instance and report the error twice. The package
+therefore puts an enter trace on ``magic::gencell_create``,
+``magic::gencell_change`` and ``magic::gencell_makecell`` that runs the check
+of a ``kohma`` generator first, and its error stops them before they touch the
+layout. Every route then gives one error and leaves no instance or cell
+behind.
+
+The layout rules live in ``layout/lib/rules.tcl``, one table in um. The kit's
+rules are there under their own names (``Cnt.a``, ``Gat.a3``, ``MIM.c``,
+``TM1.a`` and so on), and the generators' own dimensions follow, several of
+them built from the kit's rules. ``kohma::rule NAME`` converts a value to
+internal units, and ``kohma::rule_um NAME`` returns it in um.
 
 mos_array
 ~~~~~~~~~
@@ -263,8 +296,8 @@ both plates tied to ``DUM`` (LVS drops them as shorted).
    * - parameter
      - meaning
    * - ``unit``
-     - side of the square unit, um, at least 1.145 (MIM.a width 1.14 um and
-       MIM.f area 1.30 um2)
+     - side of the square unit, um, at least the MIM minimum of
+       `Minimum sizes`_
    * - ``groups``
      - list of group sizes in units, for example ``{1 2 4 8 16}``
    * - ``dummies``
@@ -301,7 +334,7 @@ top plate first. With 4.03 um units a unit is 25 fF, and with 1.145 um units
 
 .. code-block:: tcl
 
-   kohma::make cap_array trim {unit 1.145 groups {1 2 4 8 16} common bottom}
+   kohma::make trim cap_array {unit 1.145 groups {1 2 4 8 16} common bottom}
 
 With ``common top`` the shared top plate never goes down to the buses. The
 TopMetal1 squares of neighbouring units in a row are joined into a strip, and
@@ -318,7 +351,7 @@ on, with the ``DUM`` port last.
 
 .. code-block:: tcl
 
-   kohma::make cap_array caps {unit 1.145 groups {1 2 4 8 16 31} common top}
+   kohma::make caps cap_array {unit 1.145 groups {1 2 4 8 16 31} common top}
 
 The parameters are checked before anything is drawn. Any other value of
 ``common`` is refused, ``{top bottom}`` among them, and so is a placement in
@@ -332,8 +365,8 @@ parallel. Each device is one row of fingers with a dummy at each end, and
 its strips alternate between side ``A`` (drain) and side ``B`` (source). In
 a transmission gate the pmos row is flipped above the nmos row, so both rows
 rise to the same ``A`` and ``B`` buses between them. The nmos row has a ptap
-ring and the pmos row an ntap ring with its own n-well, kept 0.62 um from the
-ptap ring (NW.f1).
+ring and the pmos row an ntap ring with its own n-well, kept NW.f1 from the
+ptap ring, as for guard_ring.
 
 .. list-table::
    :header-rows: 1
@@ -342,10 +375,9 @@ ptap ring (NW.f1).
      - meaning
    * - ``type``
      - ``nmos`` or ``tgate``
-   * - ``w``
-     - width of one finger, um, at least 0.15
-   * - ``l``
-     - channel length of both devices, um, at least 0.45
+   * - ``w``, ``l``
+     - width of one finger and channel length of both devices, um, as for
+       mos_array with the nmos minimum
    * - ``fingers``
      - fingers per device, default 2
 
@@ -375,24 +407,93 @@ The buses follow the pin grid rules of the other MOS generators.
 
 .. code-block:: tcl
 
-   kohma::make switch sample {type tgate w 2.0 l 0.45 fingers 4}
+   kohma::make sample switch {type tgate w 2.0 l 0.45 fingers 4}
 
 Using the generators
 --------------------
 
-In an interactive Magic session started with the kit's magicrc:
+In an interactive Magic session started with the kit's magicrc, the package
+is loaded and a generator is placed with Magic's own ``magic::gencell``, with
+the instance name and the parameters as key and value pairs:
 
 .. code-block:: tcl
 
    lappend auto_path /path/to/kohma/layout/lib
    package require kohma
+   magic::gencell kohma::diff_pair pair type nmos w 2.0 l 0.5 fingers 4
+
+Magic names the new cell after the generator and a hash of the parameters
+(``diff_pair_A2UZNA``) and gives it the properties ``library`` (``kohma``),
+``gencell`` (the generator) and ``parameters`` (the checked dictionary). The
+same call with an existing instance name and some parameters redraws it, and
+the rest keep their values:
+
+.. code-block:: tcl
+
+   magic::gencell kohma::mirror mirror ratio 3
+
+With a layout window, ``kohma::add_menu .layout1`` adds a KOHMA menu of the six
+generators beside the kit's Devices menu, and a placed cell is edited in
+Magic's parameter window like a kit device (select it and press Ctrl-P). The
+menu and the window have not been tried here, because this machine has no
+display. The hooks that they call (``NAME_dialog``, ``gencell_create`` and
+``gencell_change`` with the guard) are run by the tests. Note that Magic's
+``gencell_change`` loses the instance name when a cell with the new parameters
+exists already, and the instance is then named after that cell.
+
+``layout/examples/gencell_demo.tcl`` places every generator this way, changes
+a parameter and tries a bad one:
+
+.. code-block:: sh
+
+   magic -dnull -noconsole \
+       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+       layout/examples/gencell_demo.tcl
+
+It printed::
+
+   pair: diff_pair_A2UZNA kohma::diff_pair type nmos w 2.0 l 0.5 fingers 4 dummies 1
+   mirror: mirror_KPMEGC kohma::mirror type pmos w 1.0 l 1.0 ratio 2 dummies 1 diode 1
+   array: mos_array_GKJ5KA kohma::mos_array type nmos w 0.5 l 0.45 pattern DABBAD
+   switch: switch_5KGVK3 kohma::switch type tgate w 1.0 l 0.45 fingers 2
+   ring: guard_ring_L9AZDU kohma::guard_ring box {0 0 4 3} kind ptap width 0.36 net B
+   caps: cap_array_KUE8KU kohma::cap_array unit 2.0 groups {1 2} dummies 1 common {}
+   mirror: mirror_KFMEGC kohma::mirror type pmos w 1.0 l 1.0 ratio 3 dummies 1 diode 1
+   refused: diff_pair: fingers must be even for the two-row common centroid, got 3
+   instance bad: none
+
+Cell scripts use three procedures that take their arguments in one order,
+the cell name first, then the generator and its parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - what it does
+   * - ``kohma::make CELL GENERATOR PARAMETERS``
+     - checks the parameters, then draws a new cell CELL with the gencell
+       properties above, and deletes it again if drawing fails
+   * - ``kohma::write_netlist CELL GENERATOR PARAMETERS ?DIRECTORY?``
+     - writes the intended netlist ``CELL.spice`` into DIRECTORY (default
+       ``build/spice``)
+   * - ``kohma::build CELL GENERATOR PARAMETERS ?ROOT?``
+     - makes the cell, saves it as ``ROOT/mag/CELL.mag`` and writes its
+       netlist into ``ROOT/spice`` (ROOT defaults to ``build``); a primitive's
+       cell script is this one call
+
+For example:
+
+.. code-block:: tcl
+
    set pair {type nmos w 2.0 l 0.5 fingers 4}
-   kohma::make diff_pair inpair $pair
+   kohma::make inpair diff_pair $pair
    kohma::write_netlist inpair diff_pair $pair .
    kohma::pins inpair
 
-``kohma::pins`` lists each port as ``{name layer x1 y1 x2 y2}`` in internal
-units (5 nm) of the cell, and ``kohma::cell_size`` gives the box in um.
+``kohma::pins`` lists each port as ``{name layer x1 y1 x2 y2}`` with the
+kit's layer name (``Metal1`` to ``Metal5``, ``TopMetal1``, ``TopMetal2``) and
+the corners in internal units (5 nm) of the cell. ``kohma::cell_size`` gives
+the box in um.
 
 A cell script one level up places built cells with ``kohma::place CELL X Y``
 (lower-left corner, um) and routes between their buses with Metal2 in the
@@ -427,7 +528,13 @@ The tests run inside Magic and exit non-zero on any failure:
 They cover every refused parameter (with a check that no cell is left), a
 failure forced half way through drawing, a wrong technology (``nokit``), the
 netlists against hand-written ones, and for good parameters the ports against
-the netlist, Magic's own rules and the pin grid.
+the netlist, Magic's own rules and the pin grid. ``tests/tcl/gencell.test``
+places every generator through ``magic::gencell`` and checks its properties,
+ports and dialog fields, redraws a placed cell with a changed parameter, and
+sends bad parameters through ``magic::gencell``, ``gencell_create``,
+``gencell_change`` and ``gencell_makecell``, each of which must give exactly
+one error and leave the layout as it was. ``pytest tests/test_generators.py``
+runs the whole suite.
 
 Sweep
 -----

@@ -2,12 +2,6 @@
 # Coordinates are in um, as for kohma::place.  Metal4 runs vertically and
 # Metal5 horizontally over the cells, and via3 lands on a cell's Metal3 bus.
 
-namespace eval kohma {
-    # metal of a drawn via covers it by this much on two opposite sides
-    variable via_cover 0.05
-    variable via_height 0.2
-}
-
 # Place a built cell mirrored left to right, lower-left corner at x y (um)
 proc kohma::place_mirrored {cell x y} {
     box values ${x}um ${y}um ${x}um ${y}um
@@ -55,8 +49,8 @@ proc kohma::centred {layer x y width height} {
 # of {placement bus}, each getting a via3; ends are further heights the line
 # must reach, for a Metal5 crossing or a pin on the cell's edge.
 proc kohma::trunk {x width taps {ends {}}} {
-    variable via_cover
-    variable via_height
+    set via_cover [kohma::rule_um via_cover]
+    set via_height [kohma::rule_um via_height]
     set heights {}
     set vias {}
     foreach tap $taps {
@@ -83,7 +77,7 @@ proc kohma::trunk {x width taps {ends {}}} {
 # Horizontal Metal5 line at y from x1 to x2, with a via4 down to Metal4 at
 # each {x width} in drops
 proc kohma::strap {y width x1 x2 {drops {}}} {
-    variable via_cover
+    set via_cover [kohma::rule_um via_cover]
     kohma::draw m5 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     foreach drop $drops {
         lassign $drop x line
@@ -95,8 +89,8 @@ proc kohma::strap {y width x1 x2 {drops {}}} {
 # Via stack at x y below a placed cell, from its tap ring (port B, the
 # bottom side) up to Metal4 or Metal5.  A Metal1 tab runs up to the ring.
 proc kohma::ring_stack {placement x y {top 4}} {
-    set pad 0.8
-    set cut 0.62
+    set pad [kohma::rule_um stack_pad]
+    set cut [kohma::rule_um stack_cut]
     lassign [kohma::pin_box $placement B] x1 y1 x2 y2
     if {$x - $pad / 2 < $x1 || $x + $pad / 2 > $x2} {
         error "kohma: ring stack at x $x misses the ring of [lindex $placement 0]"
@@ -132,12 +126,14 @@ proc kohma::via2_at {x y} {
     kohma::centred via2 $x $y 0.3 0.3
 }
 
-# stacked vias with 0.8 um pads, from metal layer `from` up to `to`
+# stacked vias, from metal layer `from` up to `to`
 proc kohma::via_stack {x y from to} {
+    set pad [kohma::rule_um stack_pad]
+    set cut [kohma::rule_um stack_cut]
     for {set layer $from} {$layer <= $to} {incr layer} {
-        kohma::centred m$layer $x $y 0.8 0.8
+        kohma::centred m$layer $x $y $pad $pad
     }
     for {set layer $from} {$layer < $to} {incr layer} {
-        kohma::centred via$layer $x $y 0.62 0.62
+        kohma::centred via$layer $x $y $cut $cut
     }
 }

@@ -82,6 +82,13 @@ namespace eval kohma {
     dict set rules top_gap 0.60
     dict set rules bus_margin 0.50
     dict set rules column_gap 1.00
+
+    # Routing between placed cells.  A drawn via's metal covers it by
+    # via_cover on two opposite sides, and a via stack has 0.8 um pads.
+    dict set rules via_cover 0.05
+    dict set rules via_height 0.20
+    dict set rules stack_pad 0.80
+    dict set rules stack_cut 0.62
 }
 
 proc kohma::rule_um {name} {

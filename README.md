@@ -36,6 +36,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 |---|---|
 | layout/lib, layout/cells | generator package, one script a cell |
 | layout/build_cell.tcl | runs one cell script in batch Magic |
+| layout/examples | an interactive-style Magic session that places every generator through magic::gencell |
 | xschem | schematics, symbols, testbenches and the project's xschemrc |
 | python/kohma | design scripts, measurements and bench drivers |
 | results | measured figures that the design scripts read, each file written by the command named on its first line |
