@@ -95,10 +95,10 @@ generators. For a generator NAME the package has these procedures:
      - draws into the edit cell
 
 Required parameters have an empty default. A missing or unknown parameter, a
-size below the minimum, an unknown device type, a finger count that the
-layout cannot take, or an empty ring box stops ``NAME_check`` with an error
-that names the generator, the parameter and the rule. The kit's generators
-clamp a bad value instead, and Magic's ``gencell_create`` and
+size below the minimum, an unknown device type, a finger count that the layout
+cannot take, or an empty ring box stops ``NAME_check`` with an error that
+names the generator, the parameter and the limit it breaks. The kit's
+generators clamp a bad value instead, and Magic's ``gencell_create`` and
 ``gencell_change`` expect that. They print a failed check and draw anyway,
 which would leave an empty instance and report the error twice. The package
 therefore puts an enter trace on ``magic::gencell_create``,
