@@ -62,7 +62,7 @@ Port  Direction Function
 AVDD  supply    3.3 V analog supply
 VSS   supply    ground, substrate and the dummy capacitor units
 VCM   input     common-mode reference, 1.65 V
-IBIAS input     OTA bias, 10.25 uA pushed into the pin
+IBIAS input     OTA bias, 13 uA pushed into the pin in resonator 1 (12 uA in resonator 2)
 SUMP  inout     summing node at the OTA's INP
 SUMN  inout     summing node at the OTA's INN
 OUTP  output    positive output, feedback capacitor to SUMN
@@ -172,16 +172,15 @@ PSB, PTB                        complements of PS and PT
 ======== ========= ============ ===================================================
 
 Edges take 0.5 ns. The differential input sits at ``vcm``, and steps by ``vfirst``
-(-0.5 V) in the second clock and by ``vsecond`` (+0.5 V) in the third, a 1 V step.
-The second transfer takes the output to about -0.8 V, and the third one brings it
-back to 0. The clocks stop once the third transfer has started, because the
-transfer is held so that the output settles fully. The deck prints the error of the
-differential output 45 ns into the third transfer (295 ns) against its value at
-490 ns, as a fraction of the output's move in that transfer::
-
-    output_start_v = -8.145925e-01
-    output_final_v = -1.261120e-02
-    settling_error_pct = 9.398349e-02
+(-1.14 V) in the second clock and by ``vsecond`` (+1.14 V) in the third. The second
+transfer takes the output to about -1.84 V, and the third one brings it back to 0,
+a step a little larger than B1's largest step at -6 dBFS (1.826 V in
+``python3 -m kohma.design``, after resonator 1 was scaled to the OTA's swing). The
+clocks stop once the third transfer has started, because the transfer is held so
+that the output settles fully. The deck prints the error of the differential output
+45 ns into the third transfer (295 ns) against its value at 490 ns, as a fraction of
+the output's move in that transfer. The OTA runs at 13 uA, the bias that the design
+gives resonator 1 (doc/design.rst, Supply).
 
 The reference was taken at 1150 ns before. On the extracted cells at IBIAS 10 uA,
 the value at 490 ns differs from the one at 1150 ns by 0.002 % of the step at tt
@@ -204,15 +203,19 @@ less than 0.1 % of itself.
 =========================== ======== ======== ========
 Figure, RC extraction       tt       ss_hot   ff_cold
 =========================== ======== ======== ========
-settling_error_pct          0.033    0.094    0.0069
+settling_error_pct          0.017    0.056    0.0057
 =========================== ======== ======== ========
 
-These were made from the repository's root by ``signoff run
-signoff/modulator.toml``, with IBIAS at 10.25 uA. The bench took about 8 minutes (471 to
-486 s) a corner on a machine shared with other jobs (load average 11 to 16 on 8
-cores), against about 24 minutes with the old 1160 ns transient.
-``signoff sim signoff/modulator.toml integrator_settling --corner ss_hot`` prints one
-corner.
+These were made from the repository's root by ``signoff run signoff/modulator.toml
+--only spec``, with IBIAS at 13 uA and B1's largest step. With the former 1 V input
+step (0.8 V at the output) at 10.25 uA, the least bias that met the row then, the same
+run gave 0.033, 0.094 and 0.0069 %. B1's largest step at 10.25 uA misses the row at
+ss_hot (0.113 %, a scratch copy of the deck run with ``signoff sim``), and at 13 uA
+meets it (0.055 %), which agrees with the design's choice of 13 uA for resonator 1.
+The bench took about 8 minutes (471 to 486 s) a corner on a machine shared with other
+jobs (load average 11 to 16 on 8 cores), against about 24 minutes with the old
+1160 ns transient. ``signoff sim signoff/modulator.toml integrator_settling --corner
+ss_hot`` prints one corner.
 
 Summing-node capacitance and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

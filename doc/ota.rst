@@ -98,12 +98,12 @@ the gates of M10/M11 (about 0.6 pF), so the 10 uA takes about 60 ns to charge it
 power-up.
 
 The cell was sized at 10 uA, and the currents on this page are given at 10 uA. The
-bias is now 10.25 uA, which every bench uses (the ``ibias`` parameter), because the
-integrator did not settle to 0.1 % in its window at ss_hot on the RC extraction with
-10 uA (doc/integrator.rst). Every current scales with it. At 10.25 uA one OTA draws
-260.9, 259.9 and 262.1 uA at tt, ss_hot and ff_cold on the RC netlist (254.7, 253.6
-and 255.9 uA at 10 uA), from an ``op`` of the extracted cell with its outputs tied
-back to its inputs through 1 Gohm.
+design now runs resonator 1's OTAs at 13 uA and resonator 2's at 12 uA
+(doc/design.rst, Supply), so the benches set the ``ibias`` parameter to 13 uA, the
+highest bias in use, where both the DC gain and the phase margin are lowest. Every
+current scales with the bias. At 10.25 uA one OTA draws 260.9, 259.9 and 262.1 uA at
+tt, ss_hot and ff_cold on the RC netlist (254.7, 253.6 and 255.9 uA at 10 uA), from an
+``op`` of the extracted cell with its outputs tied back to its inputs through 1 Gohm.
 
 Why these sizes
 ~~~~~~~~~~~~~~~
@@ -143,7 +143,7 @@ OUTP  output    positive output
 OUTN  output    negative output
 VCM   input     common-mode reference (1.65 V), also the cascode gate bias;
                 source impedance at most 2 kohm
-IBIAS input     bias current, 10.25 uA pushed into the pin
+IBIAS input     bias current, 13 uA (resonator 1) or 12 uA (resonator 2) pushed into the pin
 ===== ========= ===========================================================
 
 Devices
@@ -620,20 +620,23 @@ which simulates both benches at every corner. ``signoff sim signoff/modulator.to
 BENCH --corner CORNER`` prints the same figures for one bench and corner.
 
 ======================================= ===== ====== =======
-Figure, RC extraction, IBIAS 10.25 uA   tt    ss_hot ff_cold
+Figure, RC extraction, IBIAS 13 uA      tt    ss_hot ff_cold
 ======================================= ===== ====== =======
-phase_margin_min_deg (hold_nonext)      58.9  59.1   58.5
-pm_deg_hold_next                        82.8  82.8   82.8
-pm_deg_int_nonext                       81.5  81.5   81.5
+phase_margin_min_deg (hold_nonext)      58.5  58.7   58.2
+pm_deg_hold_next                        82.7  82.7   82.7
+pm_deg_int_nonext                       81.4  81.4   81.4
 pm_deg_int_next                         87.4  87.4   87.4
-cm_overshoot_pct (hold_nonext)          1.50  1.42   1.38
-dc_gain_db                              69.3  68.7   69.4
-gbw_mhz                                 111.4 99.2   126.8
-phase_margin_deg (ota_tb)               81.1  81.1   81.1
+cm_overshoot_pct (hold_nonext)          1.41  1.17   1.34
+dc_gain_db                              68.7  67.6   69.1
+gbw_mhz                                 128.2 114.3  145.6
+phase_margin_deg (ota_tb)               81.0  81.0   81.0
 ======================================= ===== ====== =======
 
-At 10 uA the same run gave 58.6 to 59.1 degrees, a kick of 1.38 to 1.50 %, 68.7 to
-69.5 dB and 97.8 to 125.0 MHz.
+The loop bench's figures come from ``signoff sim signoff/modulator.toml ota_loop`` and
+the open-loop ones from ``signoff run signoff/modulator.toml --only spec``. At
+10.25 uA the same benches gave 58.5 to 59.1 degrees, a kick of 1.38 to 1.50 %, 68.7
+to 69.4 dB and 99.2 to 126.8 MHz, and the loop bench at 12 uA gave 58.3 to 58.8
+degrees, so the margin falls slowly as the bias rises.
 
 The other load cases give 0 % on the kick. Against the schematic at 10 uA, the layout
 keeps the gain, costs about 4 % of the unity-gain frequency and takes about 7 degrees

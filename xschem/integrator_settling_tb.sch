@@ -233,7 +233,7 @@ C {lab_pin.sym} 1780 480 1 0 {name=l75 sig_type=std_logic lab=VCM}
 C {code_shown.sym} -760 200 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 vcm=1.65 ibias=10.25u vfirst=-0.5 vsecond=0.5 cload=0.5p cwire=40f
+.param vdd=3.3 vcm=1.65 ibias=13u vfirst=-1.14 vsecond=1.14 cload=0.5p cwire=40f
 * The operating point at ff_cold finds no solution with the default gmin.
 * A smaller gmin converges and leaves the ss_hot figure unchanged.
 .option method=gear gmin=1e-15

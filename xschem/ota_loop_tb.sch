@@ -611,7 +611,7 @@ C {lab_pin.sym} 7950 1640 0 1 {name=l247 sig_type=std_logic lab=KINP_HOLD_NONEXT
 C {lab_pin.sym} 7950 1760 0 1 {name=l248 sig_type=std_logic lab=VCM}
 C {code_shown.sym} 9800 -400 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
-.param vdd=3.3 ibias=10.25u
+.param vdd=3.3 ibias=13u
 .param cnext=0.5p cfb=0.25p csum_int=0.61p csum_hold=0.11p cin=0.07p ikick=10u
 .control
 ac dec 40 1k 10G

@@ -118,7 +118,7 @@ C {lab_pin.sym} 1500 -310 0 1 {name=l45 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1500 -190 0 1 {name=l46 sig_type=std_logic lab=VCM}
 C {code_shown.sym} 350 100 0 0 {name=bench only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
-.param vdd=3.3 vdiff=0 ibias=10.25u
+.param vdd=3.3 vdiff=0 ibias=13u
 .param cnext=0.5p cfb=0.25p csum=0.61p
 .control
 ac dec 40 1 10G

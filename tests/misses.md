@@ -13,5 +13,6 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | OTA swing under mismatch | python3 -m kohma.swing --samples 40 (doc/ota.rst, Linear swing) | resonator 1 is scaled to the swing without mismatch less twice three sigma of the output common-mode offset (1.315 V), but the swing itself falls by about five times the common-mode offset, because that offset uses up the CMFB's 20 uA of range; mean less three sigma over 40 seeds is below the scale at every corner, and below the old 1 V at ff_cold and tt | ff_cold 0.777 V, tt 0.868 V, ss_hot 0.924 V; least sample 0.956 V at ff_cold |
 | noise-limited SNR at -6 dBFS | python3 -m kohma.design (doc/design.rst, Noise) | kT/C and OTA noise together miss the 68 dB target at every corner; the OTA's own noise is about equal to the kT/C noise of its branches | ss_hot 63.5 dB, 4.5 dB short; resonator 1's capacitors and OTA current x 2.85 would close it at 2.61 mA of AVDD |
 | wider top-plate gaps in cap_array settle slower | scratch copies of xschem/integrator_settling_tb.sch on RC netlists of integrator_b and branch_b at ss_hot (doc/integrator.rst) | with 1.5 um gaps instead of 0.9 um the summing side loses another 9 fF a side, yet the error at 45 ns rises; the cause is not found, so the capacitance sums alone do not predict the settling | 0.107 % against 0.103 % at IBIAS 10 uA |
-| integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the real routing and the other branches on the summing node are not drawn yet, and the row has 6 % margin at ss_hot | 0.094 % at IBIAS 10.25 uA (0.103 % at 10 uA) |
+| integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the bench is not yet run inside an extracted resonator, whose routing and other branches load the summing node | 0.056 % at ss_hot with B1's largest step at IBIAS 13 uA; 0.094 % with a 1 V input step at 10.25 uA |
 | RC bench time-outs | signoff/modulator.toml, ota_loop and integrator_settling | on a machine shared with other jobs the RC loop bench took 20 to 24 minutes a corner against its 30-minute limit, and a time-out fails the rows | see doc/ota.rst and doc/integrator.rst |
+| OTA targets of the design summary at the benches' bias | python3 -m kohma.design (doc/design.rst, OTA targets) | the benches now run the OTA at 13 uA, resonator 1's bias, and results/ota_extracted.csv and ota_schematic.csv were made at that bias, while results/ota_figures.csv (current, slew) is still at 10 uA; the summary then asks for 137.8 MHz at ss_hot against 114.3 MHz extracted, where the integrator_settling row on the RC extraction is met with 44 % margin; doc/design.rst still shows the tables of the 10 uA files | target 137.8 MHz, extracted 114.3 MHz at ss_hot |
