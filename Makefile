@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
-SCHEMATICS := ota trim_array integrator_b branch_b
+SCHEMATICS := ota trim_array integrator_b branch_b comparator dac clock_gen
 BENCHES := ota_tb ota_loop_tb integrator_settling_tb
 
 # cells whose finger-merged netlists are made, all on signoff/compare/magic.toml
@@ -45,6 +45,10 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 
 # cells that place other cells
 build/mag/integrator_b.mag: build/mag/ota.mag
+
+# cells drawn on the column floorplan
+STACKED := comparator dac clock_gen
+$(STACKED:%=build/mag/%.mag): layout/stack.tcl
 
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
