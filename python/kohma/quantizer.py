@@ -36,7 +36,7 @@ PRESET_MV = 50.0
 TIMING_OVERDRIVES_MV = (1.0, 10.0)
 TIMING_CLOCKS = 5
 DAC_CLOCKS = 6
-CLOCK_CYCLES = 5
+CLOCK_CYCLES = 4
 
 # trim arrays per resonator, each switched like one side of a branch
 TRIM_ARRAYS = 2
@@ -575,7 +575,7 @@ def clock_deck(netlist, header, loads):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 0.01n {stop:.6e}",
+        f"tran 0.05n {stop:.6e}",
         f"linearize {names}",
         "set wr_singlescale",
         "set wr_vecnames",
