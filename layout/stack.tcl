@@ -5,7 +5,8 @@
 # Metal2 through the gap below (or above) its cell.
 #
 # A cell entry is {cell pins}, where pins maps each Metal3 bus to its net and
-# each ring pin (on Metal1) to the supply it is tied to.
+# each ring pin (on Metal1) to the supply it is tied to.  The trunks of each
+# matched pair of nets, and their buses, are drawn to the same length.
 
 namespace eval stack {
     variable pitch 1.1
@@ -25,7 +26,7 @@ proc stack::trunk_x {net} {
     return [expr {1.0 + $index * $pitch}]
 }
 
-proc stack::build {top entries net_order ports} {
+proc stack::build {top entries net_order ports {matched {}}} {
     variable pitch
     variable trunk_width
     variable gap
@@ -36,6 +37,18 @@ proc stack::build {top entries net_order ports} {
     array unset taps
 
     set channel [expr {1.0 + [llength $order] * $pitch + 1.0}]
+
+    # buses of a matched pair all start at the pair's leftmost trunk
+    set reach [dict create]
+    foreach net $order {
+        dict set reach $net [stack::trunk_x $net]
+    }
+    foreach pair $matched {
+        set left [tcl::mathfunc::min {*}[lmap net $pair {stack::trunk_x $net}]]
+        foreach net $pair {
+            dict set reach $net $left
+        }
+    }
     cellname create $top
     load $top
 
@@ -71,7 +84,7 @@ proc stack::build {top entries net_order ports} {
             } else {
                 # bus drawn on to the trunk, via3 on it
                 set level [expr {($y1 + $y2) / 2.0}]
-                kohma::draw m3 [expr {$x - $trunk_width / 2.0}] $y1 $x1 $y2
+                kohma::draw m3 [expr {[dict get $reach $net] - $trunk_width / 2.0}] $y1 $x1 $y2
                 kohma::centred via3 $x $level [expr {$trunk_width - 2 * $via_cover}] 0.2
                 lappend taps($net) [expr {$level - 0.15}] [expr {$level + 0.15}]
             }
@@ -80,6 +93,17 @@ proc stack::build {top entries net_order ports} {
     }
     set height [expr {ceil($y * 2) / 2.0}]
     set width [expr {ceil(($right + 1.0) * 2) / 2.0}]
+
+    # the two trunks of a matched pair span the same height
+    foreach pair $matched {
+        set union {}
+        foreach net $pair {
+            lappend union {*}$taps($net)
+        }
+        foreach net $pair {
+            set taps($net) [list [tcl::mathfunc::min {*}$union] [tcl::mathfunc::max {*}$union]]
+        }
+    }
 
     # trunks, ports to the top edge
     set pin_list {}

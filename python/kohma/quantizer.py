@@ -74,7 +74,7 @@ def limits():
                                   "quantizer scale"),
         "comparator_kickback": (design.SETTLING_ERROR * b2_largest_step() * 1e3, "mV",
                                 f"{design.SETTLING_ERROR:g} of B2's largest step in one clock, the accuracy "
-                                "asked of B2's own settling"),
+                                "asked of B2's own settling, left before the next clock edge"),
         "dac_settling": (math.log(1 / design.SETTLING_ERROR) * design.switch_tau("ss_hot") * 1e9, "ns",
                          "0.1 % settling of the branch switch pole that design.py grants at ss_hot"),
         "clock_nonoverlap": (NONOVERLAP_NS, "ns", "the plan's non-overlap"),
@@ -155,21 +155,23 @@ def source_lines(corner):
 
 # comparator timing and kickback
 
-def timing_input():
-    """PWL of the differential input: alternating signs, TIMING_CLOCKS clocks at each overdrive."""
+def timing_input(up=0.0, down=0.0):
+    """PWL of the differential input: alternating signs, TIMING_CLOCKS clocks at each overdrive. The
+    overdrive counts from the threshold the comparator meets (up after a low decision, down after a
+    high one), so an offset does not eat it."""
     points = []
     clock = 0
     for overdrive in TIMING_OVERDRIVES_MV:
         for _ in range(TIMING_CLOCKS):
-            value = overdrive * 1e-3 * (1 if clock % 2 == 0 else -1)
+            value = up + overdrive * 1e-3 if clock % 2 == 0 else down - overdrive * 1e-3
             start = clock * PERIOD - 2e-9 if clock else 0.0
             points += [(start + (1e-9 if clock else 0.0), value), ((clock + 1) * PERIOD - 2e-9, value)]
             clock += 1
     return points, clock
 
 
-def timing_deck(netlist, header, corner):
-    points, clocks = timing_input()
+def timing_deck(netlist, header, corner, up=0.0, down=0.0):
+    points, clocks = timing_input(up, down)
     stop = clocks * PERIOD
     pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
     lines = preamble("comparator: decision time and kickback", netlist, header)
@@ -266,19 +268,19 @@ def value_at(time, value, at):
     return float(np.interp(at, time, value))
 
 
-def kickback(columns, clocks, period=PERIOD, rise=CLOCK_RISE, fall=CLOCK_FALL, window=WINDOW):
+def kickback(columns, clocks, period=PERIOD, rise=CLOCK_RISE, fall=CLOCK_FALL, margin=1e-9):
     """Differential kick on the comparator's inputs against the source (V): the largest at any time,
-    and the largest left a window after either clock edge (the reset kick lands in phi2)."""
+    and the largest left just before the next clock edge after either edge (the reset kick lands in
+    phi2, while B2 integrates)."""
     time = columns["time"]
     kick = (columns["v(inp)"] - columns["v(inn)"]) - (columns["v(sp)"] - columns["v(sn)"])
     residuals = []
     for clock in range(1, clocks):
-        for edge in (rise, fall):
-            at = clock * period + edge + window
+        for at in (clock * period + fall - margin, (clock + 1) * period + rise - margin):
             if at <= time[-1]:
                 residuals.append(abs(value_at(time, kick, at)))
     if not residuals:
-        raise BenchError("the record holds no clock edge a window before its end")
+        raise BenchError("the record holds no clock edge before its end")
     return float(np.max(np.abs(kick))), float(max(residuals))
 
 
@@ -674,7 +676,8 @@ def read_data(folder, name, wanted):
 
 
 def comparator_bench(netlist, header, folder, corner):
-    run(timing_deck(netlist, header, corner), "timing", folder)
+    up, down = parse_search(run(search_deck(netlist, header, corner), "search", folder))
+    run(timing_deck(netlist, header, corner, up, down), "timing", folder)
     columns = read_data(folder, "timing.data", ("v(clk)", "v(q)", "v(qb)", "v(inp)", "v(inn)", "v(sp)",
                                                 "v(sn)", "i(vavdd)", "i(vdvdd)"))
     return timing_figures(columns)
