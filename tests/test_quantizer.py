@@ -281,8 +281,9 @@ def dac_columns(taus, clocks=4, step=0.02e-9):
             inside = (time >= start) & (time < start + quantizer.WINDOW + 1e-9)
             value[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
         columns[name] = value
-    for name in ("v(d)", "i(vrefp)", "i(vrefn)", "i(vdvdd)"):
+    for name in ("i(vrefp)", "i(vrefn)", "i(vdvdd)"):
         columns[name] = np.zeros_like(time)
+    columns["v(d)"] = np.where((time // PERIOD) % 2 == 1, VDD, 0.0)
     return columns
 
 
@@ -290,6 +291,20 @@ def test_dac_takes_the_slowest_plate_either_order():
     for taus in ((1e-9, 2e-9, 1e-9, 1e-9), (1e-9, 1e-9, 1e-9, 2e-9)):
         figures = quantizer.dac_figures(dac_columns(taus), first_clock=1, clocks=4)
         assert figures["settling_ns"] == pytest.approx(2 * math.log(1000), rel=0.02)
+
+
+def test_register_one_clock_late_fails():
+    columns = dac_columns((1e-9,) * 4)
+    columns["v(d)"] = VDD - columns["v(d)"]
+    with pytest.raises(BenchError, match="not the decision"):
+        quantizer.dac_figures(columns, first_clock=1, clocks=4)
+
+
+def test_register_stuck_halfway_fails():
+    columns = dac_columns((1e-9,) * 4)
+    columns["v(d)"] = np.full_like(columns["time"], VDD / 2)
+    with pytest.raises(BenchError, match="undecided"):
+        quantizer.dac_figures(columns, first_clock=1, clocks=4)
 
 
 # clock figures

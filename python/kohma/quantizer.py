@@ -477,9 +477,22 @@ def settling(time, value, start, stop, target, tolerance):
     return float(t[last + 1] - start), error
 
 
+def check_register(columns, first_clock, clocks):
+    """The bench's decision is high from 20 ns into even clocks to 20 ns into odd ones, so the register,
+    loaded as phi2 ends, must hold a high bit in odd clocks and a low one in even clocks."""
+    for clock in range(first_clock, clocks):
+        level = value_at(columns["time"], columns["v(d)"], clock * PERIOD + PERIOD / 2)
+        if abs(level - DVDD / 2) < DVDD / 4:
+            raise BenchError(f"clock {clock}: the DAC register holds an undecided {level:.3f} V")
+        if (level > DVDD / 2) != (clock % 2 == 1):
+            raise BenchError(f"clock {clock}: the DAC register holds {'1' if level > DVDD / 2 else '0'}, "
+                             "not the decision of the clock before")
+
+
 def dac_figures(columns, first_clock=2, clocks=DAC_CLOCKS):
     """Worst settling time (ns) and end-of-window error (mV) over every plate and clock, tolerance
     SETTLING_ERROR of the reference step."""
+    check_register(columns, first_clock, clocks)
     time = columns["time"]
     tolerance = design.SETTLING_ERROR * design.FULL_SCALE
     rises = {"phi1": scloop.PHI1_RISE, "phi2": scloop.PHI2_RISE}

@@ -47,16 +47,27 @@ DAC = {
     "ports": ["DVDD", "VSS", "VREFP", "VREFN", "Q", "P1", "P1B", "P2", "P2B", "BIN1P", "BIN1N", "BD2P", "BD2N",
               "D"],
     "devices": [
-        ("MMP", "p", "Q", "P2B", "M", "DVDD", 2, 0.45, 2, 0, -400),
-        ("MMN", "n", "Q", "P2", "M", "VSS", 2, 0.45, 2, 0, -200),
+        # master latch, open in phi2, held by MF in phi1
+        ("MT1P", "p", "Q", "P2B", "M", "DVDD", 2, 0.45, 2, 0, -400),
+        ("MT1N", "n", "Q", "P2", "M", "VSS", 2, 0.45, 2, 0, -200),
         ("MIP", "p", "MB", "M", "DVDD", "DVDD", 4, 0.45, 2, 160, -400),
         ("MIN", "n", "MB", "M", "VSS", "VSS", 2, 0.45, 2, 160, -200),
-        ("MSP", "p", "MB", "P2", "S", "DVDD", 2, 0.45, 2, 320, -400),
-        ("MSN", "n", "MB", "P2B", "S", "VSS", 2, 0.45, 2, 320, -200),
+        ("MFP", "p", "MF", "MB", "DVDD", "DVDD", 4, 0.45, 2, 160, -720),
+        ("MFN", "n", "MF", "MB", "VSS", "VSS", 2, 0.45, 2, 160, -520),
+        ("MT2P", "p", "MF", "P2", "M", "DVDD", 2, 0.45, 2, 0, -720),
+        ("MT2N", "n", "MF", "P2B", "M", "VSS", 2, 0.45, 2, 0, -560),
+        # slave latch, open outside phi2, held by SF in phi2
+        ("MT3P", "p", "MB", "P2", "S", "DVDD", 2, 0.45, 2, 320, -400),
+        ("MT3N", "n", "MB", "P2B", "S", "VSS", 2, 0.45, 2, 320, -200),
         ("MOP", "p", "D", "S", "DVDD", "DVDD", 4, 0.45, 2, 480, -400),
         ("MON", "n", "D", "S", "VSS", "VSS", 2, 0.45, 2, 480, -200),
+        ("MGP", "p", "SF", "D", "DVDD", "DVDD", 4, 0.45, 2, 480, -720),
+        ("MGN", "n", "SF", "D", "VSS", "VSS", 2, 0.45, 2, 480, -520),
+        ("MT4P", "p", "SF", "P2B", "S", "DVDD", 2, 0.45, 2, 320, -720),
+        ("MT4N", "n", "SF", "P2", "S", "VSS", 2, 0.45, 2, 320, -560),
         ("MBP", "p", "DB", "D", "DVDD", "DVDD", 4, 0.45, 2, 640, -400),
         ("MBN", "n", "DB", "D", "VSS", "VSS", 2, 0.45, 2, 640, -200),
+        # reference drivers and the plate switches
         ("MRPP", "p", "DP", "DB", "VREFP", "DVDD", 4, 0.45, 2, 840, -400),
         ("MRPN", "n", "DP", "DB", "VREFN", "VSS", 4, 0.45, 2, 840, -200),
         ("MRNP", "p", "DN", "D", "VREFP", "DVDD", 4, 0.45, 2, 1000, -400),
@@ -70,7 +81,8 @@ DAC = {
         ("MBP2", "p", "DP", "P1B", "BD2N", "DVDD", 4, 0.45, 2, 1400, -280),
         ("MBN2", "n", "DP", "P1", "BD2N", "VSS", 4, 0.45, 2, 1400, -160),
     ],
-    "pairs": [("MIP", "MIN"), ("MOP", "MON"), ("MBP", "MBN"), ("MRPP", "MRPN"), ("MRNP", "MRNN")],
+    "pairs": [("MIP", "MIN"), ("MFP", "MFN"), ("MOP", "MON"), ("MGP", "MGN"), ("MBP", "MBN"), ("MRPP", "MRPN"),
+              ("MRNP", "MRNN")],
 }
 
 
