@@ -432,7 +432,7 @@ def test_decision_time_against_ngspice_measure(tmp_path):
     text = quantizer.timing_deck(netlist, header, "tt")
     edge = PERIOD + quantizer.CLOCK_RISE
     text = text.replace("wrdata timing.data", f"meas tran second trig v(clk) val={VDD / 2} rise=2 "
-                        f"targ v(q) val={VDD / 2} fall=1 from={edge}\necho MEASURED $&second\n"
+                        f"targ v(q) val={VDD / 2} fall=1 td={edge}\necho MEASURED $&second\n"
                         "wrdata timing.data")
     output = quantizer.run(text, "timing", tmp_path)
     measured = float(next(line.split()[1] for line in output.splitlines() if line.startswith("MEASURED")))
@@ -472,3 +472,46 @@ def test_dac_settling_against_ngspice_measure(tmp_path):
     output = quantizer.run(text, "second", tmp_path)
     line = next(line for line in output.splitlines() if line.startswith("MEASURED"))
     assert took == pytest.approx(float(line.split()[1]) - start, rel=0.05)
+
+
+def test_kick_decays_with_the_source_pole(tmp_path):
+    header = kit_folder(tmp_path)
+    netlist = ROOT / "build" / "xschem" / "comparator.spice"
+    quantizer.run(quantizer.timing_deck(netlist, header, "tt"), "timing", tmp_path)
+    columns = quantizer.read_data(tmp_path, "timing.data", ("v(clk)", "v(inp)", "v(inn)", "v(sp)", "v(sn)"))
+    time = columns["time"]
+    common = (columns["v(inp)"] + columns["v(inn)"]) / 2 - (columns["v(sp)"] + columns["v(sn)"]) / 2
+    # the reset edge of clock 2 kicks both inputs; fit the decay from 60 % to 10 % of the peak
+    start = 2 * PERIOD + quantizer.CLOCK_FALL + quantizer.EDGE
+    keep = (time > start) & (time < start + 5e-9)
+    t, kick = time[keep], np.abs(common[keep])
+    peak = np.argmax(kick)
+    t, kick = t[peak:], kick[peak:]
+    band = (kick < 0.6 * kick[0]) & (kick > 0.1 * kick[0])
+    slope = np.polyfit(t[band], np.log(kick[band]), 1)[0]
+    resistance, capacitance = quantizer.b2_source("tt")
+    # by hand: the source's R into its own C and the comparator's input (the input pair's gate, about
+    # 8 um x 0.45 um of hv oxide at 2.3 fF/um2 and its overlaps, some 12 fF)
+    assert -1 / slope == pytest.approx(resistance * (capacitance + 12e-15), rel=0.3)
+
+
+def test_clock_figures_against_ngspice_measure(tmp_path):
+    header = kit_folder(tmp_path)
+    netlist = ROOT / "build" / "xschem" / "clock_gen.spice"
+    cells = ROOT / "build" / "xschem"
+    loads = quantizer.clock_loads(*[(cells / f"{cell}.spice").read_text() for cell in ("branch_b", "dac", "comparator")])
+    text = quantizer.clock_deck(netlist, header, loads)
+    low, high = quantizer.LOW * VDD, quantizer.HIGH * VDD
+    # phase 2 ends in clock 1 and phase 1 starts; P2B turning its pmos off is the last of phase 2 here
+    measures = (f"meas tran off2 when v(p2b)={high} rise=2\n"
+                f"meas tran off2n when v(p2)={low} fall=2\n"
+                f"meas tran on1 when v(p1e)={low} rise=2\n"
+                "echo MEASURED $&off2 $&off2n $&on1\n")
+    output = quantizer.run(text.replace("wrdata clock.data", measures + "wrdata clock.data"), "clock", tmp_path)
+    line = next(line for line in output.splitlines() if line.startswith("MEASURED"))
+    off2, off2n, on1 = (float(word) for word in line.split()[1:4])
+    columns = quantizer.read_data(tmp_path, "clock.data", [f"v({net})" for net in quantizer.PHASES])
+    figures = quantizer.clock_figures(columns)
+    by_measure = on1 - max(off2, off2n)
+    assert figures["nonoverlap_ns"] <= by_measure * 1e9 + 0.01
+    assert figures["nonoverlap_ns"] == pytest.approx(by_measure * 1e9, abs=0.5)

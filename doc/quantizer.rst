@@ -1,0 +1,250 @@
+Quantizer, DAC and clock generator
+==================================
+
+The loop ends in three small cells. ``comparator`` decides the sign of B2,
+``dac`` holds the decision for a clock and switches the bottom plates of Cin1
+and Cd2 to the references, and ``clock_gen`` makes the two non-overlapping
+phases, their early versions and the complements that the transmission gates
+need. The timing is the ``late_dac`` timing of design.rst: the comparator
+decides on the B2 that phi2 has just integrated, and the DAC register is
+loaded once a clock, as phi2 ends, with the decision of the clock before.
+
+Timing
+------
+
+=========== ============================================================
+Interval    What happens
+=========== ============================================================
+phi2        B2 integrates. The comparator is reset (CLK low). The DAC
+            register's master follows Q, and Cin1's plates sit on the DAC.
+phi2 ends   The master closes and the slave opens, so D takes the decision
+            made in the phi1 before. D only moves in the gap between phases.
+phi1        B2 holds. The comparator's CLK (phi1) rises and it decides on
+            B2. Cd2's plates sit on the DAC.
+=========== ============================================================
+
+The comparator therefore has the whole of phi1 to decide, and its clock is
+simply phi1. It runs from AVDD, and its output inverters and NOR latch from
+DVDD. The DAC and the clock generator run from DVDD.
+
+Ports
+-----
+
+``comparator``:
+
+===== ========= ====================================================
+Port  Direction Function
+===== ========= ====================================================
+AVDD  supply    the StrongARM latch
+DVDD  supply    output inverters and SR latch
+VSS   supply    ground and substrate
+INP   input     B2's positive output
+INN   input     B2's negative output
+CLK   input     phi1: reset while low, decide while high
+Q     output    high when INP was above INN at the last decision
+QB    output    complement of Q
+===== ========= ====================================================
+
+``dac``:
+
+====== ========= ======================================================
+Port   Direction Function
+====== ========= ======================================================
+DVDD   supply    register, reference drivers' n-wells, switch n-wells
+VSS    supply    ground and substrate
+VREFP  input     2.15 V reference
+VREFN  input     1.15 V reference
+Q      input     the comparator's decision
+P1     input     phi1, Cd2's DAC phase
+P1B    input     complement of phi1
+P2     input     phi2, Cin1's DAC phase and the register's load phase
+P2B    input     complement of phi2
+BIN1P  inout     Cin1's p bottom plate: VREFP for a 1, VREFN for a 0, in phi2
+BIN1N  inout     Cin1's n bottom plate: the opposite reference, in phi2
+BD2P   inout     Cd2's p bottom plate: VREFN for a 1, VREFP for a 0, in phi1
+BD2N   inout     Cd2's n bottom plate: the opposite reference, in phi1
+D      output    the register's bit, the modulator's OUT
+====== ========= ======================================================
+
+``clock_gen``:
+
+===== ========= ===========================================================
+Port  Direction Function
+===== ========= ===========================================================
+CLK   input     10 MHz clock; phi1 runs while CLK is low
+DVDD  supply    3.3 V
+VSS   supply    ground
+P1    output    phi1, the late phase (bottom-plate and transfer switches)
+P1E   output    early phi1 (top-plate switches), falls before P1
+P1B   output    complement of P1 for the pmos of transmission gates
+P2    output    phi2
+P2E   output    early phi2
+P2B   output    complement of P2
+===== ========= ===========================================================
+
+Circuits
+--------
+
+The comparator is a StrongARM latch: an nmos input pair on a clocked tail,
+cross-coupled nmos and pmos, and four pmos that reset both outputs and both X
+nodes to AVDD while CLK is low. Its outputs drive two inverters, and the
+inverters set or reset a latch of two NOR gates, so Q holds through the reset.
+The inverters matter: with the NOR (or NAND) latch straight on the outputs,
+the latch's input capacitance depends on its state, and the schematic then
+decided against a 1 mV input every time.
+
+The DAC register is a static master-slave flip-flop of four transmission
+gates and four inverters. The master is open in phi2 and the slave opens as
+phi2 ends. Each reference driver is an inverter between VREFP and VREFN, so
+DP carries VREFP for a 1 and DN carries VREFN, and a transmission gate joins
+each bottom plate to its driver in the plate's DAC phase (Cin1 in phi2, Cd2 in
+phi1). The plates sit at up to 2.15 V, which is why the gates are transmission
+gates. Cin1's p plate and Cd2's n plate share DP, and the other two share DN,
+because each pair is never switched in the same phase.
+
+The clock generator is the usual pair of cross-coupled NOR gates. Each NOR
+takes the clock (phi1 from a twice inverted CLK, phi2 from the inverted CLK)
+and the other phase's late output. Behind each NOR sits a slow inverter (l of
+4.5 um) that sets the non-overlap, the early buffer, an inverter with a weak
+pmos that delays only the falling edge of the late phase, the late buffer, and
+the complement's buffer.
+
+Devices
+-------
+
+============ ========================= ===================================
+Cell         Device (w, l in um)       Role
+============ ========================= ===================================
+comparator   MT nmos 4 / 0.45          tail on CLK
+comparator   MIP, MIN nmos 8 / 0.45    input pair
+comparator   MXP, MXN nmos 2 / 0.45    cross-coupled nmos
+comparator   MLP, MLN pmos 2 / 0.45    cross-coupled pmos
+comparator   MR1 to MR4 pmos 2 / 0.45  reset of OUTP, OUTN, XP, XN
+comparator   MIS/MJS, MIR/MJR 2 / 0.45 output inverters (DVDD)
+comparator   MA1 to MB4 2 / 0.45       NOR latch (DVDD)
+dac          MT1 to MT4 2 / 0.45       register transmission gates
+dac          5 inverters 2 (4 p)/0.45  register and D's complement
+dac          MRPP/MRPN, MRNP/MRNN 4    reference drivers
+dac          MAP1 to MBN2 4 / 0.45     plate transmission gates
+clock_gen    MC, MD n 4, p 8           CLK inverters
+clock_gen    NOR nmos 2, pmos 4        non-overlap gates
+clock_gen    MX n 1, p 2, l 4.5        delay inverters
+clock_gen    ME n 4, p 8               early buffers
+clock_gen    MY n 4, p 2 / 1.5         falling-edge delay of the late phase
+clock_gen    ML n 16, p 32             late buffers
+clock_gen    MB n 8, p 16              complement buffers
+============ ========================= ===================================
+
+DEVICE_TABLE
+
+Layout
+------
+
+The three cells are drawn on one floorplan, layout/stack.tcl: generated
+cells (mos_array and switch) stacked in a column, and one Metal4 trunk a net
+in a channel on their left. Each Metal3 bus is drawn on to its net's trunk,
+and each tap ring reaches its supply trunk on Metal2 through the gap beside
+its cell. The ports are the trunks' top ends.
+
+In the comparator both halves must see the same wiring, and the first layout
+did not: a comparator with one cell per device type put the clock's bus beside
+OUTN and the source bus beside XP, and the extracted latch needed between 50
+and 100 mV to decide. Each half now has cells of its own, each X node runs
+beside the output that it pulls down, the trunks mirror about TAIL, and the
+trunks and buses of INP/INN, XP/XN and OUTP/OUTN are drawn to the same
+lengths. The extracted offset fell to 0.2 mV, with the two outputs at
+35.9 fF each.
+
+In the DAC the first register was dynamic. In the extraction its master node
+sat beside Q's trunk with 8.8 fF, so Q's step in phi1 moved it by about 1 V
+and drew 148 uA through an inverter. The register is now static, and the
+trunks of its inner nodes are kept apart.
+
+In the clock generator the two phases have separate rows, so their buses never
+run side by side. In the first floorplan P1 and P2 shared rows and coupled
+with 53 fF, and phi2's rise lifted P1 back over 10 % of DVDD for 1.75 ns.
+
+All three pass drc and lvs::
+
+    make build/mag/comparator.mag build/mag/dac.mag build/mag/clock_gen.mag
+    signoff run signoff/modulator.toml --only drc,lvs
+
+Benches
+-------
+
+Every bench is a command bench in ``python/kohma/quantizer.py``, run by
+signoff on the extracted cell at each corner, and every limit is printed with
+its origin by ``PYTHONPATH=python python3 -m kohma.quantizer limits``.
+
+================================ ============ ========================================================
+Row                              Limit        Where it comes from
+================================ ============ ========================================================
+comparator_decision_time         <= 45 ns     the phi1 window: Q must be final before phi2 opens the register
+comparator_offset                +/- 15 mV    0.1 of the quantizer scale (0.15 V of B2 per unit of v), mean and 3 sigma over 6 samples
+comparator_hysteresis            <= 15 mV     0.1 of the quantizer scale
+comparator_kickback              <= 1.017 mV  0.1 % of B2's largest step in one clock (1.018 V), left before the next clock edge
+dac_settling                     <= 26.8 ns   0.1 % settling of the branch switch pole design.py grants at ss_hot (6.9 x 3.88 ns)
+clock_nonoverlap                 >= 2 ns      the plan's non-overlap
+clock_early_margin               >= 0 ns      early phase off (10 %) before its late phase or complement starts to open (90 %)
+clock_phase_width                >= 45 ns     the settling window, late phase above 10 % of DVDD
+================================ ============ ========================================================
+
+The offset limit was checked on the behavioural loop with a comparator offset
+(``quantizer.offset_effect``): at twice the limit (30 mV) the state peaks at
+-6 dBFS move by less than 5 %, while at 0.1 V they grow by more than 20 %
+(tests/test_quantizer.py).
+
+``comparator`` drives the latch through B2's output impedance in phi1: a
+resistor of 1/(beta gm) with beta of Cfb2 alone against the OTA's input and
+wiring, and the OTA's output capacitance plus Cfb2 in series with the summing
+node (2.90 kohm and 114 fF at tt). It first finds both thresholds (below),
+then runs ten clocks whose input alternates about them, five at 1 mV of
+overdrive and five at 10 mV, and prints the slowest decision at each, the
+kick left on the source 1 ns before each following clock edge, its peak, and
+the mean AVDD and DVDD currents. ``comparator_offset`` finds the input at
+which the second of two decisions flips, once after a preset decision low
+(threshold up) and once after a preset high (threshold down), by ten steps of
+bisection over +/- 40 mV in ngspice's own loop (0.08 mV resolution). The
+offset is their mean and the hysteresis their distance. ``dac`` loads the
+plates with Cin1 and Cd2 of the corner to an ideal virtual ground, presets
+each plate in the other phase to a whole reference step away, toggles Q every
+clock, checks that the register follows a clock late, and prints the slowest
+settling to 0.1 % of the step and the mean reference and DVDD currents.
+``clock`` loads each phase with nmos and pmos gates of the width counted from
+the cells (below) and prints the least non-overlap, early margin and late
+width over three clocks, and the mean DVDD current.
+
+The clock loads are counted by ``quantizer.clock_loads`` from build/xschem:
+branch_b's gate widths for each of the loop's seven branches (A1 and B2 sample
+in phi1, B1 and A2 in phi2), each of the four trim arrays taken as half a
+branch, the DAC's gates and the comparator's clock. That is 244 um on P1,
+64 um on P1E and 72 um on P1B (and 220, 80 and 90 um on phase 2). The wiring
+of the top is not in it.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Checks of the figures
+---------------------
+
+Each kind of figure is checked once against a second measurement, in
+tests/test_quantizer.py (ngspice on the schematic cells at tt):
+
+=============================== =========================================================
+Figure                          Check
+=============================== =========================================================
+decision time                   the same run measured by ngspice's own ``meas`` (2 %)
+offset, hysteresis              5 mV added to INP moves both thresholds by -5 mV (0.2 mV)
+kickback                        the kick decays with the source's R into its C and the
+                                input's gate, by hand (30 %)
+DAC settling                    the same run measured by ngspice's own ``meas`` (5 %)
+non-overlap                     the same run measured by ngspice's own ``meas``
+clock loads                     a count by hand of branch_b, the DAC and the comparator
+offset limit                    the behavioural loop at twice the limit and at 0.1 V
+=============================== =========================================================
+
+The figure code itself has tests with made-up waveforms: a case just past
+each limit, both orders wherever the worst is taken, and missing, garbled or
+undecided input, which must fail.

@@ -52,5 +52,6 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | doc/generators.rst | the layout generators, their parameters and ports, and the primitive sweep |
 | doc/trim_array.rst | one side of a resonator's trim branch |
 | doc/integrator.rst | the integrator and sampling-branch cells of resonator 1's B integrator, and their settling |
+| doc/quantizer.rst | the comparator, the DAC and the clock generator: circuits, benches and results |
 | doc/simulation_budget.rst | measured simulation cost and the rules for the CI budget |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
