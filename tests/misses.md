@@ -14,7 +14,7 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | integrator settling at ss_hot, extracted | xschem/integrator_settling_tb.sch on build/extracted/integrator_b.spice and branch_b.spice (doc/integrator.rst) | error at the end of the 45 ns transfer window above 0.1 %; with cap_array's shielded buses the summing side still carries 79 to 116 fF against the 40 fF the schematic bench assumes | 0.148 % at IBIAS 10 uA (tt 0.051 %); 0.058 % at IBIAS 13 uA |
 | OTA swing under mismatch | python3 -m kohma.swing --samples 40 (doc/ota.rst, Linear swing) | resonator 1 is scaled to the swing without mismatch less twice three sigma of the output common-mode offset (1.315 V), but the swing itself falls by about five times the common-mode offset, because that offset uses up the CMFB's 20 uA of range; mean less three sigma over 40 seeds is below the scale at every corner, and below the old 1 V at ff_cold and tt | ff_cold 0.777 V, tt 0.868 V, ss_hot 0.924 V; least sample 0.956 V at ff_cold |
 | noise-limited SNR at -6 dBFS | python3 -m kohma.design (doc/design.rst, Noise) | kT/C and OTA noise together miss the 68 dB target at every corner; the OTA's own noise is about equal to the kT/C noise of its branches | ss_hot 63.5 dB, 4.5 dB short; resonator 1's capacitors and OTA current x 2.85 would close it at 2.61 mA of AVDD |
-| clock_phase_width at tt and ss_hot | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the late phases stay above 10 % of DVDD for less than the 45 ns settling window; the non-overlap is set by MOS delay, which is about 1.9 times longer at ss_hot than at ff_cold, so 2 ns at ff_cold costs about 4 ns at ss_hot, and the edges and the late phase's delayed fall take the rest | 44.8 ns at tt, 43.1 ns at ss_hot, 46.3 ns at ff_cold, with non-overlap 2.06 ns at ff_cold |
+| clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay, about 1.9 times longer at ss_hot than at ff_cold, so the 2 ns it needs at ff_cold costs about 4 ns of each half period at ss_hot; the rows are met with almost nothing to spare, and the earlier layouts missed the phase width at ss_hot by up to 3.4 ns | non-overlap 2.051 ns at ff_cold (at least 2), phase width 45.005 ns at ss_hot (at least 45), early margin 0.33 ns at ff_cold |
 | clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (70 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
