@@ -103,11 +103,19 @@ gates. Cin1's p plate and Cd2's n plate share DP, and the other two share DN,
 because each pair is never switched in the same phase.
 
 The clock generator is the usual pair of cross-coupled NOR gates. Each NOR
-takes the clock (phi1 from a twice inverted CLK, phi2 from the inverted CLK)
-and the other phase's late output. Behind each NOR sits a slow inverter (l of
-4.5 um) that sets the non-overlap, the early buffer, an inverter with a weak
-pmos that delays only the falling edge of the late phase, the late buffer, and
-the complement's buffer.
+takes the clock (phi1 a twice inverted CLK, phi2 the inverted CLK) and the
+other phase's late output. Behind each NOR sits a slow inverter (l of 2.4 um)
+that sets the non-overlap, and its output X drives both the early buffer and
+the late phase. The late phase is a NAND of X and Y, the inverted early phase,
+so it rises with the early phase and falls only after the early phase has
+fallen. A buffer from the late phase makes the complement.
+
+The non-overlap is MOS delay, which is about 1.9 times longer at ss_hot than at
+ff_cold. Two ns of non-overlap at ff_cold therefore cost about 4 ns of each half
+period at ss_hot, where the late phase must still stay on for the 45 ns window.
+With the late phase built as an inverter chain behind the early one, it rose
+1.5 ns after it and the width at ss_hot was 43.1 ns. The NAND brought it to
+45.0 ns.
 
 Devices
 -------
@@ -126,16 +134,31 @@ dac          MT1 to MT4 2 / 0.45       register transmission gates
 dac          5 inverters 2 (4 p)/0.45  register and D's complement
 dac          MRPP/MRPN, MRNP/MRNN 4    reference drivers
 dac          MAP1 to MBN2 4 / 0.45     plate transmission gates
-clock_gen    MC, MD n 4, p 8           CLK inverters
+clock_gen    MC, MD n 8, p 16          CLK inverters
 clock_gen    NOR nmos 2, pmos 4        non-overlap gates
-clock_gen    MX n 1, p 2, l 4.5        delay inverters
+clock_gen    MX n 1, p 2, l 2.4        delay inverters
 clock_gen    ME n 4, p 8               early buffers
-clock_gen    MY n 4, p 2 / 1.5         falling-edge delay of the late phase
-clock_gen    ML n 16, p 32             late buffers
+clock_gen    MY n 4, p 2               inverted early phase
+clock_gen    ML, MLQ p 32 / MLN, MLM   late NAND of Y and X, nmos in series
+             n 16
 clock_gen    MB n 8, p 16              complement buffers
 ============ ========================= ===================================
 
-DEVICE_TABLE
+Device counts are those of the schematic, of Magic's extraction as signoff
+extracts it (``signoff extract signoff/modulator.toml CELL``, every finger and
+dummy a device) and of the finger-merged netlist
+(``python3 -m kohma.merge build/extracted/CELL.spice OUT``):
+
+========== ========= ===== ======
+Cell       Schematic Magic Merged
+========== ========= ===== ======
+comparator 23        52    23
+dac        30        92    42
+clock_gen  36        238   36
+========== ========= ===== ======
+
+The DAC keeps 12 dummy groups after the merge, because the switch generator
+ties each row's end dummies to the switch's own nets.
 
 Layout
 ------
@@ -149,7 +172,7 @@ its cell. The ports are the trunks' top ends.
 In the comparator both halves must see the same wiring, and the first layout
 did not: a comparator with one cell per device type put the clock's bus beside
 OUTN and the source bus beside XP, and the extracted latch needed between 50
-and 100 mV to decide. Each half now has cells of its own, each X node runs
+and 100 mV to decide (a 50 mV input went the wrong way). Each half now has cells of its own, each X node runs
 beside the output that it pulls down, the trunks mirror about TAIL, and the
 trunks and buses of INP/INN, XP/XN and OUTP/OUTN are drawn to the same
 lengths. The extracted offset fell to 0.2 mV, with the two outputs at
@@ -218,13 +241,56 @@ The clock loads are counted by ``quantizer.clock_loads`` from build/xschem:
 branch_b's gate widths for each of the loop's seven branches (A1 and B2 sample
 in phi1, B1 and A2 in phi2), each of the four trim arrays taken as half a
 branch, the DAC's gates and the comparator's clock. That is 244 um on P1,
-64 um on P1E and 72 um on P1B (and 220, 80 and 90 um on phase 2). The wiring
+64 um on P1E and 72 um on P1B (and 224, 80 and 96 um on phase 2). The wiring
 of the top is not in it.
 
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the extracted cells, by ``signoff sim
+signoff/modulator.toml BENCH --corner CORNER`` (``--samples 6`` for
+comparator_offset).
+
+=================================== ================ ================ ================ ===========
+Figure                              tt               ss_hot           ff_cold          Limit
+=================================== ================ ================ ================ ===========
+comparator.decision_time_ns         1.48             1.96             1.09             <= 45
+comparator.decision_time_10mv_ns    1.22             1.62             0.90
+comparator_offset.offset_mv, mean   -9.5 to 12.1     -9.1 to 12.0     -10.1 to 12.0    +/- 15
+and 3 sigma over 6 samples
+comparator_offset.offset_mv         0.20             0.35             0.04
+comparator_offset.hysteresis_mv     0                0                0                <= 15
+comparator.kickback_mv              0.018            0.031            0.010            <= 1.017
+comparator.kickback_peak_mv         87               80               93
+dac.settling_ns                     4.42             6.10             3.12             <= 26.8
+dac.error_mv (end of window)        0.004            0.005            0.003
+clock.nonoverlap_ns                 3.00             4.05             2.05             >= 2
+clock.early_margin_ns               0.43             0.58             0.33             >= 0
+clock.phase_width_ns                46.28            45.00            47.41            >= 45
+=================================== ================ ================ ================ ===========
+
+The hysteresis reads 0 because the two thresholds fall on the same step of the
+search (0.08 mV). The clock rows are met with almost nothing to spare:
+51 ps of non-overlap at ff_cold and 5 ps of width at ss_hot.
+
+Mean currents, from the same runs (uA):
+
+========== ===================== ================ ================ ================
+Cell       Supply                tt               ss_hot           ff_cold
+========== ===================== ================ ================ ================
+comparator AVDD                  4.63             4.43             5.00
+comparator DVDD                  3.35             3.29             3.45
+dac        DVDD                  8.46             8.41             8.62
+dac        VREFP, out of the pin 2.72             2.90             2.53
+dac        VREFN, into the pin   2.81             2.99             2.61
+clock_gen  DVDD, with the loads  238              230              246
+========== ===================== ================ ================ ================
+
+The clock generator's DVDD current is about four times design.py's estimate
+(57.6 uA). The gates it drives account for about 77 uA (780 um of gate at
+3 fF/um, 3.3 V, 10 MHz); the rest goes into its own wiring, which on the
+column floorplan reaches 70 to 190 fF a node, and into the crossover current
+of the slow X nodes.
 
 Checks of the figures
 ---------------------
