@@ -256,8 +256,7 @@ Figure                              tt               ss_hot           ff_cold   
 =================================== ================ ================ ================ ===========
 comparator.decision_time_ns         1.48             1.96             1.09             <= 45
 comparator.decision_time_10mv_ns    1.22             1.62             0.90
-comparator_offset.offset_mv, mean   -9.5 to 12.1     -9.1 to 12.0     -10.1 to 12.0    +/- 15
-and 3 sigma over 6 samples
+offset_mv, mean +/- 3 sigma (6)     -9.5 to 12.1     -9.1 to 12.0     -10.1 to 12.0    +/- 15
 comparator_offset.offset_mv         0.20             0.35             0.04
 comparator_offset.hysteresis_mv     0                0                0                <= 15
 comparator.kickback_mv              0.018            0.031            0.010            <= 1.017
@@ -269,7 +268,8 @@ clock.early_margin_ns               0.43             0.58             0.33      
 clock.phase_width_ns                46.28            45.00            47.41            >= 45
 =================================== ================ ================ ================ ===========
 
-The hysteresis reads 0 because the two thresholds fall on the same step of the
+The offset row is judged on the mean plus and minus three sigma of six
+mismatch samples. The hysteresis reads 0 because the two thresholds fall on the same step of the
 search (0.08 mV). The clock rows are met with almost nothing to spare:
 51 ps of non-overlap at ff_cold and 5 ps of width at ss_hot.
 
