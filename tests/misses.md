@@ -18,3 +18,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (70 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
+| diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
