@@ -234,7 +234,7 @@ Second simulation
 (``signoff/compare/merged.toml``), and ``python3 -m kohma.merge_check`` holds the
 rows within DC gain 0.1 dB, phase margin 1 degree and overshoot 0.5 points of
 Magic's figures at every corner. It is part of ``make check``, so it runs in CI.
-The run of this commit (OTA before the RC work of the same issue):
+The first run, on the OTA before its RC changes and at IBIAS 10 uA:
 
 ================ ======= ======= ======= ======= =======
 Row              Corner  Magic   Merged  Change  Within
@@ -250,7 +250,18 @@ ota_cm_overshoot ss_hot  2.32    2.33    +0.010  0.5
 ota_cm_overshoot ff_cold 2.21    2.21    +0.000  0.5
 ================ ======= ======= ======= ======= =======
 
-SETTLING_PLACEHOLDER
+The integrator settling bench was compared once in the same way, outside CI because
+Magic's netlist takes about 8 minutes a corner: scratch copies of the two compare
+configurations with only the ``integrator_settling`` bench and its row, run with
+``signoff run CONFIG --only spec``, with B1's largest step at 13 uA.
+
+=================== ======= ========== ========== ======= =======
+Row                 Corner  Magic (%)  Merged (%) Change  Within
+=================== ======= ========== ========== ======= =======
+integrator_settling tt      0.01443    0.01444    +0.1 %  10 %
+integrator_settling ss_hot  0.05513    0.05512    -0.0 %  10 %
+integrator_settling ff_cold 0.00218    0.00219    +0.5 %  10 %
+=================== ======= ========== ========== ======= =======
 
 The merged configuration also shows that sign-off takes a merged netlist as
 ``extracted``: lvs and pex pass for ota, integrator_b and branch_b with the merged

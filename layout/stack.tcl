@@ -67,7 +67,7 @@ proc stack::build {top entries net_order ports {matched {}}} {
         dict for {pin net} $pins {
             lassign [kohma::pin_box $placement $pin] x1 y1 x2 y2
             set x [stack::trunk_x $net]
-            if {[dict get $layers $pin] eq "m1"} {
+            if {[dict get $layers $pin] eq "Metal1"} {
                 # tab from the ring into the gap, Metal2 to the trunk
                 set centre [expr {$x1 + 1.0}]
                 if {$pin eq "BP"} {
