@@ -335,3 +335,94 @@ listed with the review's findings.
        foresee. Both stand as listed misses.
      - ``python3 -m kohma.swing --samples 40`` and the noise table of
        ``python3 -m kohma.design`` (doc/design.rst, doc/ota.rst)
+
+Review of the cells drawn for the loop
+--------------------------------------
+
+After the resonators, the comparator, the DAC and the clock generator were drawn,
+the changed design was reviewed by a reviewer who had no part in it and got the
+requirements, the plan and the design documents. It ran the behavioural model with
+clipped states, the project's clock deck on the schematic clock generator, and
+signoff's own settling deck with extra measures, and read the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The two resonators' subcells add up to 138,532 um2 even packed without
+       gaps, 92 % of the area row (150,000 um2) before the comparator, DAC, clock
+       generator, bias and routing. The ``resonators`` cell as drawn is 836.0 x
+       301.5 um. The Ca branch takes 27,000 um2 for 40 units and two trim arrays.
+     - serious
+     - Not fixed yet. Every cell gets an area budget before the top is drawn, and
+       the Ca branch is compacted first.
+     - the area row on the top (not yet built); the cell areas in signoff's report
+   * - V2
+     - CI cannot end in 60 minutes. One trim bench run takes about 120 minutes a
+       corner on the merged resonators, and the merged resonators alone hold 309
+       devices against the top's 230.
+     - serious
+     - The trim bench stays out of the CI configuration, and trim_headroom and
+       trim_monotonic stay pending with the characterisation figures, until the
+       bench is cut (fewer clocks and codes, codes in parallel processes) and the
+       shorted dummies go (M4).
+     - signoff/pending rows trim_headroom and trim_monotonic
+   * - V3
+     - The resonator cells were drawn before resonator 1 was scaled: Cin1 of 3
+       units (75.0 fF) and Cc2 of 5 units (125.1 fF) against 98.6 fF and 95.1 fF,
+       IBIAS ports at 10 uA and Ca1's odd square at 2.345 um against 2.350 um. As
+       drawn the noise-limited SNR at ss_hot falls to about 61.1 dB.
+     - serious
+     - Not fixed yet. The input branches take their sizes from
+       python/kohma/capacitors.py, and the trim figures are measured again.
+     - the trim bench on the redrawn cells (not yet run)
+   * - V4
+     - Under mismatch the OTA's swing falls below the 1.315 V scale. Clipping the
+       model's states at 1.0 V gave 55.6 dB, at 0.956 V (the worst of 40 samples at
+       ff_cold) 50.0 dB; the chance that one of resonator 1's OTAs is below 1.0 V
+       is about 13 % a sample at ff_cold, which would break sndr_mc.
+     - serious
+     - Not fixed yet. The output common-mode offset must cost less swing (the
+       CMFB controls 20 % of the sink current), or resonator 1 is scaled to the
+       swing under mismatch.
+     - ``python3 -m kohma.swing --samples 40``; sndr_mc on the top (not yet built)
+   * - V5
+     - The settling window is shorter than the 45 ns late-phase width: the switches
+       act at about 79 % of DVDD and the next stage releases on the early phase,
+       which leaves 42.1 ns at ss_hot (41.4 ns with 200 fF of clock wiring), where
+       the settling deck reads 0.087 % and 0.101 %. The non-overlap at ff_cold falls
+       to about 1.91 ns with top wiring.
+     - medium
+     - Not fixed yet. The clock bench measures the window between the switch
+       thresholds, with an estimate of the top's wiring, and the settling bench
+       ends where the clock does.
+     - the clock and integrator_settling benches (to be changed)
+   * - V6
+     - The noise-limited SNR (63.5 dB at ss_hot) leaves 3.5 dB to sndr_peak, under
+       the 5 dB rule, before distortion, settling and extracted OTA noise, and the
+       2,048-point form counts 6 of 10.24 band bins, so it reads about 2.3 dB high.
+     - medium
+     - Not fixed yet. The short form's noise is to be scaled to the whole band and
+       checked once against 16,384 points.
+     - the sndr bench (not yet built)
+   * - V7
+     - The schematic resonators ring with a pole radius of 1.011 to 1.014 a clock
+       and need codes 23 and 24 at tt. The growth alone adds 6.0 to 8.5 dB of
+       in-band quantization noise, and the offset leaves 3.9 steps at +4 sigma.
+     - medium
+     - Not fixed yet. The carry-over of the previous state is traced on the
+       redrawn cells before Ca is re-centred.
+     - the trim bench (characterisation)
+   * - V8
+     - doc/design.rst has the comparator latching in phi2 with a whole clock, and MID
+       reset to VCM; the comparator is clocked by phi1 and MID floats. The clock
+       load count adds four static trim arrays.
+     - minor
+     - Documents to be corrected with the top.
+     - none yet
