@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kohma import design, quantizer
+from kohma import plan, quantizer
 from kohma.quantizer import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -273,11 +273,11 @@ def dac_columns(taus, clocks=4, step=0.02e-9):
     columns = {"time": time}
     rises = {"phi1": quantizer.scloop.PHI1_RISE, "phi2": quantizer.scloop.PHI2_RISE}
     for (name, phase), tau in zip(quantizer.DAC_PLATES, taus):
-        value = np.full_like(time, design.VREFN)
+        value = np.full_like(time, plan.VREFN)
         for clock in range(clocks):
             start = clock * PERIOD + rises[phase]
-            target = design.VREFP if clock % 2 else design.VREFN
-            begin = design.VREFN if clock % 2 else design.VREFP
+            target = plan.VREFP if clock % 2 else plan.VREFN
+            begin = plan.VREFN if clock % 2 else plan.VREFP
             inside = (time >= start) & (time < start + quantizer.WINDOW + 1e-9)
             value[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
         columns[name] = value
@@ -463,10 +463,10 @@ def test_dac_settling_against_ngspice_measure(tmp_path):
     quantizer.run(text, "first", tmp_path)
     columns = quantizer.read_data(tmp_path, "dac.data", ("v(bin1p)",))
     final = quantizer.value_at(columns["time"], columns["v(bin1p)"], stop)
-    target = design.VREFP if final > design.VCM else design.VREFN
+    target = plan.VREFP if final > plan.VCM else plan.VREFN
     took, _ = quantizer.settling(columns["time"], columns["v(bin1p)"], start, stop, target, 1e-3)
 
-    level, sense = (target - 1e-3, "rise") if target > design.VCM else (target + 1e-3, "fall")
+    level, sense = (target - 1e-3, "rise") if target > plan.VCM else (target + 1e-3, "fall")
     text = text.replace("wrdata dac.data", f"meas tran reach when v(bin1p)={level} {sense}=last "
                         f"from={start} to={stop}\necho MEASURED $&reach\nwrdata dac.data")
     output = quantizer.run(text, "second", tmp_path)

@@ -11,11 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from kohma import design, scloop
+from kohma import integrators, model_figures, ota, plan, scloop, tuning
+from kohma import loop as loop_design
+from kohma import settling as settling_design
 
 DVDD = 3.3
-PERIOD = 1 / design.FS_HZ
-WINDOW = design.SETTLING_WINDOW_S
+PERIOD = 1 / plan.FS_HZ
+WINDOW = plan.SETTLING_WINDOW_S
 EDGE = scloop.EDGE
 
 # Fractions of DVDD at which a switch gate counts as off or fully on.
@@ -54,12 +56,12 @@ class BenchError(ValueError):
 # limits
 
 def quantizer_scale():
-    return design.nominal_loop().quantizer_scale
+    return loop_design.nominal_loop().quantizer_scale
 
 
 def b2_largest_step():
     """Largest change of B2 in one clock at -6 dBFS (V), from the behavioural model."""
-    return float(design.state_figures()[1][3])
+    return float(model_figures.state_figures()[1][3])
 
 
 def limits():
@@ -72,30 +74,30 @@ def limits():
                               f"scale ({scale:.3f} V of B2 per unit of v)"),
         "comparator_hysteresis": (HYSTERESIS_FRACTION * scale * 1e3, "mV", f"{HYSTERESIS_FRACTION} of the "
                                   "quantizer scale"),
-        "comparator_kickback": (design.SETTLING_ERROR * b2_largest_step() * 1e3, "mV",
-                                f"{design.SETTLING_ERROR:g} of B2's largest step in one clock, the accuracy "
+        "comparator_kickback": (plan.SETTLING_ERROR * b2_largest_step() * 1e3, "mV",
+                                f"{plan.SETTLING_ERROR:g} of B2's largest step in one clock, the accuracy "
                                 "asked of B2's own settling, left before the next clock edge"),
-        "dac_settling": (math.log(1 / design.SETTLING_ERROR) * design.switch_tau("ss_hot") * 1e9, "ns",
-                         "0.1 % settling of the branch switch pole that design.py grants at ss_hot"),
+        "dac_settling": (math.log(1 / plan.SETTLING_ERROR) * settling_design.switch_tau("ss_hot") * 1e9, "ns",
+                         "0.1 % settling of the branch switch pole that python/kohma/settling.py grants at ss_hot"),
         "clock_nonoverlap": (NONOVERLAP_NS, "ns", "the plan's non-overlap"),
         "clock_early_margin": (0.0, "ns", "early phase off before its late phase starts to open"),
         "clock_phase_width": (WINDOW * 1e9, "ns", "the settling window"),
     }
 
 
-def offset_effect(offset_v, cycles=8192, phases=design.MODEL_PHASES, amplitude_dbfs=-6.0):
+def offset_effect(offset_v, cycles=8192, phases=model_figures.MODEL_PHASES, amplitude_dbfs=-6.0):
     """Largest state peaks (V) of the behavioural loop whose comparator has an input offset."""
     from kohma import spectrum
-    loop = design.realised_loop()
+    loop = loop_design.realised_loop()
     tone = spectrum.coherent_bin(cycles, 2.505e6)
-    amplitude = design.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    amplitude = plan.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
     peaks = np.zeros(4)
     for phase in phases:
         drive = amplitude * np.cos(2 * np.pi * tone / cycles * np.arange(cycles) + phase)
-        state = np.zeros(len(design.state_names(loop.timing)))
+        state = np.zeros(len(loop_design.state_names(loop.timing)))
         decision = 0.0
         for n in range(cycles):
-            state = design.cycle(loop, state, drive[n], decision)
+            state = loop_design.cycle(loop, state, drive[n], decision)
             decision = 1.0 if state[3] >= offset_v else -1.0
             peaks = np.maximum(peaks, np.abs(state[:4]))
     return peaks
@@ -110,19 +112,19 @@ def b2_source(corner):
     feedback capacitor in series with the summing node adds to its own output
     capacitance.
     """
-    caps = design.capacitors(corner)
+    caps = tuning.capacitors(corner)
     feedback = caps["Cfb2"]
-    summing = design.OTA_INPUT_FF[corner] + design.SUMMING_WIRING_FF
+    summing = ota.OTA_INPUT_FF[corner] + ota.SUMMING_WIRING_FF
     beta = feedback / (feedback + summing)
-    resistance = 1 / (beta * design.as_built_gm(corner))
-    capacitance = (design.OTA_OUTPUT_FF[corner] + feedback * (1 - beta)) * 1e-15
+    resistance = 1 / (beta * settling_design.as_built_gm(corner))
+    capacitance = (ota.OTA_OUTPUT_FF[corner] + feedback * (1 - beta)) * 1e-15
     return resistance, capacitance
 
 
 # shared deck parts
 
 def check_corner(corner):
-    if corner not in design.CORNERS:
+    if corner not in plan.CORNERS:
         raise BenchError(f"unknown corner {corner!r}")
     return corner
 
@@ -143,7 +145,7 @@ def pulse(name, node, rise, fall, period=PERIOD, low=0.0, high=DVDD):
 def source_lines(corner):
     resistance, capacitance = b2_source(corner)
     return [
-        f"vcm cm 0 {design.VCM:g}",
+        f"vcm cm 0 {plan.VCM:g}",
         "ep sp cm d 0 0.5",
         "en sn cm d 0 -0.5",
         f"rp sp inp {resistance:.6g}",
@@ -413,17 +415,17 @@ def offset_figures(up, down):
 # DAC
 
 def dac_deck(netlist, header, corner):
-    caps = design.capacitors(corner)
+    caps = tuning.capacitors(corner)
     stop = DAC_CLOCKS * PERIOD
-    opposite = f"v(d) > {DVDD / 2:g} ? {design.VREFN:g} : {design.VREFP:g}"
-    same = f"v(d) > {DVDD / 2:g} ? {design.VREFP:g} : {design.VREFN:g}"
+    opposite = f"v(d) > {DVDD / 2:g} ? {plan.VREFN:g} : {plan.VREFP:g}"
+    same = f"v(d) > {DVDD / 2:g} ? {plan.VREFP:g} : {plan.VREFN:g}"
     lines = preamble("dac: bottom plates of Cin1 and Cd2", netlist, header)
     lines += [
         f"xdut {DAC_PORTS} dac",
         f"vdvdd dvdd 0 {DVDD:g}",
-        f"vrefp vrefp 0 {design.VREFP:g}",
-        f"vrefn vrefn 0 {design.VREFN:g}",
-        f"vtop top 0 {design.VCM:g}",
+        f"vrefp vrefp 0 {plan.VREFP:g}",
+        f"vrefn vrefn 0 {plan.VREFN:g}",
+        f"vtop top 0 {plan.VCM:g}",
         pulse("p1", "p1", scloop.PHI1_RISE, scloop.PHI1_FALL),
         pulse("p1b", "p1b", scloop.PHI1_RISE, scloop.PHI1_FALL, low=DVDD, high=0.0),
         pulse("p2", "p2", scloop.PHI2_RISE, scloop.PHI2_FALL),
@@ -494,7 +496,7 @@ def dac_figures(columns, first_clock=2, clocks=DAC_CLOCKS):
     SETTLING_ERROR of the reference step."""
     check_register(columns, first_clock, clocks)
     time = columns["time"]
-    tolerance = design.SETTLING_ERROR * design.FULL_SCALE
+    tolerance = plan.SETTLING_ERROR * plan.FULL_SCALE
     rises = {"phi1": scloop.PHI1_RISE, "phi2": scloop.PHI2_RISE}
     worst_time, worst_error = 0.0, 0.0
     for name, phase in DAC_PLATES:
@@ -502,7 +504,7 @@ def dac_figures(columns, first_clock=2, clocks=DAC_CLOCKS):
             start = clock * PERIOD + rises[phase]
             stop = start + WINDOW
             final = value_at(time, columns[name], stop)
-            target = design.VREFP if abs(final - design.VREFP) < abs(final - design.VREFN) else design.VREFN
+            target = plan.VREFP if abs(final - plan.VREFP) < abs(final - plan.VREFN) else plan.VREFN
             took, error = settling(time, columns[name], start, stop, target, tolerance)
             worst_time = max(worst_time, took)
             worst_error = max(worst_error, error)
@@ -546,8 +548,8 @@ def clock_loads(branch_text, dac_text, comparator_text):
     branch = gate_widths(branch_text, ("PS", "PSE", "PT", "PSB"))
     if sum(w for net in branch.values() for w in net.values()) == 0:
         raise BenchError("branch_b has no switch gates")
-    caps = design.capacitors("tt")
-    parts = {part.name: len(part.inputs) for part in design.integrators(caps)}
+    caps = tuning.capacitors("tt")
+    parts = {part.name: len(part.inputs) for part in integrators.integrators(caps)}
     # A1 and B2 sample in phi1, B1 and A2 in phi2; the trim arrays sit on a1 and a2
     sampling = {1: parts["A1"] + parts["B2"] + TRIM_ARRAYS * TRIM_ARRAY_SHARE,
                 2: parts["B1"] + parts["A2"] + TRIM_ARRAYS * TRIM_ARRAY_SHARE}
@@ -575,7 +577,7 @@ def clock_deck(netlist, header, loads):
     lines += [
         f"xdut {CLOCK_PORTS} clock_gen",
         f"vdvdd dvdd 0 {DVDD:g}",
-        f"vcm cm 0 {design.VCM:g}",
+        f"vcm cm 0 {plan.VCM:g}",
         # CLK high in the first half, so phi2 runs first
         pulse("clk", "clk", 0.0, PERIOD / 2),
     ]

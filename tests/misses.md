@@ -15,7 +15,7 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | wider top-plate gaps in cap_array settle slower | scratch copies of xschem/integrator_settling_tb.sch on RC netlists of integrator_b and branch_b at ss_hot (doc/integrator.rst) | with 1.5 um gaps instead of 0.9 um the summing side loses another 9 fF a side, yet the error at 45 ns rises; the cause is not found, so the capacitance sums alone do not predict the settling | 0.107 % against 0.103 % at IBIAS 10 uA |
 | integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the bench is not yet run inside an extracted resonator, whose routing and other branches load the summing node | 0.056 % at ss_hot with B1's largest step at IBIAS 13 uA; 0.094 % with a 1 V input step at 10.25 uA |
 | RC bench time-outs | signoff/modulator.toml, ota_loop and integrator_settling | on a machine shared with other jobs the RC loop bench took 20 to 24 minutes a corner against its 30-minute limit, and a time-out fails the rows | see doc/ota.rst and doc/integrator.rst |
-| OTA targets of the design summary at the benches' bias | python3 -m kohma.design (doc/design.rst, OTA targets) | the benches now run the OTA at 13 uA, resonator 1's bias, and results/ota_extracted.csv and ota_schematic.csv were made at that bias, while results/ota_figures.csv (current, slew) is still at 10 uA; the summary then asks for 137.8 MHz at ss_hot against 114.3 MHz extracted, where the integrator_settling row on the RC extraction is met with 44 % margin; doc/design.rst still shows the tables of the 10 uA files | target 137.8 MHz, extracted 114.3 MHz at ss_hot |
+| OTA figures of the design model at 10 uA | results/ota_schematic.csv, ota_extracted.csv, ota_figures.csv | the design model (switch pole fit, OTA targets, the quantizer's limits) is fitted to the OTA runs at 10 uA, while the signed-off benches now run the OTA at 13 uA, resonator 1's bias; the files were kept from the 10 uA runs because mixing the 13 uA bench figures with the 10 uA settling runs moved the fitted switch pole from 3.9 to 4.8 ns; a refit at the design's biases is not done | GBW at ss_hot 95.6 MHz extracted at 10 uA (C) against 114.3 MHz on RC at 13 uA |
 | clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay, about 1.9 times longer at ss_hot than at ff_cold, so the 2 ns it needs at ff_cold costs about 4 ns of each half period at ss_hot; the rows are met with almost nothing to spare, and the earlier layouts missed the phase width at ss_hot by up to 3.4 ns | non-overlap 2.051 ns at ff_cold (at least 2), phase width 45.005 ns at ss_hot (at least 45), early margin 0.33 ns at ff_cold |
 | clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (70 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
