@@ -45,7 +45,7 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 	CELL=$* $(MAGIC) layout/build_cell.tcl > build/mag/$*.out 2>&1 || { tail -20 build/mag/$*.out; exit 1; }
 
 # cells that place other cells
-build/mag/integrator_b.mag: build/mag/ota.mag
+build/mag/integrator_b.mag build/mag/integrator_a.mag: build/mag/ota.mag
 
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)

@@ -1,0 +1,14 @@
+# Cc2, B1 into A2: sampling branch with its input gates
+
+set units 5
+
+kohma::sampling_branch branch_c2 $units {
+    STSP nmos T0 SUMP PT  {}
+    STSN nmos T1 SUMN PT  {}
+    STVP nmos T0 VCM  PSE {}
+    STVN nmos T1 VCM  PSE {}
+    SBP  nmos B0 VCM  PT  {}
+    SBN  nmos B1 VCM  PT  {}
+    SIP  tgate B0 VINP PS PSB
+    SIN  tgate B1 VINN PS PSB
+} {} {VINP VINN SUMP SUMN VCM VSS AVDD PS PSE PT PSB}
