@@ -46,6 +46,7 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 
 # cells that place other cells
 build/mag/integrator_b.mag build/mag/integrator_a.mag: build/mag/ota.mag
+build/mag/branch_a1.mag build/mag/branch_a2.mag: build/mag/trim_array.mag
 
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)

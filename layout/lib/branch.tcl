@@ -28,7 +28,7 @@ proc kohma::branch_body_stack {placement pin x side} {
 # its trunk and any other net leaves on the left edge; top_columns: array
 # columns drawn up to the top edge as ports, {port column ...}; ports: the
 # schematic's port order.
-proc kohma::sampling_branch {cell units switches top_columns ports} {
+proc kohma::sampling_branch {cell units switches top_columns ports {extra {}}} {
     variable branch_tracks
     set array ${cell}_caps
     set tgate ${cell}_tgate
@@ -118,6 +118,16 @@ proc kohma::sampling_branch {cell units switches top_columns ports} {
     set height [expr {ceil($height * 2) / 2.0}]
     set width [expr {$array_x + $array_width}]
 
+    # more capacitors on the right, which may raise the cell and add ports
+    if {$extra ne ""} {
+        set added [{*}$extra $caps $height [array get track]]
+        set height [dict get $added height]
+        set width [dict get $added width]
+        foreach {name pin} [dict get $added pins] {
+            set edge_pin($name) $pin
+        }
+    }
+
     foreach net {VCM PT PSE PS PSB} {
         if {[info exists track($net)]} {
             kohma::trunk $track($net) 0.4 $taps($net) [list $height]
@@ -158,4 +168,113 @@ proc kohma::sampling_branch {cell units switches top_columns ports} {
     kohma::make_ports $pin_list
     kohma::fixed_bbox [kohma::to_internal $width] [kohma::to_internal $height]
     kohma::save_cell $cell build/mag
+}
+
+# Ca's extra parts right of its main array: the odd square of each side
+# (a two-group cap_array of one square each) and the two trim arrays.  The
+# parts are joined by Metal5 tracks in a channel above them, with Metal3 and
+# Metal4 risers.  Each trim array's code, VSS and VCM pins come up in a
+# channel on its left, and trim P's code risers go on to the top edge as
+# ports.
+proc kohma::trim_branch_extra {cell square caps height tracks} {
+    set part ${cell}_square
+    kohma::build $part cap_array [list unit $square groups {1 1} dummies 0]
+    load $cell
+    lassign [kohma::cell_size $part] part_width part_height
+    lassign [kohma::cell_size trim_array] trim_width trim_height
+    lassign $caps array_cell array_x array_y
+    lassign [kohma::cell_size $array_cell] array_width array_height
+
+    set gap 4.0
+    set channel 16.0
+    set part_x [expr {$array_x + $array_width + $gap}]
+    set square [kohma::place $part $part_x 0]
+    set trim_p_x [expr {$part_x + $part_width + $channel}]
+    set trim(P) [kohma::place trim_array $trim_p_x 0]
+    set trim_n_x [expr {$trim_p_x + $trim_width + $channel}]
+    set trim(N) [kohma::place trim_array $trim_n_x 0]
+    set width [expr {$trim_n_x + $trim_width}]
+
+    # Metal5 tracks above everything
+    set codes {}
+    foreach k {0 1 2 3 4} {
+        lappend codes CODE$k
+    }
+    foreach k {0 1 2 3 4} {
+        lappend codes CODEB$k
+    }
+    set nets [list TOPP TOPN BOTP BOTN VCM VSS {*}$codes]
+    set base [expr {max($height, $trim_height, $part_height, $array_height) + 2.0}]
+    set pitch 1.6
+    set index 0
+    foreach net $nets {
+        set level($net) [expr {$base + 1.0 + $index * $pitch}]
+        set taps($net) {}
+        incr index
+    }
+    set top [expr {ceil(($level([lindex $nets end]) + 1.5) * 2) / 2.0}]
+
+    # array and square columns: Metal3 risers
+    foreach net {TOPP BOTP TOPN BOTN} column {T0 B0 T1 B1} {
+        foreach placement [list $caps $square] {
+            lassign [kohma::pin_box $placement $column] x1 y1 x2 y2
+            kohma::draw m3 $x1 $y2 $x2 $level($net)
+            lappend taps($net) [list [expr {($x1 + $x2) / 2.0}] 3]
+        }
+    }
+
+    # trim tops (Metal3) and bottom-plate and VCM pins (Metal4) straight up
+    foreach side {P N} {
+        lassign [kohma::pin_box $trim($side) TOP] x1 y1 x2 y2
+        kohma::draw m3 $x1 $y2 $x2 $level(TOP$side)
+        lappend taps(TOP$side) [list [expr {($x1 + $x2) / 2.0}] 3]
+        foreach pin {BP VCM} net [list BOT$side VCM] {
+            lassign [kohma::pin_box $trim($side) $pin] x1 y1 x2 y2
+            kohma::draw m4 $x1 $y2 $x2 $level($net)
+            lappend taps($net) [list [expr {($x1 + $x2) / 2.0}] 4]
+        }
+    }
+
+    # VSS and VCM trunks of the switch column
+    lappend taps(VCM) [list [dict get $tracks VCM] 4]
+    lappend taps(VSS) [list [dict get $tracks VSS] 4]
+
+    # left-edge pins of each trim array into its channel, then up on Metal4
+    set pins {}
+    foreach side {P N} {
+        lassign $trim($side) name trim_x trim_y
+        set index 0
+        foreach net [list VSS {*}$codes] {
+            set x [expr {$trim_x - 1.5 - $index * 1.3}]
+            lassign [kohma::pin_box $trim($side) $net] x1 y1 x2 y2
+            set y [expr {($y1 + $y2) / 2.0}]
+            if {$net eq "VSS"} {
+                kohma::draw m2 $x [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+                kohma::via_stack $x $y 2 4
+            } else {
+                kohma::draw m3 $x $y1 $x2 $y2
+                kohma::via_stack $x $y 3 4
+            }
+            set reach [expr {$side eq "P" && $net ne "VSS" ? $top : $level($net)}]
+            kohma::draw m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $reach
+            lappend taps($net) [list $x 4]
+            if {$side eq "P" && $net ne "VSS"} {
+                lappend pins $net [list m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top]
+            }
+            incr index
+        }
+    }
+
+    # tracks, with a via stack on every riser
+    foreach net $nets {
+        set xs {}
+        foreach tap $taps($net) {
+            lassign $tap x layer
+            kohma::via_stack $x $level($net) $layer 5
+            lappend xs $x
+        }
+        kohma::draw m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$level($net) - 0.4}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$level($net) + 0.4}]
+    }
+    return [dict create height $top width $width pins $pins]
 }
