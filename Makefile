@@ -47,6 +47,11 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 # cells that place other cells
 build/mag/integrator_b.mag build/mag/integrator_a.mag: build/mag/ota.mag
 build/mag/branch_a1.mag build/mag/branch_a2.mag: build/mag/trim_array.mag
+build/mag/resonator1.mag build/mag/resonator2.mag: build/mag/integrator_a.mag build/mag/integrator_b.mag \
+	build/mag/branch_b.mag build/mag/branch_in1.mag build/mag/branch_c2.mag build/mag/branch_d2.mag
+build/mag/resonator1.mag: build/mag/branch_a1.mag
+build/mag/resonator2.mag: build/mag/branch_a2.mag
+build/mag/resonators.mag: build/mag/resonator1.mag build/mag/resonator2.mag
 
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
