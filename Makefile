@@ -17,7 +17,8 @@ SCHEMATICS := ota trim_array integrator_b branch_b integrator_a branch_a1 branch
 BENCHES := ota_tb ota_loop_tb integrator_settling_tb
 
 # cells whose finger-merged netlists are made, all on signoff/compare/magic.toml
-MERGED := ota integrator_b branch_b
+MERGED := ota integrator_b branch_b integrator_a branch_a1 branch_a2 branch_c2 branch_in1 branch_d2 \
+	resonator1 resonator2 resonators
 
 .PHONY: all layouts netlists merged merge-check summary check tests signoff lock deps clean
 .DELETE_ON_ERROR:

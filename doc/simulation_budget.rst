@@ -172,9 +172,19 @@ ota           23        186       38     15            0
 integrator_b  23        186       38     15            20 of 42
 branch_b      10        60        17     7             32 of 64
 trim_array    10        30        17     7             62 of 99
+integrator_a  23        186       38     15            32 of 64
+branch_a1     30        120       50     20            164 of 282
+branch_a2     30        120       50     20            164 of 282
+branch_c2     10        60        17     7             10 of 35
+branch_in1    8         48        15     7             6 of 25
+branch_d2     4         24        7      3             6 of 25
+resonator1    94        600       153    59            254 of 477
+resonator2    100       636       159    59            264 of 512
+resonators    194       1236      309    115           518 of 989
 ============= ========= ========= ====== ============= ================
 
-The counts come from ``make merged`` (ota, integrator_b, branch_b) and from
+The counts come from ``make merged`` (ota, integrator_b, branch_b and the resonator
+cells of doc/resonator.rst) and from
 ``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
 extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
 column counts the cap_cmim units that remain after the dummy units with both
@@ -187,11 +197,13 @@ dummy whose end strip is a supply rail wholly to that rail (the pmos dummies on
 AVDD and the nmos dummies on VSS), so the merge drops them. The exception is the
 pair of pmos dummies beside the CMFB pairs' drains on VSS, whose bulk is the n-well
 on AVDD. The switch cells carry two dummies each, which are a third of branch_b's
-and trim_array's merged devices. A resonator of these cells (two integrators, four
-branches and two trim arrays) would hold about 106 devices in its schematic, about
-670 extracted and about 178 merged. Shorted dummies replaced by their junction
-capacitance (design review M4) would bring it to about 106, but that step is not
-built yet.
+and trim_array's merged devices. The resonators came out at 94 and 100 devices in
+their schematics, 600 and 636 extracted and 153 and 159 merged, against the
+estimate of about 106, 670 and 178 made before they were drawn. Shorted dummies
+replaced by their junction capacitance (design review M4) would bring them to about
+94 and 100, but that step is not built yet. Each merged resonator also keeps about
+260 MIM units, most of them the 2 x 62 units of its two trim arrays, and every unit
+is a kit subcircuit with its own internal node.
 
 Finger-merged extraction
 ------------------------
