@@ -6,6 +6,7 @@ if {![file exists build/mag/trim_array.mag]} {
 addpath build/mag
 
 set units 19
+set unit 4.03
 set square 2.355
 
 kohma::sampling_branch branch_a2 $units {
@@ -18,4 +19,4 @@ kohma::sampling_branch branch_a2 $units {
     SIP  tgate B0 VINP PS PSB
     SIN  tgate B1 VINN PS PSB
 } {} {VINP VINN SUMP SUMN VCM VSS AVDD PS PSE PT PSB CODE0 CODE1 CODE2 CODE3 CODE4 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4} \
-    [list kohma::trim_branch_extra branch_a2 $square]
+    [list kohma::trim_branch_extra branch_a2 $square] $unit

@@ -27,13 +27,14 @@ proc kohma::branch_body_stack {placement pin x side} {
 # {name kind column net gate pgate} from the bottom up, where net VCM goes to
 # its trunk and any other net leaves on the left edge; top_columns: array
 # columns drawn up to the top edge as ports, {port column ...}; ports: the
-# schematic's port order.
-proc kohma::sampling_branch {cell units switches top_columns ports {extra {}}} {
+# schematic's port order; extra: a command that adds parts on the right;
+# unit: side of the capacitor unit in um.
+proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {unit 4.03}} {
     variable branch_tracks
     set array ${cell}_caps
     set tgate ${cell}_tgate
     set nmos ${cell}_nmos
-    kohma::build $array cap_array [list unit 4.03 groups [list $units $units]]
+    kohma::build $array cap_array [list unit $unit groups [list $units $units]]
     lassign [kohma::cell_size $array] array_width array_height
     set kinds [lsort -unique [lmap {name kind column net gate pgate} $switches {set kind}]]
     foreach kind $kinds {
