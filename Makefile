@@ -57,7 +57,9 @@ build/mag/resonators.mag: build/mag/resonator1.mag build/mag/resonator2.mag
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
 
-$(SCHEMATICS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# a cell's netlist embeds its subcells, so it depends on every schematic
+$(SCHEMATICS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) xschem/xschemrc \
+		$(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
