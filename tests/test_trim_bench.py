@@ -168,8 +168,12 @@ sys.path[:0] = [{str(Path(__file__).parent)!r}, {str(Path(__file__).parent.paren
 from test_trim_bench import ringing_file
 if {fail!r}:
     sys.exit(1)
+import re
 table = {table}
+wanted = [int(code) for code in re.findall(r"print end_c(\\d\\d)", open(sys.argv[-1]).read())]
 for code, (first, second) in enumerate(table):
+    if code not in wanted:
+        continue
     ringing_file(f"ringing_c{{code:02d}}.txt", [2.5e6, first, 2.5e6, second])
     print(f"end_c{{code:02d}} = {end:.6e}")
 """)
@@ -239,3 +243,37 @@ def test_missing_environment_exits_nonzero(monkeypatch):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main([]) == 1
+
+
+# runs that finish another run's codes
+
+def test_codes_by_hand():
+    assert trim_bench.parse_codes("21-31") == list(range(21, 32))
+    assert trim_bench.parse_codes("7") == [7]
+
+
+@pytest.mark.parametrize("text", ["31-32", "-1", "x-3", "5-2", ""])
+def test_bad_codes_fail(text):
+    with pytest.raises(BenchError):
+        trim_bench.parse_codes(text)
+
+
+def test_partial_run_keeps_other_records(tmp_path, monkeypatch, capsys):
+    pairs = list(zip(even(16), even(12)))
+    assert run_bench(tmp_path, monkeypatch, pairs) == 0
+    capsys.readouterr()
+    netlist, header, work = tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path / "run"
+    assert trim_bench.main(["--netlist", str(netlist), "--header", str(header), "--dir", str(work),
+                            "--codes", "20-31"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["headroom_steps"] == pytest.approx(12, rel=1e-4)
+    assert (work / "trim_c20_c31.spice").exists()
+
+
+def test_partial_run_with_missing_records_fails(tmp_path, monkeypatch):
+    pairs = list(zip(even(16), even(16)))
+    assert run_bench(tmp_path, monkeypatch, pairs) == 0
+    work = tmp_path / "run"
+    (work / "ringing_c03.txt").unlink()
+    assert trim_bench.main(["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
+                            "--dir", str(work), "--codes", "20-31"]) == 1

@@ -237,7 +237,19 @@ def write_records(work, codes):
             trim.record_path(work, resonator, code).write_text(text)
 
 
-def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S):
+def parse_codes(text):
+    """"FIRST-LAST" or one code, for a run that finishes another one's codes."""
+    try:
+        first, _, last = text.partition("-")
+        codes = list(range(int(first), int(last or first) + 1))
+    except ValueError:
+        raise BenchError(f"codes must be FIRST-LAST or one code, got {text!r}") from None
+    if not codes or codes[0] < 0 or codes[-1] >= trim.TRIM_CODES:
+        raise BenchError(f"codes {text!r} are not within 0 to {trim.TRIM_CODES - 1}")
+    return codes
+
+
+def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=None):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
@@ -248,26 +260,33 @@ def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S):
     shutil.copy(kit, work / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on the PATH")
-    codes = list(range(trim.TRIM_CODES))
-    (work / "trim.spice").write_text(deck(Path(header).resolve(), netlist, ports, vdd, codes, options))
-    for stale in work.glob("ringing_c*.txt"):
-        stale.unlink()
+    # A run of some codes keeps the other codes' records, which it completes.
+    partial = codes is not None
+    codes = list(range(trim.TRIM_CODES)) if codes is None else list(codes)
+    deck_name = f"trim_c{codes[0]:02d}_c{codes[-1]:02d}.spice" if partial else "trim.spice"
+    (work / deck_name).write_text(deck(Path(header).resolve(), netlist, ports, vdd, codes, options))
+    for code in codes:
+        (work / f"ringing_c{code:02d}.txt").unlink(missing_ok=True)
+    if not partial:
+        for stale in work.glob("ringing_c*.txt"):
+            stale.unlink()
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     started = time.time()
     try:
-        result = subprocess.run(["ngspice", "-b", "trim.spice"], cwd=work, env=environment,
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish within {timeout} s") from None
     seconds = time.time() - started
     log = result.stdout + result.stderr
-    (work / "trim.log").write_text(log)
+    log_name = Path(deck_name).with_suffix(".log")
+    (work / log_name).write_text(log)
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed (exit {result.returncode}), see {work / 'trim.log'}")
+        raise BenchError(f"ngspice failed (exit {result.returncode}), see {work / log_name}")
     check_log(log, codes)
-    write_records(work, codes)
+    write_records(work, range(trim.TRIM_CODES))
     return seconds, len(codes) * (FIRST_SAMPLE + RECORD_CYCLES)
 
 
@@ -278,6 +297,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or 3.3))
     parser.add_argument("--options", default="", help="ngspice .options, for the tolerance check")
+    parser.add_argument("--codes", help="FIRST-LAST: simulate these codes only and keep the records "
+                                        "of the others in the folder")
     args = parser.parse_args(argv)
     missing = [name for name in ("netlist", "header", "dir") if not getattr(args, name)]
     if missing:
@@ -285,7 +306,8 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     try:
-        seconds, cycles = run(args.header, args.netlist, args.dir, args.vdd, args.options)
+        codes = parse_codes(args.codes) if args.codes else None
+        seconds, cycles = run(args.header, args.netlist, args.dir, args.vdd, args.options, codes=codes)
     except (BenchError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
