@@ -117,7 +117,7 @@ def stop_time():
     return (FIRST_SAMPLE + RECORD_CYCLES) * PERIOD
 
 
-def deck(header, netlist, ports, vdd=3.3, codes=range(trim.TRIM_CODES), options=""):
+def deck(header, netlist, ports, vdd=3.3, codes=range(trim.TRIM_CODES), options="", step_max=STEP_MAX):
     codes = list(codes)
     lines = ["* trim bench: free ringing of resonators 1 and 2 at every code", f".include {header}",
              f".include {netlist}", "", instance_line(ports), ""]
@@ -169,7 +169,7 @@ def deck(header, netlist, ports, vdd=3.3, codes=range(trim.TRIM_CODES), options=
             for r in trim.RESONATORS:
                 lines.append(f"alter vt{r}_{k} dc = {vdd * bit:g}")
                 lines.append(f"alter vt{r}b_{k} dc = {vdd * (1 - bit):g}")
-        lines.append(f"tran {PERIOD:.4e} {stop_time():.4e} 0 {STEP_MAX:.1e}")
+        lines.append(f"tran {PERIOD:.4e} {stop_time():.4e} 0 {step_max:.2e}")
         lines.append(f"let end_c{code:02d} = time[length(time) - 1]")
         lines.append(f"print end_c{code:02d}")
         lines.append(f"linearize {save}")
@@ -249,7 +249,7 @@ def parse_codes(text):
     return codes
 
 
-def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=None):
+def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=None, step_max=STEP_MAX):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
@@ -264,7 +264,7 @@ def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=Non
     partial = codes is not None
     codes = list(range(trim.TRIM_CODES)) if codes is None else list(codes)
     deck_name = f"trim_c{codes[0]:02d}_c{codes[-1]:02d}.spice" if partial else "trim.spice"
-    (work / deck_name).write_text(deck(Path(header).resolve(), netlist, ports, vdd, codes, options))
+    (work / deck_name).write_text(deck(Path(header).resolve(), netlist, ports, vdd, codes, options, step_max))
     for code in codes:
         (work / f"ringing_c{code:02d}.txt").unlink(missing_ok=True)
     if not partial:
@@ -297,6 +297,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or 3.3))
     parser.add_argument("--options", default="", help="ngspice .options, for the tolerance check")
+    parser.add_argument("--step-max", type=float, default=STEP_MAX, help="largest transient step (s)")
     parser.add_argument("--codes", help="FIRST-LAST: simulate these codes only and keep the records "
                                         "of the others in the folder")
     args = parser.parse_args(argv)
@@ -307,7 +308,8 @@ def main(argv=None):
         return 1
     try:
         codes = parse_codes(args.codes) if args.codes else None
-        seconds, cycles = run(args.header, args.netlist, args.dir, args.vdd, args.options, codes=codes)
+        seconds, cycles = run(args.header, args.netlist, args.dir, args.vdd, args.options, codes=codes,
+                              step_max=args.step_max)
     except (BenchError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
