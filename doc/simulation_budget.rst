@@ -272,6 +272,40 @@ machine.
 
 RC_PLACEHOLDER
 
+Resonators
+----------
+
+The trim bench (doc/resonator.rst) gives the first measured rate of a merged
+cell that runs for thousands of clocks. ``resonators`` holds both resonators:
+309 PSP devices, 518 MIM units (each a kit subcircuit with a series resistor and
+its own node) and 1423 wiring capacitors. One transient of 68 clocks for each of
+the 32 codes, one thread, a 5 ns largest step and default tolerances:
+
+=================================== ======= ====== ========= ==================
+Netlist                             Corner  Clocks s a clock ms a device, clock
+=================================== ======= ====== ========= ==================
+schematic (194 devices)             tt      2176   1.21      6.2
+merged extraction (309 devices)     tt      748    2.00      6.5
+merged extraction (309 devices)     ss_hot  748    2.11      6.8
+=================================== ======= ====== ========= ==================
+
+The schematic row is ``signoff sim signoff/modulator.toml trim --schematic
+--corner tt``, and the merged rows are the ``seconds_per_cycle`` printed by
+``python3 -m kohma.trim_bench ... --codes 21-31`` (11 codes) in the tt and ss_hot
+run folders of doc/resonator.rst. All three ran beside two other trim runs and
+other workers' jobs, with a load of 6 to 19 on the eight cores, so the rates are
+those of a busy machine. One resonator costs about 1.0 s a clock, and the trim
+bench about 75 to 105 minutes a corner (2.3 to 3.3 minutes a code in the signoff
+runs), against the 5 to 10 minutes the plan gave it.
+
+For the top we add the comparator, the DAC switches, the clock generator and the
+bias, about 50 merged devices, to the two resonators, which gives about 2.3 s a
+clock at this rate. One sndr case of 3,200 clocks then takes about 2 hours, and
+the top's 39,808 clocks of the plan about 25 core-hours, against 150 to 400
+core-minutes. The trim bench adds about 5 core-hours at three corners, and each of
+its two faults as much again, because a fault re-runs the whole row at every
+corner. CI on eight cores does not fit in 60 minutes at this rate.
+
 The budget against the plan
 ---------------------------
 
