@@ -115,6 +115,12 @@ leave on the top edge, and so do resonator 2's inputs. ``resonators`` joins the
 two resonators' supply and phase tracks, which sit at the same heights, with
 one Metal5 line each.
 
+The pair covers 0.252 mm2 (``signoff run signoff/modulator.toml --only drc,lvs``
+prints the areas), two and a half times the 0.10 mm2 that the whole modulator
+may take. Most of it is empty: Ca sits above A only, the channels are wide, and
+each Ca spends about 27,000 um2 on its main array, two trim arrays and their
+riser channels. The floorplan must be compacted before the top is drawn.
+
 Trim bench
 ----------
 
