@@ -12,11 +12,13 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
-SCHEMATICS := ota trim_array integrator_b branch_b comparator dac clock_gen
+SCHEMATICS := ota trim_array integrator_b branch_b integrator_a branch_a1 branch_a2 branch_c2 branch_in1 branch_d2 \
+	resonator1 resonator2 resonators comparator dac clock_gen
 BENCHES := ota_tb ota_loop_tb integrator_settling_tb
 
 # cells whose finger-merged netlists are made, all on signoff/compare/magic.toml
-MERGED := ota integrator_b branch_b
+MERGED := ota integrator_b branch_b integrator_a branch_a1 branch_a2 branch_c2 branch_in1 branch_d2 \
+	resonator1 resonator2 resonators
 
 .PHONY: all layouts netlists merged merge-check summary check tests signoff lock deps clean
 .DELETE_ON_ERROR:
@@ -44,7 +46,13 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY) layout/build_cell.tcl
 	CELL=$* $(MAGIC) layout/build_cell.tcl > build/mag/$*.out 2>&1 || { tail -20 build/mag/$*.out; exit 1; }
 
 # cells that place other cells
-build/mag/integrator_b.mag: build/mag/ota.mag
+build/mag/integrator_b.mag build/mag/integrator_a.mag: build/mag/ota.mag
+build/mag/branch_a1.mag build/mag/branch_a2.mag: build/mag/trim_array.mag
+build/mag/resonator1.mag build/mag/resonator2.mag: build/mag/integrator_a.mag build/mag/integrator_b.mag \
+	build/mag/branch_b.mag build/mag/branch_in1.mag build/mag/branch_c2.mag build/mag/branch_d2.mag
+build/mag/resonator1.mag: build/mag/branch_a1.mag
+build/mag/resonator2.mag: build/mag/branch_a2.mag
+build/mag/resonators.mag: build/mag/resonator1.mag build/mag/resonator2.mag
 
 # cells drawn on the column floorplan
 STACKED := comparator dac clock_gen
@@ -53,7 +61,9 @@ $(STACKED:%=build/mag/%.mag): layout/stack.tcl
 # schematics and testbenches
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice)
 
-$(SCHEMATICS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# a cell's netlist embeds its subcells, so it depends on every schematic
+$(SCHEMATICS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) xschem/xschemrc \
+		$(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }

@@ -165,7 +165,6 @@ device. The merged count holds one device for each group of parallel fingers,
 shorted dummy groups included, and leaves out devices whose four terminals sit on
 one net.
 
-============= ========= ========= ====== ============ ================ =================
 Cell          Schematic Extracted Merged Dummy groups MIM units merged Wiring capacitors
 ============= ========= ========= ====== ============ ================ =================
 ota           23        186       38     15           0                107
@@ -173,8 +172,27 @@ integrator_b  23        186       38     15           20 of 42         112
 branch_b      10        60        17     7            32 of 64         87
 trim_array    10        30        17     7            62 of 126        95
 ============= ========= ========= ====== ============ ================ =================
+=======
+============= ========= ========= ====== ============= ================
+Cell          Schematic Extracted Merged Dummy groups  MIM units merged
+============= ========= ========= ====== ============= ================
+ota           23        186       38     15            0
+integrator_b  23        186       38     15            20 of 42
+branch_b      10        60        17     7             32 of 64
+trim_array    10        30        17     7             62 of 126
+integrator_a  23        186       38     15            32 of 64
+branch_a1     30        120       50     20            164 of 282
+branch_a2     30        120       50     20            164 of 282
+branch_c2     10        60        17     7             10 of 35
+branch_in1    8         48        15     7             6 of 25
+branch_d2     4         24        7      3             6 of 25
+resonator1    94        600       153    59            254 of 477
+resonator2    100       636       159    59            264 of 512
+resonators    194       1236      309    115           518 of 989
+============= ========= ========= ====== ============= ================
 
-The counts come from ``make merged`` (ota, integrator_b, branch_b) and from
+The counts come from ``make merged`` (ota, integrator_b, branch_b and the resonator
+cells of doc/resonator.rst) and from
 ``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
 extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
 column counts the cap_cmim units that remain after the dummy units with both
@@ -187,11 +205,13 @@ dummy whose end strip is a supply rail wholly to that rail (the pmos dummies on
 AVDD and the nmos dummies on VSS), so the merge drops them. The exception is the
 pair of pmos dummies beside the CMFB pairs' drains on VSS, whose bulk is the n-well
 on AVDD. The switch cells carry two dummies each, which are a third of branch_b's
-and trim_array's merged devices. A resonator of these cells (two integrators, four
-branches and two trim arrays) would hold about 106 devices in its schematic, about
-670 extracted and about 178 merged. Shorted dummies replaced by their junction
-capacitance (design review M4) would bring it to about 106, but that step is not
-built yet.
+and trim_array's merged devices. The resonators came out at 94 and 100 devices in
+their schematics, 600 and 636 extracted and 153 and 159 merged, against the
+estimate of about 106, 670 and 178 made before they were drawn. Shorted dummies
+replaced by their junction capacitance (design review M4) would bring them to about
+94 and 100, but that step is not built yet. Each merged resonator also keeps about
+260 MIM units, most of them the 2 x 62 units of its two trim arrays, and every unit
+is a kit subcircuit with its own internal node.
 
 Finger-merged extraction
 ------------------------
@@ -306,6 +326,40 @@ cells whose rows depend on wire resistance (ota, integrator_b, branch_b) are sig
 off on signoff's own RC extraction. The top's missing wire resistance stands in
 signoff/pending as kohma:extraction:top_rc. These runs were made on the OTA of this
 issue's start, before its RC fixes.
+
+Resonators
+----------
+
+The trim bench (doc/resonator.rst) gives the first measured rate of a merged
+cell that runs for thousands of clocks. ``resonators`` holds both resonators:
+309 PSP devices, 518 MIM units (each a kit subcircuit with a series resistor and
+its own node) and 1423 wiring capacitors. One transient of 68 clocks for each of
+the 32 codes, one thread, a 5 ns largest step and default tolerances:
+
+=================================== ======= ====== ========= ==================
+Netlist                             Corner  Clocks s a clock ms a device, clock
+=================================== ======= ====== ========= ==================
+schematic (194 devices)             tt      2176   1.21      6.2
+merged extraction (309 devices)     tt      748    2.00      6.5
+merged extraction (309 devices)     ss_hot  748    2.11      6.8
+=================================== ======= ====== ========= ==================
+
+The schematic row is ``signoff sim signoff/modulator.toml trim --schematic
+--corner tt``, and the merged rows are the ``seconds_per_cycle`` printed by
+``python3 -m kohma.trim_bench ... --codes 21-31`` (11 codes) in the tt and ss_hot
+run folders of doc/resonator.rst. All three ran beside two other trim runs and
+other workers' jobs, with a load of 6 to 19 on the eight cores, so the rates are
+those of a busy machine. One resonator costs about 1.0 s a clock, and the trim
+bench about 75 to 105 minutes a corner (2.3 to 3.3 minutes a code in the signoff
+runs), against the 5 to 10 minutes the plan gave it.
+
+For the top we add the comparator, the DAC switches, the clock generator and the
+bias, about 50 merged devices, to the two resonators, which gives about 2.3 s a
+clock at this rate. One sndr case of 3,200 clocks then takes about 2 hours, and
+the top's 39,808 clocks of the plan about 25 core-hours, against 150 to 400
+core-minutes. The trim bench adds about 5 core-hours at three corners, and each of
+its two faults as much again, because a fault re-runs the whole row at every
+corner. CI on eight cores does not fit in 60 minutes at this rate.
 
 The budget against the plan
 ---------------------------

@@ -21,3 +21,8 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
 | diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
+| resonator free ringing grows | trim bench on build/xschem/resonators.spice and build/merged/resonators.spice (doc/resonator.rst) | an LDI loop of two integrators keeps its poles on the unit circle and finite OTA gain pulls them inside, but both schematic resonators ring with a pole radius above 1; a sampled value that still carries part of the previous state (about 1.2 %) would do this and would also explain most of the notch's low offset; not traced yet; the tight run gives the same radius, so it is not numerical | schematic tt 1.0114 to 1.0142 a clock, extraction 1.003 to 1.009 |
+| notch far below 2.5 MHz at mid code | trim bench, schematic at tt | design.py expects 2.5 MHz at code 16.1 (ideal OTA +0.163 % in a b, gain and settling -0.174 %); the schematic resonators need codes 23 and 24, so the fixed part of Ca is about 7.5 steps (1.6 % of a b, about 8 fF) too small | notch at code 16: 2477.2 and 2473.6 kHz |
+| trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
+| trim bench cost | signoff sim signoff/modulator.toml trim | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and about 2 hours a corner on the merged extraction, against 5 to 10 minutes a corner in the plan; CI with three corners and two faults does not fit | see doc/resonator.rst |
+| trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot |
