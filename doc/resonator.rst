@@ -49,24 +49,32 @@ The schematics are in ``xschem/`` and the layouts are built by
 (``kohma::cell_size``), so a re-laid trim_array or OTA moves the floorplan with
 it.
 
-============= ======================================================= ============= =================
-Cell          Contents                                                Size (um)     Devices, merged
-============= ======================================================= ============= =================
-integrator_a  ota and the two 16-unit feedback capacitors             123.5 x 129.5 23, 38
-branch_a1     Ca1 branch: 8 switches, 19 units and a 2.345 um square  223.0 x 121.0 30, 50
+============= ======================================================= =========== =================
+Cell          Contents                                                Area (um2)  Devices, merged
+============= ======================================================= =========== =================
+integrator_a  ota and the two 16-unit feedback capacitors             17,633      23, 38
+branch_a1     Ca1 branch: 8 switches, 19 units and a 2.345 um square  36,835      30, 50
               per side, two trim_array cells
-branch_a2     the same with a 2.355 um square                         223.0 x 121.0 30, 50
-branch_c2     Cc2 branch, 5 units, 8 switches                         56.0 x 83.0   10, 17
-branch_in1    Cin1 branch, 3 units, input gates and top-plate         44.5 x 66.0   8, 15
+branch_a2     the same with a 2.355 um square                         36,835      30, 50
+branch_c2     Cc2 branch, 5 units, 8 switches                         4,814       10, 17
+branch_in1    Cin1 branch, 3 units, input gates and top-plate         3,069       8, 15
               switches, bottom plates as ports
-branch_d2     Cd2 branch, 3 units, top-plate switches only, bottom    44.5 x 43.0   4, 7
+branch_d2     Cd2 branch, 3 units, top-plate switches only, bottom    2,093       4, 7
               plates as ports
-resonator1    branch_in1, integrator_a, branch_b, integrator_b,       384.5 x 301.5 94, 153
+resonator1    branch_in1, integrator_a, branch_b, integrator_b,       127,170     94, 153
               branch_a1
-resonator2    branch_d2, branch_c2, integrator_a, branch_b,           447.5 x 301.5 100, 159
+resonator2    branch_d2, branch_c2, integrator_a, branch_b,           148,230     100, 159
               integrator_b, branch_a2
-resonators    resonator1 and resonator2 side by side                  836.0 x 301.5 194, 309
-============= ======================================================= ============= =================
+resonators    resonator1 and resonator2 side by side                  276,700     194, 309
+============= ======================================================= =========== =================
+
+The areas are signoff's figures (``signoff run signoff/modulator.toml --only
+drc,lvs,pex``) on the cells as they now stand, with the wider top-plate gaps of
+cap_array and the redrawn trim array. Each resonator alone is close to the whole
+modulator's area row (150,000 um2), so the floorplan must be compacted before the
+top is drawn (design review V1). integrator_a's array is taller than before and
+now sits above the OTA's IBIAS route to the right edge, which crossed its Metal5
+plates and shorted IBIAS to VSS.
 
 The device columns are the schematic's PSP devices and those of the
 finger-merged extraction (``make merged``, doc/simulation_budget.rst). The
@@ -142,6 +150,13 @@ trim arrays' middle nodes have no DC path.
 
 Results
 ~~~~~~~
+
+The runs below were made on the first layout of these cells, before cap_array got
+its wider top-plate gaps and before the trim array was redrawn with its series
+capacitor in an array of its own. The step from code 15 to 16 and the short odd
+steps in the extracted columns are the old trim array's bypass into TOP
+(doc/trim_array.rst). The present layout has been run at tt only, in
+characterisation (signoff/pending gives its figures).
 
 The schematic run was made with::
 

@@ -16,15 +16,20 @@ set ota_x 4.0
 set channel 4.0
 set array_x [expr {$ota_x + $ota_width + $channel}]
 set width [expr {$array_x + $array_width}]
-set height [expr {$ota_height + 4.0}]
-set array_y [expr {$ota_height - $array_height}]
+
+# The 16-unit array is taller than the OTA, so it sits above the OTA's IBIAS
+# route to the right edge, which would otherwise cross its Metal5 plates.
+set ibias_top [expr {[lindex [lsearch -inline -index 0 [kohma::pins ota] IBIAS] 5] * $kohma::unit}]
+set array_y [expr {max($ota_height - $array_height, ceil($ibias_top) + 2.0)}]
+set top [expr {max($ota_height, $array_y + $array_height)}]
+set height [expr {$top + 4.0}]
 
 set track(outn) 2.0
 set track(outp) [expr {$ota_x + $ota_width + 1.5}]
 set track(dum) [expr {$ota_x + $ota_width + 2.8}]
-set level(sump) [expr {$ota_height + 1.0}]
-set level(sumn) [expr {$ota_height + 2.0}]
-set level(outn) [expr {$ota_height + 3.0}]
+set level(sump) [expr {$top + 1.0}]
+set level(sumn) [expr {$top + 2.0}]
+set level(outn) [expr {$top + 3.0}]
 set level(dum) [expr {$array_y + 12.0}]
 
 # Metal2 from a kohma::via_stack in a channel to an array column, which is drawn on to reach it

@@ -45,7 +45,8 @@ proc port_name {name r} {
 set pins {}
 foreach r {1 2} {
     foreach pin [kohma::pins resonator$r] {
-        lassign $pin name layer
+        lassign $pin name kit_layer
+        set layer [kohma::magic_layer $kit_layer]
         if {$name in $shared && $r == 2} {
             continue
         }

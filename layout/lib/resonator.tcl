@@ -17,7 +17,7 @@ proc kohma::res_riser {x y1 y2} {
 # sideways to a riser at x.  Returns the pin's centre height.
 proc kohma::res_side {placement pin x} {
     lassign [kohma::pin_box $placement $pin] x1 y1 x2 y2
-    set layer [lindex [lsearch -inline -index 0 [kohma::pins [lindex $placement 0]] $pin] 1]
+    set layer [kohma::magic_layer [lindex [lsearch -inline -index 0 [kohma::pins [lindex $placement 0]] $pin] 1]]
     set y [expr {($y1 + $y2) / 2.0}]
     set half [expr {max(($y2 - $y1) / 2.0, 0.15)}]
     kohma::draw $layer [expr {min($x, $x1)}] [expr {$y - $half}] [expr {max($x, $x2)}] [expr {$y + $half}]
