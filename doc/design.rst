@@ -589,6 +589,9 @@ comparator, estimate                        3.3
 AVDD total                                  1335.8
 =========================================== ============
 
+The comparator cell now exists and draws 4.43 uA from AVDD at ss_hot (doc/quantizer.rst,
+``signoff sim signoff/modulator.toml comparator``), so the measured total is 1336.9 uA.
+
 That leaves 0.16 mA below the specification's 1.5 mA for supply_current and
 0.06 mA below the plan's 1.4 mA target. The currents of the block's inputs are
 listed apart, because the user supplies them.
@@ -602,6 +605,12 @@ VCM, mean                       0.00
 IBIAS, into the pin             10.00
 DVDD, clock generator, estimate 57.59
 =============================== =================
+
+The drawn cells measure more on DVDD (doc/quantizer.rst, ss_hot): the clock generator
+with the loop's switch gates 230 uA, the DAC 8.41 uA and the comparator's latch logic
+3.29 uA, 242 uA in all. The DAC's reference drivers draw 2.90 uA out of VREFP and
+2.99 uA into VREFN, about three times the estimate above, because the drivers
+themselves are switched between the two references.
 
 Each clock the DAC plate of one side moves from the input (VCM on average) to VREFP
 and the other's to VREFN, so each reference carries (Cin1 + Cd2) x 0.5 V x fs at

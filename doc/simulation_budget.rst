@@ -189,10 +189,15 @@ branch_d2     4         24        7      3             6 of 25
 resonator1    94        600       153    59            254 of 477
 resonator2    100       636       159    59            264 of 512
 resonators    194       1236      309    115           518 of 989
+comparator    23        52        23     0             none
+dac           30        92        42     12            none
+clock_gen     36        238       36     0             none
 ============= ========= ========= ====== ============= ================
 
 The counts come from ``make merged`` (ota, integrator_b, branch_b and the resonator
-cells of doc/resonator.rst) and from
+cells of doc/resonator.rst), from ``python3 -m kohma.merge build/extracted/CELL.spice
+OUT`` after ``signoff extract signoff/modulator.toml CELL`` for comparator, dac and
+clock_gen (doc/quantizer.rst), and from
 ``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
 extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
 column counts the cap_cmim units that remain after the dummy units with both
@@ -448,3 +453,14 @@ setting that rule 5 accepts, and on a two-core machine it does not fit at all. T
 plan fixes the floor of the counts at 2,048 SNDR points and two mismatch samples. If
 the rule-1 timing of the schematic top shows that CI cannot fit, the budget goes back
 to review with the measured figures before the top is laid out.
+
+Count of the top so far
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The merged cells drawn so far add up to 410 devices for the loop: 309 for the two
+resonators, 23 for the comparator, 42 for the DAC and 36 for the clock generator,
+before the bias cell. That is 1.8 times the 230 devices of the budget, so the top's
+runs as tabled above do not fit CI (design review V2). The largest parts are the
+four OTAs (38 each, 15 of them dummy groups), the switch dummies of every branch
+(seven groups in each eight-switch branch) and the DAC's 12 dummy groups. Dropping
+the shorted dummies in the merge (review M4) would bring the loop to about 260.
