@@ -48,9 +48,10 @@ the kit's hv devices, and the sign-off tool's help.
        largest step and the switches. Sampling capacitors are 0.4 to 0.5 pF and the
        2.15 fF trim unit sits behind a 2:1 series attenuator.
      - pytest test_settling_time_constant_and_count_by_hand; the ngspice settling
-       runs of ``python3 -m kohma.design --settling`` (B1 0.116 % at ss_hot on the
-       schematic OTA after C1, a miss left to the integrator issue); the ota bench's gbw_mhz at every corner in signoff; an
-       integrator transient with the real switch cells (not yet run)
+       runs of ``python3 -m kohma.design --settling``; the ota bench's gbw_mhz at
+       every corner in signoff; the integrator_settling row (at most 0.1 %) on the
+       RC extraction of integrator_b and branch_b with B1's largest step at 13 uA,
+       0.017, 0.056 and 0.0057 % at tt, ss_hot and ff_cold (doc/integrator.rst)
    * - R3
      - The CI budget did not close: about 270 devices at 0.32 s per cycle need
        66 minutes on eight cores with perfect packing.
@@ -68,8 +69,11 @@ the kit's hv devices, and the sign-off tool's help.
        ``python3 -m kohma.design --faults``: 66.6 to 67.4 dB for the 8 % case and about
        80 dB for the open MSB (16,384 points, no kT/C noise).
      - pytest test_8_percent_capacitor_lies_beyond_the_trim_range,
-       test_open_msb_makes_upper_codes_repeat_lower_ones; the fault entries
-       (not yet built)
+       test_open_msb_makes_upper_codes_repeat_lower_ones; the trim bench on the
+       merged resonators (signoff/characterise/trim.toml, outside CI because one
+       corner takes 75 to 105 minutes; doc/resonator.rst) with the fault entries
+       cap_mis_size_8pct_headroom and trim_msb_open_monotonic there (not yet run);
+       the fault trim_msb_open on lvs in CI
    * - R5
      - sndr_mc had no corners key, so its samples ran at tt only.
      - serious
