@@ -190,8 +190,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -760 -470 0 1 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} -80 -440 0 0 {name=l2 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 0 -320 1 0 {name=l3 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} -220 -500 3 0 {name=l4 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 0 -320 3 0 {name=l3 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -220 -500 1 0 {name=l4 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} -440 -400 0 0 {name=l5 sig_type=std_logic lab=UN}
 C {lab_pin.sym} -380 -300 0 1 {name=l6 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -380 -160 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -203,16 +203,16 @@ C {lab_pin.sym} 520 -230 0 1 {name=l12 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 380 -160 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 300 -80 0 0 {name=l14 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 710 0 0 1 {name=l15 sig_type=std_logic lab=CMB}
-C {lab_pin.sym} 0 40 1 0 {name=l16 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1000 -500 3 0 {name=l17 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 0 40 3 0 {name=l16 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1000 -500 1 0 {name=l17 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} 785 -440 0 0 {name=l18 sig_type=std_logic lab=CTA}
 C {lab_wire.sym} 1215 -440 0 0 {name=l19 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 830 -300 1 0 {name=l20 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1170 -300 1 0 {name=l21 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 830 -300 3 0 {name=l20 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1170 -300 3 0 {name=l21 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 670 -390 0 0 {name=l22 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1330 -390 0 1 {name=l23 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1000 -340 1 0 {name=l24 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1000 -130 3 0 {name=l25 sig_type=std_logic lab=CMB}
+C {lab_pin.sym} 1000 -340 3 0 {name=l24 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1000 -130 1 0 {name=l25 sig_type=std_logic lab=CMB}
 C {iopin.sym} -1000 -600 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -1000 100 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -280 -390 0 0 {name=p3 lab=INP}
