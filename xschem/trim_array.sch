@@ -4,87 +4,49 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -400 0 0 {name=p1 lab=BP}
-C {iopin.sym} -700 -370 0 0 {name=p2 lab=TOP}
-C {iopin.sym} -700 -340 0 0 {name=p3 lab=VCM}
-C {iopin.sym} -700 -310 0 0 {name=p4 lab=VSS}
-C {ipin.sym} -700 -280 0 0 {name=p5 lab=CODE0}
-C {ipin.sym} -700 -250 0 0 {name=p6 lab=CODE1}
-C {ipin.sym} -700 -220 0 0 {name=p7 lab=CODE2}
-C {ipin.sym} -700 -190 0 0 {name=p8 lab=CODE3}
-C {ipin.sym} -700 -160 0 0 {name=p9 lab=CODE4}
-C {ipin.sym} -700 -130 0 0 {name=p10 lab=CODEB0}
-C {ipin.sym} -700 -100 0 0 {name=p11 lab=CODEB1}
-C {ipin.sym} -700 -70 0 0 {name=p12 lab=CODEB2}
-C {ipin.sym} -700 -40 0 0 {name=p13 lab=CODEB3}
-C {ipin.sym} -700 -10 0 0 {name=p14 lab=CODEB4}
-C {sg13g2_pr/cap_cmim.sym} -300 -250 0 0 {name=C0
+C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C0
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=1
 spiceprefix=X
 }
-N -300 -280 -300 -310 {lab=MID}
-N -300 -220 -300 -190 {lab=P0}
-C {lab_pin.sym} -300 -310 3 0 {name=l23 sig_type=std_logic lab=MID}
-C {lab_pin.sym} -300 -190 1 0 {name=l24 sig_type=std_logic lab=P0}
-C {sg13g2_pr/cap_cmim.sym} -180 -250 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 20 -300 0 0 {name=C1
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=2
 spiceprefix=X
 }
-N -180 -280 -180 -310 {lab=MID}
-N -180 -220 -180 -190 {lab=P1}
-C {lab_pin.sym} -180 -310 3 0 {name=l28 sig_type=std_logic lab=MID}
-C {lab_pin.sym} -180 -190 1 0 {name=l29 sig_type=std_logic lab=P1}
-C {sg13g2_pr/cap_cmim.sym} -60 -250 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 340 -300 0 0 {name=C2
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=4
 spiceprefix=X
 }
-N -60 -280 -60 -310 {lab=MID}
-N -60 -220 -60 -190 {lab=P2}
-C {lab_pin.sym} -60 -310 3 0 {name=l33 sig_type=std_logic lab=MID}
-C {lab_pin.sym} -60 -190 1 0 {name=l34 sig_type=std_logic lab=P2}
-C {sg13g2_pr/cap_cmim.sym} 60 -250 0 0 {name=C3
+C {sg13g2_pr/cap_cmim.sym} 660 -300 0 0 {name=C3
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=8
 spiceprefix=X
 }
-N 60 -280 60 -310 {lab=MID}
-N 60 -220 60 -190 {lab=P3}
-C {lab_pin.sym} 60 -310 3 0 {name=l38 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 60 -190 1 0 {name=l39 sig_type=std_logic lab=P3}
-C {sg13g2_pr/cap_cmim.sym} 180 -250 0 0 {name=C4
+C {sg13g2_pr/cap_cmim.sym} 980 -300 0 0 {name=C4
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=16
 spiceprefix=X
 }
-N 180 -280 180 -310 {lab=MID}
-N 180 -220 180 -190 {lab=P4}
-C {lab_pin.sym} 180 -310 3 0 {name=l43 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 180 -190 1 0 {name=l44 sig_type=std_logic lab=P4}
-C {sg13g2_pr/cap_cmim.sym} 300 -250 0 0 {name=CS
+C {sg13g2_pr/cap_cmim.sym} 1200 -380 3 0 {name=CS
 model=cap_cmim
 w=1.145e-6
 l=1.145e-6
 m=31
 spiceprefix=X
 }
-N 300 -280 300 -310 {lab=MID}
-N 300 -220 300 -190 {lab=TOP}
-C {lab_pin.sym} 300 -310 3 0 {name=l48 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 300 -190 1 0 {name=l49 sig_type=std_logic lab=TOP}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=MB0
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 -170 0 0 {name=MB0
 l=0.45u
 w=1u
 ng=1
@@ -92,15 +54,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -280 -30 -280 -50 {lab=P0}
-C {lab_pin.sym} -280 -50 3 0 {name=l52 sig_type=std_logic lab=P0}
-N -320 0 -340 0 {lab=CODE0}
-C {lab_pin.sym} -340 0 0 0 {name=l54 sig_type=std_logic lab=CODE0}
-N -280 30 -280 50 {lab=BP}
-C {lab_pin.sym} -280 50 1 0 {name=l56 sig_type=std_logic lab=BP}
-N -280 0 -260 0 {lab=VSS}
-C {lab_pin.sym} -260 0 2 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 170 0 0 {name=MV0
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -20 0 0 {name=MV0
 l=0.45u
 w=1u
 ng=1
@@ -108,15 +62,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -280 140 -280 120 {lab=P0}
-C {lab_pin.sym} -280 120 3 0 {name=l61 sig_type=std_logic lab=P0}
-N -320 170 -340 170 {lab=CODEB0}
-C {lab_pin.sym} -340 170 0 0 {name=l63 sig_type=std_logic lab=CODEB0}
-N -280 200 -280 220 {lab=VCM}
-C {lab_pin.sym} -280 220 1 0 {name=l65 sig_type=std_logic lab=VCM}
-N -280 170 -260 170 {lab=VSS}
-C {lab_pin.sym} -260 170 2 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 0 0 0 {name=MB1
+C {lab_wire.sym} -240 -230 0 0 {name=l1 sig_type=std_logic lab=P0}
+C {lab_pin.sym} -240 -170 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 -20 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -170 0 0 {name=MB1
 l=0.45u
 w=1u
 ng=1
@@ -124,15 +73,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -130 -30 -130 -50 {lab=P1}
-C {lab_pin.sym} -130 -50 3 0 {name=l70 sig_type=std_logic lab=P1}
-N -170 0 -190 0 {lab=CODE1}
-C {lab_pin.sym} -190 0 0 0 {name=l72 sig_type=std_logic lab=CODE1}
-N -130 30 -130 50 {lab=BP}
-C {lab_pin.sym} -130 50 1 0 {name=l74 sig_type=std_logic lab=BP}
-N -130 0 -110 0 {lab=VSS}
-C {lab_pin.sym} -110 0 2 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 170 0 0 {name=MV1
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -20 0 0 {name=MV1
 l=0.45u
 w=1u
 ng=1
@@ -140,15 +81,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -130 140 -130 120 {lab=P1}
-C {lab_pin.sym} -130 120 3 0 {name=l79 sig_type=std_logic lab=P1}
-N -170 170 -190 170 {lab=CODEB1}
-C {lab_pin.sym} -190 170 0 0 {name=l81 sig_type=std_logic lab=CODEB1}
-N -130 200 -130 220 {lab=VCM}
-C {lab_pin.sym} -130 220 1 0 {name=l83 sig_type=std_logic lab=VCM}
-N -130 170 -110 170 {lab=VSS}
-C {lab_pin.sym} -110 170 2 0 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB2
+C {lab_wire.sym} 80 -230 0 0 {name=l4 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 80 -170 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 -20 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -170 0 0 {name=MB2
 l=0.45u
 w=1u
 ng=1
@@ -156,15 +92,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 -30 20 -50 {lab=P2}
-C {lab_pin.sym} 20 -50 3 0 {name=l88 sig_type=std_logic lab=P2}
-N -20 0 -40 0 {lab=CODE2}
-C {lab_pin.sym} -40 0 0 0 {name=l90 sig_type=std_logic lab=CODE2}
-N 20 30 20 50 {lab=BP}
-C {lab_pin.sym} 20 50 1 0 {name=l92 sig_type=std_logic lab=BP}
-N 20 0 40 0 {lab=VSS}
-C {lab_pin.sym} 40 0 2 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=MV2
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -20 0 0 {name=MV2
 l=0.45u
 w=1u
 ng=1
@@ -172,15 +100,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 140 20 120 {lab=P2}
-C {lab_pin.sym} 20 120 3 0 {name=l97 sig_type=std_logic lab=P2}
-N -20 170 -40 170 {lab=CODEB2}
-C {lab_pin.sym} -40 170 0 0 {name=l99 sig_type=std_logic lab=CODEB2}
-N 20 200 20 220 {lab=VCM}
-C {lab_pin.sym} 20 220 1 0 {name=l101 sig_type=std_logic lab=VCM}
-N 20 170 40 170 {lab=VSS}
-C {lab_pin.sym} 40 170 2 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MB3
+C {lab_wire.sym} 400 -230 0 0 {name=l7 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 400 -170 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 -20 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -170 0 0 {name=MB3
 l=0.45u
 w=1u
 ng=1
@@ -188,15 +111,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 170 -30 170 -50 {lab=P3}
-C {lab_pin.sym} 170 -50 3 0 {name=l106 sig_type=std_logic lab=P3}
-N 130 0 110 0 {lab=CODE3}
-C {lab_pin.sym} 110 0 0 0 {name=l108 sig_type=std_logic lab=CODE3}
-N 170 30 170 50 {lab=BP}
-C {lab_pin.sym} 170 50 1 0 {name=l110 sig_type=std_logic lab=BP}
-N 170 0 190 0 {lab=VSS}
-C {lab_pin.sym} 190 0 2 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 170 0 0 {name=MV3
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -20 0 0 {name=MV3
 l=0.45u
 w=1u
 ng=1
@@ -204,15 +119,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 170 140 170 120 {lab=P3}
-C {lab_pin.sym} 170 120 3 0 {name=l115 sig_type=std_logic lab=P3}
-N 130 170 110 170 {lab=CODEB3}
-C {lab_pin.sym} 110 170 0 0 {name=l117 sig_type=std_logic lab=CODEB3}
-N 170 200 170 220 {lab=VCM}
-C {lab_pin.sym} 170 220 1 0 {name=l119 sig_type=std_logic lab=VCM}
-N 170 170 190 170 {lab=VSS}
-C {lab_pin.sym} 190 170 2 0 {name=l121 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MB4
+C {lab_wire.sym} 720 -230 0 0 {name=l10 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 720 -170 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 -20 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -170 0 0 {name=MB4
 l=0.45u
 w=1u
 ng=1
@@ -220,15 +130,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 320 -30 320 -50 {lab=P4}
-C {lab_pin.sym} 320 -50 3 0 {name=l124 sig_type=std_logic lab=P4}
-N 280 0 260 0 {lab=CODE4}
-C {lab_pin.sym} 260 0 0 0 {name=l126 sig_type=std_logic lab=CODE4}
-N 320 30 320 50 {lab=BP}
-C {lab_pin.sym} 320 50 1 0 {name=l128 sig_type=std_logic lab=BP}
-N 320 0 340 0 {lab=VSS}
-C {lab_pin.sym} 340 0 2 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 170 0 0 {name=MV4
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -20 0 0 {name=MV4
 l=0.45u
 w=1u
 ng=1
@@ -236,14 +138,101 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 320 140 320 120 {lab=P4}
-C {lab_pin.sym} 320 120 3 0 {name=l133 sig_type=std_logic lab=P4}
-N 280 170 260 170 {lab=CODEB4}
-C {lab_pin.sym} 260 170 0 0 {name=l135 sig_type=std_logic lab=CODEB4}
-N 320 200 320 220 {lab=VCM}
-C {lab_pin.sym} 320 220 1 0 {name=l137 sig_type=std_logic lab=VCM}
-N 320 170 340 170 {lab=VSS}
-C {lab_pin.sym} 340 170 2 0 {name=l139 sig_type=std_logic lab=VSS}
-T {trim array, top plates on MID} -300 -380 0 0 0.4 0.4 {}
-T {BP side (CODEn)} -340 -80 0 0 0.3 0.3 {}
-T {VCM side (CODEBn)} -340 90 0 0 0.3 0.3 {}
+C {lab_wire.sym} 1040 -230 0 0 {name=l13 sig_type=std_logic lab=P4}
+C {lab_pin.sym} 1040 -170 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 -20 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -160 -380 0 0 {name=l16 sig_type=std_logic lab=MID}
+C {iopin.sym} -460 -100 0 1 {name=p1 lab=BP}
+C {iopin.sym} 1320 -380 0 0 {name=p2 lab=TOP}
+C {iopin.sym} -460 60 0 1 {name=p3 lab=VCM}
+C {iopin.sym} -460 160 0 1 {name=p4 lab=VSS}
+C {ipin.sym} -360 -170 0 0 {name=p5 lab=CODE0}
+C {ipin.sym} -40 -170 0 0 {name=p6 lab=CODE1}
+C {ipin.sym} 280 -170 0 0 {name=p7 lab=CODE2}
+C {ipin.sym} 600 -170 0 0 {name=p8 lab=CODE3}
+C {ipin.sym} 920 -170 0 0 {name=p9 lab=CODE4}
+C {ipin.sym} -260 -20 0 0 {name=p10 lab=CODEB0}
+C {ipin.sym} 60 -20 0 0 {name=p11 lab=CODEB1}
+C {ipin.sym} 380 -20 0 0 {name=p12 lab=CODEB2}
+C {ipin.sym} 700 -20 0 0 {name=p13 lab=CODEB3}
+C {ipin.sym} 1020 -20 0 0 {name=p14 lab=CODEB4}
+N -300 -380 -300 -330 {}
+N -300 -270 -300 -230 {}
+N -300 -230 -300 -200 {}
+N -300 -230 -240 -230 {}
+N -240 -230 -180 -230 {}
+N -180 -230 -180 -50 {}
+N -300 -140 -300 -100 {}
+N -180 10 -180 60 {}
+N -360 -170 -340 -170 {}
+N -260 -20 -220 -20 {}
+N -300 -170 -240 -170 {}
+N -180 -20 -120 -20 {}
+N 20 -380 20 -330 {}
+N 20 -270 20 -230 {}
+N 20 -230 20 -200 {}
+N 20 -230 80 -230 {}
+N 80 -230 140 -230 {}
+N 140 -230 140 -50 {}
+N 20 -140 20 -100 {}
+N 140 10 140 60 {}
+N -40 -170 -20 -170 {}
+N 60 -20 100 -20 {}
+N 20 -170 80 -170 {}
+N 140 -20 200 -20 {}
+N 340 -380 340 -330 {}
+N 340 -270 340 -230 {}
+N 340 -230 340 -200 {}
+N 340 -230 400 -230 {}
+N 400 -230 460 -230 {}
+N 460 -230 460 -50 {}
+N 340 -140 340 -100 {}
+N 460 10 460 60 {}
+N 280 -170 300 -170 {}
+N 380 -20 420 -20 {}
+N 340 -170 400 -170 {}
+N 460 -20 520 -20 {}
+N 660 -380 660 -330 {}
+N 660 -270 660 -230 {}
+N 660 -230 660 -200 {}
+N 660 -230 720 -230 {}
+N 720 -230 780 -230 {}
+N 780 -230 780 -50 {}
+N 660 -140 660 -100 {}
+N 780 10 780 60 {}
+N 600 -170 620 -170 {}
+N 700 -20 740 -20 {}
+N 660 -170 720 -170 {}
+N 780 -20 840 -20 {}
+N 980 -380 980 -330 {}
+N 980 -270 980 -230 {}
+N 980 -230 980 -200 {}
+N 980 -230 1040 -230 {}
+N 1040 -230 1100 -230 {}
+N 1100 -230 1100 -50 {}
+N 980 -140 980 -100 {}
+N 1100 10 1100 60 {}
+N 920 -170 940 -170 {}
+N 1020 -20 1060 -20 {}
+N 980 -170 1040 -170 {}
+N 1100 -20 1160 -20 {}
+N -300 -380 -160 -380 {}
+N -160 -380 20 -380 {}
+N 20 -380 340 -380 {}
+N 340 -380 660 -380 {}
+N 660 -380 980 -380 {}
+N 980 -380 1170 -380 {}
+N 1230 -380 1320 -380 {}
+N -460 -100 -300 -100 {}
+N -300 -100 20 -100 {}
+N 20 -100 340 -100 {}
+N 340 -100 660 -100 {}
+N 660 -100 980 -100 {}
+N -460 60 -180 60 {}
+N -180 60 140 60 {}
+N 140 60 460 60 {}
+N 460 60 780 60 {}
+N 780 60 1100 60 {}
+T {trim array, top plates on MID} -300 -500 0 0 0.4 0.4 {}
+T {BP side (CODEn)} -460 -215 0 0 0.3 0.3 {}
+T {VCM side (CODEBn)} -460 -70 0 0 0.3 0.3 {}
