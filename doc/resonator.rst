@@ -148,8 +148,35 @@ notch of every code (``notch_r1_c00`` ...). The transients use a 5 ns largest
 step and ngspice's default tolerances, and ``.options rshunt=1e12`` because the
 trim arrays' middle nodes have no DC path.
 
-Results
-~~~~~~~
+Characterisation of the present layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench is too slow for CI (about 2.3 s a clock for both resonators), so it
+stands in ``signoff/characterise/trim.toml`` with the two fault entries of the trim
+rows, and trim_headroom and trim_monotonic stay in signoff/pending. On the present
+layout we ran it at tt with the codes split over four processes, from the header and
+netlist that ``signoff sim signoff/characterise/trim.toml trim --corner tt`` writes::
+
+    PYTHONPATH=python python3 -m kohma.trim_bench --netlist DIR/cells.spice \
+        --header DIR/header.spice --dir DIR --codes 0-7      # and 8-15, 16-23, 24-30
+    PYTHONPATH=python python3 -m kohma.trim_bench ... --codes 31   # then fits all 32
+
+========= ============== ============== ========= ===============
+Resonator headroom_steps min_step_ratio mean step 2.5 MHz at code
+========= ============== ============== ========= ===============
+1         7.58           0.562          2.84 kHz  23
+2         4.89           0.538          2.81 kHz  25
+========= ============== ============== ========= ===============
+
+Both rows hold at tt with little to spare. The steps are still uneven inside the
+resonator although the trim array alone steps evenly (doc/trim_array.rst): bit 0
+moves the notch by about 1.9 kHz, bits 1 and 2 by 2.8 to 3.6 kHz, and the carries
+into codes 8, 16 and 24 by 6 to 9.5 kHz. The mean step is 17 % below design's
+3.4 kHz. We have not traced this yet. ss_hot and ff_cold were not run on the present
+layout.
+
+Results of the first layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs below were made on the first layout of these cells, before cap_array got
 its wider top-plate gaps and before the trim array was redrawn with its series

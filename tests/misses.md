@@ -24,5 +24,5 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | resonator free ringing grows | trim bench on build/xschem/resonators.spice and build/merged/resonators.spice (doc/resonator.rst) | an LDI loop of two integrators keeps its poles on the unit circle and finite OTA gain pulls them inside, but both schematic resonators ring with a pole radius above 1; a sampled value that still carries part of the previous state (about 1.2 %) would do this and would also explain most of the notch's low offset; not traced yet; the tight run gives the same radius, so it is not numerical | schematic tt 1.0114 to 1.0142 a clock, extraction 1.003 to 1.009 |
 | notch far below 2.5 MHz at mid code | trim bench, schematic at tt | design.py expects 2.5 MHz at code 16.1 (ideal OTA +0.163 % in a b, gain and settling -0.174 %); the schematic resonators need codes 23 and 24, so the fixed part of Ca is about 7.5 steps (1.6 % of a b, about 8 fF) too small | notch at code 16: 2477.2 and 2473.6 kHz |
 | trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
-| trim bench cost | signoff sim signoff/modulator.toml trim | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and about 2 hours a corner on the merged extraction, against 5 to 10 minutes a corner in the plan; CI with three corners and two faults does not fit | see doc/resonator.rst |
-| trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot |
+| trim bench cost | signoff/characterise/trim.toml (trim bench on the merged resonators) | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and 75 to 105 minutes a corner on the merged extraction (2.3 s a clock for both resonators), against 5 to 10 minutes a corner in the plan, so the bench and its two fault entries stand outside CI and trim_headroom and trim_monotonic stay pending | present layout at tt: 157 s for one code, about 80 minutes for 32 on one thread |
+| trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
