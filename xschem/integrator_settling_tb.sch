@@ -230,10 +230,11 @@ N 1780 390 1780 360 {lab=LOADN}
 C {lab_pin.sym} 1780 360 3 0 {name=l74 sig_type=std_logic lab=LOADN}
 N 1780 450 1780 480 {lab=VCM}
 C {lab_pin.sym} 1780 480 1 0 {name=l75 sig_type=std_logic lab=VCM}
-C {code_shown.sym} -760 200 0 0 {name=bench only_toplevel=true
+C {code_shown.sym} -760 60 0 0 {name=MODEL only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3 vcm=1.65 ibias=13u vfirst=-1.14 vsecond=1.14 cload=0.5p cwire=40f
+.lib cornerCAP.lib cap_typ"}
+C {code_shown.sym} -760 200 0 0 {name=NGSPICE only_toplevel=true
+value=".param vdd=3.3 vcm=1.65 ibias=13u vfirst=-1.14 vsecond=1.14 cload=0.5p cwire=40f
 * The operating point at ff_cold finds no solution with the default gmin.
 * A smaller gmin converges and leaves the ss_hot figure unchanged.
 .option method=gear gmin=1e-15
@@ -249,3 +250,4 @@ let output_start_v = start
 let output_final_v = final
 print output_start_v output_final_v settling_error_pct
 .endc"}
+C {title.sym} -760 820 0 0 {name=l76 author="KOHMA"}
