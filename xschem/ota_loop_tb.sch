@@ -609,9 +609,10 @@ N 7950 1670 7950 1640 {lab=KINP_HOLD_NONEXT}
 N 7950 1730 7950 1760 {lab=VCM}
 C {lab_pin.sym} 7950 1640 0 1 {name=l247 sig_type=std_logic lab=KINP_HOLD_NONEXT}
 C {lab_pin.sym} 7950 1760 0 1 {name=l248 sig_type=std_logic lab=VCM}
-C {code_shown.sym} 9800 -400 0 0 {name=bench only_toplevel=true
-value=".lib cornerMOShv.lib mos_tt
-.param vdd=3.3 ibias=13u
+C {code_shown.sym} -760 -100 0 0 {name=MODEL only_toplevel=true
+value=".lib cornerMOShv.lib mos_tt"}
+C {code_shown.sym} 9800 -400 0 0 {name=NGSPICE only_toplevel=true
+value=".param vdd=3.3 ibias=13u
 .param cnext=0.5p cfb=0.25p csum_int=0.61p csum_hold=0.11p cin=0.07p ikick=10u
 .control
 ac dec 40 1k 10G
@@ -665,3 +666,4 @@ foreach case int_next int_nonext hold_next hold_nonext
 end
 print cm_overshoot_pct
 .endc"}
+C {title.sym} -600 2100 0 0 {name=l249 author="KOHMA"}
