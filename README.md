@@ -40,7 +40,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | xschem | schematics, symbols, testbenches and the project's xschemrc |
 | python/kohma | design scripts, measurements and bench drivers |
 | results | measured figures that the design scripts read, each file written by the command named on its first line |
-| signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check |
+| signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check, signoff/characterise the trim bench that is too slow for CI |
 | tests | pytest and tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (planted bugs), misses.md |
 | doc | design notes and reports |
 | build | everything generated (ignored) |
@@ -54,6 +54,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | doc/generators.rst | the layout generators, their parameters and ports, and the primitive sweep |
 | doc/trim_array.rst | one side of a resonator's trim branch |
 | doc/integrator.rst | the integrator and sampling-branch cells of resonator 1's B integrator, and their settling |
+| doc/resonator.rst | the two resonators, their cells and the trim bench, with the characterisation figures |
 | doc/quantizer.rst | the comparator, the DAC and the clock generator: circuits, benches and results |
 | doc/simulation_budget.rst | measured simulation cost, device counts, the finger-merged extraction and the rules for the CI budget |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
