@@ -172,8 +172,15 @@ Both rows hold at tt with little to spare. The steps are still uneven inside the
 resonator although the trim array alone steps evenly (doc/trim_array.rst): bit 0
 moves the notch by about 1.9 kHz, bits 1 and 2 by 2.8 to 3.6 kHz, and the carries
 into codes 8, 16 and 24 by 6 to 9.5 kHz. The mean step is 17 % below design's
-3.4 kHz. We have not traced this yet. ss_hot and ff_cold were not run on the present
-layout.
+3.4 kHz. We have not traced this yet.
+
+At ss_hot the same split run finished codes 0 to 23 only (the process for codes 24
+to 30 found a half-copied ``.spiceinit`` because four processes shared one folder,
+and the run was not repeated). Fitted one by one with ``trim.ringing_frequency``,
+code 23 rings at 2469.5 kHz in resonator 1 and 2456.0 kHz in resonator 2, with a
+mean step of 2.46 and 2.42 kHz, so 2.5 MHz lies beyond code 31 in both and
+trim_headroom fails at ss_hot. The smallest step there is 0.74 kHz, about 0.31 of
+the mean, so trim_monotonic fails too. ff_cold was not run on the present layout.
 
 Results of the first layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

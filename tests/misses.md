@@ -26,3 +26,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
 | trim bench cost | signoff/characterise/trim.toml (trim bench on the merged resonators) | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and 75 to 105 minutes a corner on the merged extraction (2.3 s a clock for both resonators), against 5 to 10 minutes a corner in the plan, so the bench and its two fault entries stand outside CI and trim_headroom and trim_monotonic stay pending | present layout at tt: 157 s for one code, about 80 minutes for 32 on one thread |
 | trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
+| trim rows at ss_hot on the present layout | trim bench at ss_hot, codes 0 to 23 (doc/resonator.rst) | the notch falls with the corner: 2.5 MHz lies beyond code 31 in both resonators, and the smallest step is about 0.31 of the mean | code 23 at 2469.5 and 2456.0 kHz; smallest step 0.74 kHz against 2.42 kHz |
