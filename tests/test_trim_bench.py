@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 from pathlib import Path
 
@@ -267,7 +268,10 @@ def test_partial_run_keeps_other_records(tmp_path, monkeypatch, capsys):
                             "--codes", "20-31"]) == 0
     out = figures(capsys.readouterr().out)
     assert out["headroom_steps"] == pytest.approx(12, rel=1e-4)
-    assert (work / "trim_c20_c31.spice").exists()
+    decks = sorted(work.glob("worker*/trim.spice"))
+    assert len(decks) == trim_bench.WORKERS
+    simulated = sorted(int(code) for deck in decks for code in re.findall(r"print end_c(\d\d)", deck.read_text()))
+    assert simulated == list(range(20, 32))
 
 
 def test_partial_run_with_missing_records_fails(tmp_path, monkeypatch):
@@ -277,3 +281,36 @@ def test_partial_run_with_missing_records_fails(tmp_path, monkeypatch):
     (work / "ringing_c03.txt").unlink()
     assert trim_bench.main(["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
                             "--dir", str(work), "--codes", "20-31"]) == 1
+
+
+# parallel workers
+
+def test_codes_dealt_in_turn():
+    assert trim_bench.split_codes(range(7), 3) == [[0, 3, 6], [1, 4], [2, 5]]
+    assert trim_bench.split_codes([5], 3) == [[5]]
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, True, "2"])
+def test_bad_worker_count_fails(workers):
+    with pytest.raises(BenchError):
+        trim_bench.split_codes(range(32), workers)
+
+
+def test_one_failed_worker_fails_the_bench(tmp_path, monkeypatch):
+    # the stand-in writes no end time for code 17, whose worker then fails
+    pairs = list(zip(even(16), even(16)))
+    bin_dir = fake_ngspice(tmp_path, pairs)
+    script = bin_dir / "ngspice"
+    script.write_text(script.read_text().replace("    if code not in wanted:", "    if code not in wanted or code == 17:"))
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(subckt(PORTS))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    assert trim_bench.main(["--netlist", str(netlist), "--header", str(header), "--dir", str(tmp_path / "run")]) == 1
+
+
+def test_bias_follows_the_design():
+    deck = trim_bench.deck("h.spice", "n.spice", PORTS, codes=[0])
+    assert "Iba1 0 iba1 1.3e-05" in deck and "Ibb1 0 ibb1 1.3e-05" in deck
+    assert "Iba2 0 iba2 1.2e-05" in deck and "Ibb2 0 ibb2 1.2e-05" in deck

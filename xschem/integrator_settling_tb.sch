@@ -21,8 +21,8 @@ N 100 -60 130 -60 {lab=SUMN}
 C {lab_pin.sym} 130 -60 2 0 {name=l7 sig_type=std_logic lab=SUMN}
 N 100 -40 130 -40 {lab=SUMP}
 C {lab_pin.sym} 130 -40 2 0 {name=l8 sig_type=std_logic lab=SUMP}
-N 100 40 130 40 {lab=PT}
-C {lab_pin.sym} 130 40 2 0 {name=l9 sig_type=std_logic lab=PT}
+N 100 40 130 40 {lab=PTE}
+C {lab_pin.sym} 130 40 2 0 {name=l9 sig_type=std_logic lab=PTE}
 N 0 -130 0 -160 {lab=AVDD}
 C {lab_pin.sym} 0 -160 3 0 {name=l10 sig_type=std_logic lab=AVDD}
 N 0 130 0 160 {lab=GND}
@@ -48,7 +48,8 @@ T {branch crossed onto the summing nodes, so OUTP follows INP} -120 -220 0 0 0.4
 T {supplies, bias, clocks and input} -760 -720 0 0 0.4 0.4 {}
 T {The clocks stop after the third transfer starts at 250 ns, which is held to the end.
 The output then settles fully, and its value at 490 ns (240 ns into the transfer)
-is the reference for the error 45 ns into it (295 ns).} -760 -860 0 0 0.3 0.3 {}
+is the reference for the error 44 ns into it (294 ns), where the early phase PTE
+ends the transfer and the next stage, on PT, holds its sample.} -760 -860 0 0 0.3 0.3 {}
 C {vsource.sym} -700 -600 0 0 {name=Vdd value="\{vdd\}"}
 N -700 -630 -700 -660 {lab=AVDD}
 C {lab_pin.sym} -700 -660 3 0 {name=l20 sig_type=std_logic lab=AVDD}
@@ -84,6 +85,11 @@ N -100 -630 -100 -660 {lab=PT}
 C {lab_pin.sym} -100 -660 3 0 {name=l32 sig_type=std_logic lab=PT}
 N -100 -570 -100 -540 {lab=GND}
 C {lab_pin.sym} -100 -540 1 0 {name=l33 sig_type=std_logic lab=GND}
+C {vsource.sym} 400 -600 0 0 {name=Vpte value="pwl(0n 0 50n 0 50.5n \{vdd\} 94n \{vdd\} 94.5n 0 150n 0 150.5n \{vdd\} 194n \{vdd\} 194.5n 0 250n 0 250.5n \{vdd\})"}
+N 400 -630 400 -660 {lab=PTE}
+C {lab_pin.sym} 400 -660 3 0 {name=l80 sig_type=std_logic lab=PTE}
+N 400 -570 400 -540 {lab=GND}
+C {lab_pin.sym} 400 -540 1 0 {name=l81 sig_type=std_logic lab=GND}
 C {vsource.sym} 0 -600 0 0 {name=Vptb value="pwl(0n \{vdd\} 50n \{vdd\} 50.5n 0 95n 0 95.5n \{vdd\} 150n \{vdd\} 150.5n 0 195n 0 195.5n \{vdd\} 250n \{vdd\} 250.5n 0)"}
 N 0 -630 0 -660 {lab=PTB}
 C {lab_pin.sym} 0 -660 3 0 {name=l34 sig_type=std_logic lab=PTB}
@@ -243,7 +249,7 @@ set num_threads=1
 tran 0.02n 500n 0 0.05n
 let vo = v(outp) - v(outn)
 meas tran start find vo at=249n
-meas tran window find vo at=295n
+meas tran window find vo at=294n
 meas tran final find vo at=490n
 let settling_error_pct = 100 * abs(window - final) / abs(final - start)
 let output_start_v = start

@@ -66,8 +66,8 @@ N -720 -120 -740 -120 {lab=PHI1E}
 C {lab_pin.sym} -740 -120 0 0 {name=l19 sig_type=std_logic lab=PHI1E}
 N -720 -100 -740 -100 {lab=PHI1B}
 C {lab_pin.sym} -740 -100 0 0 {name=l20 sig_type=std_logic lab=PHI1B}
-N -480 -200 -460 -200 {lab=PHI2}
-C {lab_pin.sym} -460 -200 2 0 {name=l21 sig_type=std_logic lab=PHI2}
+N -480 -200 -460 -200 {lab=PHI2E}
+C {lab_pin.sym} -460 -200 2 0 {name=l21 sig_type=std_logic lab=PHI2E}
 N 0 -100 0 -120 {lab=AVDD}
 C {lab_pin.sym} 0 -120 3 0 {name=l22 sig_type=std_logic lab=AVDD}
 N 0 100 0 120 {lab=VSS}
@@ -96,8 +96,8 @@ N 400 60 380 60 {lab=PHI2E}
 C {lab_pin.sym} 380 60 0 0 {name=l34 sig_type=std_logic lab=PHI2E}
 N 400 80 380 80 {lab=PHI2B}
 C {lab_pin.sym} 380 80 0 0 {name=l35 sig_type=std_logic lab=PHI2B}
-N 600 40 620 40 {lab=PHI1}
-C {lab_pin.sym} 620 40 2 0 {name=l36 sig_type=std_logic lab=PHI1}
+N 600 40 620 40 {lab=PHI1E}
+C {lab_pin.sym} 620 40 2 0 {name=l36 sig_type=std_logic lab=PHI1E}
 N 620 470 640 470 {lab=VCM}
 C {lab_pin.sym} 640 470 2 0 {name=l37 sig_type=std_logic lab=VCM}
 N 500 810 500 830 {lab=VSS}
@@ -110,8 +110,8 @@ N 620 510 640 510 {lab=PHI1E}
 C {lab_pin.sym} 640 510 2 0 {name=l41 sig_type=std_logic lab=PHI1E}
 N 620 530 640 530 {lab=PHI1B}
 C {lab_pin.sym} 640 530 2 0 {name=l42 sig_type=std_logic lab=PHI1B}
-N 380 470 360 470 {lab=PHI2}
-C {lab_pin.sym} 360 470 0 0 {name=l43 sig_type=std_logic lab=PHI2}
+N 380 470 360 470 {lab=PHI2E}
+C {lab_pin.sym} 360 470 0 0 {name=l43 sig_type=std_logic lab=PHI2E}
 N 620 550 640 550 {lab=TRIM0}
 C {lab_pin.sym} 640 550 2 0 {name=l44 sig_type=std_logic lab=TRIM0}
 N 620 570 640 570 {lab=TRIM1}

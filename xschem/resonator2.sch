@@ -65,8 +65,8 @@ N -720 -140 -740 -140 {lab=PHI2E}
 C {lab_pin.sym} -740 -140 0 0 {name=l17 sig_type=std_logic lab=PHI2E}
 N -720 -120 -740 -120 {lab=PHI2B}
 C {lab_pin.sym} -740 -120 0 0 {name=l18 sig_type=std_logic lab=PHI2B}
-N -480 -180 -460 -180 {lab=PHI1}
-C {lab_pin.sym} -460 -180 2 0 {name=l19 sig_type=std_logic lab=PHI1}
+N -480 -180 -460 -180 {lab=PHI1E}
+C {lab_pin.sym} -460 -180 2 0 {name=l19 sig_type=std_logic lab=PHI1E}
 N -720 240 -740 240 {lab=DACP}
 C {lab_pin.sym} -740 240 0 0 {name=l20 sig_type=std_logic lab=DACP}
 N -720 260 -740 260 {lab=DACN}
@@ -79,8 +79,8 @@ N -600 400 -600 420 {lab=VSS}
 C {lab_pin.sym} -600 420 1 0 {name=l25 sig_type=std_logic lab=VSS}
 N -720 300 -740 300 {lab=PHI2E}
 C {lab_pin.sym} -740 300 0 0 {name=l26 sig_type=std_logic lab=PHI2E}
-N -480 280 -460 280 {lab=PHI1}
-C {lab_pin.sym} -460 280 2 0 {name=l27 sig_type=std_logic lab=PHI1}
+N -480 280 -460 280 {lab=PHI1E}
+C {lab_pin.sym} -460 280 2 0 {name=l27 sig_type=std_logic lab=PHI1E}
 N 0 -100 0 -120 {lab=AVDD}
 C {lab_pin.sym} 0 -120 3 0 {name=l28 sig_type=std_logic lab=AVDD}
 N 0 100 0 120 {lab=VSS}
@@ -109,8 +109,8 @@ N 400 60 380 60 {lab=PHI1E}
 C {lab_pin.sym} 380 60 0 0 {name=l40 sig_type=std_logic lab=PHI1E}
 N 400 80 380 80 {lab=PHI1B}
 C {lab_pin.sym} 380 80 0 0 {name=l41 sig_type=std_logic lab=PHI1B}
-N 600 40 620 40 {lab=PHI2}
-C {lab_pin.sym} 620 40 2 0 {name=l42 sig_type=std_logic lab=PHI2}
+N 600 40 620 40 {lab=PHI2E}
+C {lab_pin.sym} 620 40 2 0 {name=l42 sig_type=std_logic lab=PHI2E}
 N 620 470 640 470 {lab=VCM}
 C {lab_pin.sym} 640 470 2 0 {name=l43 sig_type=std_logic lab=VCM}
 N 500 810 500 830 {lab=VSS}
@@ -123,8 +123,8 @@ N 620 510 640 510 {lab=PHI2E}
 C {lab_pin.sym} 640 510 2 0 {name=l47 sig_type=std_logic lab=PHI2E}
 N 620 530 640 530 {lab=PHI2B}
 C {lab_pin.sym} 640 530 2 0 {name=l48 sig_type=std_logic lab=PHI2B}
-N 380 470 360 470 {lab=PHI1}
-C {lab_pin.sym} 360 470 0 0 {name=l49 sig_type=std_logic lab=PHI1}
+N 380 470 360 470 {lab=PHI1E}
+C {lab_pin.sym} 360 470 0 0 {name=l49 sig_type=std_logic lab=PHI1E}
 N 620 550 640 550 {lab=TRIM0}
 C {lab_pin.sym} 640 550 2 0 {name=l50 sig_type=std_logic lab=TRIM0}
 N 620 570 640 570 {lab=TRIM1}

@@ -223,6 +223,11 @@ proc kohma::trim_branch_extra {cell square caps height tracks} {
             lappend taps($net) [list [expr {($x1 + $x2) / 2.0}] 3]
         }
     }
+    # the square's dummy bus on VSS: left floating, it coupled 2 to 7 fF to
+    # the plates of both sides
+    lassign [kohma::pin_box $square DUM] x1 y1 x2 y2
+    kohma::draw m3 $x1 $y2 $x2 $level(VSS)
+    lappend taps(VSS) [list [expr {($x1 + $x2) / 2.0}] 3]
 
     # trim tops (Metal3) and bottom-plate and VCM pins (Metal4) straight up
     foreach side {P N} {

@@ -45,6 +45,16 @@ proc kohma::res_tap {net x} {
     lappend taps($net) $x
 }
 
+# Metal4 shield on VSS between a summing node's risers and a neighbouring
+# integrator's output risers, tied to the middle channel's VSS track.  Without it the
+# two risers couple 2 to 5 fF, a continuous path from one integrator's output
+# into the other's summing node that makes the ringing grow.
+proc kohma::res_shield {x y1 y2} {
+    upvar taps taps
+    kohma::res_riser $x $y1 $y2
+    lappend taps(middle,VSS) $x
+}
+
 # number: 1 or 2; inputs: resonator 1 has branch_in1, resonator 2 branch_d2 and branch_c2
 proc kohma::resonator {cell number} {
     variable resonator_pitch
@@ -57,11 +67,11 @@ proc kohma::resonator {cell number} {
         lassign [kohma::cell_size $name] width($name) height($name)
     }
     if {$number == 1} {
-        set a_phases {PS PHI1 PSE PHI1E PSB PHI1B PT PHI2}
-        set b_phases {PS PHI2 PSE PHI2E PSB PHI2B PT PHI1}
+        set a_phases {PS PHI1 PSE PHI1E PSB PHI1B PT PHI2E}
+        set b_phases {PS PHI2 PSE PHI2E PSB PHI2B PT PHI1E}
     } else {
-        set a_phases {PS PHI2 PSE PHI2E PSB PHI2B PT PHI1}
-        set b_phases {PS PHI1 PSE PHI1E PSB PHI1B PT PHI2}
+        set a_phases {PS PHI2 PSE PHI2E PSB PHI2B PT PHI1E}
+        set b_phases {PS PHI1 PSE PHI1E PSB PHI1B PT PHI2E}
     }
 
     # channel tracks
@@ -77,9 +87,9 @@ proc kohma::resonator {cell number} {
 
     # row: input branches, A, Cb, B
     set left 5.0
-    set gap_inputs 7.0
-    set gap_a 12.0
-    set gap_b 10.0
+    set gap_inputs 8.3
+    set gap_a 13.3
+    set gap_b 11.3
     set gap_out 8.0
     set row_height [expr {max($height($integrator_a), $height($integrator_b), $height($branch_b))}]
 
@@ -136,12 +146,21 @@ proc kohma::resonator {cell number} {
         set riser [expr {$riser - $riser_pitch}]
     }
 
-    # Ca, left side: summing nodes down to the middle channel, inputs to the bottom one
-    foreach pin {SUMP SUMN VINP VINN} net {SAP SAN OUTBP OUTBN} {
-        set y [kohma::res_side $ca $pin $riser]
-        set channel [expr {$pin in {SUMP SUMN} ? "middle" : "bottom"}]
-        kohma::res_riser $riser $level($channel,$net) $y
-        kohma::res_tap $channel,$net $riser
+    # Ca, left side: summing nodes down to the middle channel, a VSS shield,
+    # inputs to the bottom one
+    set ca_top [lindex [kohma::pin_box $ca VINN] 3]
+    foreach pin {SUMP SUMN VINP VINN} {
+        set ca_top [expr {max($ca_top, [lindex [kohma::pin_box $ca $pin] 3])}]
+    }
+    foreach pin {SUMP SUMN SHIELD VINP VINN} net {SAP SAN VSS OUTBP OUTBN} {
+        if {$pin eq "SHIELD"} {
+            kohma::res_shield $riser [expr {$level(middle,SAP) - 0.4}] [expr {$ca_top + 0.5}]
+        } else {
+            set y [kohma::res_side $ca $pin $riser]
+            set channel [expr {$pin in {SUMP SUMN} ? "middle" : "bottom"}]
+            kohma::res_riser $riser $level($channel,$net) $y
+            kohma::res_tap $channel,$net $riser
+        }
         set riser [expr {$riser - $riser_pitch}]
     }
 
@@ -185,6 +204,8 @@ proc kohma::resonator {cell number} {
         kohma::res_tap bottom,$net $riser
         set riser [expr {$riser - $riser_pitch}]
     }
+    kohma::res_shield $riser $row_y $level(middle,VSS)
+    set riser [expr {$riser - $riser_pitch}]
     foreach pin {SUMP SUMN} net {SBN SBP} {
         set y [kohma::res_side $cb $pin $riser]
         kohma::res_riser $riser $y $level(middle,$net)
@@ -247,13 +268,15 @@ proc kohma::resonator {cell number} {
         }
         set bottom_plates $branch
         set branch $input(c2)
-        set riser [expr {[lindex $branch 1] - 5.3}]
+        set riser [expr {[lindex $branch 1] - 6.6}]
         foreach pin {SUMP SUMN} net {SAN SAP} {
             set y [kohma::res_side $branch $pin $riser]
             kohma::res_riser $riser $y $level(middle,$net)
             kohma::res_tap middle,$net $riser
             set riser [expr {$riser + $riser_pitch}]
         }
+        kohma::res_shield $riser $row_y $level(middle,VSS)
+        set riser [expr {$riser + $riser_pitch}]
         foreach pin {VINP VINN} {
             set y [kohma::res_side $branch $pin $riser]
             kohma::res_riser $riser $y $height_all

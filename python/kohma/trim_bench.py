@@ -1,10 +1,11 @@
-"""Trim bench: free ringing of both resonators at every trim code, in one ngspice run.
+"""Trim bench: free ringing of both resonators at every trim code.
 
 Each resonator is kicked once through its input branch and then rings on its
 own for RECORD_CYCLES clocks. The B outputs are sampled at every clock
 boundary, where all four integrators hold, and python/kohma/trim.py fits the
 frequency of each record. Run by signoff as the command bench "trim" on the
-cell "resonators", or by hand with --netlist and --header.
+cell "resonators", or by hand with --netlist and --header. The codes are
+dealt to WORKERS ngspice runs, each on one thread in a folder of its own.
 """
 
 import argparse
@@ -19,11 +20,13 @@ from pathlib import Path
 import numpy as np
 
 from kohma import trim
+from kohma.supply import OTA_IBIAS_UA
 
 CELL = "resonators"
 PERIOD = 1 / trim.FS_HZ
 VCM = 1.65
-IBIAS = 10e-6
+# each OTA at its design bias (python/kohma/supply.py)
+IBIAS = {(r, side): OTA_IBIAS_UA[f"{side}{r}"] * 1e-6 for r in (1, 2) for side in "AB"}
 
 # clock, as in python/kohma/scloop.py
 EDGE = 0.5e-9
@@ -43,6 +46,8 @@ KICK_V = {1: 1.0, 2: 0.6}
 STEP_MAX = 5e-9
 RESET_S = 1e-9
 TIMEOUT_S = 3600
+# parallel ngspice runs, each on one thread in a folder of its own
+WORKERS = 3
 OUTPUTS = ("A1", "B1", "A2", "B2")
 RECORDED = {1: "B1", 2: "B2"}
 
@@ -125,7 +130,7 @@ def deck(header, netlist, ports, vdd=3.3, codes=range(trim.TRIM_CODES), options=
     # supplies, references and bias
     lines += [f"Vavdd avdd 0 {vdd:g}", f"Vvcm vcm 0 {VCM:g}"]
     for r in trim.RESONATORS:
-        lines += [f"Iba{r} 0 iba{r} {IBIAS:g}", f"Ibb{r} 0 ibb{r} {IBIAS:g}"]
+        lines += [f"Iba{r} 0 iba{r} {IBIAS[r, 'A']:g}", f"Ibb{r} 0 ibb{r} {IBIAS[r, 'B']:g}"]
     lines.append("")
 
     # clock phases and complements
@@ -249,22 +254,31 @@ def parse_codes(text):
     return codes
 
 
-def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=None, step_max=STEP_MAX):
+def split_codes(codes, workers):
+    """Codes dealt to the workers in turn, so each gets low and high codes."""
+    if not isinstance(workers, int) or isinstance(workers, bool) or workers < 1:
+        raise BenchError(f"workers must be a whole number of at least 1, got {workers!r}")
+    codes = list(codes)
+    return [chunk for chunk in (codes[k::workers] for k in range(workers)) if chunk]
+
+
+def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=None, step_max=STEP_MAX,
+        workers=WORKERS):
+    """Simulate the codes in parallel ngspice runs, one folder and one thread each,
+    and leave every code's ringing file in work."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
+    header = Path(header).resolve()
     ports = subckt_ports(netlist.read_text())
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not kit.exists():
         raise BenchError(f"{kit} is missing")
-    shutil.copy(kit, work / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on the PATH")
     # A run of some codes keeps the other codes' records, which it completes.
     partial = codes is not None
     codes = list(range(trim.TRIM_CODES)) if codes is None else list(codes)
-    deck_name = f"trim_c{codes[0]:02d}_c{codes[-1]:02d}.spice" if partial else "trim.spice"
-    (work / deck_name).write_text(deck(Path(header).resolve(), netlist, ports, vdd, codes, options, step_max))
     for code in codes:
         (work / f"ringing_c{code:02d}.txt").unlink(missing_ok=True)
     if not partial:
@@ -273,21 +287,46 @@ def run(header, netlist, work, vdd=3.3, options="", timeout=TIMEOUT_S, codes=Non
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.setdefault("PDK_ROOT", "/opt/pdk")
+    jobs = []
+    for index, chunk in enumerate(split_codes(codes, workers)):
+        folder = work / f"worker{index}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir()
+        shutil.copy(kit, folder / ".spiceinit")
+        (folder / "trim.spice").write_text(deck(header, netlist, ports, vdd, chunk, options, step_max))
+        log = open(folder / "trim.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "trim.spice"], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT, text=True)
+        jobs.append((folder, chunk, process, log))
     started = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish within {timeout} s") from None
+    failures = []
+    for folder, chunk, process, log in jobs:
+        try:
+            status = process.wait(timeout=max(1.0, timeout - (time.time() - started)))
+        except subprocess.TimeoutExpired:
+            for _, _, other, _ in jobs:
+                other.kill()
+            raise BenchError(f"ngspice did not finish within {timeout} s") from None
+        finally:
+            log.close()
+        if status != 0:
+            failures.append(f"ngspice failed (exit {status}), see {folder / 'trim.log'}")
+            continue
+        try:
+            check_log((folder / "trim.log").read_text(), chunk)
+        except BenchError as error:
+            failures.append(f"{folder.name}: {error}")
+            continue
+        for code in chunk:
+            source = folder / f"ringing_c{code:02d}.txt"
+            if source.exists():
+                shutil.move(source, work / source.name)
     seconds = time.time() - started
-    log = result.stdout + result.stderr
-    log_name = Path(deck_name).with_suffix(".log")
-    (work / log_name).write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed (exit {result.returncode}), see {work / log_name}")
-    check_log(log, codes)
+    if failures:
+        raise BenchError("; ".join(failures))
     write_records(work, range(trim.TRIM_CODES))
-    return seconds, len(codes) * (FIRST_SAMPLE + RECORD_CYCLES)
+    return seconds, len(codes) * (FIRST_SAMPLE + RECORD_CYCLES), len(jobs)
 
 
 def main(argv=None):
@@ -298,6 +337,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or 3.3))
     parser.add_argument("--options", default="", help="ngspice .options, for the tolerance check")
     parser.add_argument("--step-max", type=float, default=STEP_MAX, help="largest transient step (s)")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"parallel ngspice runs, one thread and one folder each (default {WORKERS})")
     parser.add_argument("--codes", help="FIRST-LAST: simulate these codes only and keep the records "
                                         "of the others in the folder")
     args = parser.parse_args(argv)
@@ -308,8 +349,8 @@ def main(argv=None):
         return 1
     try:
         codes = parse_codes(args.codes) if args.codes else None
-        seconds, cycles = run(args.header, args.netlist, args.dir, args.vdd, args.options, codes=codes,
-                              step_max=args.step_max)
+        seconds, cycles, used = run(args.header, args.netlist, args.dir, args.vdd, args.options, codes=codes,
+                              step_max=args.step_max, workers=args.workers)
     except (BenchError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -317,7 +358,8 @@ def main(argv=None):
     if status != 0:
         return status
     print(f"run_seconds = {seconds:.1f}")
-    print(f"seconds_per_cycle = {seconds / cycles:.4f}")
+    # wall time over cycles, times the workers: about the cost of one cycle on one thread
+    print(f"seconds_per_cycle = {seconds * used / cycles:.4f}")
     return 0
 
 
