@@ -401,9 +401,11 @@ def test_loads_from_the_built_branch():
     dac = (ROOT / "build" / "xschem" / "dac.spice").read_text()
     comparator = (ROOT / "build" / "xschem" / "comparator.spice").read_text()
     loads = quantizer.clock_loads(branch, dac, comparator)
-    # phi1: 3 sampling branches and one trim array side each on PS (16 um of nmos), 4 transfer
-    # branches and one trim side on PT (32 um), the DAC's two tgates on P1 and the comparator's clock
-    assert loads["p1"]["nmos"] == pytest.approx(4 * 16 + 5 * 32 + 2 * 4 + 4)
+    # phi1: 3 sampling branches and one trim array side each on PS (16 um of nmos), the DAC's two
+    # tgates on P1 and the comparator's clock; phi1e: the same branches' top-plate switches on PSE
+    # (16 um) and 4 transfer branches and one trim side on PT (32 um), which opens on the early phase
+    assert loads["p1"]["nmos"] == pytest.approx(4 * 16 + 2 * 4 + 4)
+    assert loads["p1e"]["nmos"] == pytest.approx(4 * 16 + 5 * 32)
     assert loads["p1b"]["pmos"] == pytest.approx(4 * 16 + 2 * 4)
 
 

@@ -560,7 +560,7 @@ def clock_loads(branch_text, dac_text, comparator_text):
             loads[f"p{k}"][kind] += count * branch["PS"][kind]
             loads[f"p{k}e"][kind] += count * branch["PSE"][kind]
             loads[f"p{k}b"][kind] += count * branch["PSB"][kind]
-            loads[f"p{other}"][kind] += count * branch["PT"][kind]
+            loads[f"p{other}e"][kind] += count * branch["PT"][kind]
     dac = gate_widths(dac_text, ("P1", "P1B", "P2", "P2B"))
     for net, widths in dac.items():
         for kind, width in widths.items():
