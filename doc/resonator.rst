@@ -37,7 +37,23 @@ Resonator   A samples on     A transfers on   B samples A on
 
 Every branch releases its top plate on the early phase of its sampling phase
 (PHI1E or PHI2E), and its input transmission gate takes the complement of the
-sampling phase (PHI1B or PHI2B). Cin1 and Cd2 share their bottom plates with
+sampling phase (PHI1B or PHI2B). Its transfer switches, the top plate into the
+summing node and the bottom plate to VCM, close and open on the early phase of
+the transfer phase, so the transfer ends 1 ns before the phase itself and the
+settling window is 44 ns.
+
+The early transfer matters because each integrator transfers in the phase in
+which the next one samples it. When the transfer switches opened on the late
+phase, together with the next branch's input gate, part of that gate's charge
+injection into the driving OTA's output reached the summing node through the
+feedback capacitor before the top-plate switch was fully off, and stayed there.
+The injection grows with the output voltage, so every clock added about 1 % of
+the state: on the schematic at tt the ringing grew by 1.2 % a clock and the
+notch sat 23 kHz (seven steps) low at code 16. With the transfer on the early
+phase the summing node is isolated before the gate opens, and the same schematic
+rings at 2500.4 kHz at code 16 with a pole radius of 0.9993 a clock (one code,
+scratch run of the trim bench deck with the OTA model replaced in turn, see
+design review T2). Cin1 and Cd2 share their bottom plates with
 the DAC, so the resonator cells bring those plates out as ports and leave the
 reference switches to the DAC cell.
 
@@ -123,9 +139,19 @@ leave on the top edge, and so do resonator 2's inputs. ``resonators`` joins the
 two resonators' supply and phase tracks, which sit at the same heights, with
 one Metal5 line each.
 
-The pair covers 0.252 mm2 (``signoff run signoff/modulator.toml --only drc,lvs``
-prints the areas), two and a half times the 0.10 mm2 that the whole modulator
-may take. Most of it is empty: Ca sits above A only, the channels are wide, and
+A summing node's riser never runs beside another integrator's output. Where
+Ca's inputs (B's outputs) and Ca's summing-node risers, or Cb's inputs (A's
+outputs) and Cb's summing-node risers, or Cc2's inputs and its summing-node
+risers share a gap, a Metal4 riser on VSS runs between them. Without these
+shields the neighbouring risers coupled 2.2 to 4.8 fF from one integrator's
+output straight into the other's summing node, a continuous path beside the
+sampled one, and the extracted resonators rang with growing amplitude. The odd
+square's dummy bus in the Ca branch is tied to VSS for the same reason; left
+floating, it coupled 2 to 7 fF between the two sides' plates.
+
+The pair covers 0.279 mm2 (``signoff run signoff/modulator.toml --only drc,lvs``
+prints the areas), almost twice the 0.15 mm2 that the whole modulator may
+take. Most of it is empty: Ca sits above A only, the channels are wide, and
 each Ca spends about 27,000 um2 on its main array, two trim arrays and their
 riser channels. The floorplan must be compacted before the top is drawn.
 
@@ -133,8 +159,10 @@ Trim bench
 ----------
 
 The command bench ``trim`` (``python/kohma/trim_bench.py``) runs on the cell
-``resonators``. One ngspice process on one thread runs 32 transients, one for
-each code, with both resonators at the same code. Each transient starts with
+``resonators``. It runs 32 transients, one for each code, with both resonators
+at the same code, dealt in turn to three ngspice processes (``--workers``), each
+on one thread in a folder of its own. The OTAs run at their design biases,
+13 uA in resonator 1 and 12 uA in resonator 2 (``python/kohma/supply.py``). Each transient starts with
 every phase high for 1 ns, which closes every switch and resets the
 integrators, so the operating point is defined. Resonator 1 is then kicked by
 a 1 V differential step on VIN1 in clock 1 and resonator 2 by 0.6 V on VIN2,

@@ -27,3 +27,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | trim bench cost | signoff/characterise/trim.toml (trim bench on the merged resonators) | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and 75 to 105 minutes a corner on the merged extraction (2.3 s a clock for both resonators), against 5 to 10 minutes a corner in the plan, so the bench and its two fault entries stand outside CI and trim_headroom and trim_monotonic stay pending | present layout at tt: 157 s for one code, about 80 minutes for 32 on one thread |
 | trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
 | trim rows at ss_hot on the present layout | trim bench at ss_hot, codes 0 to 23 (doc/resonator.rst) | the notch falls with the corner: 2.5 MHz lies beyond code 31 in both resonators, and the smallest step is about 0.31 of the mean | code 23 at 2469.5 and 2456.0 kHz; smallest step 0.74 kHz against 2.42 kHz |
+| test_model_matches_pydsm_bit_for_bit | tests/test_pydsm_check.py (xfail, not strict) | on this machine's packages (numpy 2.4.6, pydsm 0.15.2 built from source) the model's bitstream and pydsm's differ at 6 of the first 20 clocks of each of the two records and agree on every clock after that; the last landed CI passed it, so it depends on the installed packages; the cause (a decision on a quantizer input at or within rounding of zero while the drive is still zero) is not yet confirmed | seed 0: clocks 1, 3, 5, 9, 11, 13; seed 1: clocks 1, 3, 7, 11, 17, 19 |
