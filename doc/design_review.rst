@@ -385,6 +385,8 @@ signoff's own settling deck with extra measures, and read the rest.
      - serious
      - Not fixed yet. The input branches take their sizes from
        python/kohma/capacitors.py, and the trim figures are measured again.
+       Cin1 and Cc2 are now drawn as 3 units and a 3.915 um or 3.605 um square
+       per side, and Ca1's square as 2.350 um, as design.py gives them.
      - the trim bench on the redrawn cells (not yet run)
    * - V4
      - Under mismatch the OTA's swing falls below the 1.315 V scale. Clipping the

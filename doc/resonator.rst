@@ -8,18 +8,18 @@ output through Ca, so the poles sit on the unit circle and the centre follows
 cos(w0) = 1 - a b / 2 with a = Ca / Cfa and b = Cb / Cfb. At fs / 4 we need
 a b = 2. The capacitor values come from ``python3 -m kohma.design``:
 
-====== ============================ ==========================================
-Name   Drawn as                     Role
-====== ============================ ==========================================
-Cfa    16 units                     A feedback
-Ca     19 units + one square + trim B into A, sets a (2.345 um square in
-                                    resonator 1, 2.355 um in resonator 2)
-Cb     16 units                     A into B, sets b
-Cfb    10 units                     B feedback
-Cin1   3 units                      input and DAC into A1
-Cc2    5 units                      B1 into A2
-Cd2    3 units                      DAC into A2
-====== ============================ ==========================================
+====== ============================= ==========================================
+Name   Drawn as                      Role
+====== ============================= ==========================================
+Cfa    16 units                      A feedback
+Ca     19 units + one square + trim  B into A, sets a (2.350 um square in
+                                     resonator 1, 2.355 um in resonator 2)
+Cb     16 units                      A into B, sets b
+Cfb    10 units                      B feedback
+Cin1   3 units + one 3.915 um square input and DAC into A1
+Cc2    3 units + one 3.605 um square B1 into A2
+Cd2    3 units                       DAC into A2
+====== ============================= ==========================================
 
 The unit is the 4.03 um cap_cmim square (25.01 fF). The trim of each Ca is a
 pair of ``trim_array`` cells, one on each side of the branch, between the
@@ -53,19 +53,21 @@ it.
 Cell          Contents                                                Area (um2)  Devices, merged
 ============= ======================================================= =========== =================
 integrator_a  ota and the two 16-unit feedback capacitors             17,633      23, 38
-branch_a1     Ca1 branch: 8 switches, 19 units and a 2.345 um square  36,835      30, 50
+branch_a1     Ca1 branch: 8 switches, 19 units and a 2.350 um square  36,835      30, 50
               per side, two trim_array cells
 branch_a2     the same with a 2.355 um square                         36,835      30, 50
-branch_c2     Cc2 branch, 5 units, 8 switches                         4,814       10, 17
-branch_in1    Cin1 branch, 3 units, input gates and top-plate         3,069       8, 15
-              switches, bottom plates as ports
+branch_c2     Cc2 branch: 8 switches, 3 units and a 3.605 um square   6,101       10, 17
+              per side
+branch_in1    Cin1 branch: 3 units and a 3.915 um square per side,    4,917       8, 15
+              input gates and top-plate switches, bottom plates as
+              ports
 branch_d2     Cd2 branch, 3 units, top-plate switches only, bottom    2,093       4, 7
               plates as ports
-resonator1    branch_in1, integrator_a, branch_b, integrator_b,       127,170     94, 153
+resonator1    branch_in1, integrator_a, branch_b, integrator_b,       137,084     94, 153
               branch_a1
-resonator2    branch_d2, branch_c2, integrator_a, branch_b,           148,230     100, 159
+resonator2    branch_d2, branch_c2, integrator_a, branch_b,           154,516     100, 159
               integrator_b, branch_a2
-resonators    resonator1 and resonator2 side by side                  276,700     194, 309
+resonators    resonator1 and resonator2 side by side                  292,896     194, 309
 ============= ======================================================= =========== =================
 
 The areas are signoff's figures (``signoff run signoff/modulator.toml --only

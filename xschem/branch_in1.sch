@@ -41,7 +41,7 @@ N -400 -250 -380 -250 {lab=VSS}
 C {lab_pin.sym} -380 -250 2 0 {name=l11 sig_type=std_logic lab=VSS}
 N -280 -250 -260 -250 {lab=AVDD}
 C {lab_pin.sym} -260 -250 2 0 {name=l12 sig_type=std_logic lab=AVDD}
-N -400 -180 0 -180 {lab=BOTP}
+N -400 -180 100 -180 {lab=BOTP}
 N -140 -180 -140 -100 {lab=BOTP}
 C {iopin.sym} -140 -100 0 0 {name=p13 lab=BOTP}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CSP
@@ -53,6 +53,15 @@ spiceprefix=X
 }
 N 0 -280 0 -320 {lab=TOPP}
 N 0 -220 0 -180 {lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 100 -250 0 0 {name=CQP
+model=cap_cmim
+w=3.915e-6
+l=3.915e-6
+m=1
+spiceprefix=X
+}
+N 100 -280 100 -320 {lab=TOPP}
+N 100 -220 100 -180 {lab=BOTP}
 N 0 -320 680 -320 {lab=TOPP}
 C {lab_pin.sym} 680 -320 2 0 {name=l14 sig_type=std_logic lab=TOPP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -250 0 0 {name=MTVP
@@ -116,7 +125,7 @@ N -400 250 -380 250 {lab=VSS}
 C {lab_pin.sym} -380 250 2 0 {name=l24 sig_type=std_logic lab=VSS}
 N -280 250 -260 250 {lab=AVDD}
 C {lab_pin.sym} -260 250 2 0 {name=l25 sig_type=std_logic lab=AVDD}
-N -400 180 0 180 {lab=BOTN}
+N -400 180 100 180 {lab=BOTN}
 N -140 180 -140 100 {lab=BOTN}
 C {iopin.sym} -140 100 0 0 {name=p26 lab=BOTN}
 C {sg13g2_pr/cap_cmim.sym} 0 250 2 1 {name=CSN
@@ -128,6 +137,15 @@ spiceprefix=X
 }
 N 0 280 0 320 {lab=TOPN}
 N 0 220 0 180 {lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 100 250 2 1 {name=CQN
+model=cap_cmim
+w=3.915e-6
+l=3.915e-6
+m=1
+spiceprefix=X
+}
+N 100 280 100 320 {lab=TOPN}
+N 100 220 100 180 {lab=BOTN}
 N 0 320 680 320 {lab=TOPN}
 C {lab_pin.sym} 680 320 2 0 {name=l27 sig_type=std_logic lab=TOPN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 250 2 1 {name=MTVN

@@ -1,6 +1,7 @@
-# Cc2, B1 into A2: sampling branch with its input gates
+# Cc2, B1 into A2: 3 units and a 3.605 um square per side, with the input gates
 
-set units 5
+set units 3
+set square 3.605
 
 kohma::sampling_branch branch_c2 $units {
     STSP nmos T0 SUMP PT  {}
@@ -11,4 +12,5 @@ kohma::sampling_branch branch_c2 $units {
     SBN  nmos B1 VCM  PT  {}
     SIP  tgate B0 VINP PS PSB
     SIN  tgate B1 VINN PS PSB
-} {} {VINP VINN SUMP SUMN VCM VSS AVDD PS PSE PT PSB}
+} {} {VINP VINN SUMP SUMN VCM VSS AVDD PS PSE PT PSB} \
+    [list kohma::square_branch_extra branch_c2 $square]

@@ -1,6 +1,7 @@
-# Cin1, input and DAC into A1: the DAC cell drives the bottom plates during PT
+# Cin1, input and DAC into A1: 3 units and a 3.915 um square per side, bottom plates driven by the DAC on PT
 
 set units 3
+set square 3.915
 
 kohma::sampling_branch branch_in1 $units {
     STSP nmos T0 SUMP PT  {}
@@ -9,4 +10,5 @@ kohma::sampling_branch branch_in1 $units {
     STVN nmos T1 VCM  PSE {}
     SIP  tgate B0 VINP PS PSB
     SIN  tgate B1 VINN PS PSB
-} {BOTP B0 BOTN B1} {VINP VINN BOTP BOTN SUMP SUMN VCM VSS AVDD PS PSE PT PSB}
+} {BOTP B0 BOTN B1} {VINP VINN BOTP BOTN SUMP SUMN VCM VSS AVDD PS PSE PT PSB} \
+    [list kohma::square_branch_extra branch_in1 $square]

@@ -27,8 +27,9 @@ proc kohma::branch_body_stack {placement pin x side} {
 # {name kind column net gate pgate} from the bottom up, where net VCM goes to
 # its trunk and any other net leaves on the left edge; top_columns: array
 # columns drawn up to the top edge as ports, {port column ...}; ports: the
-# schematic's port order; extra: a command that adds parts on the right;
-# unit: side of the capacitor unit in um.
+# schematic's port order; extra: a command that adds parts on the right and
+# returns the new height and width, its edge pins and the x of its DUM
+# columns; unit: side of the capacitor unit in um.
 proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {unit 4.03}} {
     variable branch_tracks
     set array ${cell}_caps
@@ -120,6 +121,7 @@ proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {u
     set width [expr {$array_x + $array_width}]
 
     # more capacitors on the right, which may raise the cell and add ports
+    set extra_dummies {}
     if {$extra ne ""} {
         set added [{*}$extra $caps $height [array get track]]
         set height [dict get $added height]
@@ -127,6 +129,7 @@ proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {u
         foreach {name pin} [dict get $added pins] {
             set edge_pin($name) $pin
         }
+        set extra_dummies [dict get $added dummies]
     }
 
     foreach net {VCM PT PSE PS PSB} {
@@ -140,11 +143,16 @@ proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {u
             [expr {$track(AVDD) + 0.2}] $height
     }
 
-    # VSS on Metal2 along the bottom to the array's dummies
+    # VSS on Metal2 along the bottom to the dummies of every array.  The
+    # squares' DUM buses are tied here too, because a floating one coupled 2
+    # to 7 fF into the plates of both sides, and a riser of its own would sit
+    # too close to B1's via stack (M3.b).
     kohma::via_stack $track(VSS) $rail_vss 2 4
-    set dummy [kohma::column_x $caps DUM]
-    kohma::draw m2 $track(VSS) [expr {$rail_vss - 0.3}] $dummy [expr {$rail_vss + 0.3}]
-    kohma::via2_at $dummy $rail_vss
+    set dummies [concat [kohma::column_x $caps DUM] $extra_dummies]
+    kohma::draw m2 $track(VSS) [expr {$rail_vss - 0.3}] [tcl::mathfunc::max {*}$dummies] [expr {$rail_vss + 0.3}]
+    foreach dummy $dummies {
+        kohma::via2_at $dummy $rail_vss
+    }
 
     # array columns drawn up to the top edge as ports
     foreach {port column} $top_columns {
@@ -171,25 +179,82 @@ proc kohma::sampling_branch {cell units switches top_columns ports {extra {}} {u
     kohma::save_cell $cell build/mag
 }
 
+# The odd square of each side right of the main array: a two-group
+# cap_array of one square each, at the foot of the cell
+proc kohma::branch_square {cell side caps gap} {
+    set part ${cell}_square
+    kohma::build $part cap_array [list unit $side groups {1 1} dummies 0]
+    load $cell
+    lassign $caps array_cell array_x array_y
+    lassign [kohma::cell_size $array_cell] array_width array_height
+    return [kohma::place $part [expr {$array_x + $array_width + $gap}] 0]
+}
+
+# Metal3 risers from the plate columns of each array up to their tracks
+proc kohma::branch_plate_risers {placements level_name taps_name} {
+    upvar $level_name level $taps_name taps
+    foreach net {TOPP BOTP TOPN BOTN} column {T0 B0 T1 B1} {
+        foreach placement $placements {
+            lassign [kohma::pin_box $placement $column] x1 y1 x2 y2
+            kohma::draw m3 $x1 $y2 $x2 $level($net)
+            lappend taps($net) [list [expr {($x1 + $x2) / 2.0}] 3]
+        }
+    }
+}
+
+# Metal5 tracks, with a via stack on every riser
+proc kohma::branch_tracks {nets level_name taps_name} {
+    upvar $level_name level $taps_name taps
+    foreach net $nets {
+        set xs {}
+        foreach tap $taps($net) {
+            lassign $tap x layer
+            kohma::via_stack $x $level($net) $layer 5
+            lappend xs $x
+        }
+        kohma::draw m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$level($net) - 0.4}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$level($net) + 0.4}]
+    }
+}
+
+# Square of Cin1 and Cc2.  The plate tracks run above both arrays and below
+# the top of the switch column, so the cell only grows to the right.
+proc kohma::square_branch_extra {cell side caps height tracks} {
+    set square [kohma::branch_square $cell $side $caps 4.0]
+    lassign [kohma::cell_size [lindex $square 0]] part_width part_height
+    lassign [kohma::cell_size [lindex $caps 0]] array_width array_height
+
+    set nets {TOPP TOPN BOTP BOTN}
+    set base [expr {max($part_height, $array_height) + 2.0}]
+    set index 0
+    foreach net $nets {
+        set level($net) [expr {$base + 1.0 + $index * 1.6}]
+        set taps($net) {}
+        incr index
+    }
+    set top [expr {ceil(($level([lindex $nets end]) + 1.5) * 2) / 2.0}]
+
+    kohma::branch_plate_risers [list $caps $square] level taps
+    kohma::branch_tracks $nets level taps
+    return [dict create height [expr {max($height, $top)}] \
+        width [expr {[lindex $square 1] + $part_width}] pins {} \
+        dummies [list [kohma::column_x $square DUM]]]
+}
+
 # Ca's extra parts right of its main array: the odd square of each side
 # (a two-group cap_array of one square each) and the two trim arrays.  The
 # parts are joined by Metal5 tracks in a channel above them, with Metal3 and
 # Metal4 risers.  Each trim array's code, VSS and VCM pins come up in a
 # channel on its left, and trim P's code risers go on to the top edge as
 # ports.
-proc kohma::trim_branch_extra {cell square caps height tracks} {
-    set part ${cell}_square
-    kohma::build $part cap_array [list unit $square groups {1 1} dummies 0]
-    load $cell
+proc kohma::trim_branch_extra {cell side caps height tracks} {
+    set square [kohma::branch_square $cell $side $caps 4.0]
+    lassign $square part part_x
     lassign [kohma::cell_size $part] part_width part_height
     lassign [kohma::cell_size trim_array] trim_width trim_height
-    lassign $caps array_cell array_x array_y
-    lassign [kohma::cell_size $array_cell] array_width array_height
+    lassign [kohma::cell_size [lindex $caps 0]] array_width array_height
 
-    set gap 4.0
     set channel 16.0
-    set part_x [expr {$array_x + $array_width + $gap}]
-    set square [kohma::place $part $part_x 0]
     set trim_p_x [expr {$part_x + $part_width + $channel}]
     set trim(P) [kohma::place trim_array $trim_p_x 0]
     set trim_n_x [expr {$trim_p_x + $trim_width + $channel}]
@@ -215,19 +280,7 @@ proc kohma::trim_branch_extra {cell square caps height tracks} {
     }
     set top [expr {ceil(($level([lindex $nets end]) + 1.5) * 2) / 2.0}]
 
-    # array and square columns: Metal3 risers
-    foreach net {TOPP BOTP TOPN BOTN} column {T0 B0 T1 B1} {
-        foreach placement [list $caps $square] {
-            lassign [kohma::pin_box $placement $column] x1 y1 x2 y2
-            kohma::draw m3 $x1 $y2 $x2 $level($net)
-            lappend taps($net) [list [expr {($x1 + $x2) / 2.0}] 3]
-        }
-    }
-    # the square's dummy bus on VSS: left floating, it coupled 2 to 7 fF to
-    # the plates of both sides
-    lassign [kohma::pin_box $square DUM] x1 y1 x2 y2
-    kohma::draw m3 $x1 $y2 $x2 $level(VSS)
-    lappend taps(VSS) [list [expr {($x1 + $x2) / 2.0}] 3]
+    kohma::branch_plate_risers [list $caps $square] level taps
 
     # trim tops (Metal3) and bottom-plate and VCM pins (Metal4) straight up
     foreach side {P N} {
@@ -271,16 +324,6 @@ proc kohma::trim_branch_extra {cell square caps height tracks} {
         }
     }
 
-    # tracks, with a via stack on every riser
-    foreach net $nets {
-        set xs {}
-        foreach tap $taps($net) {
-            lassign $tap x layer
-            kohma::via_stack $x $level($net) $layer 5
-            lappend xs $x
-        }
-        kohma::draw m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$level($net) - 0.4}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$level($net) + 0.4}]
-    }
-    return [dict create height $top width $width pins $pins]
+    kohma::branch_tracks $nets level taps
+    return [dict create height $top width $width pins $pins dummies [list [kohma::column_x $square DUM]]]
 }
