@@ -85,9 +85,14 @@ build/merge/.extracted: $(MERGED:%=build/mag/%.mag) $(MERGED:%=build/xschem/%.sp
 	for cell in $(MERGED); do cp build/extracted/$$cell.spice build/merge/$$cell.magic.spice || exit 1; done
 	@touch $@
 
-build/merged/%.spice: build/merge/.extracted python/kohma/merge.py
+# shorted dummies become capacitors measured at the OTA's operating point
+build/merge/dummy_bias.txt: build/xschem/ota_tb.spice python/kohma/dummy_bias.py python/kohma/merge.py
+	@mkdir -p build/merge
+	PYTHONPATH=python $(PYTHON) -m kohma.dummy_bias build/xschem/ota_tb.spice $@
+
+build/merged/%.spice: build/merge/.extracted build/merge/dummy_bias.txt python/kohma/merge.py
 	@mkdir -p build/merged
-	PYTHONPATH=python $(PYTHON) -m kohma.merge build/merge/$*.magic.spice $@
+	PYTHONPATH=python $(PYTHON) -m kohma.merge build/merge/$*.magic.spice $@ --bias build/merge/dummy_bias.txt
 
 # second simulation: the cell benches on Magic's netlists against the merged ones.
 # A failing row of either run still leaves its values, which merge_check reads.

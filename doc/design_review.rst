@@ -296,11 +296,18 @@ listed with the review's findings.
        schematic top would pass while the merged top fails.
      - serious
      - The count is taken on the merged extraction of each cell. Rail-edge dummies
-       are tied wholly to the rail, so the merge drops them. Replacing shorted
-       dummies by junction capacitance is not built, so a merged OTA holds 38
-       devices (15 of them dummy groups) and a resonator about 178.
-     - the merged device table in doc/simulation_budget.rst (``make merged``); the
-       merged top count (not yet run)
+       are tied wholly to the rail, so the merge drops them. python/kohma/merge.py
+       replaces every shorted dummy by a capacitor from its net to its bulk,
+       measured by an ngspice AC of the kit's model at tt with the net at the OTA's
+       operating point (``python3 -m kohma.dummy_bias``) or at 1.65 V. A merged
+       cell now holds its schematic's devices: 23 for the OTA, 194 for both
+       resonators.
+     - tests/test_merge.py and tests/test_dummy_bias.py; ``make merge-check``
+       (phase margin within 0.52 degrees, overshoot within 0.22 points of Magic's
+       netlist); one trim-bench code at 0 and 16 on the merged resonators, ringing
+       within 0.07 kHz of the netlist with the dummies kept; the device table and
+       the Shorted dummies section of doc/simulation_budget.rst (``make merged``);
+       the merged top count (not yet run)
    * - M5
      - The top's missing wire resistance could not stand in the project's pending
        list.

@@ -161,62 +161,50 @@ Device counts of the cells
 PSP devices of every modulator cell drawn so far, in the schematic netlist, in
 Magic's extraction as signoff makes it, and in our finger-merged netlist (next
 section). The extracted count holds every finger and every dummy as its own
-device. The merged count holds one device for each group of parallel fingers,
-shorted dummy groups included, and leaves out devices whose four terminals sit on
-one net.
+device. The merged count holds one device for each group of parallel fingers. It
+leaves out devices whose four terminals sit on one net, and it replaces the
+shorted dummy groups by capacitors, whose count and sum are in the next two
+columns.
 
-Cell          Schematic Extracted Merged Dummy groups MIM units merged Wiring capacitors
-============= ========= ========= ====== ============ ================ =================
-ota           23        186       38     15           0                107
-integrator_b  23        186       38     15           20 of 42         112
-branch_b      10        60        17     7            32 of 64         87
-trim_array    10        30        17     7            62 of 126        95
-============= ========= ========= ====== ============ ================ =================
-=======
-============= ========= ========= ====== ============= ================
-Cell          Schematic Extracted Merged Dummy groups  MIM units merged
-============= ========= ========= ====== ============= ================
-ota           23        186       38     15            0
-integrator_b  23        186       38     15            20 of 42
-branch_b      10        60        17     7             32 of 64
-trim_array    10        30        17     7             62 of 126
-integrator_a  23        186       38     15            32 of 64
-branch_a1     30        120       50     20            164 of 282
-branch_a2     30        120       50     20            164 of 282
-branch_c2     10        60        17     7             10 of 35
-branch_in1    8         48        15     7             6 of 25
-branch_d2     4         24        7      3             6 of 25
-resonator1    94        600       153    59            254 of 477
-resonator2    100       636       159    59            264 of 512
-resonators    194       1236      309    115           518 of 989
-comparator    23        52        23     0             none
-dac           30        92        42     12            none
-clock_gen     36        238       36     0             none
-============= ========= ========= ====== ============= ================
+============= ========= ========= ====== ================ ============== ================
+Cell          Schematic Extracted Merged Dummies replaced Dummy C (fF)   MIM units merged
+============= ========= ========= ====== ================ ============== ================
+ota           23        186       23     15               494.9          none
+integrator_b  23        186       23     15               408.0          20 of 42
+branch_b      10        60        10     7                54.0           32 of 64
+trim_array    10        30        10     7                27.2           62 of 126
+integrator_a  23        186       23     15               408.0          32 of 64
+branch_a1     30        120       30     20               114.3          164 of 336
+branch_a2     30        120       30     20               114.3          164 of 336
+branch_c2     10        60        10     7                54.0           10 of 35
+branch_in1    8         48        8      7                43.0           6 of 25
+branch_d2     4         24        4      3                20.9           6 of 25
+resonator1    94        600       94     59               1439.3         254 of 531
+resonator2    100       636       100    59               1504.7         264 of 566
+resonators    194       1236      194    115              2950.1         518 of 1097
+comparator    23        52        23     0                                none
+dac           30        92        30     12               71.4           none
+clock_gen     36        238       36     0                                none
+============= ========= ========= ====== ================ ============== ================
 
-The counts come from ``make merged`` (ota, integrator_b, branch_b and the resonator
-cells of doc/resonator.rst), from ``python3 -m kohma.merge build/extracted/CELL.spice
-OUT`` after ``signoff extract signoff/modulator.toml CELL`` for comparator, dac and
-clock_gen (doc/quantizer.rst), and from
-``python3 -m kohma.merge build/extracted/trim_array.spice OUT`` after ``signoff
-extract signoff/modulator.toml trim_array``, on the cells of this commit. The MIM
-column counts the cap_cmim units that remain after the dummy units with both
-plates on one net are dropped. integrator_b holds the OTA and two capacitors, so its
-devices are the OTA's.
+The counts are the summary lines of ``make merged`` (ota, the integrators, the
+branches and the resonator cells) and of ``python3 -m kohma.merge
+build/extracted/CELL.spice OUT --bias build/merge/dummy_bias.txt`` after ``signoff
+extract signoff/modulator.toml CELL`` for trim_array, comparator, dac and clock_gen,
+on the cells of this commit. The MIM column counts the cap_cmim units that remain
+after the dummy units with both plates on one net are dropped. integrator_b holds
+the OTA and two capacitors, so its devices are the OTA's.
 
-Every dummy group left is a shorted dummy on a signal net (drain, gate and source
-on the net, bulk on a rail), with one exception. The generators already tie a
-dummy whose end strip is a supply rail wholly to that rail (the pmos dummies on
-AVDD and the nmos dummies on VSS), so the merge drops them. The exception is the
-pair of pmos dummies beside the CMFB pairs' drains on VSS, whose bulk is the n-well
-on AVDD. The switch cells carry two dummies each, which are a third of branch_b's
-and trim_array's merged devices. The resonators came out at 94 and 100 devices in
-their schematics, 600 and 636 extracted and 153 and 159 merged, against the
-estimate of about 106, 670 and 178 made before they were drawn. Shorted dummies
-replaced by their junction capacitance (design review M4) would bring them to about
-94 and 100, but that step is not built yet. Each merged resonator also keeps about
-260 MIM units, most of them the 2 x 62 units of its two trim arrays, and every unit
-is a kit subcircuit with its own internal node.
+The merged count now equals the schematic's in every cell. The generators tie a dummy whose end strip is a supply rail wholly
+to that rail (the pmos dummies on AVDD and the nmos dummies on VSS), so the merge
+drops it. The other dummies are shorted dummies on a signal net (drain, gate and
+source on the net, bulk on a rail), with one exception. The pair of pmos dummies
+beside the CMFB pairs' drains sits on VSS with its bulk, the n-well, on AVDD, and
+becomes a capacitor between the two supplies (96 fF in the OTA, 821 fF in
+resonators, included in the capacitance column). The DAC's six pmos dummies have
+their bulk on DVDD. Each merged resonator keeps about 260 MIM units, most of them
+the 2 x 62 units of its two trim arrays, and every unit is a kit subcircuit with
+its own internal node.
 
 Finger-merged extraction
 ------------------------
@@ -224,14 +212,17 @@ Finger-merged extraction
 Sign-off simulates Magic's netlist of a cell unless the configuration names another
 one as ``extracted``, which must match the schematic and hold at least half of
 Magic's capacitance. ``make merged`` writes ``build/merged/CELL.spice`` for every cell
-in the Makefile's MERGED list, in two steps:
+in the Makefile's MERGED list, in three steps:
 
 1. ``signoff extract signoff/compare/magic.toml CELLS`` runs Magic on the cells with
    signoff's own extraction settings and capacitance threshold, and gives the nets
    the schematic's names and the schematic's port order from netgen's match. We use
    its netlist as the source, because a Magic run of our own would give the inner
    nets of placed cells their layout names, which the benches cannot probe.
-2. ``python3 -m kohma.merge SOURCE OUT`` merges the fingers.
+2. ``python3 -m kohma.dummy_bias build/xschem/ota_tb.spice build/merge/dummy_bias.txt``
+   writes the operating point of the OTA's inner nets (see Shorted dummies below).
+3. ``python3 -m kohma.merge SOURCE OUT --bias build/merge/dummy_bias.txt`` merges the
+   fingers and replaces the shorted dummies.
 
 The merge groups MOS devices that share model, w, l, gate, bulk and the pair of
 drain and source nets, and writes one device with m set to the count. A finger
@@ -244,12 +235,76 @@ sums. Devices with all four terminals on one net are dropped, and so are MIM uni
 with both plates on one net. Other MIM units are kept one by one, because the kit's
 MIM mismatch scales with each instance's own area and one instance with m would
 overstate a group's mismatch. Every wiring capacitor is kept as it is. Before it
-writes, the merge checks that every net holds the same wiring capacitance, junction
-area and junction perimeter as before, and stops otherwise.
+replaces the shorted dummies, the merge checks that every net holds the same wiring
+capacitance, junction area and junction perimeter as before, and stops otherwise.
 
-Replacing shorted dummies by their junction capacitance is not done. The gate of
-such a dummy also couples to its bulk, which a linear capacitor at one bias would
-only approximate, and it needs its own bench comparison.
+Shorted dummies
+~~~~~~~~~~~~~~~
+
+A shorted dummy has its drain, gate and source on one net and its bulk on another.
+It carries no current, but ngspice evaluates the full PSP model for it at every
+Newton iteration, and before this step 115 of the 309 devices of the merged
+resonators were such dummies. Dropping them saves about a third of the trim
+bench's time, but it moves the ringing of B1 and B2 by +2.1 and +3.5 kHz, because
+their junctions and gates load the OTA outputs and inner nets. The merge therefore
+replaces each shorted dummy by a capacitor from its net to its bulk, of the
+dummy's small-signal capacitance. The capacitors of one net pair are summed into
+one element (``CD0``, ``CD1`` and so on, after the wiring capacitors).
+
+The capacitance comes from one ngspice AC run at 1 MHz for all the distinct dummies
+of a cell (model, w, l, m and the summed as, ad, ps and pd), on the kit's model at
+``cornerMOShv.lib mos_tt`` and 27 C. The bulk is held on its rail (VSS at 0 V for
+nmos, AVDD at 3.3 V for pmos), and the net is set as follows:
+
+- A rail net (the CMFB dummies on VSS) is at its rail.
+- A net named in ``build/merge/dummy_bias.txt`` is at the voltage given there. A name
+  matches the net itself or any flattened net ending in ``_NAME``, so the OTA's
+  ``fn`` also covers ``x1_fn`` in an integrator and ``xr1_xa_x1_fn`` in resonators.
+- Every other net is 1.65 V from its bulk, which suits the switch nets and the OTA
+  outputs, all near VCM.
+
+A dummy whose bulk is neither a rail nor in the table is measured 1.65 V from its
+bulk in the reverse direction, and the merge counts such dummies in its summary
+line and in the netlist's header. No cell of the MERGED list has one. The DAC's six
+pmos dummies on DVDD are the only case so far. The header of every merged netlist
+names the corner, the bias rule and the source of the table.
+
+``python3 -m kohma.dummy_bias`` makes the table with an ``op`` of the OTA's schematic
+bench (``build/xschem/ota_tb.spice``, its own tt corner and IBIAS of 13 uA) and keeps
+the inner nets of instance x1:
+
+========= ========= ==============================
+Net       Volts     Dummies on the net
+========= ========= ==============================
+fn, fp    0.753     nmos to VSS, pmos to AVDD
+un, up    2.721     pmos to AVDD
+cta, ctb  2.918     pmos to AVDD
+cmb       0.993     pmos to AVDD
+vbp       2.464     nmos to VSS
+tail      2.671     none
+========= ========= ==============================
+
+The merge fails, and writes nothing, if ngspice is missing or fails, or if it
+prints no capacitance between 10 aF and 10 pF for a dummy. The tests in
+tests/test_merge.py hold an nmos and a pmos dummy within 25 % of a hand estimate
+from the kit's junction figures at the reverse bias and the gate over a depleted
+channel (the measured values are 0.82 to 0.96 of the estimate).
+
+The table is needed. Our first version set every net at 1.65 V, and ``make
+merge-check`` then failed on the common-mode overshoot (-0.69, -0.84 and -0.53
+points at tt, ss_hot and ff_cold against 0.5 allowed), because the CMFB nets and
+fn and fp sit 0.7 to 1.3 V away from 1.65 V. The merge check with the table is in
+the next section.
+
+The capacitors hold one bias and one corner. Over the 114 dummies of resonators on
+signal nets (2,129 fF at tt), the ss_hot and ff_cold models give +6.7 % and
+-6.6 %, and moving every net by -0.5 V or +0.5 V gives -2.3 % or +5.3 %. The OTA
+outputs swing during the ringing, and their dummies (239 fF) change by +7.2 % at
+-0.8 V and -2.4 % at +0.8 V. A capacitor also leaves out the dummy's loss. At 400 MHz
+the dummy on fp has 6 uS of loss conductance, about 1.8 kohm in series with its
+22.7 fF. In the OTA loop bench's lightest load case (0 dB at 413 MHz) the
+capacitors cost 0.28 degrees of phase margin. Putting the real dummies back one
+net pair at a time recovered 0.14 degrees on fp and 0.05 degrees on each output.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -274,6 +329,29 @@ ota_cm_overshoot tt      2.36    2.37    +0.010  0.5
 ota_cm_overshoot ss_hot  2.32    2.33    +0.010  0.5
 ota_cm_overshoot ff_cold 2.21    2.21    +0.000  0.5
 ================ ======= ======= ======= ======= =======
+
+The run on the present OTA (IBIAS 13 uA), with the shorted dummies kept as merged
+devices before review finding M4 and replaced by capacitors after it. Both merged
+runs are compared with the same run on Magic's netlist, and the after column is
+``make merge-check``:
+
+================ ======= ======= ============= ============= =======
+Row              Corner  Magic   Before (chg)  After (chg)   Within
+================ ======= ======= ============= ============= =======
+ota_dc_gain      tt      68.72   68.72 (0.00)  68.72 (0.00)  0.1
+ota_dc_gain      ss_hot  67.71   67.71 (0.00)  67.71 (0.00)  0.1
+ota_dc_gain      ff_cold 69.10   69.10 (0.00)  69.10 (0.00)  0.1
+ota_phase_margin tt      60.28   60.10 (-0.18) 59.82 (-0.46) 1
+ota_phase_margin ss_hot  60.28   60.09 (-0.19) 59.77 (-0.52) 1
+ota_phase_margin ff_cold 60.19   60.02 (-0.17) 59.80 (-0.39) 1
+ota_cm_overshoot tt      2.08    2.09 (+0.01)  2.09 (+0.01)  0.5
+ota_cm_overshoot ss_hot  1.86    1.86 (0.00)   1.66 (-0.20)  0.5
+ota_cm_overshoot ff_cold 2.01    2.01 (0.00)   2.23 (+0.22)  0.5
+================ ======= ======= ============= ============= =======
+
+The overshoot moves only at ss_hot and ff_cold, where the dummies' capacitance
+differs from the tt figure by about 7 %, and the phase margin loses the dummies'
+loss (Shorted dummies above).
 
 The integrator settling bench was compared once in the same way, outside CI because
 Magic's netlist takes about 8 minutes a corner: scratch copies of the two compare
@@ -357,6 +435,42 @@ other workers' jobs, with a load of 6 to 19 on the eight cores, so the rates are
 those of a busy machine. One resonator costs about 1.0 s a clock, and the trim
 bench about 75 to 105 minutes a corner (2.3 to 3.3 minutes a code in the signoff
 runs), against the 5 to 10 minutes the plan gave it.
+
+These rates were measured with the shorted dummies still in the netlist. With
+them replaced by capacitors (Shorted dummies above) resonators holds 194 devices
+and 98 dummy capacitors. We ran one code of the trim bench on each netlist with
+``kohma.trim_bench.run`` (the tt header, 68 clocks) and fitted the free ringing of
+the B outputs with ``kohma.trim.fit_ringing``. The dummies-kept figures at code 0
+come from an earlier run of the same script on the same netlist.
+
+=============================== ==== ============ ============ ===================
+Netlist of resonators           Code B1 (kHz)     B2 (kHz)     Change B1, B2 (kHz)
+=============================== ==== ============ ============ ===================
+dummies kept (309 devices)      16   2498.63      2491.84
+dummies dropped (194)           16   2500.72      2495.29      +2.09, +3.45
+capacitors, every net at 1.65 V 16   2498.59      2491.82      -0.04, -0.02
+capacitors with the bias table  16   2498.56      2491.80      -0.07, -0.04
+dummies kept (309 devices)      0    2447.04      2441.15
+capacitors, every net at 1.65 V 0    2447.06      2441.14      +0.02, -0.01
+capacitors with the bias table  0    2447.02      2441.19      -0.02, +0.04
+=============================== ==== ============ ============ ===================
+
+The capacitors keep the ringing frequency within 0.07 kHz, against a trim step of
+3.1 kHz. Both bias rules pass here, and the table is needed for the OTA's
+common-mode overshoot only. The time of one code, with the two netlists of a row
+run side by side on the shared machine:
+
+=============================== ========== ========== ============
+Pair, code 16                   Wall (s)   CPU (s)    Load
+=============================== ========== ========== ============
+dummies kept, capacitors        142, 111   98, 66     11 to 15
+dummies kept, capacitors        90, 62     88, 60     about 10
+dummies dropped, capacitors     55, 56     54, 54     about 10
+=============================== ========== ========== ============
+
+The capacitors cost one code about two thirds of the time of the dummies-kept
+netlist, and no more than dropping the dummies. Every run took 9,257 to 9,430
+timepoints.
 
 For the top we add the comparator, the DAC switches, the clock generator and the
 bias, about 50 merged devices, to the two resonators, which gives about 2.3 s a
@@ -457,10 +571,10 @@ to review with the measured figures before the top is laid out.
 Count of the top so far
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The merged cells drawn so far add up to 410 devices for the loop: 309 for the two
-resonators, 23 for the comparator, 42 for the DAC and 36 for the clock generator,
-before the bias cell. That is 1.8 times the 230 devices of the budget, so the top's
-runs as tabled above do not fit CI (design review V2). The largest parts are the
-four OTAs (38 each, 15 of them dummy groups), the switch dummies of every branch
-(seven groups in each eight-switch branch) and the DAC's 12 dummy groups. Dropping
-the shorted dummies in the merge (review M4) would bring the loop to about 260.
+The merged cells drawn so far add up to 283 devices for the loop: 194 for the two
+resonators, 23 for the comparator, 30 for the DAC and 36 for the clock generator,
+before the bias cell. With the shorted dummies replaced by capacitors (review M4)
+every merged cell holds its schematic's devices, and the loop is still 1.2 times
+the 230 devices of the budget, so the top's runs as tabled above do not fit CI
+(design review V2). The largest parts are the four OTAs (23 each) and the
+switches of the branches.

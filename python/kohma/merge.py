@@ -3,14 +3,21 @@
 Magic gives every finger and every dummy its own device, and a transient costs
 in proportion to the devices. We merge parallel fingers into one device with m,
 summing each terminal's junction geometry, and drop devices whose four terminals
-sit on one net. Capacitors are kept as they are. On an RC netlist, resistors
-below a threshold can be shorted first, so that fingers which now share their
-nodes merge too.
+sit on one net. A shorted dummy (drain, gate and source on one net, bulk on
+another) becomes a capacitor from its net to its bulk, measured once with
+ngspice on the kit's model. Capacitors are kept as they are. On an RC netlist,
+resistors below a threshold can be shorted first, so that fingers which now
+share their nodes merge too.
 """
 
 import argparse
+import math
+import os
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,6 +32,16 @@ CAPACITOR_MODELS = ("cap_cmim",)
 Z1_M = 0.34e-6
 WMIN_M = 0.15e-6
 ZERO_AREA = 1e-50
+
+# shorted dummies are measured at tt with the bulk on its rail and the net at
+# its operating point from a bias table, or 1.65 V reverse from the bulk
+DUMMY_LIBRARY = "cornerMOShv.lib"
+DUMMY_CORNER = "mos_tt"
+DUMMY_TEMPERATURE = 27
+DUMMY_REVERSE_V = 1.65
+DUMMY_PROBE_HZ = 1e6
+RAIL_VOLTS = {"VSS": 0.0, "AVDD": 3.3}
+BULK_RAILS = {"sg13_hv_nmos": "VSS", "sg13_hv_pmos": "AVDD"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
@@ -73,6 +90,10 @@ class Netlist:
     capacitors: list
     resistors: list
     mims: list = field(default_factory=list)
+    dummy_capacitors: list = field(default_factory=list)
+    dummies_replaced: int = 0
+    dummies_off_rail: int = 0
+    dummies_biased: int = 0
 
     def counts(self):
         return {"devices": len(self.devices), "capacitors": len(self.capacitors),
@@ -281,6 +302,168 @@ def merge_fingers(netlist):
     return netlist
 
 
+# shorted dummies
+
+def is_shorted_dummy(device):
+    return device.drain == device.gate == device.source != device.bulk
+
+
+def read_bias(text):
+    """Net voltages from NET VOLTS lines, with # comments."""
+    voltages = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise MergeError(f"bias line {number}: expected NET VOLTS, got {line!r}")
+        try:
+            volts = float(fields[1])
+        except ValueError:
+            raise MergeError(f"bias line {number}: {fields[1]!r} is not a voltage") from None
+        if not 0.0 <= volts <= RAIL_VOLTS["AVDD"]:
+            raise MergeError(f"bias line {number}: {volts} V is outside the supply")
+        voltages[fields[0].lower()] = volts
+    if not voltages:
+        raise MergeError("the bias table is empty")
+    return voltages
+
+
+def net_voltage(net, bias):
+    """A rail's voltage, or the table's for a net of that name or ending in _NAME
+    (a placed cell's net after flattening), the longest name winning."""
+    if net in RAIL_VOLTS:
+        return RAIL_VOLTS[net]
+    lower = net.lower()
+    found = [name for name in bias if lower == name or lower.endswith("_" + name)]
+    return bias[max(found, key=len)] if found else None
+
+
+def dummy_bias(device, bias):
+    """Bulk and net voltage of a dummy, and whether the net came from the table."""
+    reverse = DUMMY_REVERSE_V if device.model == "sg13_hv_nmos" else -DUMMY_REVERSE_V
+    bulk_v = net_voltage(device.bulk, bias)
+    if bulk_v is None:
+        rail_v = RAIL_VOLTS[BULK_RAILS[device.model]]
+        return rail_v, rail_v + reverse, False
+    net_v = net_voltage(device.drain, bias)
+    if net_v is None:
+        return bulk_v, bulk_v + reverse, False
+    return bulk_v, net_v, device.drain not in RAIL_VOLTS
+
+
+def dummy_kind(device, bias=None):
+    junction = tuple(device.junction[name] for name in ("as", "ad", "ps", "pd"))
+    bulk_v, net_v, _ = dummy_bias(device, bias or {})
+    return (device.model, device.w, device.l, device.m, junction,
+            tuple(sorted(device.extra.items())), bulk_v, net_v)
+
+
+def dummy_deck(kinds, library):
+    lines = ["* shorted dummies, capacitance from the net to the bulk",
+             f".lib {library} {DUMMY_CORNER}",
+             f".temp {DUMMY_TEMPERATURE}"]
+    for index, (model, w, l, m, junction, extra, bulk_v, net_v) in enumerate(kinds):
+        fields = [f"X{index}", *[f"n{index}"] * 3, f"b{index}", model,
+                  f"w={format_value(w)}", f"l={format_value(l)}", f"m={format_value(m)}"]
+        fields += [f"{name}={format_value(value)}"
+                   for name, value in zip(("as", "ad", "ps", "pd"), junction)]
+        fields += [f"{key}={value}" for key, value in extra]
+        lines += [f"Vb{index} b{index} 0 {format_value(bulk_v)}",
+                  f"Vn{index} n{index} 0 dc {format_value(net_v)} ac 1",
+                  " ".join(fields)]
+    lines += [".control", "set num_threads=1",
+              f"ac lin 1 {DUMMY_PROBE_HZ:g} {DUMMY_PROBE_HZ:g}"]
+    for index in range(len(kinds)):
+        lines += [f"let c{index} = -imag(i(vn{index})) / (2 * pi * {DUMMY_PROBE_HZ:g})",
+                  f"echo DUMMY {index} $&c{index}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_dummy_output(output, count):
+    values = {}
+    for match in re.finditer(r"^DUMMY (\d+) (\S+)\s*$", output, re.MULTILINE):
+        try:
+            values[int(match.group(1))] = float(match.group(2))
+        except ValueError:
+            raise MergeError(f"unreadable ngspice line {match.group(0)!r}") from None
+    for index in range(count):
+        if index not in values:
+            raise MergeError(f"ngspice gave no capacitance for dummy kind {index}")
+        # the dummies drawn so far measure 2 fF to 1 pF
+        if not math.isfinite(values[index]) or not 1e-17 < values[index] < 1e-11:
+            raise MergeError(f"dummy kind {index}: implausible capacitance {values[index]!r}")
+    return [values[index] for index in range(count)]
+
+
+def kit_folder():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / ".spiceinit").exists():
+        raise MergeError(f"{kit / '.spiceinit'} is missing")
+    return root, kit
+
+
+def run_ngspice(deck_text, ngspice="ngspice", purpose="deck"):
+    """Output of one batch run in a folder of its own, with the kit's .spiceinit."""
+    program = shutil.which(ngspice)
+    if program is None:
+        raise MergeError(f"{ngspice} not found, and the {purpose} needs it")
+    root, kit = kit_folder()
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+    with tempfile.TemporaryDirectory(prefix="merge_") as work:
+        shutil.copy(kit / ".spiceinit", Path(work) / ".spiceinit")
+        (Path(work) / "deck.spice").write_text(deck_text)
+        try:
+            run = subprocess.run([program, "-b", "deck.spice"], cwd=work, env=environment,
+                                 capture_output=True, text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MergeError(f"ngspice on the {purpose}: {error}") from None
+    output = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise MergeError(f"ngspice failed on the {purpose} (exit {run.returncode}):\n"
+                         f"{output[-2000:]}")
+    return output
+
+
+def measure_dummies(kinds, ngspice="ngspice"):
+    """Net-to-bulk capacitance of each dummy kind from one ngspice AC run."""
+    _, kit = kit_folder()
+    output = run_ngspice(dummy_deck(kinds, kit / "models" / DUMMY_LIBRARY), ngspice,
+                         "dummy deck")
+    return read_dummy_output(output, len(kinds))
+
+
+def replace_dummies(netlist, measure=measure_dummies, bias=None):
+    bias = bias or {}
+    dummies = [device for device in netlist.devices if is_shorted_dummy(device)]
+    if not dummies:
+        return netlist
+    kinds = list(dict.fromkeys(dummy_kind(device, bias) for device in dummies))
+    capacitance = dict(zip(kinds, measure(kinds)))
+
+    pairs = {}
+    for device in dummies:
+        pair = (device.drain, device.bulk)
+        pairs[pair] = pairs.get(pair, 0.0) + capacitance[dummy_kind(device, bias)]
+    netlist.dummy_capacitors = [(net, bulk, value) for (net, bulk), value in pairs.items()]
+    netlist.dummies_replaced = len(dummies)
+    netlist.dummies_off_rail = sum(net_voltage(device.bulk, bias) is None for device in dummies)
+    netlist.dummies_biased = sum(dummy_bias(device, bias)[2] for device in dummies)
+    netlist.devices = [device for device in netlist.devices if not is_shorted_dummy(device)]
+    return netlist
+
+
+def dummy_source_note(bias_name=None):
+    table = f"its voltage in {bias_name}, " if bias_name else ""
+    return (f"shorted dummies replaced by net-to-bulk capacitors from an ngspice AC "
+            f"at {DUMMY_PROBE_HZ / 1e6:g} MHz of the kit's model, {DUMMY_LIBRARY} "
+            f"{DUMMY_CORNER} at {DUMMY_TEMPERATURE} C, bulk on its rail (VSS 0 V, AVDD 3.3 V), "
+            f"net at {table}its rail or else {DUMMY_REVERSE_V:g} V reverse from the bulk")
+
+
 # bookkeeping
 
 def base_net(node):
@@ -320,10 +503,9 @@ def check_totals(before, after, tolerance=1e-6):
                                  f"against {first:.6g} before")
 
 
-def write(netlist, source_name, note):
+def write(netlist, source_name, notes=()):
     lines = [f"* {netlist.name}, finger-merged by python/kohma/merge.py from {source_name}"]
-    if note:
-        lines.append(f"* {note}")
+    lines += [f"* {note}" for note in notes]
     lines.append(f".subckt {netlist.name} {' '.join(netlist.ports)}")
     for index, device in enumerate(netlist.devices):
         junction = device.junction
@@ -339,11 +521,13 @@ def write(netlist, source_name, note):
         lines.append(f"R{index} {a} {b} {format_value(value)}")
     for index, (name, a, b, value) in enumerate(netlist.capacitors):
         lines.append(f"C{index} {a} {b} {format_value(value)}")
+    for index, (net, bulk, value) in enumerate(netlist.dummy_capacitors):
+        lines.append(f"CD{index} {net} {bulk} {format_value(value)}")
     lines.append(f".ends {netlist.name}")
     return "\n".join(lines) + "\n"
 
 
-def merge_text(text, short_ohms=0.0):
+def merge_text(text, short_ohms=0.0, measure=measure_dummies, bias=None):
     netlist = parse(text)
     before = netlist.counts()
     totals = net_totals(netlist)
@@ -351,6 +535,7 @@ def merge_text(text, short_ohms=0.0):
         short_resistors(netlist, short_ohms)
     merge_fingers(netlist)
     check_totals(totals, net_totals(netlist))
+    replace_dummies(netlist, measure, bias)
     return netlist, before
 
 
@@ -360,24 +545,50 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--short-ohms", type=float, default=0.0,
                         help="short resistors below this value before merging")
+    parser.add_argument("--ngspice", default="ngspice",
+                        help="ngspice program that measures the shorted dummies")
+    parser.add_argument("--bias", type=Path,
+                        help="NET VOLTS table of the dummies' nets (python3 -m kohma.dummy_bias)")
     args = parser.parse_args(argv)
 
     try:
         text = args.source.read_text()
+        bias_text = args.bias.read_text() if args.bias else None
     except OSError as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
     try:
-        netlist, before = merge_text(text, args.short_ohms)
+        bias = read_bias(bias_text) if args.bias else None
+        netlist, before = merge_text(
+            text, args.short_ohms, lambda kinds: measure_dummies(kinds, args.ngspice), bias)
     except MergeError as error:
         print(f"merge: {args.source}: {error}", file=sys.stderr)
         return 1
 
-    note = f"resistors below {args.short_ohms:g} ohm shorted" if args.short_ohms > 0 else ""
+    notes = []
+    if args.short_ohms > 0:
+        notes.append(f"resistors below {args.short_ohms:g} ohm shorted")
+    if netlist.dummies_replaced:
+        notes.append(dummy_source_note(args.bias.name if args.bias else None))
+        if args.bias:
+            origin = [line.lstrip("# ") for line in bias_text.splitlines() if line.startswith("#")]
+            notes.append(f"{args.bias.name}: {origin[0] if origin else 'no source given'}")
+    if netlist.dummies_off_rail:
+        notes.append(f"{netlist.dummies_off_rail} dummies have their bulk off the rail and "
+                     f"were measured {DUMMY_REVERSE_V:g} V reverse-biased from it")
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(write(netlist, args.source.name, note))
+    args.output.write_text(write(netlist, args.source.name, notes))
     after = netlist.counts()
+    total = sum(value for _, _, value in netlist.dummy_capacitors)
+    remarks = []
+    if args.bias:
+        remarks.append(f"{netlist.dummies_biased} on nets of {args.bias.name}")
+    if netlist.dummies_off_rail:
+        remarks.append(f"{netlist.dummies_off_rail} with the bulk off the rail")
+    remarks = f" ({', '.join(remarks)})" if remarks else ""
     print(f"{netlist.name}: devices {before['devices']} -> {after['devices']}, "
+          f"shorted dummies replaced {netlist.dummies_replaced}{remarks} "
+          f"by {len(netlist.dummy_capacitors)} capacitors of {total * 1e15:.1f} fF, "
           f"MIM units {before['mims']} -> {after['mims']}, "
           f"resistors {before['resistors']} -> {after['resistors']}, "
           f"capacitors {before['capacitors']} -> {after['capacitors']}")
