@@ -473,9 +473,11 @@ and an early sampling phase, run with ngspice on the extracted integrator_b and
 branch_b). At ss_hot and IBIAS 10 uA the extracted cells leave 0.148 % at the end
 of the window, against 0.019 % on the schematic, because the summing nodes carry
 79 to 116 fF where our decks assume 40 fF. At tt they leave 0.051 %, and at ss_hot
-with 13 uA 0.058 %. We therefore choose 13 uA for A1 and B1 and 12 uA for A2 and
-B2. That is 331 uA for each of resonator 1's OTAs
-and 305 uA for each of resonator 2's at ss_hot (see Supply). Note that the model
+with 13 uA 0.058 %. We therefore choose 13 uA for every OTA, 331 uA each at ss_hot
+(see Supply). Resonator 2 first ran at 12 uA, but its extracted trim steps at ss_hot
+then fell to 0.48 of the mean, because every trim bit that is switched on adds its
+plate's 19 to 52 fF to B2's load and the slower settling takes back part of the
+bit's step (doc/resonator.rst). Note that the model
 reads the raised-bias cases up to 2 times low, so the tail column above is too low
 for this choice, and the choice rests on the transistor-level runs.
 

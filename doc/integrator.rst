@@ -62,7 +62,7 @@ Port  Direction Function
 AVDD  supply    3.3 V analog supply
 VSS   supply    ground, substrate and the dummy capacitor units
 VCM   input     common-mode reference, 1.65 V
-IBIAS input     OTA bias, 13 uA pushed into the pin in resonator 1 (12 uA in resonator 2)
+IBIAS input     OTA bias, 13 uA pushed into the pin
 SUMP  inout     summing node at the OTA's INP
 SUMN  inout     summing node at the OTA's INN
 OUTP  output    positive output, feedback capacitor to SUMN

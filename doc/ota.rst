@@ -98,9 +98,9 @@ the gates of M10/M11 (about 0.6 pF), so the 10 uA takes about 60 ns to charge it
 power-up.
 
 The cell was sized at 10 uA, and the currents on this page are given at 10 uA. The
-design now runs resonator 1's OTAs at 13 uA and resonator 2's at 12 uA
-(doc/design.rst, Supply), so the benches set the ``ibias`` parameter to 13 uA, the
-highest bias in use, where both the DC gain and the phase margin are lowest. Every
+design now runs every OTA at 13 uA (doc/design.rst, Supply), so the benches set the
+``ibias`` parameter to 13 uA, where both the DC gain and the phase margin are lower
+than at 10 uA. Every
 current scales with the bias. At 10.25 uA one OTA draws 260.9, 259.9 and 262.1 uA at
 tt, ss_hot and ff_cold on the RC netlist (254.7, 253.6 and 255.9 uA at 10 uA), from an
 ``op`` of the extracted cell with its outputs tied back to its inputs through 1 Gohm.
@@ -143,7 +143,7 @@ OUTP  output    positive output
 OUTN  output    negative output
 VCM   input     common-mode reference (1.65 V), also the cascode gate bias;
                 source impedance at most 2 kohm
-IBIAS input     bias current, 13 uA (resonator 1) or 12 uA (resonator 2) pushed into the pin
+IBIAS input     bias current, 13 uA pushed into the pin
 ===== ========= ===========================================================
 
 Devices

@@ -110,7 +110,7 @@ Port           Direction Function
 ============== ========= ==========================================================
 AVDD, VSS      supply    3.3 V supply and ground
 VCM            input     common-mode voltage
-IBIASA, IBIASB input     bias of the A and B OTAs, 10 uA pushed into each pin
+IBIASA, IBIASB input     bias of the A and B OTAs, 13 uA pushed into each pin
 VINP, VINN     input     input of Cin1 (resonator 1) or of Cc2, from B1 (resonator 2)
 DACP, DACN     inout     bottom plates of Cin1 or Cd2, driven by the DAC
 PHI1, PHI2     input     non-overlapping phases, high to close a switch
@@ -164,7 +164,7 @@ The command bench ``trim`` (``python/kohma/trim_bench.py``) runs on the cell
 ``resonators``. It runs 32 transients, one for each code, with both resonators
 at the same code, dealt in turn to three ngspice processes (``--workers``), each
 on one thread in a folder of its own. The OTAs run at their design biases,
-13 uA in resonator 1 and 12 uA in resonator 2 (``python/kohma/supply.py``). Each transient starts with
+13 uA (``python/kohma/supply.py``). Each transient starts with
 every phase high for 1 ns, which closes every switch and resets the
 integrators, so the operating point is defined. Resonator 1 is then kicked by
 a 1 V differential step on VIN1 in clock 1 and resonator 2 by 0.6 V on VIN2,

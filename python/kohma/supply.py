@@ -14,7 +14,7 @@ IBIAS_INPUT_UA = 10.0
 
 # IBIAS of each OTA: the current into its IBIAS pin, which scales every
 # current of the OTA as built (10 uA)
-OTA_IBIAS_UA = {"A1": 13.0, "B1": 13.0, "A2": 12.0, "B2": 12.0}
+OTA_IBIAS_UA = {"A1": 13.0, "B1": 13.0, "A2": 13.0, "B2": 13.0}
 
 
 # estimates until the cells exist: a StrongARM latch moves about 100 fF of
