@@ -193,17 +193,17 @@ def deck(cycles, amplitude_dbfs=-6.0, tone_bin=None, phase=0.0, codes=None, ota_
         return out
 
     # resonator 1: A1 samples the input and B1 in phi1 and transfers in phi2, where Cin1 is the DAC
-    lines += both("in1", "Cin1", ("phi1e", "phi2"),
+    lines += both("in1", "Cin1", ("phi1e", "phi2e"),
                   [("in@", "phi1"), ("ref@", "up1"), ("ref~", "down1"), ("vcm", "mid1")], "xa1")
-    lines += both("ca1", "Ca1", ("phi1e", "phi2"), [("b1~", "phi1"), ("vcm", "phi2")], "xa1")
-    lines += both("cb1", "Cb1", ("phi2e", "phi1"), [("a1@", "phi2"), ("vcm", "phi1")], "xb1")
+    lines += both("ca1", "Ca1", ("phi1e", "phi2e"), [("b1~", "phi1"), ("vcm", "phi2e")], "xa1")
+    lines += both("cb1", "Cb1", ("phi2e", "phi1e"), [("a1@", "phi2"), ("vcm", "phi1e")], "xb1")
 
     # resonator 2: A2 samples B1 and B2 in phi2 and transfers in phi1, where Cd2 switches the DAC
-    lines += both("cc2", "Cc2", ("phi2e", "phi1"), [("b1@", "phi2"), ("vcm", "phi1")], "xa2")
-    lines += both("ca2", "Ca2", ("phi2e", "phi1"), [("b2~", "phi2"), ("vcm", "phi1")], "xa2")
-    lines += both("cd2", "Cd2", ("phi2e", "phi1"),
+    lines += both("cc2", "Cc2", ("phi2e", "phi1e"), [("b1@", "phi2"), ("vcm", "phi1e")], "xa2")
+    lines += both("ca2", "Ca2", ("phi2e", "phi1e"), [("b2~", "phi2"), ("vcm", "phi1e")], "xa2")
+    lines += both("cd2", "Cd2", ("phi2e", "phi1e"),
                   [("vcm", "phi2"), ("ref~", "up2"), ("ref@", "down2"), ("vcm", "mid2")], "xa2")
-    lines += both("cb2", "Cb2", ("phi1e", "phi2"), [("a2@", "phi1"), ("vcm", "phi2")], "xb2")
+    lines += both("cb2", "Cb2", ("phi1e", "phi2e"), [("a2@", "phi1"), ("vcm", "phi2e")], "xb2")
     lines.append("")
 
     lines += [

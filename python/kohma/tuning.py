@@ -13,6 +13,7 @@ from kohma.capacitors import (
 from kohma.integrators import finite_gain_factors, integrators
 from kohma.plan import DesignError
 from kohma.settling import linear_settling_pull
+from kohma.trim_centring import correction_ff, read_centring
 
 
 def resonator_pull(sources, caps=None):
@@ -47,11 +48,10 @@ def tt_pull_sources():
     return corner_pull_sources("tt")
 
 
-# trim centring: the fixed part of a is raised by the pull that finite gain and
+# model centring: the fixed part of a is raised by the pull that finite gain and
 # settling cause at tt, so that mid code is nominal there
-@functools.lru_cache(maxsize=None)
-def a_fixed_part():
-    """Fixed part of each a capacitor in fF at tt."""
+def model_fixed_part():
+    """Fixed part of each a capacitor in fF at tt, from the model alone."""
     caps = nominal_capacitors("tt")
     pull = resonator_pull(tt_pull_sources())
     parts = {}
@@ -59,6 +59,23 @@ def a_fixed_part():
         at_mid = trim_capacitance(TRIM_MID, caps[f"Ctrim{r}"], caps[f"Cser{r}"])
         parts[r] = caps[f"Ca{r}"] / (1 + pull[r]) - at_mid
     return parts
+
+
+def trim_step_ff(resonator):
+    """Mean change of Ca for one code at tt."""
+    caps = nominal_capacitors("tt")
+    unit, series = caps[f"Ctrim{resonator}"], caps[f"Cser{resonator}"]
+    return (trim_capacitance(TRIM_CODES - 1, unit, series) - trim_capacitance(0, unit, series)) / (TRIM_CODES - 1)
+
+
+# The extracted notch moves with the corner several times more than the model
+# says, so the drawn fixed part comes from the trim bench at ss_hot and ff_cold
+# (python/kohma/trim_centring.py, results/trim_centring.csv).
+@functools.lru_cache(maxsize=None)
+def a_fixed_part():
+    """Fixed part of each a capacitor in fF at tt, centred on the extracted corners."""
+    table = read_centring()
+    return {r: fixed + correction_ff(codes, trim_step_ff(r)) for r, (fixed, codes) in table.items()}
 
 
 def a_fixed_split(resonator):
