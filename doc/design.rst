@@ -607,8 +607,8 @@ DVDD, clock generator, estimate 57.59
 =============================== =================
 
 The drawn cells measure more on DVDD (doc/quantizer.rst, ss_hot): the clock generator
-with the loop's switch gates 230 uA, the DAC 8.41 uA and the comparator's latch logic
-3.29 uA, 242 uA in all. The DAC's reference drivers draw 2.90 uA out of VREFP and
+with the loop's switch gates 154 uA, the DAC 8.41 uA and the comparator's latch logic
+3.29 uA, 165 uA in all. The DAC's reference drivers draw 2.90 uA out of VREFP and
 2.99 uA into VREFN, about three times the estimate above, which counts only the
 charge of the plates; the rest is not traced yet.
 

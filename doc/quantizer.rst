@@ -74,8 +74,8 @@ Port  Direction Function
 CLK   input     10 MHz clock; phi1 runs while CLK is low
 DVDD  supply    3.3 V
 VSS   supply    ground
-P1    output    phi1, the late phase (bottom-plate and transfer switches)
-P1E   output    early phi1 (top-plate switches), falls before P1
+P1    output    phi1, the late phase (sampling switches, DAC, comparator)
+P1E   output    early phi1 (top-plate and transfer switches), falls before P1
 P1B   output    complement of P1 for the pmos of transmission gates
 P2    output    phi2
 P2E   output    early phi2
@@ -104,18 +104,36 @@ because each pair is never switched in the same phase.
 
 The clock generator is the usual pair of cross-coupled NOR gates. Each NOR
 takes the clock (phi1 a twice inverted CLK, phi2 the inverted CLK) and the
-other phase's late output. Behind each NOR sits a slow inverter (l of 2.4 um)
-that sets the non-overlap, and its output X drives both the early buffer and
-the late phase. The late phase is a NAND of X and Y, the inverted early phase,
-so it rises with the early phase and falls only after the early phase has
-fallen. A buffer from the late phase makes the complement.
+other phase's late output. The NOR's two series pmos are long (l of 2.4 um),
+so when the other phase has fallen, its output N rises slowly, and that ramp
+sets the non-overlap. The NOR's nmos are short, so a phase still ends soon
+after its clock edge. An inverter follows each NOR, and its output X drives
+the early buffer and the late phase. The late phase is a NAND of X and Y, the
+inverted early phase, so it rises with the early phase and falls only after
+the early phase has fallen. Y has a weak pmos, so it waits until the early
+phase is nearly off, which gives the early margin. A buffer from the late
+phase makes the complement.
 
-The non-overlap is MOS delay, which is about 1.9 times longer at ss_hot than at
-ff_cold. Two ns of non-overlap at ff_cold therefore cost about 4 ns of each half
-period at ss_hot, where the late phase must still stay on for the 45 ns window.
-With the late phase built as an inverter chain behind the early one, it rose
-1.5 ns after it and the width at ss_hot was 43.1 ns. The NAND brought it to
-45.0 ns.
+The early phases carry the heavy load (224 um of gate on P1E, the top-plate
+and transfer switches) and the late phases the light one (84 um on P1), so
+the early buffer is the largest inverter of each chain.
+
+The non-overlap is MOS delay, so it is longer at ss_hot than at ff_cold, and
+every ns of it at ss_hot is taken from the late phase, which must stay on for
+the 45 ns window. What matters is therefore the ratio of the two corners.
+The first design took its delay from a slow inverter (l of 2.4 um) behind the
+NOR, whose nmos set the start of each phase. That non-overlap was 1.97 times
+longer at ss_hot than at ff_cold on the extracted cell (4.08 against 2.07 ns),
+and with the heavier early loads the width at ss_hot fell to 44.93 ns. A long
+pmos pulling N up varies less with corner, and the present chain's
+non-overlap is 1.62 times longer at ss_hot (4.29 against 2.65 ns). The two
+phases are now also equally wide. In the first cell phase 1 was 1.52 ns wider
+than phase 2 at ss_hot, with 23 fF more wiring on X1 than on X2, and the
+narrower phase sets the row. They now differ by 0.11 ns.
+
+The delay depends on the layout. The extraction adds about 80 fF of wiring to
+each N, more than the gates on it, so the schematic gives only 1.44 ns of
+non-overlap at ff_cold. The rows are met on the extracted cell only.
 
 Devices
 -------
@@ -135,13 +153,14 @@ dac          5 inverters 2 (4 p)/0.45  register and D's complement
 dac          MRPP/MRPN, MRNP/MRNN 4    reference drivers
 dac          MAP1 to MBN2 4 / 0.45     plate transmission gates
 clock_gen    MC, MD n 8, p 16          CLK inverters
-clock_gen    NOR nmos 2, pmos 4        non-overlap gates
-clock_gen    MX n 1, p 2, l 2.4        delay inverters
-clock_gen    ME n 4, p 8               early buffers
+clock_gen    MNA, MNB nmos 2 / 0.45    NOR nmos
+clock_gen    MPA, MPB pmos 4 / 2.4     NOR pmos in series, set the non-overlap
+clock_gen    MX n 8, p 16              inverters after the NORs
+clock_gen    ME n 16, p 32             early buffers
 clock_gen    MY n 4, p 2               inverted early phase
-clock_gen    ML, MLQ p 32 / MLN, MLM   late NAND of Y and X, nmos in series
-             n 16
-clock_gen    MB n 8, p 16              complement buffers
+clock_gen    ML, MLQ p 24 / MLN, MLM   late NAND of Y and X, nmos in series
+             n 12
+clock_gen    MB n 12, p 24             complement buffers
 ============ ========================= ===================================
 
 Device counts are those of the schematic, of Magic's extraction as signoff
@@ -154,7 +173,7 @@ Cell       Schematic Magic Merged
 ========== ========= ===== ======
 comparator 23        52    23
 dac        30        92    42
-clock_gen  36        238   36
+clock_gen  36        298   36
 ========== ========= ===== ======
 
 The DAC keeps 12 dummy groups after the merge, because the switch generator
@@ -186,6 +205,12 @@ trunks of its inner nodes are kept apart.
 In the clock generator the two phases have separate rows, so their buses never
 run side by side. In the first floorplan P1 and P2 shared rows and coupled
 with 53 fF, and phi2's rise lifted P1 back over 10 % of DVDD for 1.75 ns.
+The trunks of each inner net (N, X, Y and L) stand beside their twin of the
+other phase, so both phases' buses have the same length. With all of phase
+1's trunks to the left of phase 2's, N1 carried 10 fF more than N2, and the
+non-overlap after phi2 came out 0.37 ns longer than after phi1 at ss_hot. The
+output trunks stay apart, because those of phase 1 pass the phase 2 rows on
+their way to the top edge.
 
 All three pass drc and lvs::
 
@@ -234,15 +259,17 @@ each plate in the other phase to a whole reference step away, toggles Q every
 clock, checks that the register follows a clock late, and prints the slowest
 settling to 0.1 % of the step and the mean reference and DVDD currents.
 ``clock`` loads each phase with nmos and pmos gates of the width counted from
-the cells (below) and prints the least non-overlap, early margin and late
-width over three clocks, and the mean DVDD current.
+the cells (below) and prints the least non-overlap, early margin, late width
+and early width (the early phase above 10 % of DVDD) over three clocks, and
+the mean DVDD current.
 
 The clock loads are counted by ``quantizer.clock_loads`` from build/xschem:
 branch_b's gate widths for each of the loop's seven branches (A1 and B2 sample
 in phi1, B1 and A2 in phi2), each of the four trim arrays taken as half a
-branch, the DAC's gates and the comparator's clock. That is 244 um on P1,
-64 um on P1E and 72 um on P1B (and 224, 80 and 96 um on phase 2). The wiring
-of the top is not in it.
+branch, the DAC's gates and the comparator's clock. The transfer switches of
+the branches that sample in one phase sit on the other phase's early output.
+That is 84 um on P1, 224 um on P1E and 72 um on P1B (and 96, 208 and 96 um on
+phase 2). The wiring of the top is not in it.
 
 Results
 -------
@@ -263,15 +290,19 @@ comparator.kickback_mv              0.018            0.031            0.010     
 comparator.kickback_peak_mv         87               80               93
 dac.settling_ns                     4.42             6.10             3.12             <= 26.8
 dac.error_mv (end of window)        0.004            0.005            0.003
-clock.nonoverlap_ns                 3.00             4.05             2.05             >= 2
-clock.early_margin_ns               0.43             0.58             0.33             >= 0
-clock.phase_width_ns                46.28            45.00            47.41            >= 45
+clock.nonoverlap_ns                 3.42             4.29             2.65             >= 2
+clock.early_margin_ns               0.55             0.74             0.40             >= 0
+clock.phase_width_ns                46.48            45.56            47.27            >= 45
+clock.early_width_ns                45.38            44.12            46.46
 =================================== ================ ================ ================ ===========
 
 The offset row is judged on the mean plus and minus three sigma of six
 mismatch samples. The hysteresis reads 0 because the two thresholds fall on the same step of the
-search (0.08 mV). The clock rows are met with almost nothing to spare:
-51 ps of non-overlap at ff_cold and 5 ps of width at ss_hot.
+search (0.08 mV). The clock figures are from ``signoff sim
+signoff/modulator.toml clock --corner tt,ss_hot,ff_cold`` on the layout of
+this commit. They keep 0.65 ns of non-overlap at ff_cold and 0.56 ns of width
+at ss_hot. The early width is the transfer switches' on-time, and it stays
+above the 44 ns that the loop decks of scloop.py give the early phases.
 
 Mean currents, from the same runs (uA):
 
@@ -283,14 +314,16 @@ comparator DVDD                  3.35             3.29             3.45
 dac        DVDD                  8.46             8.41             8.62
 dac        VREFP, out of the pin 2.72             2.90             2.53
 dac        VREFN, into the pin   2.81             2.99             2.61
-clock_gen  DVDD, with the loads  238              230              246
+clock_gen  DVDD, with the loads  160              154              169
 ========== ===================== ================ ================ ================
 
-The clock generator's DVDD current is about four times design.py's estimate
-(57.6 uA). The gates it drives account for about 77 uA (780 um of gate at
-3 fF/um, 3.3 V, 10 MHz); the rest goes into its own wiring, which on the
-column floorplan reaches 70 to 190 fF a node, and into the crossover current
-of the slow X nodes.
+The clock generator's DVDD current is about 2.8 times design.py's estimate
+(57.6 uA) at tt. The gates it drives account for about 77 uA (780 um of gate
+at 3 fF/um, 3.3 V, 10 MHz). The schematic cell draws 103 uA, and the wiring
+of the extraction (about 1 pF in all, up to 170 fF a node) adds the other
+57 uA. The first cell drew 238 uA, because its X nodes moved slowly under up
+to 145 fF of wiring and the buffers behind them conducted for several ns on
+every edge.
 
 Checks of the figures
 ---------------------

@@ -191,7 +191,7 @@ resonator2    100       636       159    59            264 of 512
 resonators    194       1236      309    115           518 of 989
 comparator    23        52        23     0             none
 dac           30        92        42     12            none
-clock_gen     36        238       36     0             none
+clock_gen     36        298       36     0             none
 ============= ========= ========= ====== ============= ================
 
 The counts come from ``make merged`` (ota, integrator_b, branch_b and the resonator

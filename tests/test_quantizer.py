@@ -336,6 +336,8 @@ def test_clock_figures_by_hand():
     # 10 % points: a 0.5 ns edge spends 0.05 ns below 10 %
     assert figures["nonoverlap_ns"] == pytest.approx(3.0 + 0.1, abs=0.03)
     assert figures["early_margin_ns"] == pytest.approx(1.0 + 0.05 - 0.45, abs=0.03)
+    # phase 2's early phase starts rising at 5 ns and falling at 45 ns, each 0.05 ns from 10 %
+    assert figures["early_width_ns"] == pytest.approx(40.0 + 0.4, abs=0.03)
 
 
 def test_clock_takes_the_smaller_gap_either_order():

@@ -622,8 +622,8 @@ def phase_events(columns, phase, start, stop):
 
 
 def clock_figures(columns, first=1, cycles=CLOCK_CYCLES, period=PERIOD):
-    """Non-overlap, early margin and late-phase width (s), each the least over every clock."""
-    nonoverlap, early, width = [], [], []
+    """Non-overlap, early margin, and late and early phase widths (s), each the least over every clock."""
+    nonoverlap, early, width, early_width = [], [], [], []
     for clock in range(first, cycles):
         start, stop = clock * period, (clock + 1) * period
         events = {k: phase_events(columns, k, start - period / 2, stop + period / 2) for k in (1, 2)}
@@ -647,16 +647,21 @@ def clock_figures(columns, first=1, cycles=CLOCK_CYCLES, period=PERIOD):
             late_leaving = late_leaving[late_leaving > early_off[0] - period / 4]
             early.append(late_leaving.min() - early_off[0])
 
+            early_on = events[k][("e", "on")]
+            early_on = early_on[early_on < early_off[0]]
+            if early_on.size:
+                early_width.append(early_off[0] - early_on.max())
+
             late_on = events[k][("", "on")]
             late_on = late_on[late_on < early_off[0]]
             late_off = events[k][("", "off")]
             late_off = late_off[late_off > early_off[0] - period / 4]
             if late_on.size and late_off.size:
                 width.append(late_off.min() - late_on.max())
-    if not nonoverlap or not early or not width:
+    if not nonoverlap or not early or not width or not early_width:
         raise BenchError("no whole clock in the record")
     return {"nonoverlap_ns": min(nonoverlap) * 1e9, "early_margin_ns": min(early) * 1e9,
-            "phase_width_ns": min(width) * 1e9}
+            "phase_width_ns": min(width) * 1e9, "early_width_ns": min(early_width) * 1e9}
 
 
 # running ngspice

@@ -93,29 +93,29 @@ def clock_devices():
         ("MDP", "p", "CLKD", "CLKB", "DVDD", "DVDD", 16, 0.45, 8, 160, -720),
         ("MDN", "n", "CLKD", "CLKB", "VSS", "VSS", 8, 0.45, 8, 160, -520),
     ]
-    # Phase 1 above, phase 2 below; each chain runs NOR, delay, early, late, complement. The late
-    # phase is a NAND of the delay's output and the inverted early phase, so it rises with the
-    # early phase and falls after it.
+    # Phase 1 above, phase 2 below; each chain runs NOR, inverter, early, late, complement. The NOR's
+    # series pmos are long, so N rises slowly, and that sets the non-overlap. The late phase is a NAND
+    # of X and the inverted early phase, so it rises with the early phase and falls after it.
     for phase, y0, clock, other in ((1, -720, "CLKD", "P2"), (2, -200, "CLKB", "P1")):
         n, m, x, y = f"N{phase}", f"M{phase}", f"X{phase}", f"Y{phase}"
         early, late, complement = f"P{phase}E", f"P{phase}", f"P{phase}B"
         devices += [
-            (f"MPA{phase}", "p", m, clock, "DVDD", "DVDD", 4, 0.45, 2, 360, y0 - 160),
-            (f"MPB{phase}", "p", n, other, m, "DVDD", 4, 0.45, 2, 360, y0),
+            (f"MPA{phase}", "p", m, clock, "DVDD", "DVDD", 4, 2.4, 2, 360, y0 - 160),
+            (f"MPB{phase}", "p", n, other, m, "DVDD", 4, 2.4, 2, 360, y0),
             (f"MNA{phase}", "n", n, clock, "VSS", "VSS", 2, 0.45, 2, 360, y0 + 200),
             (f"MNB{phase}", "n", n, other, "VSS", "VSS", 2, 0.45, 2, 480, y0 + 200),
-            (f"MXP{phase}", "p", x, n, "DVDD", "DVDD", 2, 2.4, 1, 680, y0),
-            (f"MXN{phase}", "n", x, n, "VSS", "VSS", 1, 2.4, 1, 680, y0 + 200),
-            (f"MEP{phase}", "p", early, x, "DVDD", "DVDD", 8, 0.45, 4, 840, y0),
-            (f"MEN{phase}", "n", early, x, "VSS", "VSS", 4, 0.45, 4, 840, y0 + 200),
+            (f"MXP{phase}", "p", x, n, "DVDD", "DVDD", 16, 0.45, 8, 680, y0),
+            (f"MXN{phase}", "n", x, n, "VSS", "VSS", 8, 0.45, 8, 680, y0 + 200),
+            (f"MEP{phase}", "p", early, x, "DVDD", "DVDD", 32, 0.45, 16, 840, y0),
+            (f"MEN{phase}", "n", early, x, "VSS", "VSS", 16, 0.45, 16, 840, y0 + 200),
             (f"MYP{phase}", "p", y, early, "DVDD", "DVDD", 2, 0.45, 1, 1000, y0),
             (f"MYN{phase}", "n", y, early, "VSS", "VSS", 4, 0.45, 4, 1000, y0 + 200),
-            (f"MLP{phase}", "p", late, y, "DVDD", "DVDD", 32, 0.45, 16, 1160, y0),
-            (f"MLN{phase}", "n", late, y, f"L{phase}", "VSS", 16, 0.45, 16, 1160, y0 + 200),
-            (f"MLQ{phase}", "p", late, x, "DVDD", "DVDD", 32, 0.45, 16, 1280, y0),
-            (f"MLM{phase}", "n", f"L{phase}", x, "VSS", "VSS", 16, 0.45, 16, 1160, y0 + 360),
-            (f"MBP{phase}", "p", complement, late, "DVDD", "DVDD", 16, 0.45, 8, 1400, y0),
-            (f"MBN{phase}", "n", complement, late, "VSS", "VSS", 8, 0.45, 8, 1400, y0 + 200),
+            (f"MLP{phase}", "p", late, y, "DVDD", "DVDD", 24, 0.45, 12, 1160, y0),
+            (f"MLN{phase}", "n", late, y, f"L{phase}", "VSS", 12, 0.45, 12, 1160, y0 + 200),
+            (f"MLQ{phase}", "p", late, x, "DVDD", "DVDD", 24, 0.45, 12, 1280, y0),
+            (f"MLM{phase}", "n", f"L{phase}", x, "VSS", "VSS", 12, 0.45, 12, 1160, y0 + 360),
+            (f"MBP{phase}", "p", complement, late, "DVDD", "DVDD", 24, 0.45, 12, 1400, y0),
+            (f"MBN{phase}", "n", complement, late, "VSS", "VSS", 12, 0.45, 12, 1400, y0 + 200),
         ]
     return devices
 

@@ -16,8 +16,8 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the bench is not yet run inside an extracted resonator, whose routing and other branches load the summing node | 0.056 % at ss_hot with B1's largest step at IBIAS 13 uA; 0.094 % with a 1 V input step at 10.25 uA |
 | RC bench time-outs | signoff/modulator.toml, ota_loop and integrator_settling | on a machine shared with other jobs the RC loop bench took 20 to 24 minutes a corner against its 30-minute limit, and a time-out fails the rows | see doc/ota.rst and doc/integrator.rst |
 | OTA figures of the design model at 10 uA | results/ota_schematic.csv, ota_extracted.csv, ota_figures.csv | the design model (switch pole fit, OTA targets, the quantizer's limits) is fitted to the OTA runs at 10 uA, while the signed-off benches now run the OTA at 13 uA, resonator 1's bias; the files were kept from the 10 uA runs because mixing the 13 uA bench figures with the 10 uA settling runs moved the fitted switch pole from 3.9 to 4.8 ns; a refit at the design's biases is not done | GBW at ss_hot 95.6 MHz extracted at 10 uA (C) against 114.3 MHz on RC at 13 uA |
-| clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay, about 1.9 times longer at ss_hot than at ff_cold, so the 2 ns it needs at ff_cold costs about 4 ns of each half period at ss_hot; the rows are met with almost nothing to spare, and the earlier layouts missed the phase width at ss_hot by up to 3.4 ns | non-overlap 2.051 ns at ff_cold (at least 2), phase width 45.005 ns at ss_hot (at least 45), early margin 0.33 ns at ff_cold |
-| clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (70 to 170 fF a phase inside clock_gen) | not measured |
+| clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay (the NOR's long series pmos charging N), 1.62 times longer at ss_hot than at ff_cold, and every ns of it at ss_hot is taken from the late phase; about 80 fF of N's capacitance is wiring, so the schematic misses the non-overlap row and the margins hold on the extracted cell only | non-overlap 2.65 ns at ff_cold (at least 2), phase width 45.56 ns at ss_hot (at least 45), early margin 0.40 ns at ff_cold, early width 44.12 ns at ss_hot; schematic non-overlap 1.44 ns at ff_cold |
+| clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (60 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
 | diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
