@@ -184,7 +184,7 @@ resonator2    100       636       100    59               1504.7         264 of 
 resonators    194       1236      194    115              2950.1         518 of 1097
 comparator    23        52        23     0                                none
 dac           30        92        30     12               71.4           none
-clock_gen     36        238       36     0                                none
+clock_gen     36        298       36     0                                none
 ============= ========= ========= ====== ================ ============== ================
 
 The counts are the summary lines of ``make merged`` (ota, the integrators, the
