@@ -379,22 +379,25 @@ signoff's own settling deck with extra measures, and read the rest.
        corner on the merged resonators, and the merged resonators alone hold 309
        devices against the top's 230.
      - serious
-     - The trim bench stays out of the CI configuration, and trim_headroom and
-       trim_monotonic stay pending with the characterisation figures, until the
-       bench is cut (fewer clocks and codes, codes in parallel processes) and the
-       shorted dummies go (M4).
-     - signoff/pending rows trim_headroom and trim_monotonic
+     - The shorted dummies became capacitors (M4), so the merged resonators hold
+       194 devices, and the trim bench deals its 32 codes to three ngspice runs
+       of one thread each. One corner took about 16 minutes with nine such runs
+       on the eight cores. The bench is in signoff/modulator.toml, so both trim
+       rows are judged in CI at three corners. The merged loop still counts 283
+       devices against the 230 of the budget.
+     - the trim bench in signoff/modulator.toml; the device table of
+       doc/simulation_budget.rst
    * - V3
      - The resonator cells were drawn before resonator 1 was scaled: Cin1 of 3
        units (75.0 fF) and Cc2 of 5 units (125.1 fF) against 98.6 fF and 95.1 fF,
        IBIAS ports at 10 uA and Ca1's odd square at 2.345 um against 2.350 um. As
        drawn the noise-limited SNR at ss_hot falls to about 61.1 dB.
      - serious
-     - Not fixed yet. The input branches take their sizes from
-       python/kohma/capacitors.py, and the trim figures are measured again.
-       Cin1 and Cc2 are now drawn as 3 units and a 3.915 um or 3.605 um square
-       per side, and Ca1's square as 2.350 um, as design.py gives them.
-     - the trim bench on the redrawn cells (not yet run)
+     - Cin1 and Cc2 are drawn as 3 units and a 3.915 um or 3.605 um square per
+       side, as design.py gives them. Every OTA runs at 13 uA and the IBIAS ports
+       say so. Ca's odd squares now come from the extracted trim bench (V7).
+     - lvs of branch_in1, branch_c2 and the resonators in CI; the trim bench in
+       signoff/modulator.toml
    * - V4
      - Under mismatch the OTA's swing falls below the 1.315 V scale. Clipping the
        model's states at 1.0 V gave 55.6 dB, at 0.956 V (the worst of 40 samples at
@@ -429,9 +432,15 @@ signoff's own settling deck with extra measures, and read the rest.
        and need codes 23 and 24 at tt. The growth alone adds 6.0 to 8.5 dB of
        in-band quantization noise, and the offset leaves 3.9 steps at +4 sigma.
      - medium
-     - Not fixed yet. The carry-over of the previous state is traced on the
-       redrawn cells before Ca is re-centred.
-     - the trim bench (characterisation)
+     - Traced and fixed (T2). The next stage's input gate opened on the same edge
+       as the transfer switches, and part of its signal-dependent charge
+       injection stayed on the summing node. The transfer switches now open on
+       the early phase. On the extraction two more paths remained: risers of one
+       integrator's output beside the other's summing node (2.2 to 4.8 fF, now
+       shielded on VSS) and a floating dummy bus in Ca's odd square. Ca's fixed
+       part is then centred between ss_hot and ff_cold from the extracted trim
+       bench (python/kohma/trim_centring.py).
+     - the trim bench in signoff/modulator.toml at three corners
    * - V8
      - doc/design.rst has the comparator latching in phi2 with a whole clock, and MID
        reset to VCM; the comparator is clocked by phi1 and MID floats. The clock
@@ -439,3 +448,109 @@ signoff's own settling deck with extra measures, and read the rest.
      - minor
      - Documents to be corrected with the top.
      - none yet
+
+Review of the early transfer phase
+----------------------------------
+
+The trim bench showed that the resonators' ringing grew by about 1 % a clock. We
+traced it (T2) and changed the clocking of every sampling branch, which was then
+reviewed by a reviewer who had no part in the change and got the requirements,
+the architecture and the changed documents. It ran the project's clock, settling
+and trim decks on the built netlists with its own measures, and small decks of its
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T2
+     - With the transfer switches on the late phase, the next stage's input gate
+       opened on the same edge, and part of its charge injection into the OTA
+       output reached the summing node before the top-plate switch was off. On the
+       schematic at tt the ringing grew by 1.2 % a clock and 2.5 MHz needed codes
+       23 and 24. With the OTA replaced by an ideal amplifier the same deck rang
+       at 2497.9 kHz at code 16 with a radius of 0.9999.
+     - serious
+     - The transfer switches open on the early phase of the transfer phase. The
+       schematic then rings at 2500.4 kHz at code 16 with a radius of 0.9993.
+     - the trim bench in signoff/modulator.toml
+   * - T2a
+     - clock_phase_width, met before by 0.005 ns, read 44.93 ns at ss_hot once
+       the transfer gates moved to the early phases.
+     - serious
+     - clock_gen was redesigned: the NOR's series pmos set the non-overlap
+       instead of the long inverter, and the drivers follow the new loads.
+       Non-overlap 2.65 ns at ff_cold, width 45.56 ns at ss_hot.
+     - the three clock rows at three corners
+   * - T2b
+     - The transfer window is the early phase's on-time, 39.0 to 39.8 ns at
+       ss_hot above 2.45 V on the old clock generator, against the 44 ns of the
+       settling and trim benches.
+     - serious
+     - Not fixed. The new clock generator's early phase spends 44.12 ns above
+       10 % at ss_hot, but the window between the switch thresholds is not
+       measured yet (V5).
+     - none yet
+   * - T2c
+     - B1's largest step at ss_hot on RC, read at the old generator's real window
+       (290.2 ns in the settling deck), leaves about 0.115 %.
+     - serious
+     - Not fixed. It follows T2b (a listed miss).
+     - none yet
+   * - T2d
+     - The early phase's fall takes 3.0 to 3.4 ns at ss_hot under its new load.
+     - minor
+     - Holds. The late phase waits for the early one through the NAND, so the
+       early margin stays positive (0.40 ns at ff_cold on the new generator).
+     - clock_early_margin
+   * - T2f
+     - The clock load count includes the trim arrays, which have no clocked
+       gates, and counts Cd2 with an input gate it does not have. The top's wiring
+       is in neither count.
+     - minor
+     - Not fixed. The count errs high on the gates (V8).
+     - none yet
+   * - T2g
+     - On the extraction, resonator 2 at 12 uA left 1.86 steps of headroom at
+       ss_hot, and its steps fell to 0.48 of the mean.
+     - serious
+     - Every OTA runs at 13 uA. Each trim bit that is switched on adds its
+       plate's 19 to 52 fF to B's load and so takes back part of its own step
+       through the slower settling; at 13 uA that costs less. Ca's odd squares
+       are then centred from the extracted runs at ss_hot and ff_cold.
+     - the trim bench in signoff/modulator.toml
+   * - T2h
+     - Cd2's bottom plates float in phi2: the DAC drives them only in phi1 and
+       branch_d2 has top-plate switches only, so Cd2 delivers the change of the
+       DAC level rather than the level, a 1 - 1/z tap. The SC loop deck and the
+       trim bench hold the plates at VCM, so neither sees it.
+     - serious
+     - Not fixed. The DAC needs VCM switches on Cd2's plates in phi2 (a listed
+       miss).
+     - none yet
+   * - T2l
+     - A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the
+       settling bench covers B1 only.
+     - medium
+     - Not fixed. A2 now runs at 13 uA like the others.
+     - none yet
+   * - T2m
+     - scloop.py still transferred on the late phases, and the 45 ns window of
+       plan.py feeds the design model while the benches settle in 44 ns.
+     - medium
+     - scloop.py transfers on the early phases. The window constant is not
+       changed yet.
+     - tests/test_scloop.py
+
+Cases that the review worked and that held: the early-phase transfer switch's own
+injection (12.1 fC into each side, its signal-dependent part about 1e-5 of the state), the
+shields (every coupling from another integrator's output into a summing node at
+most 0.10 fF), Cin1's top switch now releasing before the DAC register moves, and
+the comparator's decision and register load after B2's transfer ends. Not examined:
+drc and lvs of the shields, the full trim sweep, the resonators on RC extraction,
+Monte Carlo, and the loop's SNDR and stability.

@@ -78,8 +78,8 @@ N 0 -280 0 -320 {lab=TOPP}
 N 0 -220 0 -180 {lab=BOTP}
 C {sg13g2_pr/cap_cmim.sym} 100 -250 0 0 {name=CQP
 model=cap_cmim
-w=2.355e-6
-l=2.355e-6
+w=2.865e-6
+l=2.865e-6
 m=1
 spiceprefix=X
 }
@@ -205,8 +205,8 @@ N 0 280 0 320 {lab=TOPN}
 N 0 220 0 180 {lab=BOTN}
 C {sg13g2_pr/cap_cmim.sym} 100 250 2 1 {name=CQN
 model=cap_cmim
-w=2.355e-6
-l=2.355e-6
+w=2.865e-6
+l=2.865e-6
 m=1
 spiceprefix=X
 }

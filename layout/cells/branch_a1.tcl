@@ -1,4 +1,4 @@
-# Ca of resonator 1: 19 units and a 2.350 um square per side, with a trim array on each side
+# Ca of resonator 1: 19 units and a 2.810 um square per side, with a trim array on each side
 
 if {![file exists build/mag/trim_array.mag]} {
     error "build/mag/trim_array.mag is missing; make build/mag/trim_array.mag first"
@@ -7,7 +7,7 @@ addpath build/mag
 
 set units 19
 set unit 4.03
-set square 2.350
+set square 2.810
 
 kohma::sampling_branch branch_a1 $units {
     STSP nmos T0 SUMP PT  {}

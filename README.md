@@ -40,7 +40,7 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | xschem | schematics, symbols, testbenches and the project's xschemrc |
 | python/kohma | design scripts, measurements and bench drivers |
 | results | measured figures that the design scripts read, each file written by the command named on its first line |
-| signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check, signoff/characterise the trim bench that is too slow for CI |
+| signoff | configurations, the locked limits files and the pending list; signoff/compare holds the two configurations of the merge check, signoff/characterise the trim bench's two planted faults, which re-run the bench at every corner and are too slow for CI |
 | tests | pytest and tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (planted bugs), misses.md |
 | doc | design notes and reports |
 | build | everything generated (ignored) |

@@ -21,10 +21,9 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
 | diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
-| resonator free ringing grows | trim bench on build/xschem/resonators.spice and build/merged/resonators.spice (doc/resonator.rst) | an LDI loop of two integrators keeps its poles on the unit circle and finite OTA gain pulls them inside, but both schematic resonators ring with a pole radius above 1; a sampled value that still carries part of the previous state (about 1.2 %) would do this and would also explain most of the notch's low offset; not traced yet; the tight run gives the same radius, so it is not numerical | schematic tt 1.0114 to 1.0142 a clock, extraction 1.003 to 1.009 |
-| notch far below 2.5 MHz at mid code | trim bench, schematic at tt | design.py expects 2.5 MHz at code 16.1 (ideal OTA +0.163 % in a b, gain and settling -0.174 %); the schematic resonators need codes 23 and 24, so the fixed part of Ca is about 7.5 steps (1.6 % of a b, about 8 fF) too small | notch at code 16: 2477.2 and 2473.6 kHz |
 | trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
-| trim bench cost | signoff/characterise/trim.toml (trim bench on the merged resonators) | 32 codes of 68 clocks take 44 minutes on the schematic (1.21 s a clock, busy machine) and 75 to 105 minutes a corner on the merged extraction (2.3 s a clock for both resonators), against 5 to 10 minutes a corner in the plan, so the bench and its two fault entries stand outside CI and trim_headroom and trim_monotonic stay pending | present layout at tt: 157 s for one code, about 80 minutes for 32 on one thread |
 | trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
-| trim rows at ss_hot on the present layout | trim bench at ss_hot, codes 0 to 23 (doc/resonator.rst) | the notch falls with the corner: 2.5 MHz lies beyond code 31 in both resonators, and the smallest step is about 0.31 of the mean | code 23 at 2469.5 and 2456.0 kHz; smallest step 0.74 kHz against 2.42 kHz |
 | test_model_matches_pydsm_bit_for_bit | tests/test_pydsm_check.py (xfail, not strict) | on this machine's packages (numpy 2.4.6, pydsm 0.15.2 built from source) the model's bitstream and pydsm's differ at 6 of the first 20 clocks of each of the two records and agree on every clock after that; the last landed CI passed it, so it depends on the installed packages; the cause (a decision on a quantizer input at or within rounding of zero while the drive is still zero) is not yet confirmed | seed 0: clocks 1, 3, 5, 9, 11, 13; seed 1: clocks 1, 3, 7, 11, 17, 19 |
+| transfer window at the switch threshold | design review T2b, T2c (reviewer's decks on the extracted clock_gen before its redesign, and the settling deck) | the transfer now ends on the early phase, which at ss_hot spent 39.0 to 39.8 ns above 2.45 V (where an nmos switch between VCM-level nodes turns off) on the old clock generator; the settling and trim benches give it 44 ns with ideal edges; B1's largest step read at that instant leaves about 0.115 % against 0.1 %; the redesigned generator's early phase spends 44.12 ns above 10 % of DVDD at ss_hot, and the window between the switch thresholds is not measured again | old generator: 39.0 to 39.8 ns, B1 about 0.115 % |
+| Cd2's bottom plates float in phi2 | design review T2h (hand calculation on the dac and branch_d2 netlists) | the DAC drives Cd2's plates only in phi1 and branch_d2 has no bottom-plate switches, so in phi2 the plates float and Cd2 delivers the change of the DAC level (a 1 - 1/z tap) instead of the level; python/kohma/scloop.py and the trim bench hold the plates at VCM and cannot see it; the loop with this DAC is not simulated | none |
+| A2 settling not benched | design review T2l | A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the integrator_settling bench covers B1 only | none |
