@@ -313,4 +313,4 @@ def test_one_failed_worker_fails_the_bench(tmp_path, monkeypatch):
 def test_bias_follows_the_design():
     deck = trim_bench.deck("h.spice", "n.spice", PORTS, codes=[0])
     assert "Iba1 0 iba1 1.3e-05" in deck and "Ibb1 0 ibb1 1.3e-05" in deck
-    assert "Iba2 0 iba2 1.2e-05" in deck and "Ibb2 0 ibb2 1.2e-05" in deck
+    assert "Iba2 0 iba2 1.3e-05" in deck and "Ibb2 0 ibb2 1.3e-05" in deck

@@ -12,7 +12,7 @@ from kohma import ota, results, settling
 from kohma.capacitors import (
     CAPACITOR_NAMES, MAIN_UNIT_SIDE_UM, MIM_AREA_FF_PER_UM2, MIM_PERIMETER_FF_PER_UM, ROLES,
     SPLIT_CAPACITORS, TRIM_CODES, TRIM_MID, TRIM_SERIES_UNITS, TRIM_UNIT_SIDE_UM, UNITS, a_capacitor,
-    fractional_split, mim_capacitance, notch_hz, trim_capacitance)
+    fractional_split, mim_capacitance, notch_hz, split_capacitance, trim_capacitance)
 from kohma.faults import fault_predictions
 from kohma.headroom import trim_budget
 from kohma.integrators import feedback_factor, integrators, output_load, summing_parasitic
@@ -34,7 +34,7 @@ from kohma.settling import (
     required_tail, settling_error, switch_rc, switch_tau, write_settling)
 from kohma.supply import SUPPLY_LIMIT_MA, supply_budget
 from kohma.switches import SWITCH_UM_PER_PF, measure_switches, write_switches
-from kohma.tuning import a_fixed_split, capacitors, trim_curve
+from kohma.tuning import a_fixed_part, a_fixed_split, capacitors, drawn_fixed_split, trim_curve
 
 
 def report_loop():
@@ -107,7 +107,7 @@ def report_capacitors():
         elif name.startswith("Cser"):
             drawn = f"{TRIM_SERIES_UNITS} trim units"
         elif name.startswith("Ca"):
-            whole, side = a_fixed_split(int(name[-1]))
+            whole, side = drawn_fixed_split(int(name[-1]))
             drawn = f"{whole} units + one {side:.3f} um square"
         elif name in SPLIT_CAPACITORS:
             whole, side = fractional_split(name)
@@ -115,12 +115,19 @@ def report_capacitors():
         else:
             drawn = f"{UNITS[name]} units"
         value = caps[name] if not name.startswith("Ctrim") else trim
+        if name.startswith("Ca"):
+            value = split_capacitance(*drawn_fixed_split(int(name[-1])))
         rows.append((name, ROLES[name], drawn, f"{value:.2f}"))
     text = section("Capacitors at tt")
     text += (f"main unit {MAIN_UNIT_SIDE_UM} um square = {unit:.2f} fF, "
              f"trim unit {TRIM_UNIT_SIDE_UM} um square = {trim:.3f} fF "
              f"(area {MIM_AREA_FF_PER_UM2} fF/um2, perimeter {MIM_PERIMETER_FF_PER_UM} fF/um)\n\n")
-    return text + table(("name", "role", "drawn as", "fF"), rows)
+    text += table(("name", "role", "drawn as", "fF"), rows)
+    model = ", ".join(f"Ca{r} {part:.2f} fF ({whole} units + {side:.3f} um)"
+                      for r, part in a_fixed_part().items() for whole, side in [a_fixed_split(r)])
+    return text + (f"\n\nCa's fixed part is drawn centred on the extracted trim bench's corners "
+                   f"(results/trim_centring.csv). The model's own centring, used by every figure "
+                   f"below, gives {model}.\n")
 
 
 def report_trim():

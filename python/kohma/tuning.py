@@ -48,10 +48,11 @@ def tt_pull_sources():
     return corner_pull_sources("tt")
 
 
-# model centring: the fixed part of a is raised by the pull that finite gain and
+# trim centring: the fixed part of a is raised by the pull that finite gain and
 # settling cause at tt, so that mid code is nominal there
-def model_fixed_part():
-    """Fixed part of each a capacitor in fF at tt, from the model alone."""
+@functools.lru_cache(maxsize=None)
+def a_fixed_part():
+    """Fixed part of each a capacitor in fF at tt, centred by the model."""
     caps = nominal_capacitors("tt")
     pull = resonator_pull(tt_pull_sources())
     parts = {}
@@ -61,6 +62,11 @@ def model_fixed_part():
     return parts
 
 
+def a_fixed_split(resonator):
+    """Fixed part of a as whole main units and the side of one odd square capacitor."""
+    return unit_split(a_fixed_part()[resonator])
+
+
 def trim_step_ff(resonator):
     """Mean change of Ca for one code at tt."""
     caps = nominal_capacitors("tt")
@@ -68,19 +74,18 @@ def trim_step_ff(resonator):
     return (trim_capacitance(TRIM_CODES - 1, unit, series) - trim_capacitance(0, unit, series)) / (TRIM_CODES - 1)
 
 
-# The extracted notch moves with the corner several times more than the model
-# says, so the drawn fixed part comes from the trim bench at ss_hot and ff_cold
-# (python/kohma/trim_centring.py, results/trim_centring.csv).
-@functools.lru_cache(maxsize=None)
-def a_fixed_part():
-    """Fixed part of each a capacitor in fF at tt, centred on the extracted corners."""
+# The extracted notch moves with the corner several times more than the model,
+# mostly from settling at ss_hot, so the layout's fixed part is centred from the
+# trim bench at the corners (python/kohma/trim_centring.py). The model keeps its
+# own centring, because it does not hold that pull.
+def drawn_fixed_part():
+    """Fixed part of each a capacitor in fF at tt as drawn, centred on the extracted corners."""
     table = read_centring()
     return {r: fixed + correction_ff(codes, trim_step_ff(r)) for r, (fixed, codes) in table.items()}
 
 
-def a_fixed_split(resonator):
-    """Fixed part of a as whole main units and the side of one odd square capacitor."""
-    return unit_split(a_fixed_part()[resonator])
+def drawn_fixed_split(resonator):
+    return unit_split(drawn_fixed_part()[resonator])
 
 
 def capacitors(corner="tt", errors=None):
