@@ -51,7 +51,9 @@ the kit's hv devices, and the sign-off tool's help.
        runs of ``python3 -m kohma.design --settling``; the ota bench's gbw_mhz at
        every corner in signoff; the integrator_settling row (at most 0.1 %) on the
        RC extraction of integrator_b and branch_b with B1's largest step at 13 uA,
-       0.017, 0.056 and 0.0057 % at tt, ss_hot and ff_cold (doc/integrator.rst)
+       read 44 ns into the transfer, where the early phase ends it (0.065 % at
+       ss_hot, ``signoff sim signoff/modulator.toml integrator_settling --corner
+       ss_hot``; the window at the switch threshold is shorter, T2b)
    * - R3
      - The CI budget did not close: about 270 devices at 0.32 s per cycle need
        66 minutes on eight cores with perfect packing.
@@ -69,11 +71,12 @@ the kit's hv devices, and the sign-off tool's help.
        ``python3 -m kohma.design --faults``: 66.6 to 67.4 dB for the 8 % case and about
        80 dB for the open MSB (16,384 points, no kT/C noise).
      - pytest test_8_percent_capacitor_lies_beyond_the_trim_range,
-       test_open_msb_makes_upper_codes_repeat_lower_ones; the trim bench on the
-       merged resonators (signoff/characterise/trim.toml, outside CI because one
-       corner takes 75 to 105 minutes; doc/resonator.rst) with the fault entries
-       cap_mis_size_8pct_headroom and trim_msb_open_monotonic there (not yet run);
-       the fault trim_msb_open on lvs in CI
+       test_open_msb_makes_upper_codes_repeat_lower_ones; trim_headroom and
+       trim_monotonic judged in CI at three corners by the trim bench of
+       signoff/modulator.toml on the merged resonators (doc/resonator.rst); the
+       fault entries cap_mis_size_8pct_headroom and trim_msb_open_monotonic in
+       signoff/characterise/trim.toml, outside CI (not yet run); the fault
+       trim_msb_open on lvs in CI
    * - R5
      - sndr_mc had no corners key, so its samples ran at tt only.
      - serious

@@ -188,7 +188,87 @@ notch of every code (``notch_r1_c00`` ...). The transients use a 5 ns largest
 step and ngspice's default tolerances, and ``.options rshunt=1e12`` because the
 trim arrays' middle nodes have no DC path.
 
-RESULTS_PLACEHOLDER
+Results
+~~~~~~~
+
+The bench runs in ``signoff/modulator.toml``, so CI judges trim_headroom (at
+least 4 steps) and trim_monotonic (at least 0.5) at the three corners on the
+merged extraction. The figures below come from ``signoff sim
+signoff/characterise/trim.toml trim --corner CORNER`` on this commit's cells, the
+three corners at once (each from a copy of the configuration under its own name,
+so that each has its own run folder). Each corner took 14 minutes with nine
+ngspice runs and other jobs on the eight cores, 1.15 to 1.18 s a clock for both
+resonators on one thread.
+
+========= ========= ============== ============== ========= ===============
+Corner    Resonator headroom_steps min_step_ratio mean step 2.5 MHz nearest
+========= ========= ============== ============== ========= ===============
+tt        1         13.65          0.746          3.08 kHz  code 14
+          2         13.96          0.724          3.08 kHz  code 14
+ss_hot    1         11.25          0.556          2.80 kHz  code 19
+          2         9.96           0.576          2.79 kHz  code 20
+ff_cold   1         10.94          0.854          3.27 kHz  code 11
+          2         10.68          0.812          3.27 kHz  code 11
+========= ========= ============== ============== ========= ===============
+
+The mean step is 4 to 18 % below design's 3.42 kHz, because the summing nodes'
+couplings to their own outputs add to the feedback capacitors and every switched-on
+bit loads B (below). The ringing radius is 0.9993 to 1.0017 a clock, most at
+ss_hot, where the settling that is still incomplete at the sampling instant lets
+the state grow slightly.
+
+The steps are not binary-exact. The LSB moves the notch by 0.56 to 0.85 of the
+mean step and the carries into codes 8, 16 and 24 by 1.3 to 3.5 mean steps. The
+trim array alone steps evenly (doc/trim_array.rst); in the resonator each bit that
+is switched on joins its plate, with 19 to 52 fF to VSS that does not scale with
+the bit, to B's output, and the slower settling takes back part of the bit's own
+step. The effect grows with the settling error, so it is largest at ss_hot. At
+12 uA in resonator 2 the smallest step fell to 0.48 of the mean, which is why every
+OTA now runs at 13 uA.
+
+Notch in kHz against the code:
+
+==== ========= ========= ========= ========= ========= =========
+Code tt 1      tt 2      ss_hot 1  ss_hot 2  ff_cold 1 ff_cold 2
+==== ========= ========= ========= ========= ========= =========
+0    2458.0    2457.0    2444.7    2441.2    2464.2    2465.1
+1    2460.6    2459.9    2446.8    2443.3    2467.4    2468.3
+2    2463.7    2463.0    2449.6    2446.1    2470.5    2471.4
+3    2466.4    2465.5    2451.5    2448.2    2473.5    2474.5
+4    2469.8    2469.1    2454.9    2451.5    2477.1    2478.2
+5    2472.4    2471.7    2456.8    2453.4    2480.1    2480.9
+6    2475.5    2474.5    2459.6    2456.0    2483.3    2484.3
+7    2477.9    2477.2    2461.4    2458.0    2486.4    2487.2
+8    2483.0    2482.1    2467.3    2463.9    2490.8    2491.7
+9    2485.5    2484.8    2469.2    2465.6    2493.9    2494.5
+10   2488.5    2487.7    2471.9    2468.5    2497.0    2498.0
+11   2491.0    2490.3    2473.7    2470.1    2500.0    2500.7
+12   2494.6    2493.9    2477.2    2473.7    2503.6    2504.3
+13   2497.0    2496.2    2478.9    2475.4    2506.5    2507.3
+14   2499.9    2499.3    2481.6    2478.1    2509.8    2510.5
+15   2502.4    2501.6    2483.3    2479.8    2512.6    2513.5
+16   2509.4    2508.5    2493.0    2489.4    2517.6    2518.5
+17   2512.0    2511.0    2494.8    2491.3    2520.6    2521.7
+18   2515.1    2514.0    2497.6    2494.0    2524.0    2524.5
+19   2517.5    2516.8    2499.4    2495.8    2526.9    2527.7
+20   2521.0    2520.1    2503.0    2499.4    2530.4    2531.0
+21   2523.5    2522.6    2504.7    2501.0    2533.3    2533.9
+22   2526.4    2525.7    2507.5    2503.9    2536.5    2537.2
+23   2528.9    2528.0    2509.2    2505.5    2539.4    2540.3
+24   2534.4    2533.3    2515.8    2512.0    2544.1    2545.0
+25   2536.7    2535.8    2517.4    2513.7    2546.9    2547.8
+26   2539.7    2538.9    2520.2    2516.5    2550.3    2550.8
+27   2542.1    2541.3    2521.9    2518.1    2553.2    2553.8
+28   2545.7    2544.8    2525.6    2521.8    2556.7    2557.4
+29   2548.1    2547.3    2527.2    2523.4    2559.5    2560.4
+30   2551.1    2550.2    2529.9    2526.2    2562.8    2563.6
+31   2553.4    2552.4    2531.5    2527.8    2565.6    2566.4
+==== ========= ========= ========= ========= ========= =========
+
+Before this layout, the ringing grew by 0.3 to 1.4 % a clock and the notch sat up
+to 17 steps low at ss_hot. The causes and their fixes (the early transfer phase,
+the shields, the odd square's dummy bus and the bias) are in design review T2 and
+V7.
 
 Faults
 ~~~~~~
@@ -209,4 +289,4 @@ trim_msb_open_monotonic      the trim array's MSB group open, its two   spec:tri
 
 Both patches apply to this commit. The second was redone for the redrawn trim
 array, and on a patched copy ``signoff extract signoff/modulator.toml
-trim_array`` matches layout and schematic. FAULTS_PLACEHOLDER
+trim_array`` matches layout and schematic. The faults have not been simulated yet.

@@ -413,72 +413,39 @@ issue's start, before its RC fixes.
 Resonators
 ----------
 
-The trim bench (doc/resonator.rst) gives the first measured rate of a merged
-cell that runs for thousands of clocks. ``resonators`` holds both resonators:
-309 PSP devices, 518 MIM units (each a kit subcircuit with a series resistor and
-its own node) and 1423 wiring capacitors. One transient of 68 clocks for each of
-the 32 codes, one thread, a 5 ns largest step and default tolerances:
+The trim bench (doc/resonator.rst) gives the measured rate of a merged cell that
+runs for thousands of clocks. ``resonators`` holds both resonators: 194 PSP
+devices once the shorted dummies are capacitors, 518 MIM units (each a kit
+subcircuit with a series resistor and its own node) and about 1400 wiring
+capacitors. One transient of 68 clocks for each of the 32 codes, one thread a run,
+a 5 ns largest step and default tolerances:
 
 =================================== ======= ====== ========= ==================
 Netlist                             Corner  Clocks s a clock ms a device, clock
 =================================== ======= ====== ========= ==================
 schematic (194 devices)             tt      2176   1.21      6.2
-merged extraction (309 devices)     tt      748    2.00      6.5
-merged extraction (309 devices)     ss_hot  748    2.11      6.8
+merged, dummies kept (309 devices)  tt      748    2.00      6.5
+merged, dummies kept (309 devices)  ss_hot  748    2.11      6.8
+merged (194 devices)                tt      2176   1.16      6.0
+merged (194 devices)                ss_hot  2176   1.15      5.9
+merged (194 devices)                ff_cold 2176   1.18      6.1
 =================================== ======= ====== ========= ==================
 
-The schematic row is ``signoff sim signoff/modulator.toml trim --schematic
---corner tt``, and the merged rows are the ``seconds_per_cycle`` printed by
-``python3 -m kohma.trim_bench ... --codes 21-31`` (11 codes) in the tt and ss_hot
-run folders of doc/resonator.rst. All three ran beside two other trim runs and
-other workers' jobs, with a load of 6 to 19 on the eight cores, so the rates are
-those of a busy machine. One resonator costs about 1.0 s a clock, and the trim
-bench about 75 to 105 minutes a corner (2.3 to 3.3 minutes a code in the signoff
-runs), against the 5 to 10 minutes the plan gave it.
+The first three rows are the runs before the dummies became capacitors (a load of
+6 to 19 on the eight cores). The last three are the ``seconds_per_cycle`` printed
+by the bench in the three runs of doc/resonator.rst, which ran at once with three
+ngspice processes each and other jobs, a load of about 10 to 13. A corner took 14
+minutes, so the bench fits CI with the three corners side by side. One resonator
+costs about 0.58 s a clock on one thread.
 
-These rates were measured with the shorted dummies still in the netlist. With
-them replaced by capacitors (Shorted dummies above) resonators holds 194 devices
-and 98 dummy capacitors. We ran one code of the trim bench on each netlist with
-``kohma.trim_bench.run`` (the tt header, 68 clocks) and fitted the free ringing of
-the B outputs with ``kohma.trim.fit_ringing``. The dummies-kept figures at code 0
-come from an earlier run of the same script on the same netlist.
-
-=============================== ==== ============ ============ ===================
-Netlist of resonators           Code B1 (kHz)     B2 (kHz)     Change B1, B2 (kHz)
-=============================== ==== ============ ============ ===================
-dummies kept (309 devices)      16   2498.63      2491.84
-dummies dropped (194)           16   2500.72      2495.29      +2.09, +3.45
-capacitors, every net at 1.65 V 16   2498.59      2491.82      -0.04, -0.02
-capacitors with the bias table  16   2498.56      2491.80      -0.07, -0.04
-dummies kept (309 devices)      0    2447.04      2441.15
-capacitors, every net at 1.65 V 0    2447.06      2441.14      +0.02, -0.01
-capacitors with the bias table  0    2447.02      2441.19      -0.02, +0.04
-=============================== ==== ============ ============ ===================
-
-The capacitors keep the ringing frequency within 0.07 kHz, against a trim step of
-3.1 kHz. Both bias rules pass here, and the table is needed for the OTA's
-common-mode overshoot only. The time of one code, with the two netlists of a row
-run side by side on the shared machine:
-
-=============================== ========== ========== ============
-Pair, code 16                   Wall (s)   CPU (s)    Load
-=============================== ========== ========== ============
-dummies kept, capacitors        142, 111   98, 66     11 to 15
-dummies kept, capacitors        90, 62     88, 60     about 10
-dummies dropped, capacitors     55, 56     54, 54     about 10
-=============================== ========== ========== ============
-
-The capacitors cost one code about two thirds of the time of the dummies-kept
-netlist, and no more than dropping the dummies. Every run took 9,257 to 9,430
-timepoints.
-
-For the top we add the comparator, the DAC switches, the clock generator and the
-bias, about 50 merged devices, to the two resonators, which gives about 2.3 s a
-clock at this rate. One sndr case of 3,200 clocks then takes about 2 hours, and
-the top's 39,808 clocks of the plan about 25 core-hours, against 150 to 400
-core-minutes. The trim bench adds about 5 core-hours at three corners, and each of
+For the top we add the comparator, the DAC, the clock generator and the bias,
+about 90 merged devices, to the two resonators, which gives about 1.7 s a clock at
+this rate. One sndr case of 3,200 clocks then takes about 90 minutes on one thread,
+and the top's 39,808 clocks of the plan about 19 core-hours, against 150 to 400
+core-minutes. The trim bench costs about 2 core-hours at three corners, and each of
 its two faults as much again, because a fault re-runs the whole row at every
-corner. CI on eight cores does not fit in 60 minutes at this rate.
+corner; the faults therefore stay out of CI. The top's runs as planned do not fit
+CI on eight cores at this rate (design review V2).
 
 The budget against the plan
 ---------------------------
