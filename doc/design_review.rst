@@ -51,9 +51,9 @@ the kit's hv devices, and the sign-off tool's help.
        runs of ``python3 -m kohma.design --settling``; the ota bench's gbw_mhz at
        every corner in signoff; the integrator_settling row (at most 0.1 %) on the
        RC extraction of integrator_b and branch_b with B1's largest step at 13 uA,
-       read 44 ns into the transfer, where the early phase ends it (0.065 % at
-       ss_hot, ``signoff sim signoff/modulator.toml integrator_settling --corner
-       ss_hot``; the window at the switch threshold is shorter, T2b)
+       read where the early phase ends the transfer, 43 ns above the switches'
+       turn-off level (79 % of DVDD), which the row clock_transfer_window holds
+       the clock generator to (V5, T2b)
    * - R3
      - The CI budget did not close: about 270 devices at 0.32 s per cycle need
        66 minutes on eight cores with perfect packing.
@@ -418,10 +418,13 @@ signoff's own settling deck with extra measures, and read the rest.
        the settling deck reads 0.087 % and 0.101 %. The non-overlap at ff_cold falls
        to about 1.91 ns with top wiring.
      - medium
-     - Not fixed yet. The clock bench measures the window between the switch
-       thresholds, with an estimate of the top's wiring, and the settling bench
-       ends where the clock does.
-     - the clock and integrator_settling benches (to be changed)
+     - The transfer window is defined at the switch level: 43 ns above 79 % of
+       DVDD on the early phase, which now ends the transfer (T2). The settling
+       and trim benches give the transfer that window, and the row
+       clock_transfer_window holds the clock generator to it (43.56 ns at
+       ss_hot). The redesigned clock generator leaves 2.65 ns of non-overlap at
+       ff_cold. The top's clock wiring is not in the clock bench yet.
+     - clock_transfer_window, clock_nonoverlap, integrator_settling
    * - V6
      - The noise-limited SNR (63.5 dB at ss_hot) leaves 3.5 dB to sndr_peak, under
        the 5 dB rule, before distortion, settling and extracted OTA noise, and the
@@ -495,16 +498,20 @@ own.
        ss_hot above 2.45 V on the old clock generator, against the 44 ns of the
        settling and trim benches.
      - serious
-     - Not fixed. The new clock generator's early phase spends 44.12 ns above
-       10 % at ss_hot, but the window between the switch thresholds is not
-       measured yet (V5).
-     - none yet
+     - The window is now defined where the switches act: 43 ns above 79 % of
+       DVDD. The settling and trim benches give the transfer exactly that, and
+       the new row clock_transfer_window (at least 43 ns) holds the clock
+       generator to it. The redesigned generator gives 43.56 ns at ss_hot. The
+       top's clock wiring is not in the clock bench yet.
+     - clock_transfer_window; integrator_settling; the trim bench
    * - T2c
      - B1's largest step at ss_hot on RC, read at the old generator's real window
        (290.2 ns in the settling deck), leaves about 0.115 %.
      - serious
-     - Not fixed. It follows T2b (a listed miss).
-     - none yet
+     - The settling bench reads B1 where its 43 ns window ends: 0.071 % at
+       ss_hot on RC (``signoff sim signoff/modulator.toml integrator_settling
+       --corner ss_hot``).
+     - integrator_settling
    * - T2d
      - The early phase's fall takes 3.0 to 3.4 ns at ss_hot under its new load.
      - minor
@@ -546,8 +553,10 @@ own.
      - scloop.py still transferred on the late phases, and the 45 ns window of
        plan.py feeds the design model while the benches settle in 44 ns.
      - medium
-     - scloop.py transfers on the early phases. The window constant is not
-       changed yet.
+     - scloop.py transfers on the early phases. plan.py now holds the
+       transfer window (43 ns above 79 % of DVDD) beside the 45 ns phase width,
+       and the settling and trim benches use it; the design model's settling
+       figures still use 45 ns.
      - tests/test_scloop.py
 
 Cases that the review worked and that held: the early-phase transfer switch's own

@@ -167,7 +167,10 @@ Signal   Rises     Falls        Notes
 ======== ========= ============ ===================================================
 PS       97.5 ns   47.5 ns      every 100 ns, high at the start
 PSE      97.5 ns   46.5 ns      1 ns before PS
-PT       50 ns     95 ns        the third transfer, from 250 ns, is held to the end
+PT       50 ns     95 ns        the third transfer, from 250 ns, is held to the end;
+                                it drives the next stage's gate
+PTE      50 ns     93.29 ns     the branch's transfer switches; 43 ns above 79 % of
+                                vdd, where they turn off
 PSB, PTB                        complements of PS and PT
 ======== ========= ============ ===================================================
 
@@ -178,8 +181,10 @@ a step a little larger than B1's largest step at -6 dBFS (1.826 V in
 ``python3 -m kohma.design``, after resonator 1 was scaled to the OTA's swing). The
 clocks stop once the third transfer has started, because the transfer is held so
 that the output settles fully. The deck prints the error of the differential output
-45 ns into the third transfer (295 ns) against its value at 490 ns, as a fraction of
-the output's move in that transfer. The OTA runs at 13 uA, the bias that the design
+at 293.4 ns, where PTE would end the third transfer, against its value at 490 ns, as
+a fraction of the output's move in that transfer. The transfer switches act on the
+early phase, as in the resonators (doc/resonator.rst), and the row
+clock_transfer_window holds the clock generator to the same 43 ns. The OTA runs at 13 uA, the bias that the design
 gives resonator 1 (doc/design.rst, Supply).
 
 The reference was taken at 1150 ns before. On the extracted cells at IBIAS 10 uA,
@@ -207,7 +212,9 @@ settling_error_pct          0.017    0.056    0.0057
 =========================== ======== ======== ========
 
 These were made from the repository's root by ``signoff run signoff/modulator.toml
---only spec``, with IBIAS at 13 uA and B1's largest step. With the former 1 V input
+--only spec``, with IBIAS at 13 uA and B1's largest step, read 45 ns into the
+transfer on the old timing. Read at the end of the 43 ns window, ss_hot gives
+0.071 % (``signoff sim signoff/modulator.toml integrator_settling --corner ss_hot``). With the former 1 V input
 step (0.8 V at the output) at 10.25 uA, the least bias that met the row then, the same
 run gave 0.033, 0.094 and 0.0069 %. B1's largest step at 10.25 uA misses the row at
 ss_hot (0.113 %, a scratch copy of the deck run with ``signoff sim``), and at 13 uA

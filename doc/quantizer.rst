@@ -235,6 +235,7 @@ dac_settling                     <= 26.8 ns   0.1 % settling of the branch switc
 clock_nonoverlap                 >= 2 ns      the plan's non-overlap
 clock_early_margin               >= 0 ns      early phase off (10 %) before its late phase or complement starts to open (90 %)
 clock_phase_width                >= 45 ns     the settling window, late phase above 10 % of DVDD
+clock_transfer_window            >= 43 ns     the transfer window, early phase above 79 % of DVDD
 ================================ ============ ========================================================
 
 The offset limit was checked on the behavioural loop with a comparator offset
@@ -294,6 +295,7 @@ clock.nonoverlap_ns                 3.42             4.29             2.65      
 clock.early_margin_ns               0.55             0.74             0.40             >= 0
 clock.phase_width_ns                46.48            45.56            47.27            >= 45
 clock.early_width_ns                45.38            44.12            46.46
+clock.transfer_window_ns            44.93            43.56            46.09            >= 43
 =================================== ================ ================ ================ ===========
 
 The offset row is judged on the mean plus and minus three sigma of six
@@ -301,8 +303,11 @@ mismatch samples. The hysteresis reads 0 because the two thresholds fall on the 
 search (0.08 mV). The clock figures are from ``signoff sim
 signoff/modulator.toml clock --corner tt,ss_hot,ff_cold`` on the layout of
 this commit. They keep 0.65 ns of non-overlap at ff_cold and 0.56 ns of width
-at ss_hot. The early width is the transfer switches' on-time, and it stays
-above the 44 ns that the loop decks of scloop.py give the early phases.
+at ss_hot. The transfer switches act on the early phase and turn off at about
+79 % of DVDD, so the transfer window is the early phase's time above that level.
+The integrator_settling and trim benches give the transfer 43 ns there, and the
+row clock_transfer_window holds the generator to it. Its figures here come from
+the same runs' waveforms, measured after the row was added.
 
 Mean currents, from the same runs (uA):
 

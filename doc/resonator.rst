@@ -49,8 +49,10 @@ Every branch releases its top plate on the early phase of its sampling phase
 (PHI1E or PHI2E), and its input transmission gate takes the complement of the
 sampling phase (PHI1B or PHI2B). Its transfer switches, the top plate into the
 summing node and the bottom plate to VCM, close and open on the early phase of
-the transfer phase, so the transfer ends 1 ns before the phase itself and the
-settling window is 44 ns.
+the transfer phase, so the transfer ends before the phase itself. The switches
+turn off at about 79 % of DVDD, and the benches give the transfer 43 ns above
+that level, which the clock generator must deliver too (row clock_transfer_window,
+doc/quantizer.rst).
 
 The early transfer matters because each integrator transfers in the phase in
 which the next one samples it. When the transfer switches opened on the late
@@ -124,7 +126,7 @@ IBIASA, IBIASB input     bias of the A and B OTAs, 13 uA pushed into each pin
 VINP, VINN     input     input of Cin1 (resonator 1) or of Cc2, from B1 (resonator 2)
 DACP, DACN     inout     bottom plates of Cin1 or Cd2, driven by the DAC
 PHI1, PHI2     input     non-overlapping phases, high to close a switch
-PHI1E, PHI2E   input     early phases, falling 1 ns before PHI1 and PHI2
+PHI1E, PHI2E   input     early phases, falling before PHI1 and PHI2
 PHI1B, PHI2B   input     complements of PHI1 and PHI2, for the input gates
 TRIM0-4        input     trim code of Ca, offset binary, bit 4 the MSB
 TRIMB0-4       input     complements of TRIM0-4

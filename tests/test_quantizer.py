@@ -340,6 +340,43 @@ def test_clock_figures_by_hand():
     assert figures["early_width_ns"] == pytest.approx(40.0 + 0.4, abs=0.03)
 
 
+def test_transfer_window_by_hand():
+    # phase 2's early phase starts rising at 5 ns and falling at 45 ns, each edge 0.5 ns, so it
+    # crosses 79 % at 5.395 ns and 45.105 ns: 40 - 0.5 * (2 * 0.79 - 1) ns
+    columns = clock_columns()
+    assert quantizer.transfer_window(columns, first=1, cycles=3) * 1e9 == pytest.approx(40 - 0.5 * 0.58, abs=0.02)
+
+
+def test_transfer_window_takes_the_shorter_phase_either_order():
+    for early in (1e-9, 2e-9):
+        for swap in (False, True):
+            columns = clock_columns(early=early)
+            if swap:
+                columns["v(p1e)"], columns["v(p2e)"] = columns["v(p2e)"], columns["v(p1e)"]
+            widths = [quantizer.transfer_window({"time": columns["time"], "v(p1e)": columns[f"v(p{k}e)"],
+                                                 "v(p2e)": columns[f"v(p{k}e)"]}, first=1, cycles=3)
+                      for k in (1, 2)]
+            assert quantizer.transfer_window(columns, first=1, cycles=3) == pytest.approx(min(widths))
+
+
+def test_transfer_window_just_past_the_limit():
+    # a 43 ns early pulse above 79 % less 0.1 ns reads under the 43 ns row
+    time = np.arange(0, 3 * PERIOD, 0.02e-9)
+    high = 43.0e-9 - 0.1e-9 + 0.5e-9 * 0.58
+    wave = phase_wave(time, 5e-9, 5e-9 + high)
+    other = phase_wave(time, 52e-9, 52e-9 + 45e-9)
+    window = quantizer.transfer_window({"time": time, "v(p1e)": wave, "v(p2e)": other}, first=1, cycles=3)
+    assert window * 1e9 == pytest.approx(42.9, abs=0.02)
+    assert window * 1e9 < quantizer.limits()["clock_transfer_window"][0]
+
+
+def test_transfer_window_without_a_rise_fails():
+    columns = clock_columns()
+    columns["v(p1e)"] = np.zeros_like(columns["time"])
+    with pytest.raises(BenchError):
+        quantizer.transfer_window(columns, first=1, cycles=3)
+
+
 def test_clock_takes_the_smaller_gap_either_order():
     for gaps in ((2.5e-9, 4e-9), (4e-9, 2.5e-9)):
         figures = quantizer.clock_figures(clock_columns(*gaps), first=1, cycles=3)

@@ -314,3 +314,9 @@ def test_bias_follows_the_design():
     deck = trim_bench.deck("h.spice", "n.spice", PORTS, codes=[0])
     assert "Iba1 0 iba1 1.3e-05" in deck and "Ibb1 0 ibb1 1.3e-05" in deck
     assert "Iba2 0 iba2 1.3e-05" in deck and "Ibb2 0 ibb2 1.3e-05" in deck
+
+
+def test_early_phase_gives_the_transfer_window_above_the_switch_level():
+    # 0.5 ns edges: the early phase crosses 79 % 0.395 ns into its rise and 0.105 ns into its fall
+    above = trim_bench.WINDOW - trim_bench.EARLY - 0.395e-9 + 0.105e-9
+    assert above == pytest.approx(43e-9, abs=1e-13)

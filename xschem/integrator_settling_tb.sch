@@ -48,8 +48,8 @@ T {branch crossed onto the summing nodes, so OUTP follows INP} -120 -220 0 0 0.4
 T {supplies, bias, clocks and input} -760 -720 0 0 0.4 0.4 {}
 T {The clocks stop after the third transfer starts at 250 ns, which is held to the end.
 The output then settles fully, and its value at 490 ns (240 ns into the transfer)
-is the reference for the error 44 ns into it (294 ns), where the early phase PTE
-ends the transfer and the next stage, on PT, holds its sample.} -760 -860 0 0 0.3 0.3 {}
+is the reference for the error where the early phase PTE would end the transfer:
+PTE spends 43 ns above 79 % of vdd, where the switches turn off (293.4 ns).} -760 -860 0 0 0.3 0.3 {}
 C {vsource.sym} -700 -600 0 0 {name=Vdd value="\{vdd\}"}
 N -700 -630 -700 -660 {lab=AVDD}
 C {lab_pin.sym} -700 -660 3 0 {name=l20 sig_type=std_logic lab=AVDD}
@@ -85,7 +85,7 @@ N -100 -630 -100 -660 {lab=PT}
 C {lab_pin.sym} -100 -660 3 0 {name=l32 sig_type=std_logic lab=PT}
 N -100 -570 -100 -540 {lab=GND}
 C {lab_pin.sym} -100 -540 1 0 {name=l33 sig_type=std_logic lab=GND}
-C {vsource.sym} 400 -600 0 0 {name=Vpte value="pwl(0n 0 50n 0 50.5n \{vdd\} 94n \{vdd\} 94.5n 0 150n 0 150.5n \{vdd\} 194n \{vdd\} 194.5n 0 250n 0 250.5n \{vdd\})"}
+C {vsource.sym} 400 -600 0 0 {name=Vpte value="pwl(0n 0 50n 0 50.5n \{vdd\} 93.29n \{vdd\} 93.79n 0 150n 0 150.5n \{vdd\} 193.29n \{vdd\} 193.79n 0 250n 0 250.5n \{vdd\})"}
 N 400 -630 400 -660 {lab=PTE}
 C {lab_pin.sym} 400 -660 3 0 {name=l80 sig_type=std_logic lab=PTE}
 N 400 -570 400 -540 {lab=GND}
@@ -249,7 +249,7 @@ set num_threads=1
 tran 0.02n 500n 0 0.05n
 let vo = v(outp) - v(outn)
 meas tran start find vo at=249n
-meas tran window find vo at=294n
+meas tran window find vo at=293.4n
 meas tran final find vo at=490n
 let settling_error_pct = 100 * abs(window - final) / abs(final - start)
 let output_start_v = start

@@ -13,6 +13,12 @@ FULL_SCALE = VREFP - VREFN
 
 SETTLING_WINDOW_S = 45e-9
 SETTLING_ERROR = 1e-3
+# The transfer ends on the early phase, and its switches act well above the 10 %
+# points of the phase widths: an nmos between VCM-level nodes turns off at about
+# 79 % of DVDD (design review V5). The integrator_settling bench gives the
+# transfer 43 ns above that level, and the clock generator must too.
+SWITCH_LEVEL = 0.79
+TRANSFER_WINDOW_S = 43e-9
 BOLTZMANN = 1.380649e-23
 
 CORNERS = {

@@ -82,6 +82,8 @@ def limits():
         "clock_nonoverlap": (NONOVERLAP_NS, "ns", "the plan's non-overlap"),
         "clock_early_margin": (0.0, "ns", "early phase off before its late phase starts to open"),
         "clock_phase_width": (WINDOW * 1e9, "ns", "the settling window"),
+        "clock_transfer_window": (plan.TRANSFER_WINDOW_S * 1e9, "ns", "the integrator_settling bench's transfer "
+                                  f"window above {plan.SWITCH_LEVEL:.0%} of DVDD, where its switches turn off"),
     }
 
 
@@ -661,7 +663,32 @@ def clock_figures(columns, first=1, cycles=CLOCK_CYCLES, period=PERIOD):
     if not nonoverlap or not early or not width or not early_width:
         raise BenchError("no whole clock in the record")
     return {"nonoverlap_ns": min(nonoverlap) * 1e9, "early_margin_ns": min(early) * 1e9,
-            "phase_width_ns": min(width) * 1e9, "early_width_ns": min(early_width) * 1e9}
+            "phase_width_ns": min(width) * 1e9, "early_width_ns": min(early_width) * 1e9,
+            "transfer_window_ns": transfer_window(columns, first, cycles, period) * 1e9}
+
+
+def transfer_window(columns, first=1, cycles=CLOCK_CYCLES, period=PERIOD, level=plan.SWITCH_LEVEL):
+    """Least time (s) an early phase spends above the switches' turn-off level, over every whole pulse
+    that ends in clocks first to cycles - 1."""
+    time = columns["time"]
+    widths = []
+    for k in (1, 2):
+        value = columns[f"v(p{k}e)"]
+        rises = crossings(time, value, level * DVDD, +1)
+        falls = crossings(time, value, level * DVDD, -1)
+        ending = falls[(falls >= first * period) & (falls < cycles * period)]
+        if ending.size == 0:
+            raise BenchError(f"phase {k}'s early phase never falls through {level:.0%} of DVDD in the record")
+        for fall in ending:
+            before = rises[rises < fall]
+            earlier_falls = falls[falls < fall]
+            if before.size == 0 or (earlier_falls.size and before.max() < earlier_falls.max()):
+                raise BenchError(f"phase {k}'s early phase has no rise above {level:.0%} of DVDD before "
+                                 f"its fall at {fall * 1e9:.2f} ns")
+            widths.append(fall - before.max())
+    if not widths:
+        raise BenchError(f"no early phase falls through {level:.0%} of DVDD in the record")
+    return min(widths)
 
 
 # running ngspice

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kohma import trim
+from kohma import plan, trim
 from kohma.supply import OTA_IBIAS_UA
 
 CELL = "resonators"
@@ -32,7 +32,9 @@ IBIAS = {(r, side): OTA_IBIAS_UA[f"{side}{r}"] * 1e-6 for r in (1, 2) for side i
 EDGE = 0.5e-9
 PHI1_RISE = 2.5e-9
 WINDOW = 45e-9
-EARLY = 1e-9
+# the early phase, which ends the transfer, spends the transfer window above the
+# switches' turn-off level, as in the integrator_settling bench
+EARLY = WINDOW - (EDGE * (2 * plan.SWITCH_LEVEL - 1) + plan.TRANSFER_WINDOW_S)
 PHI2_RISE = PERIOD / 2 + PHI1_RISE
 
 # The kick is sampled in clock 1 and the record starts two clocks after the
