@@ -584,18 +584,18 @@ AVDD branch                                 Current (uA)
 =========================================== ============
 OTA A1, IBIAS 13 uA                         330.9
 OTA B1, IBIAS 13 uA                         330.9
-OTA A2, IBIAS 12 uA                         305.4
-OTA B2, IBIAS 12 uA                         305.4
-bias mirrors (IBIAS diode and four outputs) 60.0
+OTA A2, IBIAS 13 uA                         330.9
+OTA B2, IBIAS 13 uA                         330.9
+bias mirrors (IBIAS diode and four outputs) 62.0
 comparator, estimate                        3.3
-AVDD total                                  1335.8
+AVDD total                                  1388.7
 =========================================== ============
 
 The comparator cell now exists and draws 4.43 uA from AVDD at ss_hot (doc/quantizer.rst,
-``signoff sim signoff/modulator.toml comparator``), so the measured total is 1336.9 uA.
+``signoff sim signoff/modulator.toml comparator``), so the measured total is 1389.8 uA.
 
-That leaves 0.16 mA below the specification's 1.5 mA for supply_current and
-0.06 mA below the plan's 1.4 mA target. The currents of the block's inputs are
+That leaves 0.11 mA below the specification's 1.5 mA for supply_current and
+0.01 mA below the plan's 1.4 mA target. The currents of the block's inputs are
 listed apart, because the user supplies them.
 
 =============================== =================
