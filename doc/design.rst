@@ -609,9 +609,9 @@ DVDD, clock generator, estimate 57.59
 =============================== =================
 
 The drawn cells measure more on DVDD (doc/quantizer.rst, ss_hot): the clock generator
-with the loop's switch gates 154 uA, the DAC 8.41 uA and the comparator's latch logic
-3.29 uA, 165 uA in all. The DAC's reference drivers draw 2.90 uA out of VREFP and
-2.99 uA into VREFN, about three times the estimate above, which counts only the
+with the loop's switch gates 154 uA, the DAC 8.62 uA and the comparator's latch logic
+3.29 uA, 166 uA in all. The DAC's reference drivers draw 2.62 uA out of VREFP and
+2.70 uA into VREFN, about three times the estimate above, which counts only the
 charge of the plates; the rest is not traced yet.
 
 Each clock the DAC plate of one side moves from the input (VCM on average) to VREFP

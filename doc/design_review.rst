@@ -530,9 +530,10 @@ own.
        DAC level rather than the level, a 1 - 1/z tap. The SC loop deck and the
        trim bench hold the plates at VCM, so neither sees it.
      - serious
-     - Not fixed. The DAC needs VCM switches on Cd2's plates in phi2 (a listed
-       miss).
-     - none yet
+     - Fixed. Two transmission gates on P2 and P2B join Cd2's plates to VCM in
+       phi2. The dac bench holds the plates there and prints their distance
+       from VCM as PHI2E falls (below 1 uV at every corner).
+     - dac_vcm_hold
    * - T2l
      - A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the
        settling bench covers B1 only.

@@ -2,8 +2,9 @@ Quantizer, DAC and clock generator
 ==================================
 
 The loop ends in three small cells. ``comparator`` decides the sign of B2,
-``dac`` holds the decision for a clock and switches the bottom plates of Cin1
-and Cd2 to the references, and ``clock_gen`` makes the two non-overlapping
+``dac`` holds the decision for a clock, switches the bottom plates of Cin1
+and Cd2 to the references and returns Cd2's plates to VCM while Cd2 samples,
+and ``clock_gen`` makes the two non-overlapping
 phases, their early versions and the complements that the transmission gates
 need. The timing is the ``late_dac`` timing of design.rst: the comparator
 decides on the B2 that phi2 has just integrated, and the DAC register is
@@ -16,7 +17,8 @@ Timing
 Interval    What happens
 =========== ============================================================
 phi2        B2 integrates. The comparator is reset (CLK low). The DAC
-            register's master follows Q, and Cin1's plates sit on the DAC.
+            register's master follows Q, Cin1's plates sit on the DAC and
+            Cd2's plates on VCM.
 phi2 ends   The master closes and the slave opens, so D takes the decision
             made in the phi1 before. D only moves in the gap between phases.
 phi1        B2 holds. The comparator's CLK (phi1) rises and it decides on
@@ -54,15 +56,17 @@ DVDD   supply    register, reference drivers' n-wells, switch n-wells
 VSS    supply    ground and substrate
 VREFP  input     2.15 V reference
 VREFN  input     1.15 V reference
+VCM    input     1.65 V, Cd2's plates in phi2
 Q      input     the comparator's decision
 P1     input     phi1, Cd2's DAC phase
 P1B    input     complement of phi1
-P2     input     phi2, Cin1's DAC phase and the register's load phase
+P2     input     phi2, Cin1's DAC phase, Cd2's VCM phase, the register's load
 P2B    input     complement of phi2
 BIN1P  inout     Cin1's p bottom plate: VREFP for a 1, VREFN for a 0, in phi2
 BIN1N  inout     Cin1's n bottom plate: the opposite reference, in phi2
-BD2P   inout     Cd2's p bottom plate: VREFN for a 1, VREFP for a 0, in phi1
-BD2N   inout     Cd2's n bottom plate: the opposite reference, in phi1
+BD2P   inout     Cd2's p bottom plate: VREFN for a 1, VREFP for a 0, in phi1,
+                 VCM in phi2
+BD2N   inout     Cd2's n bottom plate: the opposite reference in phi1, VCM in phi2
 D      output    the register's bit, the modulator's OUT
 ====== ========= ======================================================
 
@@ -101,6 +105,15 @@ each bottom plate to its driver in the plate's DAC phase (Cin1 in phi2, Cd2 in
 phi1). The plates sit at up to 2.15 V, which is why the gates are transmission
 gates. Cin1's p plate and Cd2's n plate share DP, and the other two share DN,
 because each pair is never switched in the same phase.
+
+Two smaller transmission gates join Cd2's plates to VCM in phi2. branch_d2
+has top-plate switches only, and its top plates sit on VCM in phi2 as well, so
+Cd2 starts every phi1 empty and delivers Cd2 times the DAC level less VCM. The
+first DAC left the plates floating in phi2. Cd2 then kept its charge from one
+phi1 to the next and delivered only the change of the level, a 1 - 1/z tap in
+place of the loop's dac2 (design review T2h). Cin1's plates are the other way
+round. branch_in1's input gates drive them with the input in phi1, so the DAC
+must leave them alone then, and it touches them only through the P2 gates.
 
 The clock generator is the usual pair of cross-coupled NOR gates. Each NOR
 takes the clock (phi1 a twice inverted CLK, phi2 the inverted CLK) and the
@@ -152,6 +165,7 @@ dac          MT1 to MT4 2 / 0.45       register transmission gates
 dac          5 inverters 2 (4 p)/0.45  register and D's complement
 dac          MRPP/MRPN, MRNP/MRNN 4    reference drivers
 dac          MAP1 to MBN2 4 / 0.45     plate transmission gates
+dac          MVAP to MVBN 2 / 0.45     VCM transmission gates of Cd2
 clock_gen    MC, MD n 8, p 16          CLK inverters
 clock_gen    MNA, MNB nmos 2 / 0.45    NOR nmos
 clock_gen    MPA, MPB pmos 4 / 2.4     NOR pmos in series, set the non-overlap
@@ -172,12 +186,12 @@ dummy a device) and of the finger-merged netlist
 Cell       Schematic Magic Merged
 ========== ========= ===== ======
 comparator 23        52    23
-dac        30        92    42
+dac        34        108   34
 clock_gen  36        298   36
 ========== ========= ===== ======
 
-The DAC keeps 12 dummy groups after the merge, because the switch generator
-ties each row's end dummies to the switch's own nets.
+The DAC's 14 shorted dummies become capacitors in the merge (82.9 fF), because
+the switch generator ties each row's end dummies to the switch's own nets.
 
 Layout
 ------
@@ -232,6 +246,7 @@ comparator_offset                +/- 15 mV    0.1 of the quantizer scale (0.15 V
 comparator_hysteresis            <= 15 mV     0.1 of the quantizer scale
 comparator_kickback              <= 1.017 mV  0.1 % of B2's largest step in one clock (1.018 V), left before the next clock edge
 dac_settling                     <= 26.8 ns   0.1 % settling of the branch switch pole design.py grants at ss_hot (6.9 x 3.88 ns)
+dac_vcm_hold                     <= 1 mV      the same 0.1 % of the reference step, on Cd2's plates as PHI2E falls
 clock_nonoverlap                 >= 2 ns      the plan's non-overlap
 clock_early_margin               >= 0 ns      early phase off (10 %) before its late phase or complement starts to open (90 %)
 clock_phase_width                >= 45 ns     the settling window, late phase above 10 % of DVDD
@@ -254,10 +269,14 @@ which the second of two decisions flips, once after a preset decision low
 (threshold up) and once after a preset high (threshold down), by ten steps of
 bisection over +/- 40 mV in ngspice's own loop (0.08 mV resolution). The
 offset is their mean and the hysteresis their distance. ``dac`` loads the
-plates with Cin1 and Cd2 of the corner to an ideal virtual ground, presets
-each plate in the other phase to a whole reference step away, toggles Q every
-clock, checks that the register follows a clock late, and prints the slowest
-settling to 0.1 % of the step and the mean reference and DVDD currents.
+plates with Cin1 and Cd2 of the corner to an ideal virtual ground, toggles Q
+every clock and checks that the register follows a clock late. Cin1's plates
+are preset in phi1 to a whole reference step away, the largest move the input
+can leave them. Cd2's plates start from VCM, where the DAC itself holds them.
+The bench prints the slowest settling to 0.1 % of the step in the DAC phases,
+the largest distance of Cd2's plates from VCM as PHI2E falls (the moment its
+top plate lets go, which fixes Cd2's charge), their slowest settling to VCM,
+and the mean reference and DVDD currents.
 ``clock`` loads each phase with nmos and pmos gates of the width counted from
 the cells (below) and prints the least non-overlap, early margin, late width
 and early width (the early phase above 10 % of DVDD) over three clocks, and
@@ -268,8 +287,8 @@ branch_b's gate widths for each of the loop's seven branches (A1 and B2 sample
 in phi1, B1 and A2 in phi2), each of the four trim arrays taken as half a
 branch, the DAC's gates and the comparator's clock. The transfer switches of
 the branches that sample in one phase sit on the other phase's early output.
-That is 84 um on P1, 224 um on P1E and 72 um on P1B (and 96, 208 and 96 um on
-phase 2). The wiring of the top is not in it.
+That is 84 um on P1, 224 um on P1E and 72 um on P1B (and 100, 208 and 100 um
+on phase 2). The wiring of the top is not in it.
 
 Results
 -------
@@ -288,19 +307,24 @@ comparator_offset.offset_mv         0.20             0.35             0.04
 comparator_offset.hysteresis_mv     0                0                0                <= 15
 comparator.kickback_mv              0.018            0.031            0.010            <= 1.017
 comparator.kickback_peak_mv         87               80               93
-dac.settling_ns                     4.42             6.10             3.12             <= 26.8
+dac.settling_ns                     4.56             6.30             3.22             <= 26.8
 dac.error_mv (end of window)        0.004            0.005            0.003
+dac.vcm_error_mv                    < 0.001          < 0.001          < 0.001          <= 1
+dac.vcm_settling_ns                 2.34             3.18             1.68
 clock.nonoverlap_ns                 3.42             4.29             2.65             >= 2
-clock.early_margin_ns               0.55             0.74             0.40             >= 0
-clock.phase_width_ns                46.48            45.56            47.27            >= 45
+clock.early_margin_ns               0.55             0.75             0.40             >= 0
+clock.phase_width_ns                46.48            45.57            47.28            >= 45
 clock.early_width_ns                45.38            44.12            46.46
 =================================== ================ ================ ================ ===========
 
 The offset row is judged on the mean plus and minus three sigma of six
 mismatch samples. The hysteresis reads 0 because the two thresholds fall on the same step of the
-search (0.08 mV). The clock figures are from ``signoff sim
+search (0.08 mV). The DAC figures are from ``signoff sim
+signoff/modulator.toml dac --corner tt,ss_hot,ff_cold`` on the layout of this
+commit. Cd2's plates reach VCM within the 1 uV resolution of ngspice's data
+file long before PHI2E falls. The clock figures are from ``signoff sim
 signoff/modulator.toml clock --corner tt,ss_hot,ff_cold`` on the layout of
-this commit. They keep 0.65 ns of non-overlap at ff_cold and 0.56 ns of width
+this commit. They keep 0.65 ns of non-overlap at ff_cold and 0.57 ns of width
 at ss_hot. The early width is the transfer switches' on-time, and it stays
 above the 44 ns that the loop decks of scloop.py give the early phases.
 
@@ -311,9 +335,9 @@ Cell       Supply                tt               ss_hot           ff_cold
 ========== ===================== ================ ================ ================
 comparator AVDD                  4.63             4.43             5.00
 comparator DVDD                  3.35             3.29             3.45
-dac        DVDD                  8.46             8.41             8.62
-dac        VREFP, out of the pin 2.72             2.90             2.53
-dac        VREFN, into the pin   2.81             2.99             2.61
+dac        DVDD                  8.67             8.62             8.82
+dac        VREFP, out of the pin 2.47             2.62             2.32
+dac        VREFN, into the pin   2.55             2.70             2.39
 clock_gen  DVDD, with the loads  160              154              169
 ========== ===================== ================ ================ ================
 
@@ -339,6 +363,7 @@ offset, hysteresis              5 mV added to INP moves both thresholds by -5 mV
 kickback                        the kick decays with the source's R into its C and the
                                 input's gate, by hand (30 %)
 DAC settling                    the same run measured by ngspice's own ``meas`` (5 %)
+VCM settling                    the same run measured by ngspice's own ``meas`` (5 %)
 non-overlap                     the same run measured by ngspice's own ``meas``
 clock loads                     a count by hand of branch_b, the DAC and the comparator
 offset limit                    the behavioural loop at twice the limit and at 0.1 V

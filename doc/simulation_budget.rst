@@ -183,7 +183,7 @@ resonator1    94        600       94     59               1439.3         254 of 
 resonator2    100       636       100    59               1504.7         264 of 566
 resonators    194       1236      194    115              2950.1         518 of 1097
 comparator    23        52        23     0                                none
-dac           30        92        30     12               71.4           none
+dac           34        108       34     14               82.9           none
 clock_gen     36        298       36     0                                none
 ============= ========= ========= ====== ================ ============== ================
 
@@ -201,7 +201,7 @@ drops it. The other dummies are shorted dummies on a signal net (drain, gate and
 source on the net, bulk on a rail), with one exception. The pair of pmos dummies
 beside the CMFB pairs' drains sits on VSS with its bulk, the n-well, on AVDD, and
 becomes a capacitor between the two supplies (96 fF in the OTA, 821 fF in
-resonators, included in the capacitance column). The DAC's six pmos dummies have
+resonators, included in the capacitance column). The DAC's seven pmos dummies have
 their bulk on DVDD. Each merged resonator keeps about 260 MIM units, most of them
 the 2 x 62 units of its two trim arrays, and every unit is a kit subcircuit with
 its own internal node.
@@ -265,7 +265,7 @@ nmos, AVDD at 3.3 V for pmos), and the net is set as follows:
 
 A dummy whose bulk is neither a rail nor in the table is measured 1.65 V from its
 bulk in the reverse direction, and the merge counts such dummies in its summary
-line and in the netlist's header. No cell of the MERGED list has one. The DAC's six
+line and in the netlist's header. No cell of the MERGED list has one. The DAC's seven
 pmos dummies on DVDD are the only case so far. The header of every merged netlist
 names the corner, the bias rule and the source of the table.
 
@@ -571,8 +571,8 @@ to review with the measured figures before the top is laid out.
 Count of the top so far
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The merged cells drawn so far add up to 283 devices for the loop: 194 for the two
-resonators, 23 for the comparator, 30 for the DAC and 36 for the clock generator,
+The merged cells drawn so far add up to 287 devices for the loop: 194 for the two
+resonators, 23 for the comparator, 34 for the DAC and 36 for the clock generator,
 before the bias cell. With the shorted dummies replaced by capacitors (review M4)
 every merged cell holds its schematic's devices, and the loop is still 1.2 times
 the 230 devices of the budget, so the top's runs as tabled above do not fit CI

@@ -42,6 +42,7 @@ def test_limits_by_hand():
     assert limits["comparator_decision_time"][0] == pytest.approx(45)
     assert limits["comparator_kickback"][0] == pytest.approx(1e-3 * 1.018e3, rel=0.01)
     assert limits["dac_settling"][0] == pytest.approx(math.log(1000) * 3.885, rel=0.01)
+    assert limits["dac_vcm_hold"][0] == pytest.approx(1.0)
 
 
 def test_offset_at_twice_the_limit_leaves_the_states():
@@ -268,18 +269,26 @@ def test_unsettled_plate_is_infinite():
     assert error > 1e-3
 
 
-def dac_columns(taus, clocks=4, step=0.02e-9):
+def dac_columns(taus, clocks=4, step=0.02e-9, hold_tau=1e-9):
+    """Plates that settle with the given time constants in their DAC phases; Cd2's plates return to
+    VCM in phi2 with hold_tau."""
     time = np.arange(0, clocks * PERIOD, step)
     columns = {"time": time}
     rises = {"phi1": quantizer.scloop.PHI1_RISE, "phi2": quantizer.scloop.PHI2_RISE}
     for (name, phase), tau in zip(quantizer.DAC_PLATES, taus):
-        value = np.full_like(time, plan.VREFN)
+        held = name in quantizer.HELD_PLATES
+        value = np.full_like(time, plan.VCM if held else plan.VREFN)
         for clock in range(clocks):
             start = clock * PERIOD + rises[phase]
             target = plan.VREFP if clock % 2 else plan.VREFN
-            begin = plan.VREFN if clock % 2 else plan.VREFP
+            begin = plan.VCM if held else plan.VREFN if clock % 2 else plan.VREFP
             inside = (time >= start) & (time < start + quantizer.WINDOW + 1e-9)
             value[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
+            if held:
+                value[(time >= start + quantizer.WINDOW + 1e-9) & (time < clock * PERIOD + rises["phi2"])] = target
+                start = clock * PERIOD + rises["phi2"]
+                inside = (time >= start) & (time < (clock + 1) * PERIOD)
+                value[inside] = plan.VCM + (target - plan.VCM) * np.exp(-(time[inside] - start) / hold_tau)
         columns[name] = value
     for name in ("i(vrefp)", "i(vrefn)", "i(vdvdd)"):
         columns[name] = np.zeros_like(time)
@@ -288,9 +297,10 @@ def dac_columns(taus, clocks=4, step=0.02e-9):
 
 
 def test_dac_takes_the_slowest_plate_either_order():
-    for taus in ((1e-9, 2e-9, 1e-9, 1e-9), (1e-9, 1e-9, 1e-9, 2e-9)):
+    # Cin1's plates move a whole reference step, Cd2's half of one from VCM
+    for taus, step in (((1e-9, 2e-9, 1e-9, 1e-9), 1.0), ((1e-9, 1e-9, 1e-9, 2e-9), 0.5)):
         figures = quantizer.dac_figures(dac_columns(taus), first_clock=1, clocks=4)
-        assert figures["settling_ns"] == pytest.approx(2 * math.log(1000), rel=0.02)
+        assert figures["settling_ns"] == pytest.approx(2 * math.log(step / 1e-3), rel=0.02)
 
 
 def test_register_one_clock_late_fails():
@@ -305,6 +315,38 @@ def test_register_stuck_halfway_fails():
     columns["v(d)"] = np.full_like(columns["time"], VDD / 2)
     with pytest.raises(BenchError, match="undecided"):
         quantizer.dac_figures(columns, first_clock=1, clocks=4)
+
+
+def test_vcm_hold_by_hand():
+    figures = quantizer.dac_figures(dac_columns((1e-9,) * 4, hold_tau=2e-9), first_clock=1, clocks=4)
+    # half a reference step down to 1 mV
+    assert figures["vcm_settling_ns"] == pytest.approx(2 * math.log(0.5 / 1e-3), rel=0.02)
+    assert figures["vcm_error_mv"] < 1e-6
+
+
+def test_vcm_hold_just_past_the_limit_either_plate():
+    limit = quantizer.limits()["dac_vcm_hold"][0] * 1e-3
+    for name in quantizer.HELD_PLATES:
+        columns = dac_columns((1e-9,) * 4)
+        time = columns["time"]
+        release = 2 * PERIOD + quantizer.scloop.PHI2_RISE + quantizer.WINDOW - quantizer.scloop.EARLY
+        columns[name] = np.where(np.abs(time - release) < 5e-9, columns[name] + 1.01 * limit, columns[name])
+        figures = quantizer.dac_figures(columns, first_clock=1, clocks=4)
+        assert figures["vcm_error_mv"] == pytest.approx(1.01 * limit * 1e3, rel=1e-3)
+        assert math.isinf(figures["vcm_settling_ns"])
+
+
+def test_garbled_plate_record_fails():
+    columns = dac_columns((1e-9,) * 4)
+    names = ["v(bin1p)", "v(bin1n)", "v(bd2p)", "v(bd2n)", "v(d)", "i(vrefp)", "i(vrefn)", "i(vdvdd)"]
+    rows = [" ".join(["time"] + names)]
+    for k, t in enumerate(columns["time"]):
+        values = [f"{columns[name][k]:.6e}" for name in names]
+        if k == 3000:
+            values[3] = "1.65e+0-"
+        rows.append(" ".join([f"{t:.6e}"] + values))
+    with pytest.raises(BenchError, match="garbled"):
+        quantizer.read_table("\n".join(rows), names)
 
 
 # clock figures
@@ -473,6 +515,27 @@ def test_dac_settling_against_ngspice_measure(tmp_path):
     level, sense = (target - 1e-3, "rise") if target > plan.VCM else (target + 1e-3, "fall")
     text = text.replace("wrdata dac.data", f"meas tran reach when v(bin1p)={level} {sense}=last "
                         f"from={start} to={stop}\necho MEASURED $&reach\nwrdata dac.data")
+    output = quantizer.run(text, "second", tmp_path)
+    line = next(line for line in output.splitlines() if line.startswith("MEASURED"))
+    assert took == pytest.approx(float(line.split()[1]) - start, rel=0.05)
+
+
+def test_vcm_settling_against_ngspice_measure(tmp_path):
+    header = kit_folder(tmp_path)
+    netlist = ROOT / "build" / "xschem" / "dac.spice"
+    text = quantizer.dac_deck(netlist, header, "tt")
+    start = 3 * PERIOD + quantizer.scloop.PHI2_RISE
+    release = start + quantizer.WINDOW - quantizer.scloop.EARLY
+    quantizer.run(text, "first", tmp_path)
+    columns = quantizer.read_data(tmp_path, "dac.data", ("v(bd2p)",))
+    begin = quantizer.value_at(columns["time"], columns["v(bd2p)"], start)
+    took, error = quantizer.settling(columns["time"], columns["v(bd2p)"], start, release, plan.VCM, 1e-3)
+    assert error < 1e-3
+
+    # the plate comes down from VREFP or up from VREFN
+    level, sense = (plan.VCM + 1e-3, "fall") if begin > plan.VCM else (plan.VCM - 1e-3, "rise")
+    text = text.replace("wrdata dac.data", f"meas tran reach when v(bd2p)={level} {sense}=last "
+                        f"from={start} to={release}\necho MEASURED $&reach\nwrdata dac.data")
     output = quantizer.run(text, "second", tmp_path)
     line = next(line for line in output.splitlines() if line.startswith("MEASURED"))
     assert took == pytest.approx(float(line.split()[1]) - start, rel=0.05)

@@ -1,4 +1,4 @@
-# DAC register (static master-slave, loaded as phi2 ends) and the reference switches of Cin1 and Cd2, on DVDD
+# DAC register (static master-slave, loaded as phi2 ends) and the plate switches of Cin1 and Cd2, on DVDD
 
 source [file join layout stack.tcl]
 
@@ -15,6 +15,8 @@ foreach {name generator parameters} {
     dac_in1n   switch    {type tgate w 2.0 l 0.45 fingers 2}
     dac_d2p    switch    {type tgate w 2.0 l 0.45 fingers 2}
     dac_d2n    switch    {type tgate w 2.0 l 0.45 fingers 2}
+    dac_vcmp   switch    {type tgate w 1.0 l 0.45 fingers 2}
+    dac_vcmn   switch    {type tgate w 1.0 l 0.45 fingers 2}
 } {
     kohma::build $name $generator $parameters
 }
@@ -32,6 +34,8 @@ set entries {
     {dac_in1n {A BIN1N B DN G P2 GB P2B BN VSS BP DVDD}}
     {dac_d2p {A BD2P B DN G P1 GB P1B BN VSS BP DVDD}}
     {dac_d2n {A BD2N B DP G P1 GB P1B BN VSS BP DVDD}}
+    {dac_vcmp {A BD2P B VCM G P2 GB P2B BN VSS BP DVDD}}
+    {dac_vcmn {A BD2N B VCM G P2 GB P2B BN VSS BP DVDD}}
 }
-set order {Q VSS M MF MB VREFN S SF D DB P2 P2B P1 P1B DP DN BIN1P BIN1N BD2P BD2N VREFP DVDD}
-stack::build dac $entries $order {DVDD VSS VREFP VREFN Q P1 P1B P2 P2B BIN1P BIN1N BD2P BD2N D}
+set order {Q VSS M MF MB VREFN S SF D DB P2 P2B P1 P1B DP DN BIN1P BIN1N BD2P BD2N VCM VREFP DVDD}
+stack::build dac $entries $order {DVDD VSS VREFP VREFN VCM Q P1 P1B P2 P2B BIN1P BIN1N BD2P BD2N D}

@@ -45,7 +45,7 @@ TRIM_ARRAYS = 2
 TRIM_ARRAY_SHARE = 0.5
 
 COMPARATOR_PORTS = "avdd dvdd 0 inp inn clk q qb"
-DAC_PORTS = "dvdd 0 vrefp vrefn q p1 p1b p2 p2b bin1p bin1n bd2p bd2n d"
+DAC_PORTS = "dvdd 0 vrefp vrefn vcm q p1 p1b p2 p2b bin1p bin1n bd2p bd2n d"
 CLOCK_PORTS = "clk dvdd 0 p1 p1e p1b p2 p2e p2b"
 
 
@@ -79,6 +79,9 @@ def limits():
                                 "asked of B2's own settling, left before the next clock edge"),
         "dac_settling": (math.log(1 / plan.SETTLING_ERROR) * settling_design.switch_tau("ss_hot") * 1e9, "ns",
                          "0.1 % settling of the branch switch pole that python/kohma/settling.py grants at ss_hot"),
+        "dac_vcm_hold": (plan.SETTLING_ERROR * plan.FULL_SCALE * 1e3, "mV",
+                         f"{plan.SETTLING_ERROR:g} of the reference step, the accuracy of the DAC phases, on Cd2's "
+                         "plates as its top plate lets go of VCM in phi2"),
         "clock_nonoverlap": (NONOVERLAP_NS, "ns", "the plan's non-overlap"),
         "clock_early_margin": (0.0, "ns", "early phase off before its late phase starts to open"),
         "clock_phase_width": (WINDOW * 1e9, "ns", "the settling window"),
@@ -425,26 +428,25 @@ def dac_deck(netlist, header, corner):
         f"vdvdd dvdd 0 {DVDD:g}",
         f"vrefp vrefp 0 {plan.VREFP:g}",
         f"vrefn vrefn 0 {plan.VREFN:g}",
+        f"vvcm vcm 0 {plan.VCM:g}",
         f"vtop top 0 {plan.VCM:g}",
         pulse("p1", "p1", scloop.PHI1_RISE, scloop.PHI1_FALL),
         pulse("p1b", "p1b", scloop.PHI1_RISE, scloop.PHI1_FALL, low=DVDD, high=0.0),
         pulse("p2", "p2", scloop.PHI2_RISE, scloop.PHI2_FALL),
         pulse("p2b", "p2b", scloop.PHI2_RISE, scloop.PHI2_FALL, low=DVDD, high=0.0),
         pulse("p1e", "p1e", scloop.PHI1_RISE, scloop.PHI1_FALL - scloop.EARLY),
-        pulse("p2e", "p2e", scloop.PHI2_RISE, scloop.PHI2_FALL - scloop.EARLY),
         # the decision changes in phi1, as the comparator's does, and alternates every clock
         pulse("q", "q", 20e-9, 20e-9 + PERIOD, period=2 * PERIOD),
         f"cin1p bin1p top {caps['Cin1']:.6g}f",
         f"cin1n bin1n top {caps['Cin1']:.6g}f",
         f"cd2p bd2p top {caps['Cd2']:.6g}f",
         f"cd2n bd2n top {caps['Cd2']:.6g}f",
-        # Each plate starts its DAC phase a whole reference step away, the largest move it can make.
+        # Cin1's plates take the input in phi1, so each starts its DAC phase a whole reference step
+        # away, the largest move it can make. Cd2's plates start from VCM, where the DAC holds them.
         f"bpre1 pre1 0 V = {opposite}",
         f"bpre2 pre2 0 V = {same}",
         "s1p bin1p pre1 p1e 0 presw",
         "s1n bin1n pre2 p1e 0 presw",
-        "s2p bd2p pre1 p2e 0 presw",
-        "s2n bd2n pre2 p2e 0 presw",
         f".model presw sw vt={DVDD / 2:g} vh=0.1 ron=100 roff=1e9",
         ".control",
         "set num_threads=1",
@@ -460,6 +462,7 @@ def dac_deck(netlist, header, corner):
 
 
 DAC_PLATES = (("v(bin1p)", "phi2"), ("v(bin1n)", "phi2"), ("v(bd2p)", "phi1"), ("v(bd2n)", "phi1"))
+HELD_PLATES = ("v(bd2p)", "v(bd2n)")
 
 
 def settling(time, value, start, stop, target, tolerance):
@@ -491,9 +494,24 @@ def check_register(columns, first_clock, clocks):
                              "not the decision of the clock before")
 
 
+def vcm_hold(columns, first_clock, clocks, tolerance):
+    """Cd2's plates in phi2: the largest distance from VCM as the early phase ends and the top plate
+    lets go (V), and the slowest settling to VCM within tolerance (s)."""
+    time = columns["time"]
+    worst_error, worst_time = 0.0, 0.0
+    for name in HELD_PLATES:
+        for clock in range(first_clock, clocks):
+            start = clock * PERIOD + scloop.PHI2_RISE
+            release = start + WINDOW - scloop.EARLY
+            took, error = settling(time, columns[name], start, release, plan.VCM, tolerance)
+            worst_time = max(worst_time, took)
+            worst_error = max(worst_error, error)
+    return worst_error, worst_time
+
+
 def dac_figures(columns, first_clock=2, clocks=DAC_CLOCKS):
     """Worst settling time (ns) and end-of-window error (mV) over every plate and clock, tolerance
-    SETTLING_ERROR of the reference step."""
+    SETTLING_ERROR of the reference step, and the same for Cd2's plates on VCM in phi2."""
     check_register(columns, first_clock, clocks)
     time = columns["time"]
     tolerance = plan.SETTLING_ERROR * plan.FULL_SCALE
@@ -508,10 +526,13 @@ def dac_figures(columns, first_clock=2, clocks=DAC_CLOCKS):
             took, error = settling(time, columns[name], start, stop, target, tolerance)
             worst_time = max(worst_time, took)
             worst_error = max(worst_error, error)
+    vcm_error, vcm_time = vcm_hold(columns, first_clock, clocks, tolerance)
     start, stop = first_clock * PERIOD, clocks * PERIOD
     return {
         "settling_ns": worst_time * 1e9,
         "error_mv": worst_error * 1e3,
+        "vcm_error_mv": vcm_error * 1e3,
+        "vcm_settling_ns": vcm_time * 1e9,
         "ivrefp_ua": mean_current(columns, "i(vrefp)", start, stop) * 1e6,
         "ivrefn_ua": -mean_current(columns, "i(vrefn)", start, stop) * 1e6,
         "idvdd_ua": mean_current(columns, "i(vdvdd)", start, stop) * 1e6,

@@ -44,8 +44,8 @@ COMPARATOR = {
 }
 
 DAC = {
-    "ports": ["DVDD", "VSS", "VREFP", "VREFN", "Q", "P1", "P1B", "P2", "P2B", "BIN1P", "BIN1N", "BD2P", "BD2N",
-              "D"],
+    "ports": ["DVDD", "VSS", "VREFP", "VREFN", "VCM", "Q", "P1", "P1B", "P2", "P2B", "BIN1P", "BIN1N", "BD2P",
+              "BD2N", "D"],
     "devices": [
         # master latch, open in phi2, held by MF in phi1
         ("MT1P", "p", "Q", "P2B", "M", "DVDD", 2, 0.45, 2, 0, -400),
@@ -80,6 +80,11 @@ DAC = {
         ("MAN2", "n", "DN", "P1", "BD2P", "VSS", 4, 0.45, 2, 1400, -440),
         ("MBP2", "p", "DP", "P1B", "BD2N", "DVDD", 4, 0.45, 2, 1400, -280),
         ("MBN2", "n", "DP", "P1", "BD2N", "VSS", 4, 0.45, 2, 1400, -160),
+        # Cd2's plates rest on VCM in phi2, so Cd2 carries the level and not its change
+        ("MVAP", "p", "VCM", "P2B", "BD2P", "DVDD", 2, 0.45, 2, 1600, -560),
+        ("MVAN", "n", "VCM", "P2", "BD2P", "VSS", 2, 0.45, 2, 1600, -440),
+        ("MVBP", "p", "VCM", "P2B", "BD2N", "DVDD", 2, 0.45, 2, 1600, -280),
+        ("MVBN", "n", "VCM", "P2", "BD2N", "VSS", 2, 0.45, 2, 1600, -160),
     ],
     "pairs": [("MIP", "MIN"), ("MFP", "MFN"), ("MOP", "MON"), ("MGP", "MGN"), ("MBP", "MBN"), ("MRPP", "MRPN"),
               ("MRNP", "MRNN")],

@@ -16,7 +16,7 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | integrator_settling row, summing-node stand-in | xschem/integrator_settling_tb.sch | the row is met on a stand-in of 40 fF a side for what the resonator adds between the cells; the bench is not yet run inside an extracted resonator, whose routing and other branches load the summing node | 0.056 % at ss_hot with B1's largest step at IBIAS 13 uA; 0.094 % with a 1 V input step at 10.25 uA |
 | RC bench time-outs | signoff/modulator.toml, ota_loop and integrator_settling | on a machine shared with other jobs the RC loop bench took 20 to 24 minutes a corner against its 30-minute limit, and a time-out fails the rows | see doc/ota.rst and doc/integrator.rst |
 | OTA figures of the design model at 10 uA | results/ota_schematic.csv, ota_extracted.csv, ota_figures.csv | the design model (switch pole fit, OTA targets, the quantizer's limits) is fitted to the OTA runs at 10 uA, while the signed-off benches now run the OTA at 13 uA, resonator 1's bias; the files were kept from the 10 uA runs because mixing the 13 uA bench figures with the 10 uA settling runs moved the fitted switch pole from 3.9 to 4.8 ns; a refit at the design's biases is not done | GBW at ss_hot 95.6 MHz extracted at 10 uA (C) against 114.3 MHz on RC at 13 uA |
-| clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay (the NOR's long series pmos charging N), 1.62 times longer at ss_hot than at ff_cold, and every ns of it at ss_hot is taken from the late phase; about 80 fF of N's capacitance is wiring, so the schematic misses the non-overlap row and the margins hold on the extracted cell only | non-overlap 2.65 ns at ff_cold (at least 2), phase width 45.56 ns at ss_hot (at least 45), early margin 0.40 ns at ff_cold, early width 44.12 ns at ss_hot; schematic non-overlap 1.44 ns at ff_cold |
+| clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay (the NOR's long series pmos charging N), 1.62 times longer at ss_hot than at ff_cold, and every ns of it at ss_hot is taken from the late phase; about 80 fF of N's capacitance is wiring, so the schematic misses the non-overlap row and the margins hold on the extracted cell only | non-overlap 2.65 ns at ff_cold (at least 2), phase width 45.57 ns at ss_hot (at least 45), early margin 0.40 ns at ff_cold, early width 44.12 ns at ss_hot; schematic non-overlap 1.44 ns at ff_cold |
 | clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (60 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
@@ -25,5 +25,4 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
 | test_model_matches_pydsm_bit_for_bit | tests/test_pydsm_check.py (xfail, not strict) | on this machine's packages (numpy 2.4.6, pydsm 0.15.2 built from source) the model's bitstream and pydsm's differ at 6 of the first 20 clocks of each of the two records and agree on every clock after that; the last landed CI passed it, so it depends on the installed packages; the cause (a decision on a quantizer input at or within rounding of zero while the drive is still zero) is not yet confirmed | seed 0: clocks 1, 3, 5, 9, 11, 13; seed 1: clocks 1, 3, 7, 11, 17, 19 |
 | transfer window at the switch threshold | design review T2b, T2c (reviewer's decks on the extracted clock_gen before its redesign, and the settling deck) | the transfer now ends on the early phase, which at ss_hot spent 39.0 to 39.8 ns above 2.45 V (where an nmos switch between VCM-level nodes turns off) on the old clock generator; the settling and trim benches give it 44 ns with ideal edges; B1's largest step read at that instant leaves about 0.115 % against 0.1 %; the redesigned generator's early phase spends 44.12 ns above 10 % of DVDD at ss_hot, and the window between the switch thresholds is not measured again | old generator: 39.0 to 39.8 ns, B1 about 0.115 % |
-| Cd2's bottom plates float in phi2 | design review T2h (hand calculation on the dac and branch_d2 netlists) | the DAC drives Cd2's plates only in phi1 and branch_d2 has no bottom-plate switches, so in phi2 the plates float and Cd2 delivers the change of the DAC level (a 1 - 1/z tap) instead of the level; python/kohma/scloop.py and the trim bench hold the plates at VCM and cannot see it; the loop with this DAC is not simulated | none |
 | A2 settling not benched | design review T2l | A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the integrator_settling bench covers B1 only | none |
