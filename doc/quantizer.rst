@@ -148,6 +148,30 @@ The delay depends on the layout. The extraction adds about 80 fF of wiring to
 each N, more than the gates on it, so the schematic gives only 1.44 ns of
 non-overlap at ff_cold. The rows are met on the extracted cell only.
 
+Schematics
+----------
+
+The schematics (xschem/comparator.sch, dac.sch and clock_gen.sch) are drawn
+in signal order from left to right, with the inputs and the clock on the left,
+the outputs on the right and the supplies at the top and bottom. Every
+inverter is a pmos over its nmos with the gates joined. Each circuit with a
+loop is drawn in two tiers, and the loop's wires run between them as in the
+textbook figures. The comparator has one NOR of its SR latch above the other,
+each DAC latch has its forward inverter above and its feedback inverter and
+transmission gate below, and the clock generator has phase 1 above phase 2.
+The upper tier takes VSS and the lower tier DVDD from labels, because a rail
+between the tiers would cut every loop. Wires that cross without a dot are
+not joined.
+
+Nets are wired. Each named internal net carries a name on its wire, so the
+netlists keep the names that the layout and the benches use (M, MB, S, SF, N1,
+X1, L1 and so on). Apart from supplies, bodies and the inner reference of
+each DAC driver, labels join only the clock phases at the DAC's transmission
+gates, CLK at the comparator's four reset gates, and OUTP and OUTN between the
+StrongARM latch and its inverters. The transmission gates
+are drawn as in branch_b.sch, the nmos above with its gate up and the pmos
+below with its gate down.
+
 Devices
 -------
 

@@ -13,7 +13,7 @@ L 4 80 200 -80 200 {}
 L 4 -80 200 -80 0 {}
 T {@symname} -60 205 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=CLK dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=CLK dir=in}
 T {CLK} -75 14 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=DVDD dir=inout}
@@ -22,20 +22,20 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
 T {VSS} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=P1 dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=P1 dir=out}
 T {P1} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=P1E dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=P1E dir=out}
 T {P1E} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=P1B dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=P1B dir=out}
 T {P1B} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=P2 dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=P2 dir=out}
 T {P2} -75 134 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=P2E dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=P2E dir=out}
 T {P2E} -75 154 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=P2B dir=inout}
+B 5 -102.5 177.5 -97.5 182.5 {name=P2B dir=out}
 T {P2B} -75 174 0 0 0.15 0.15 {}

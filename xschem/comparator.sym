@@ -22,17 +22,17 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
 T {VSS} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=INP dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=INP dir=in}
 T {INP} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=INN dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=INN dir=in}
 T {INN} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=CLK dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=CLK dir=in}
 T {CLK} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=Q dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=Q dir=out}
 T {Q} -75 134 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=QB dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=QB dir=out}
 T {QB} -75 154 0 0 0.15 0.15 {}

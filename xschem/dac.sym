@@ -19,28 +19,28 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 T {VSS} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VREFP dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=VREFP dir=in}
 T {VREFP} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VREFN dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=VREFN dir=in}
 T {VREFN} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VCM dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=VCM dir=in}
 T {VCM} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=Q dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=Q dir=in}
 T {Q} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=P1 dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=P1 dir=in}
 T {P1} -75 134 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=P1B dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=P1B dir=in}
 T {P1B} -75 154 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=P2 dir=inout}
+B 5 -102.5 177.5 -97.5 182.5 {name=P2 dir=in}
 T {P2} -75 174 0 0 0.15 0.15 {}
 L 4 -100 200 -80 200 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=P2B dir=inout}
+B 5 -102.5 197.5 -97.5 202.5 {name=P2B dir=in}
 T {P2B} -75 194 0 0 0.15 0.15 {}
 L 4 -100 220 -80 220 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=BIN1P dir=inout}
@@ -55,5 +55,5 @@ L 4 -100 280 -80 280 {}
 B 5 -102.5 277.5 -97.5 282.5 {name=BD2N dir=inout}
 T {BD2N} -75 274 0 0 0.15 0.15 {}
 L 4 -100 300 -80 300 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=D dir=inout}
+B 5 -102.5 297.5 -97.5 302.5 {name=D dir=out}
 T {D} -75 294 0 0 0.15 0.15 {}

@@ -19,7 +19,6 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | clock_generator margins | signoff sim signoff/modulator.toml clock (doc/quantizer.rst) | the non-overlap comes from MOS delay (the NOR's long series pmos charging N), 1.62 times longer at ss_hot than at ff_cold, and every ns of it at ss_hot is taken from the late phase; about 80 fF of N's capacitance is wiring, so the schematic misses the non-overlap row and the margins hold on the extracted cell only | non-overlap 2.65 ns at ff_cold (at least 2), phase width 45.57 ns at ss_hot (at least 45), early margin 0.40 ns at ff_cold, early width 44.12 ns at ss_hot; schematic non-overlap 1.44 ns at ff_cold |
 | clock loads of the top | python/kohma/quantizer.py, clock_loads | the clock bench counts the gates of seven branch_b branches, four trim arrays as half a branch each, the DAC and the comparator, but none of the top's clock wiring, which on this floorplan is of the order of the cells' own (60 to 170 fF a phase inside clock_gen) | not measured |
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
-| schematics drawn by a script | python/kohma/quantizer_schematics.py | inverter pairs are wired, every other terminal carries a net label as in branch_b.sch, so the schematics read as netlists more than as circuits | none |
 | diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
 | trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
 | trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
