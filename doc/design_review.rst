@@ -75,7 +75,8 @@ the kit's hv devices, and the sign-off tool's help.
        trim_monotonic judged in CI at three corners by the trim bench of
        signoff/modulator.toml on the merged resonators (doc/resonator.rst); the
        fault entries cap_mis_size_8pct_headroom and trim_msb_open_monotonic in
-       signoff/characterise/trim.toml, outside CI (not yet run); the fault
+       signoff/characterise/trim.toml, outside CI, both caught at three corners
+       (headroom -21 to -26 steps, smallest step -31 mean steps); the fault
        trim_msb_open on lvs in CI
    * - R5
      - sndr_mc had no corners key, so its samples ran at tt only.

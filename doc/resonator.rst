@@ -291,4 +291,20 @@ trim_msb_open_monotonic      the trim array's MSB group open, its two   spec:tri
 
 Both patches apply to this commit. The second was redone for the redrawn trim
 array, and on a patched copy ``signoff extract signoff/modulator.toml
-trim_array`` matches layout and schematic. The faults have not been simulated yet.
+trim_array`` matches layout and schematic.
+
+``signoff run signoff/characterise/trim.toml --only faults`` (53 minutes on the
+eight cores, with the clean design run beside the two faults) catches both:
+
+============================ ========================= ========================= =========================
+Run                          tt                        ss_hot                    ff_cold
+============================ ========================= ========================= =========================
+clean design                 14.00 steps, 0.709        8.97 steps, 0.520         10.83 steps, 0.763
+cap_mis_size_8pct_headroom   -24.81 steps              -21.25 steps              -25.60 steps
+trim_msb_open_monotonic      min_step_ratio -31.1      min_step_ratio -31.3      min_step_ratio -31.1
+============================ ========================= ========================= =========================
+
+Each cell gives the figure of the row that the fault must fail (headroom_steps,
+min_step_ratio), and for the clean design both. An 8 % larger Ca1 puts 2.5 MHz
+21 to 26 steps below code 0, and the open MSB makes code 16 ring where code 0
+does, a step back of 31 mean steps.

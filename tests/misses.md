@@ -21,7 +21,7 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | comparator_kickback met by a wide margin | python/kohma/quantizer.py, kickback | the kick decays with the source pole in well under a nanosecond, so the row, which asks for 1 mV a window after the edge, would miss a kick that upsets the decision itself; the peak (tens of mV) is printed but has no row | kickback_peak_mv at tt about 87 mV |
 | diff_pair source bus beside DA only | layout/lib/mos.tcl, diff_pair (found in the comparator's extraction) | the common-source bus runs beside DA and not DB, in both bus sets, so a pair loaded on its drains sees unequal coupling to its tail; the comparator uses one mos_array cell per input device instead; no test case of the generator yet | TAIL to XP 8.9 fF, TAIL to XN 3.2 fF in the first comparator layout |
 | trim bench step and tolerance checked at two codes only | python/kohma/trim_bench.py (5 ns largest step, default reltol) | rule 5 of doc/simulation_budget.rst asks for a comparison with reltol 1e-4 and a 0.2 ns step; it was run on the schematic at tt for codes 15 and 16 only, not on the extraction and not at the other corners; the schematic trim is exactly binary, yet its steps spread from 0.87 to 1.10 of the mean (5 % rms), which may be numerical | tight run 0.23 to 0.72 kHz lower, step 15 to 16 within 40 Hz |
-| trim LSB step in the extracted resonators | trim bench on build/merged/resonators.spice (doc/resonator.rst) | the step of bit 0 falls with the corner, to 0.35 to 0.6 of the mean step at tt and almost nothing at ss_hot, while the AC run of doc/trim_array.rst gives bit 0 1.25 fF, above its 1.075 fF; a capacitive path alone would not depend on the corner; not traced | trim_monotonic 0.348 at tt, 0.012 at ss_hot; on the present layout (redrawn trim array) at tt bit 0 moves the notch by about 1.9 kHz against a 2.8 kHz mean, and the carries into codes 8, 16 and 24 by 6 to 9.5 kHz, where the trim array alone steps evenly; ss_hot and ff_cold not run |
+| trim LSB step in the extracted resonators | trim bench in signoff/modulator.toml on build/merged/resonators.spice (doc/resonator.rst) | each trim bit that is switched on joins its plate's 19 to 52 fF to VSS, which does not scale with the bit, to B's load, and the slower settling takes back part of the bit's step; the LSB therefore moves the notch by 0.52 to 0.85 of the mean step, and at ss_hot the row trim_monotonic keeps only 4 % of margin with the 43 ns transfer window; more B bias or less plate capacitance would widen it, neither is tried | ss_hot 0.520 (limit 0.5), tt 0.709, ff_cold 0.763 in the characterisation faults run's clean design |
 | test_model_matches_pydsm_bit_for_bit | tests/test_pydsm_check.py (xfail, not strict) | on this machine's packages (numpy 2.4.6, pydsm 0.15.2 built from source) the model's bitstream and pydsm's differ at 6 of the first 20 clocks of each of the two records and agree on every clock after that; the last landed CI passed it, so it depends on the installed packages; the cause (a decision on a quantizer input at or within rounding of zero while the drive is still zero) is not yet confirmed | seed 0: clocks 1, 3, 5, 9, 11, 13; seed 1: clocks 1, 3, 7, 11, 17, 19 |
 | transfer window with the top's clock wiring | design review T2b, V5 | the transfer window is now defined as the early phase's time above 79 % of DVDD (43 ns, row clock_transfer_window, met at 43.56 ns at ss_hot on the extracted clock generator), but the clock bench loads the phases with the gates only; the reviewer's 200 fF of wiring a phase cut the old generator's window by about 1 ns, which would take the new one below 43 ns at ss_hot | 43.56 ns at ss_hot without wiring |
 | A2 settling not benched | design review T2l | A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the integrator_settling bench covers B1 only | none |
