@@ -97,8 +97,9 @@ the kit's hv devices, and the sign-off tool's help.
      - minor
      - An amplitude fails when a labelled resonator output is beyond the OTA's
        linear swing in more than 5 % of cycles, on a coherent ladder from -7 dBFS.
-     - pytest of the clip criterion and a bench run with halved swing (not yet
-       built)
+     - pytest test_clip_share_just_under_and_just_past_five_percent and
+       test_halved_swing_gives_a_lower_ladder (tests/test_stability_bench.py),
+       the latter on synthetic records. No run on a top yet.
    * - R8
      - The 2,048-point SNDR reads low and spreads, because only 6 noise bins remain
        in the band.

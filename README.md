@@ -56,5 +56,6 @@ The Makefile sets PDK=ihp-sg13g2, because the machine's default kit is another o
 | doc/integrator.rst | the integrator and sampling-branch cells of resonator 1's B integrator, and their settling |
 | doc/resonator.rst | the two resonators, their cells and the trim bench, with the characterisation figures |
 | doc/quantizer.rst | the comparator, the DAC and the clock generator: circuits, benches and results |
+| doc/top.rst | the top cell and its sndr and stability benches |
 | doc/simulation_budget.rst | measured simulation cost, device counts, the finger-merged extraction and the rules for the CI budget |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
