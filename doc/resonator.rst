@@ -195,22 +195,23 @@ Results
 
 The bench runs in ``signoff/modulator.toml``, so CI judges trim_headroom (at
 least 4 steps) and trim_monotonic (at least 0.5) at the three corners on the
-merged extraction. The figures below come from ``signoff sim
-signoff/characterise/trim.toml trim --corner CORNER`` on this commit's cells, the
-three corners at once (each from a copy of the configuration under its own name,
-so that each has its own run folder). Each corner took 14 minutes with nine
-ngspice runs and other jobs on the eight cores, 1.15 to 1.18 s a clock for both
-resonators on one thread.
+merged extraction. The figures below are those of the last CI run on this
+commit's cells (``bash .ci/run`` in a clean clone, the trim bench's records in
+build/signoff/modulator/spec/trim). Each corner took 25 to 26 minutes there, the
+three corners side by side with the other benches and other jobs on the machine,
+2.06 to 2.17 s a clock for both resonators on one thread. The runs before the transfer window was set to 43 ns
+above the switch level (a 44 ns early phase at 10 %) gave 13.65, 9.96 and 10.68
+steps and 0.724, 0.556 and 0.812.
 
 ========= ========= ============== ============== ========= ===============
 Corner    Resonator headroom_steps min_step_ratio mean step 2.5 MHz nearest
 ========= ========= ============== ============== ========= ===============
-tt        1         13.65          0.746          3.08 kHz  code 14
-          2         13.96          0.724          3.08 kHz  code 14
-ss_hot    1         11.25          0.556          2.80 kHz  code 19
-          2         9.96           0.576          2.79 kHz  code 20
-ff_cold   1         10.94          0.854          3.27 kHz  code 11
-          2         10.68          0.812          3.27 kHz  code 11
+tt        1         14.00          0.720          3.06 kHz  code 14
+          2         14.36          0.709          3.06 kHz  code 15
+ss_hot    1         10.40          0.520          2.77 kHz  code 20
+          2         8.97           0.545          2.76 kHz  code 22
+ff_cold   1         11.07          0.857          3.26 kHz  code 11
+          2         10.83          0.763          3.25 kHz  code 11
 ========= ========= ============== ============== ========= ===============
 
 The mean step is 4 to 18 % below design's 3.42 kHz, because the summing nodes'
@@ -233,38 +234,38 @@ Notch in kHz against the code:
 ==== ========= ========= ========= ========= ========= =========
 Code tt 1      tt 2      ss_hot 1  ss_hot 2  ff_cold 1 ff_cold 2
 ==== ========= ========= ========= ========= ========= =========
-0    2458.0    2457.0    2444.7    2441.2    2464.2    2465.1
-1    2460.6    2459.9    2446.8    2443.3    2467.4    2468.3
-2    2463.7    2463.0    2449.6    2446.1    2470.5    2471.4
-3    2466.4    2465.5    2451.5    2448.2    2473.5    2474.5
-4    2469.8    2469.1    2454.9    2451.5    2477.1    2478.2
-5    2472.4    2471.7    2456.8    2453.4    2480.1    2480.9
-6    2475.5    2474.5    2459.6    2456.0    2483.3    2484.3
-7    2477.9    2477.2    2461.4    2458.0    2486.4    2487.2
-8    2483.0    2482.1    2467.3    2463.9    2490.8    2491.7
-9    2485.5    2484.8    2469.2    2465.6    2493.9    2494.5
-10   2488.5    2487.7    2471.9    2468.5    2497.0    2498.0
-11   2491.0    2490.3    2473.7    2470.1    2500.0    2500.7
-12   2494.6    2493.9    2477.2    2473.7    2503.6    2504.3
-13   2497.0    2496.2    2478.9    2475.4    2506.5    2507.3
-14   2499.9    2499.3    2481.6    2478.1    2509.8    2510.5
-15   2502.4    2501.6    2483.3    2479.8    2512.6    2513.5
-16   2509.4    2508.5    2493.0    2489.4    2517.6    2518.5
-17   2512.0    2511.0    2494.8    2491.3    2520.6    2521.7
-18   2515.1    2514.0    2497.6    2494.0    2524.0    2524.5
-19   2517.5    2516.8    2499.4    2495.8    2526.9    2527.7
-20   2521.0    2520.1    2503.0    2499.4    2530.4    2531.0
-21   2523.5    2522.6    2504.7    2501.0    2533.3    2533.9
-22   2526.4    2525.7    2507.5    2503.9    2536.5    2537.2
-23   2528.9    2528.0    2509.2    2505.5    2539.4    2540.3
-24   2534.4    2533.3    2515.8    2512.0    2544.1    2545.0
-25   2536.7    2535.8    2517.4    2513.7    2546.9    2547.8
-26   2539.7    2538.9    2520.2    2516.5    2550.3    2550.8
-27   2542.1    2541.3    2521.9    2518.1    2553.2    2553.8
-28   2545.7    2544.8    2525.6    2521.8    2556.7    2557.4
-29   2548.1    2547.3    2527.2    2523.4    2559.5    2560.4
-30   2551.1    2550.2    2529.9    2526.2    2562.8    2563.6
-31   2553.4    2552.4    2531.5    2527.8    2565.6    2566.4
+0    2457.2    2456.1    2443.0    2439.1    2463.9    2464.8
+1    2459.9    2458.7    2445.0    2441.2    2467.1    2467.8
+2    2462.9    2461.9    2447.7    2444.0    2470.2    2471.1
+3    2465.5    2464.4    2449.7    2445.9    2473.3    2474.0
+4    2468.9    2468.0    2453.1    2449.2    2476.7    2477.5
+5    2471.5    2470.3    2454.8    2451.1    2479.8    2480.5
+6    2474.4    2473.5    2457.6    2453.7    2483.0    2483.9
+7    2476.9    2476.0    2459.4    2455.5    2486.0    2486.7
+8    2482.0    2481.1    2465.4    2461.6    2490.4    2491.4
+9    2484.6    2483.6    2467.1    2463.2    2493.4    2494.3
+10   2487.5    2486.6    2469.8    2465.9    2496.6    2497.7
+11   2489.9    2489.1    2471.5    2467.7    2499.6    2500.2
+12   2493.5    2492.4    2475.0    2471.2    2503.2    2503.7
+13   2495.8    2494.8    2476.6    2472.7    2506.1    2506.7
+14   2498.8    2498.0    2479.3    2475.4    2509.1    2510.3
+15   2501.2    2500.1    2480.9    2477.0    2512.1    2512.7
+16   2508.3    2507.4    2491.0    2487.0    2517.4    2517.9
+17   2510.8    2509.8    2492.7    2488.7    2520.3    2521.0
+18   2513.9    2512.7    2495.4    2491.5    2523.5    2524.3
+19   2516.4    2515.4    2497.2    2493.2    2526.4    2527.1
+20   2519.9    2518.9    2500.8    2496.7    2529.9    2530.5
+21   2522.3    2521.2    2502.3    2498.4    2532.8    2533.7
+22   2525.3    2524.3    2505.1    2501.1    2536.0    2536.8
+23   2527.6    2526.7    2506.7    2502.8    2538.9    2539.7
+24   2533.2    2532.0    2513.4    2509.3    2543.7    2544.1
+25   2535.5    2534.5    2515.0    2511.0    2546.5    2547.1
+26   2538.5    2537.5    2517.7    2513.8    2549.7    2550.5
+27   2540.8    2539.8    2519.4    2515.3    2552.6    2553.3
+28   2544.5    2543.5    2523.1    2518.9    2556.1    2556.9
+29   2546.7    2545.7    2524.6    2520.5    2558.9    2559.8
+30   2549.8    2548.6    2527.3    2523.1    2562.2    2563.0
+31   2552.0    2550.9    2528.8    2524.8    2565.0    2565.6
 ==== ========= ========= ========= ========= ========= =========
 
 Before this layout, the ringing grew by 0.3 to 1.4 % a clock and the notch sat up

@@ -435,8 +435,10 @@ The first three rows are the runs before the dummies became capacitors (a load o
 6 to 19 on the eight cores). The last three are the ``seconds_per_cycle`` printed
 by the bench in the three runs of doc/resonator.rst, which ran at once with three
 ngspice processes each and other jobs, a load of about 10 to 13. A corner took 14
-minutes, so the bench fits CI with the three corners side by side. One resonator
-costs about 0.58 s a clock on one thread.
+minutes there. In the last CI run, beside the other benches and other jobs on the
+machine, the bench took 25 to 26 minutes a corner (2.06 to 2.17 s a clock), the
+spec group 27 minutes and the whole CI 36 minutes on eight cores. One resonator
+costs about 0.58 s a clock on one thread on a quiet share of the machine.
 
 For the top we add the comparator, the DAC, the clock generator and the bias,
 about 90 merged devices, to the two resonators, which gives about 1.7 s a clock at
