@@ -13,8 +13,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 CELLS := $(sort $(notdir $(basename $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl)
 SCHEMATICS := ota trim_array integrator_b branch_b integrator_a branch_a1 branch_a2 branch_c2 branch_in1 branch_d2 \
-	resonator1 resonator2 resonators comparator dac clock_gen
-BENCHES := ota_tb ota_loop_tb integrator_settling_tb
+	resonator1 resonator2 resonators comparator dac clock_gen bias trim_inverters bandpass_modulator
+BENCHES := ota_tb ota_loop_tb integrator_settling_tb bias_tb
 
 # cells whose finger-merged netlists are made, all on signoff/compare/magic.toml
 MERGED := ota integrator_b branch_b integrator_a branch_a1 branch_a2 branch_c2 branch_in1 branch_d2 \
