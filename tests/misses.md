@@ -25,3 +25,6 @@ Test cases that fail and stay in, and weaknesses found by a probe or by reasonin
 | test_model_matches_pydsm_bit_for_bit | tests/test_pydsm_check.py (xfail, not strict) | on this machine's packages (numpy 2.4.6, pydsm 0.15.2 built from source) the model's bitstream and pydsm's differ at 6 of the first 20 clocks of each of the two records and agree on every clock after that; the last landed CI passed it, so it depends on the installed packages; the cause (a decision on a quantizer input at or within rounding of zero while the drive is still zero) is not yet confirmed | seed 0: clocks 1, 3, 5, 9, 11, 13; seed 1: clocks 1, 3, 7, 11, 17, 19 |
 | transfer window with the top's clock wiring | design review T2b, V5 | the transfer window is now defined as the early phase's time above 79 % of DVDD (43 ns, row clock_transfer_window, met at 43.56 ns at ss_hot on the extracted clock generator), but the clock bench loads the phases with the gates only; the reviewer's 200 fF of wiring a phase cut the old generator's window by about 1 ns, which would take the new one below 43 ns at ss_hot | 43.56 ns at ss_hot without wiring |
 | A2 settling not benched | design review T2l | A2's summing nodes carry 145 to 151 fF against B's 98 to 101 fF, and the integrator_settling bench covers B1 only | none |
+| schematic top stops on PHI1 | scratch runs of python/kohma/top_bench.py's deck on build/xschem/bandpass_modulator.spice at tt, -6 dBFS (doc/top.rst) | ngspice stops with "timestep too small" on node PHI1: with the default trapezoidal rule at 253 ns (the first phi1 edge after the start), with method=gear at 3.55 us (35 clocks), and with rshunt=1e9 at 5.9 us; the cause is not traced, so neither top bench has run on the top, and the cost per clock of the top is not measured | 20 clocks with method=gear took 53.7 s (2.69 s a clock on a busy machine) |
+| top device count | build/xschem/bandpass_modulator.spice (doc/top.rst) | the schematic top holds 314 PSP devices (resonators 194, comparator 23, DAC 34, clock generator 36, bias 7, trim inverters 20) against the 230 of the architecture's budget, which the merged top cannot undercut because merging keeps the schematic's count | 314 against 230 |
+| quantizer symbols with every pin on one side | xschem/comparator.sym, dac.sym, clock_gen.sym in xschem/bandpass_modulator.sch | the DAC feedback and bias wires of the top cross in 12 places because the three symbols carry every pin on their left | none |
