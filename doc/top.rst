@@ -315,3 +315,16 @@ puts in ``$SIGNOFF_HEADER``), for example::
 
    PYTHONPATH=python python3 -m kohma.stability_bench --netlist build/xschem/bandpass_modulator.spice \
        --header tt.spice --dir build/stability --corner tt --to 1
+
+Runs so far
+-----------
+
+Neither bench has run on the top yet. A transient of the schematic top at tt
+(the benches' deck from ``python/kohma/top_bench.py`` at -6 dBFS, run by hand)
+stops with "timestep too small" on PHI1: at 253 ns with ngspice's default
+trapezoidal rule, at 3.55 us (35 clocks) with ``method=gear``, and at 5.9 us with
+``rshunt=1e9``. Up to there the states stay within +/- 1.3 V and OUT toggles.
+The cause is not traced (tests/misses.md). The 20 clocks that ran with
+``method=gear`` took 53.7 s on a busy machine, 2.7 s a clock for 314 devices,
+which puts one sndr record of 2,176 clocks near 100 minutes on one thread. The
+benches are therefore not yet in ``signoff/modulator.toml``.
