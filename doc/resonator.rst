@@ -80,27 +80,28 @@ it.
 ============= ======================================================= =========== =================
 Cell          Contents                                                Area (um2)  Devices, merged
 ============= ======================================================= =========== =================
-integrator_a  ota and the two 16-unit feedback capacitors             17,633      23, 38
-branch_a1     Ca1 branch: 8 switches, 19 units and a 2.350 um square  36,835      30, 50
+integrator_a  ota and the two 16-unit feedback capacitors             17,633      23, 23
+branch_a1     Ca1 branch: 8 switches, 19 units and a 2.810 um square  36,968      30, 30
               per side, two trim_array cells
-branch_a2     the same with a 2.355 um square                         36,835      30, 50
-branch_c2     Cc2 branch: 8 switches, 3 units and a 3.605 um square   6,101       10, 17
+branch_a2     the same with a 2.865 um square                         37,034      30, 30
+branch_c2     Cc2 branch: 8 switches, 3 units and a 3.605 um square   6,101       10, 10
               per side
-branch_in1    Cin1 branch: 3 units and a 3.915 um square per side,    4,917       8, 15
+branch_in1    Cin1 branch: 3 units and a 3.915 um square per side,    4,917       8, 8
               input gates and top-plate switches, bottom plates as
               ports
-branch_d2     Cd2 branch, 3 units, top-plate switches only, bottom    2,093       4, 7
+branch_d2     Cd2 branch, 3 units, top-plate switches only, bottom    2,093       4, 4
               plates as ports
-resonator1    branch_in1, integrator_a, branch_b, integrator_b,       137,084     94, 153
+resonator1    branch_in1, integrator_a, branch_b, integrator_b,       137,080     94, 94
               branch_a1
-resonator2    branch_d2, branch_c2, integrator_a, branch_b,           154,516     100, 159
+resonator2    branch_d2, branch_c2, integrator_a, branch_b,           154,520     100, 100
               integrator_b, branch_a2
-resonators    resonator1 and resonator2 side by side                  292,896     194, 309
+resonators    resonator1 and resonator2 side by side                  292,900     194, 194
 ============= ======================================================= =========== =================
 
 The areas are signoff's figures (``signoff run signoff/modulator.toml --only
-drc,lvs,pex``) on the cells as they now stand, with the wider top-plate gaps of
-cap_array and the redrawn trim array. Each resonator alone is close to the whole
+drc,lvs``, last CI run) on the cells as they now stand. The merged counts equal the
+schematic's, because the merge turns shorted dummies into capacitors
+(doc/simulation_budget.rst). Each resonator alone is close to the whole
 modulator's area row (150,000 um2), so the floorplan must be compacted before the
 top is drawn (design review V1). integrator_a's array is taller than before and
 now sits above the OTA's IBIAS route to the right edge, which crossed its Metal5
