@@ -540,10 +540,12 @@ to review with the measured figures before the top is laid out.
 Count of the top so far
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The merged cells drawn so far add up to 287 devices for the loop: 194 for the two
-resonators, 23 for the comparator, 34 for the DAC and 36 for the clock generator,
-before the bias cell. With the shorted dummies replaced by capacitors (review M4)
-every merged cell holds its schematic's devices, and the loop is still 1.2 times
-the 230 devices of the budget, so the top's runs as tabled above do not fit CI
-(design review V2). The largest parts are the four OTAs (23 each) and the
+The schematic top (doc/top.rst) holds 314 devices: 194 for the two resonators,
+23 for the comparator, 34 for the DAC, 36 for the clock generator, 7 for the bias
+cell and 20 for the trim inverters. With the shorted dummies replaced by
+capacitors (review M4) every merged cell holds its schematic's devices, so the
+merged top will hold the same 314, 1.37 times the 230 devices of the budget, and
+the top's runs as tabled above do not fit CI (design review V2). Twenty clocks of
+the schematic top took 2.7 s a clock on a busy machine before ngspice stopped on
+PHI1 (doc/top.rst), so the 256-clock timing of rule 1 is not made yet. The largest parts are the four OTAs (23 each) and the
 switches of the branches.
