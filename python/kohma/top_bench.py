@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kohma import plan, trim
+from kohma import plan, trim, trim_bench
 from kohma.capacitors import TRIM_MID
 from kohma.supply import IBIAS_INPUT_UA
 from kohma.trim_bench import BenchError, code_bits, subckt_ports
@@ -44,12 +44,7 @@ def port_nodes():
 
 
 def instance_line(ports):
-    nodes = port_nodes()
-    unknown = [port for port in ports if port.upper() not in nodes]
-    missing = sorted(set(nodes) - {port.upper() for port in ports})
-    if unknown or missing:
-        raise BenchError(f"ports of {CELL} do not match the bench: unknown {unknown}, missing {missing}")
-    return "Xdut " + " ".join(nodes[port.upper()] for port in ports) + f" {CELL}"
+    return trim_bench.instance_line(ports, port_nodes(), CELL)
 
 
 def parse_codes(text):

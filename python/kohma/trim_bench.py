@@ -88,13 +88,14 @@ def port_nodes():
     return nodes
 
 
-def instance_line(ports):
-    nodes = port_nodes()
+def instance_line(ports, nodes=None, cell=CELL):
+    """The cell's instance with each port on the bench's node, every port known and none missing."""
+    nodes = port_nodes() if nodes is None else nodes
     unknown = [port for port in ports if port.upper() not in nodes]
     missing = sorted(set(nodes) - {port.upper() for port in ports})
     if unknown or missing:
-        raise BenchError(f"ports of {CELL} do not match the bench: unknown {unknown}, missing {missing}")
-    return "Xdut " + " ".join(nodes[port.upper()] for port in ports) + f" {CELL}"
+        raise BenchError(f"ports of {cell} do not match the bench: unknown {unknown}, missing {missing}")
+    return "Xdut " + " ".join(nodes[port.upper()] for port in ports) + f" {cell}"
 
 
 def clock(name, rise, fall, vdd, cycles, inverted=False):
