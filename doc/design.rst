@@ -235,11 +235,17 @@ capacitors, so one resonator core can serve both. Cin1 and Cc2 differ, because
 resonator 1 is scaled by 1.315 (see Coefficients and scaling), and each is drawn as
 three units and one odd square, like the fixed part of a.
 
+The table gives the cells as drawn (``python3 -m kohma.design`` on this commit).
+Ca's odd square is centred on the extracted resonators' trim bench
+(doc/resonator.rst, Resonators). The model keeps its own centring, 19 units and one
+2.350 um square for Ca1 (483.76 fF) and one 2.355 um square for Ca2 (483.79 fF),
+and every model figure in this document, the Trim section's included, uses it.
+
 ====== =================================== ===================================== ======
 Name   Role                                Drawn as                              fF
 ====== =================================== ===================================== ======
 Cin1   input and DAC into A1               3 units + one 3.915 um square         98.64
-Ca1    B1 into A1, fixed part of a1        19 units + one 2.350 um square        483.78
+Ca1    B1 into A1, fixed part of a1        19 units + one 2.810 um square        487.41
 Cfa1   A1 feedback                         16 units                              400.10
 Cb1    A1 into B1, sets b1                 16 units                              400.10
 Cfb1   B1 feedback                         10 units                              250.06
@@ -247,7 +253,7 @@ Cser1  trim series capacitor, resonator 1  31 trim units                        
 Ctrim1 trim array, resonator 1             31 units of 1.145 um (1, 2, 4, 8, 16) 2.15 each
 Cc2    B1 into A2                          3 units + one 3.605 um square         95.09
 Cd2    DAC into A2                         3 units                               75.02
-Ca2    B2 into A2, fixed part of a2        19 units + one 2.355 um square        483.81
+Ca2    B2 into A2, fixed part of a2        19 units + one 2.865 um square        487.89
 Cfa2   A2 feedback                         16 units                              400.10
 Cb2    A2 into B2, sets b2                 16 units                              400.10
 Cfb2   B2 feedback                         10 units                              250.06
@@ -275,10 +281,14 @@ floating instead, the last step would be a quarter of the first. The middle node
 must be reset to VCM in the transfer phase to fix its charge. One femtofarad of
 parasitic on it lowers a*b at code 16 by 0.026 % and the step by 0.74 %.
 
-The code is offset binary. The fixed part of a is raised by the pull that finite
-OTA gain and settling cause at tt with the OTA as built (0.17 % in each
-resonator), so code 16 centres the notch at tt. With an ideal OTA, code 16 sits
-0.17 % high in resonator 1 and 0.18 % high in resonator 2.
+The code is offset binary. In the model, the fixed part of a is raised by the
+pull that finite OTA gain and settling cause at tt with the OTA as built (0.17 % in
+each resonator), so that the model's code 16 centres the notch at tt; with an ideal
+OTA its code 16 sits 0.17 % high in resonator 1 and 0.18 % high in resonator 2. The
+table below is that model centring, not the drawn squares. The drawn Ca places the
+middle of the ss_hot and ff_cold codes on code 15.5, and at tt the notch is nearest
+2.5 MHz at code 14 in resonator 1 and code 15 in resonator 2 (doc/resonator.rst,
+Trim bench).
 
 ========= =================== =============== ========== ==================== =====================
 Resonator a*b range at tt (%) Step (% of a*b) Step (kHz) Smallest step / mean a*b - 2 at code 16,

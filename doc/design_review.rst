@@ -485,7 +485,8 @@ own.
        at 2497.9 kHz at code 16 with a radius of 0.9999.
      - serious
      - The transfer switches open on the early phase of the transfer phase. The
-       schematic then rings at 2500.4 kHz at code 16 with a radius of 0.9993.
+       schematic then rang at 2500.4 kHz at code 16 with a radius of 0.9993, on
+       the 2.350 um square of Ca1 drawn at the time.
      - the trim bench in signoff/modulator.toml
    * - T2a
      - clock_phase_width, met before by 0.005 ns, read 44.93 ns at ss_hot once

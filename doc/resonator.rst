@@ -62,12 +62,15 @@ feedback capacitor before the top-plate switch was fully off, and stayed there.
 The injection grows with the output voltage, so every clock added about 1 % of
 the state: on the schematic at tt the ringing grew by 1.2 % a clock and the
 notch sat 23 kHz (seven steps) low at code 16. With the transfer on the early
-phase the summing node is isolated before the gate opens, and the same schematic
-rings at 2500.4 kHz at code 16 with a pole radius of 0.9993 a clock (one code,
-scratch run of the trim bench deck with the OTA model replaced in turn, see
-design review T2). Cin1 and Cd2 share their bottom plates with
-the DAC, so the resonator cells bring those plates out as ports and leave the
-reference switches to the DAC cell.
+phase the summing node is isolated before the gate opens. On the 2.350 um square
+of Ca1 that was drawn then, the same schematic rang at 2500.4 kHz at code 16 with a
+pole radius of 0.9993 a clock (one code, scratch run of the trim bench deck with
+the OTA model replaced in turn, see design review T2). The present squares make
+Ca larger, so the notch at code 16 is higher now; the trim bench's table below
+gives the extracted notch at every code.
+
+Cin1 and Cd2 share their bottom plates with the DAC, so the resonator cells bring
+those plates out as ports and leave the reference switches to the DAC cell.
 
 Cells
 -----
