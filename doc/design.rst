@@ -285,10 +285,11 @@ The code is offset binary. In the model, the fixed part of a is raised by the
 pull that finite OTA gain and settling cause at tt with the OTA as built (0.17 % in
 each resonator), so that the model's code 16 centres the notch at tt; with an ideal
 OTA its code 16 sits 0.17 % high in resonator 1 and 0.18 % high in resonator 2. The
-table below is that model centring, not the drawn squares. The drawn Ca places the
-middle of the ss_hot and ff_cold codes on code 15.5, and at tt the notch is nearest
-2.5 MHz at code 14 in resonator 1 and code 15 in resonator 2 (doc/resonator.rst,
-Trim bench).
+table below is that model centring, not the drawn squares. The drawn Ca is sized
+to place the middle of the ss_hot and ff_cold codes on code 15.5. On the extracted
+cells the notch is nearest 2.5 MHz at codes 20 and 11 (resonator 1) and 22 and 11
+(resonator 2) at ss_hot and ff_cold, and at code 14 (resonator 1) and code 15
+(resonator 2) at tt (doc/resonator.rst, Trim bench, last CI run).
 
 ========= =================== =============== ========== ==================== =====================
 Resonator a*b range at tt (%) Step (% of a*b) Step (kHz) Smallest step / mean a*b - 2 at code 16,
